@@ -1,0 +1,1 @@
+"""Measurement and simulation helpers shared by the Turvane benches."""

@@ -1,0 +1,108 @@
+"""Running ngspice decks for the benches, inside the corner's header and netlist."""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed, or left no usable output."""
+
+
+class Corner:
+    """The corner that signoff hands a command bench through its SIGNOFF_ variables."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER") if not environ.get(name)]
+        if missing:
+            raise SimulationError(f"{', '.join(missing)} not set: run the bench through 'signoff sim' or 'signoff run'")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.name = environ["SIGNOFF_CORNER"]
+        self.vdd = float(environ.get("SIGNOFF_VDD", "1.8"))
+        self.temp = float(environ.get("SIGNOFF_TEMP", "25"))
+        self.line_q = float(environ.get("SIGNOFF_LINE_Q", "11"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} does not exist")
+
+    def includes(self, *more):
+        """The lines that load models, cells and the project's upper-level netlists."""
+        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f'.include "{ROOT / name}"' for name in more]
+        return "\n".join(lines)
+
+
+def jobs():
+    """ngspice runs at once for one bench: a third of the cores, since signoff runs corners side by side."""
+    given = os.environ.get("TURVANE_JOBS")
+    if given:
+        return max(1, int(given))
+    return max(1, len(os.sched_getaffinity(0)) // 3)
+
+
+_ERROR = re.compile(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*no such vector.*|"
+                    r".*unable to open.*|.*could not find a valid modelname.*|.*singular matrix.*)$")
+
+
+def run(deck, folder, name, timeout=3600):
+    """Run one deck in batch mode. Returns the log text; raises on any ngspice error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout, env=environment)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{path} ran past {timeout} s") from error
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = _ERROR.findall(text)
+    if done.returncode != 0 or bad:
+        reason = bad[0].strip() if bad else f"exit code {done.returncode}"
+        raise SimulationError(f"{path}: {reason} (log {log})")
+    return text
+
+
+def run_many(decks, folder, timeout=3600):
+    """Run {name: deck} side by side, one ngspice thread each. Returns {name: log text}."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as pool:
+        futures = {name: pool.submit(run, deck, folder, name, timeout) for name, deck in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def read_table(path):
+    """Columns of an ngspice 'wrdata' file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no waveform file {path}")
+    with path.open() as handle:
+        names = handle.readline().split()
+        if not names:
+            raise SimulationError(f"{path} is empty")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise SimulationError(f"{path} has an unreadable row: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise SimulationError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns for {len(names)} names")
+    return {name.lower(): data[:, column] for column, name in enumerate(names)}
+
+
+def measured(text, name):
+    """The value of a '.meas' or 'print' result 'name = value' in a log; raises when it is absent or failed."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
+    if not found:
+        raise SimulationError(f"no value for {name} in the log")
+    return float(found[-1])

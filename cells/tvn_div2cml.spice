@@ -1,0 +1,34 @@
+* CML divide-by-2 on the tank, with a CMOS copy for the TSPC chain and retimer
+* Junction areas and perimeters: 0.29 um diffusion beyond the gate, inner diffusions shared between fingers.
+* Finger widths avoid 1.4 to 1.8 um and 2.7 to 3.5 um at L=0.15, where the kit's nfet bins stop a cold run.
+
+.subckt tvn_div2cml_latch d db q qb ck ckb vdd vss vbn_cml
+XMtail tail vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=28 L=0.5 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 ; tail: 14 x 25 uA
+XMck track ck tail vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; clock pair: low overdrive keeps the tail out of triode at ss_hot
+XMckb hold ckb tail vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; clock pair
+XMd qb d track vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; tracking pair: switches fully on a 0.3 V input
+XMdb q db track vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; tracking pair
+XMl qb q hold vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; regenerative pair: loop gain above 2 at ss_hot
+XMlb q qb hold vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; regenerative pair
+XRq vdd q vss sky130_fd_pr__res_high_po_0p69 L=1.6 ; load: 1.3 kOhm, 0.45 V swing
+XRqb vdd qb vss sky130_fd_pr__res_high_po_0p69 L=1.6 ; load
+.ends tvn_div2cml_latch
+
+* div2_p and div2_n swing from vdd down to about vdd-0.48 V (0.46 to 0.50 V differential peak),
+* so their common mode is about vdd-0.24 V: 1.47 V at ss_hot, 1.57 V at tt and 1.68 V at ff_cold.
+* div2 is high while div2_p is above div2_n.
+.subckt tvn_div2cml tank_p tank_n div2_p div2_n div2 vdd vss vbn_cml
+Xmaster div2_n div2_p mq mqb tank_p tank_n vdd vss vbn_cml tvn_div2cml_latch
+Xslave mq mqb div2_p div2_n tank_n tank_p vdd vss vbn_cml tvn_div2cml_latch
+
+* converter
+XMcvtail cvtail vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; tail: 4 x 25 uA
+XMcvp cvmirror div2_p cvtail vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; input pair: small load on the detector's nets
+XMcvn cvout div2_n cvtail vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; input pair
+XMcvdiode cvmirror cvmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
+XMcvload cvout cvmirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
+XMinv1n div2b cvout vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; restoring inverter: light load on cvout
+XMinv1p div2b cvout vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; restoring inverter
+XMinv2n div2 div2b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; driver: first TSPC stage and retimer clocks
+XMinv2p div2 div2b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; driver
+.ends tvn_div2cml

@@ -1,0 +1,43 @@
+* Turvane top level, included by the loop and power decks
+
+.subckt tvn_ilcm vdd vss ref_in clk_out clk_log ref_buf early phase2 phase1 phase0
++ coarse4 coarse3 coarse2 coarse1 coarse0 fine5 fine4 fine3 fine2 fine1 fine0
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 inj_en sync_req
+
+* bias
+Xbias vdd vss vbn_core vbn_cml vbp tvn_bias
+
+* reference path
+Xrefbuf vdd vss ref_in inj_en inj_pulse ref_buf tvn_refbuf
+Xsamptrim vdd vss ref_buf trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 samp_clk tvn_samptrim
+
+* resonator
+Xinj tank_p tank_n inj_pulse vss tvn_inj
+Xcore tank_p tank_n vdd vss vbn_core tvn_core
+Xline tank_p tank_n t2_p t2_n tvn_line
+Xcoarse tank_p tank_n coarse4 coarse3 coarse2 coarse1 coarse0 vdd vss tvn_bank_coarse
+Xfine t2_p t2_n fine5 fine4 fine3 fine2 fine1 fine0 vdd vss tvn_bank_fine
+
+* dividers
+Xdiv2 tank_p tank_n div2_p div2_n div2 vdd vss vbn_cml tvn_div2cml
+Xdiv4 vdd vss div2 rst div4 tvn_tspc2
+Xdiv8 vdd vss div4 rst div8 tvn_tspc2
+Xdiv16 vdd vss div8 rst div16 tvn_tspc2
+Xdiv32 vdd vss div16 rst div32 tvn_tspc2
+Xdiv64 vdd vss div32 rst clk_log tvn_tspc2
+Xretime vdd vss ref_buf div2 div4 div8 div16 sync_req rst phase2 phase1 phase0 tvn_retime
+
+* detector and output
+Xbbpd div2_p div2_n samp_clk early vdd vss tvn_bbpd
+Xoutbuf tank_p tank_n clk_out vdd vss tvn_outbuf
+
+* wire estimates between blocks
+Cwire_ref_buf ref_buf vss 8f
+Cwire_inj_pulse inj_pulse vss 4f
+Cwire_samp_clk samp_clk vss 3f
+Cwire_div2_p div2_p vss 4f
+Cwire_div2_n div2_n vss 4f
+Cwire_div2 div2 vss 5f
+Cwire_rst rst vss 8f
+Cwire_clk_log clk_log vss 10f
+.ends tvn_ilcm

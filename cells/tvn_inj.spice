@@ -1,0 +1,12 @@
+* tvn_inj: injection switch across the tank
+* Junctions: finger width Wf = W/nf, drains on (nf+1)/2 stripes and sources on (nf+2)/2
+* stripes (integer division), each stripe 0.29 um deep, so ad = 0.29*Wf*stripes, pd = 2*(Wf+0.29)*stripes.
+
+.subckt tvn_inj tank_p tank_n inj_pulse vss
+
+* The two halves are mirror images, so each tank side sees the same drain and source capacitance.
+* each half: sets the lock range with the pulse width
+XM1 tank_p inj_pulse tank_n vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XM2 tank_n inj_pulse tank_p vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+
+.ends tvn_inj

@@ -1,0 +1,71 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked
+concrete cases by hand and in short Python models. Each fault they could show is listed below with the
+change it caused and the run that covers it. Rows marked *not built yet* name a bench that is on the
+pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Forty full-size fine units at tap 2 load the line so much that one fine step grows to 0.05 to 0.056
+       of a coarse step at ss_hot.
+     - blocks
+     - Half-size unit, coarse codes of two units, 63 fine units in binary groups.
+     - osc bench rows fine_to_coarse, fine_step_min, fine_step_max and fine_span at every corner.
+       The monotonic row needs the mismatch bench osc_mono (*not built yet*).
+   * - DR-2
+     - A 94 ps trim leaves 62% of divider offsets with no edge in reach, so the alignment never settles.
+     - blocks
+     - Trim of 2 coarse bits of 62.5 ps and 6 fine bits of 1.5 ps (about 282 ps), sign flip at an end.
+     - trim bench (range and both step sizes at every corner). The model case with the edge at each
+       end of the range is *not built yet*.
+   * - DR-3
+     - A shorting pulse pulls at most a quarter cycle per reference period, so a 40 MHz lock range
+       needs pulses wide enough to collapse the swing.
+     - blocks
+     - Lock range 15 to 20 MHz, pulses of 35 to 60 ps, spur read after the limiting output buffer.
+     - inj bench (pulse width and lock range at every corner). The spur bench is *not built yet*.
+   * - DR-4
+     - A 64-cycle edge count resolves only 31 MHz, so the search ends far off and lock is declared on a
+       slipping output.
+     - blocks
+     - Search and PRESET count divide-by-2 cycles between retimed reference edges, and lock needs a
+       window pair summing to 256.
+     - Model and logic-bench cases at 0.9 and 1.5 times the lock range (*not built yet*).
+   * - DR-5
+     - A track gear of 256 gated cycles and depth 16 steps the fine code every 33 us, a 15 kHz limit
+       cycle in the jitter band.
+     - degrades stretch
+     - Track gear G = 256, M = 256 with a dead band.
+     - The tracking logic implements both gears. The jitter row and the model check of the step
+       interval are *not built yet*.
+   * - DR-6
+     - From a 31st-harmonic lock the old CHECK state could not reach the 32nd, so a good reference
+       ended in FAIL.
+     - degrades self-test
+     - A wrong harmonic returns to SEARCH; FAIL only when a fresh search fails.
+     - Logic-bench harmonic cases (*not built yet*).
+   * - DR-7
+     - A reference lost mid-window reads 64 to 125 and raises the harmonic flag first.
+     - minor
+     - Activity detector on reference-domain toggles; the harmonic flag needs the reference present.
+     - Logic-bench loss cases and the refloss_flag row (*not built yet*).
+   * - DR-8
+     - A 50 MHz error slipping at 40 MHz reads 126.7 and keeps the lock bit.
+     - blocks
+     - Loss of lock on a window pair that does not sum to 256, a trim at an end, or a stuck detector.
+     - Logic-bench case that pushes the oscillator out of the lock range (*not built yet*).
+   * - DR-9
+     - The transistor loop from CHECK takes 6.1 us, about 45 minutes a corner.
+     - degrades CI
+     - The loop bench starts in ACQUIRE two fine codes off with a 90 degree phase error.
+     - loop bench, which prints its CPU seconds at every corner.

@@ -1,0 +1,189 @@
+// Reference-domain part of the tracking logic. Every reference edge captures
+// the detector, runs the pulse gate and moves the sample trim towards a
+// divided edge, acting on every second decision because a trim change needs
+// two cycles to show in a decision. The decision that follows each removed
+// pulse is not used for alignment but sent on as a fast or slow toggle.
+
+module tvn_align (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       enable,
+  input  logic       track_gear,
+  input  logic [7:0] trim_start,
+  input  logic       early,
+  input  logic [8:0] acquire_period,
+  input  logic [8:0] track_period,
+  output logic [7:0] trim,
+  output logic       inj_en,
+  output logic       fast_toggle,
+  output logic       slow_toggle
+);
+
+  localparam logic [1:0] StepFast = 2'd2;
+
+  logic       enable_q;
+  logic [7:0] gate_count;
+  logic [2:0] gate_pipe;
+  logic       polarity;
+  logic [1:0] step_shift;
+  logic       last_early;
+  logic       started;
+  logic       moved;
+
+  // Pulse gate
+
+  logic [8:0] period;
+  logic       gate_now;
+
+  assign period   = track_gear ? track_period : acquire_period;
+  assign gate_now = enable && ({1'b0, gate_count} >= period - 9'd1);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      enable_q   <= 1'b0;
+      gate_count <= '0;
+      gate_pipe  <= '0;
+      inj_en     <= 1'b0;
+    end else begin
+      enable_q   <= enable;
+      gate_count <= (enable && !gate_now) ? gate_count + 8'd1 : '0;
+      gate_pipe  <= {gate_pipe[1:0], gate_now};
+      inj_en     <= enable && !gate_now;
+    end
+  end
+
+  // Next trim position
+
+  typedef struct packed {
+    logic [7:0] trim;
+    logic       flip;
+    logic [1:0] shift;
+  } trim_move;
+
+  // A decision that pushes into an end means the edge of this polarity lies
+  // beyond it, so the polarity flips and we step away with big steps. Only
+  // the push flips it, so an edge just inside an end keeps its polarity.
+  // Steps shrink from 16 to 4 to 1 fine codes at each reversal, and a fine
+  // overflow moves one coarse step (62.5 ps) and 42 fine steps (63 ps) back.
+  function automatic trim_move next_move(input logic       decision,
+                                         input logic [7:0] position,
+                                         input logic       sign,
+                                         input logic [1:0] current_shift,
+                                         input logic       after_step,
+                                         input logic       last_decision);
+    logic       decrease;
+    logic       into_end;
+    logic       down;
+    logic [1:0] shift;
+    logic [6:0] step;
+    logic [6:0] sum;
+    logic [6:0] difference;
+    logic [1:0] coarse_bits;
+    logic [5:0] fine_bits;
+    trim_move   result;
+
+    decrease = decision ^ sign;
+    into_end = decrease ? position == 8'h00 : position == 8'hff;
+    down     = decrease ^ into_end;
+
+    if (into_end) begin
+      shift = StepFast;
+    end else if (after_step && decision != last_decision && current_shift != 2'd0) begin
+      shift = current_shift - 2'd1;
+    end else begin
+      shift = current_shift;
+    end
+
+    step        = 7'd1 << {shift, 1'b0};
+    coarse_bits = position[7:6];
+    fine_bits   = position[5:0];
+    sum         = {1'b0, fine_bits} + step;
+    difference  = {1'b0, fine_bits} - step;
+
+    if (!down) begin
+      if (sum <= 7'd63) begin
+        fine_bits = sum[5:0];
+      end else if (coarse_bits == 2'd3) begin
+        fine_bits = 6'd63;
+      end else begin
+        coarse_bits = coarse_bits + 2'd1;
+        fine_bits   = 6'(sum - 7'd42);
+      end
+    end else begin
+      if (!difference[6]) begin
+        fine_bits = difference[5:0];
+      end else if (coarse_bits == 2'd0) begin
+        fine_bits = 6'd0;
+      end else begin
+        coarse_bits = coarse_bits - 2'd1;
+        fine_bits   = 6'(difference + 7'd42);
+      end
+    end
+
+    result.trim  = {coarse_bits, fine_bits};
+    result.flip  = into_end;
+    result.shift = shift;
+    next_move    = result;
+  endfunction
+
+  // Both outcomes are computed ahead and early only selects one, because the
+  // detector decides late in the reference cycle.
+  trim_move move_if_low;
+  trim_move move_if_high;
+  trim_move move;
+  logic     gated;
+  logic     act;
+
+  assign move_if_low  = next_move(1'b0, trim, polarity, step_shift, started, last_early);
+  assign move_if_high = next_move(1'b1, trim, polarity, step_shift, started, last_early);
+  assign move         = early ? move_if_high : move_if_low;
+
+  // gate_now removes the pulse of the next edge, so the sample of the edge
+  // after that has drifted for two cycles and its decision arrives now.
+  assign gated = gate_pipe[2];
+  assign act   = enable && enable_q && !gated && !moved;
+
+  // Alignment loop
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trim       <= '0;
+      polarity   <= 1'b0;
+      step_shift <= StepFast;
+      last_early <= 1'b0;
+      started    <= 1'b0;
+      moved      <= 1'b0;
+    end else if (enable && !enable_q) begin
+      trim       <= trim_start;
+      polarity   <= 1'b0;
+      step_shift <= StepFast;
+      started    <= 1'b0;
+      moved      <= 1'b1;
+    end else begin
+      // Every action moves the trim, so the next decision is skipped.
+      moved <= act;
+      if (act) begin
+        trim       <= move.trim;
+        step_shift <= move.shift;
+        polarity   <= polarity ^ move.flip;
+        started    <= !move.flip;
+        last_early <= early;
+      end
+    end
+  end
+
+  // Gated decisions
+
+  // Gated samples only mean something once the trim dithers on an edge, so
+  // they are dropped while the alignment still takes big steps.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      fast_toggle <= 1'b0;
+      slow_toggle <= 1'b0;
+    end else if (enable && enable_q && gated && step_shift == 2'd0) begin
+      if (early ^ polarity) fast_toggle <= !fast_toggle;
+      else                  slow_toggle <= !slow_toggle;
+    end
+  end
+
+endmodule

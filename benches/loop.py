@@ -206,7 +206,7 @@ def column(table, part):
 
 def fit(corner, folder, coarse, fine, f_zero):
     """Pull, lock phase, pulse width and divider figures from transistor runs at the zero code."""
-    spice.run(fit_deck(corner, coarse, fine, FIT_DELAY, FIT_DELAY + 2e-9, "fit_pre"), folder, "fit_pre")
+    spice.run(fit_deck(corner, coarse, fine, FIT_DELAY, FIT_DELAY + T_REF + 2e-9, "fit_pre"), folder, "fit_pre")
     pre = spice.read_table(folder / "fit_pre.txt")
     shift, _ = lock_delay(pre, corner.vdd, 0.125, f_zero)
     stop = FIT_DELAY + shift + FIT_PULSES * T_REF + 1e-9

@@ -15,7 +15,7 @@ SETTLE = 2
 # full fine sweeps at coarse 0 and 3, and both fine ends at coarse 1 and 2
 CODES = list(range(64)) + [64, 127, 128, 191] + list(range(192, 256))
 COMMON = 1.35
-SPLIT = 2e-3
+DIFFERENTIAL = 2e-3
 FIRST_EDGE = 1e-9
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
@@ -113,7 +113,7 @@ def deck(corner, sequence, signs):
               f"Vref ref_source 0 PULSE(0 {vdd} {FIRST_EDGE} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})",
               "Rref ref_source ref_in 50", ""]
 
-    lines.append("* code bits from the logic's buffers, stepped a code a cycle")
+    lines.append("* code bits from the logic's buffers, a new code every cycle while ref_buf is low")
     for bit in range(8):
         levels = [vdd * ((code >> bit) & 1) for code in sequence]
         lines.append(f"Vcode{bit} code{bit} 0 PWL({stepped(levels, change)})")
@@ -122,7 +122,7 @@ def deck(corner, sequence, signs):
     lines.append("")
 
     lines.append("* divided clock held a few mV either side of its crossing, sign flipped every cycle")
-    half = SPLIT / 2
+    half = DIFFERENTIAL / 2
     lines.append(f"Vdiv_p div_p_source 0 PWL({stepped([COMMON + half * sign for sign in signs], change)})")
     lines.append(f"Vdiv_n div_n_source 0 PWL({stepped([COMMON - half * sign for sign in signs], change)})")
     lines += ["* CML output resistance and the wire to the detector",
@@ -136,7 +136,7 @@ def deck(corner, sequence, signs):
               "Cinj inj_pulse 0 20f", "Cref ref_buf 0 15f", "Cearly early 0 3f", ""]
 
     stop = FIRST_EDGE + cycles * PERIOD
-    lines += [".control", "set num_threads=1", "option trtol=1",
+    lines += [".save v(ref_buf) v(samp_clk) v(early)", ".control", "set num_threads=1", "option trtol=1",
               f"tran 10p {stop * 1e9:.3f}n 0 20p",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata trim.txt v(ref_buf) v(samp_clk) v(early)",

@@ -4,15 +4,16 @@
 
 .subckt tvn_core tank_p tank_n vdd vss vbn_core
 
-* NMOS pair: loop gain about 3 at 1.25 mA each, L doubled for flicker noise
+* NMOS pair: L doubled for flicker noise
 XMn_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8 W=40 L=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XMn_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8 W=40 L=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* PMOS pair: sized with the NMOS pair to centre the common mode near vdd/2
+* PMOS pair: low-threshold devices, because the standard PMOS needs so much gate drive that the
+* common mode falls and pushes the tail into triode
 XMp_p tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt W=120 L=0.35 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
 XMp_n tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=120 L=0.35 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
 
-* tail: 100 x 25 uA, 2.5 mA at tt
+* tail: 100 x 25 uA, 2.5 mA at tt when at rest
 * The tail gate is filtered from vbn_core. The tail's ripple reaches the gate through Cgd, and
 * without the resistor it is rectified by the bias diode and shifts the current for nanoseconds.
 XRtail_filter vbn_core tail_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=5

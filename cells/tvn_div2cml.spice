@@ -1,6 +1,7 @@
 * CML divide-by-2 on the tank, with a CMOS copy for the TSPC chain and retimer
 * Junction areas and perimeters: 0.29 um diffusion beyond the gate, inner diffusions shared between fingers.
-* Finger widths avoid 1.4 to 1.8 um and 2.7 to 3.5 um at L=0.15, where the kit's nfet bins stop a cold run.
+* The pairs use W=5 and W=8 because nfets of about 5.5 to 7 um at L=0.15 with two or more fingers
+* fall in kit bins that stop a run at ff_cold.
 
 .subckt tvn_div2cml_latch d db q qb ck ckb vdd vss vbn_cml
 XMtail tail vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=28 L=0.5 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 ; tail: 14 x 25 uA

@@ -6,7 +6,7 @@
 
 * The two halves are mirror images, so each tank side sees the same drain and source capacitance.
 * each half: sets the lock range with the pulse width
-XM1 tank_p inj_pulse tank_n vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XM2 tank_n inj_pulse tank_p vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XM1 tank_p inj_pulse tank_n vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XM2 tank_n inj_pulse tank_p vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
 .ends tvn_inj

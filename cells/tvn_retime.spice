@@ -1,7 +1,7 @@
 * Reference retimer, divider phase capture and TSPC sync reset
 * Junction areas and perimeters: 0.29 um diffusion beyond the gate, inner diffusions shared between fingers.
 
-* positive-edge TSPC flip-flop, q = d; it is clocked by div2 only, so its dynamic nodes refresh every cycle
+* positive-edge TSPC flip-flop (q = d), clocked by div2 alone, so its dynamic nodes refresh every cycle
 .subckt tvn_retime_tspc d clk q vdd vss
 XMp1 stack1 d vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; input latch
 XMp2 x clk stack1 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; input latch
@@ -16,7 +16,7 @@ XMqn q z vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58
 XMqp q z vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; buffer: fans out to five flip-flop clocks
 .ends tvn_retime_tspc
 
-* static latch with inverted output, transparent while clk is low; clkb is clk inverted
+* static latch with inverted output, transparent while clk is low (clkb is clk inverted)
 .subckt tvn_retime_latch d qb clk clkb vdd vss
 XMpassn l clkb d vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; pass gate
 XMpassp l clk d vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate
@@ -71,6 +71,9 @@ Xhold8 div8 held8b div4b div4 vdd vss tvn_retime_latch
 Xhold16 div16 held16b div8b div8 vdd vss tvn_retime_latch
 
 * phase capture, stable for the whole reference cycle
+* The chain counts down, so phase[2:0] falls by one, modulo 8, for each div2 rising edge between
+* the div2 edges behind two captures. held16 keeps its old value through a reset, because div8
+* stays low, so the capture made while rst is high is not a count.
 * We delay the capture clock by two inverters. At ss_hot and 4.7 GHz the ripple to div16 outlasts
 * a div2 cycle, and the delay lets held16 settle before the capture while held4 still holds.
 XMcapbn captureb ref_ret vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; capture delay

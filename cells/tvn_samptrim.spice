@@ -1,19 +1,19 @@
-* Sample-edge trim: four inverters from ref_buf to samp_clk, with switched MIM loads on three nodes
+* Sample-edge trim: four inverters from ref_buf to samp_clk, with switched capacitors on two nodes
 
 * Junctions: nf fingers of W/nf share nf+1 diffusion strips 0.29 um long, so
 * ad = as = 0.145*W*(nf+1)/nf and pd = ps = (nf+1)*(W/nf + 0.29).
 
 .subckt tvn_samptrim vdd vss ref_buf trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 samp_clk
 
-* Every switched MIM has a tie from its switch node back to the delay node, on while its bit is 0,
-* so an idle MIM's plates move together and its switch junction never forward-biases. Each switch
+* Every switched capacitor has a tie from its switch node back to the delay node, on while its bit
+* is 0, so an idle capacitor's plates move together and no junction forward-biases. Each switch
 * and tie goes to the rail that its node rests at while ref_buf is low, so a code that changes while
 * ref_buf is low moves no charge and puts no glitch on samp_clk. A code that changes while ref_buf
 * is high can make a false samp_clk edge.
 
-* input stage: its pull-down sets the fine step, 1.5 ps a unit at tt
-X1n fine ref_buf vss vss sky130_fd_pr__nfet_01v8 W=2.4 L=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-X1p fine ref_buf vdd vdd sky130_fd_pr__pfet_01v8 W=4.8 L=0.15 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+* input stage: its pull-down sets the fine step, 1.35 ps a unit at ff_cold
+X1n fine ref_buf vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=0.15 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+X1p fine ref_buf vdd vdd sky130_fd_pr__pfet_01v8 W=3.4 L=0.15 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 * wire estimate: the fine bank spreads over about 60 um
 Cwire_fine fine vss 3f
 
@@ -37,111 +37,58 @@ XI7n trim7_b trim7 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 
 XI7p trim7_b trim7 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * fine bank, trim5..trim0
-* Every bit is made of identical 1x1 um units, because the kit's MIM edge allowance would make
-* single small caps relatively larger and upset the binary ratio at the major carries.
-* Switches and ties scale with the bit in one finger each, so that their junctions scale too,
-* because a fixed junction per bit shows up as a large step at the carries.
-* bit 0: 1 unit, switch 1 um (about 8 ps RC), tie 0.42 um
-XU0_0 fine u0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XS0 u0 trim0_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The units are PMOS gate capacitors with their well, source and drain on the switch node. A 1x1 um
+* MIM unit was tried first, but its edge allowance moves it by +30/-25% at the cap corners, which
+* made the fine span 3.4 times larger at ss_hot than at ff_cold. With gate capacitors it is 1.8 times.
+* Capacitors, switches and ties are scaled by width in one finger, so that their junctions scale
+* with the bit, because a fixed junction per bit shows up as a large step at the carries. Multi-finger
+* switches of 1.2 um fingers stopped the simulation at ff_cold (kit bin with negative vsat).
+* bit 0: 1 unit of 0.75x0.8 um, switch and tie scaled with it
+XC0 u0 fine u0 u0 sky130_fd_pr__pfet_01v8 W=0.75 L=0.8 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XS0 u0 trim0_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XK0 u0 trim0 fine vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bit 1: 2 units, switch 2 um (about 8 ps RC), tie 0.84 um
-XU1_0 fine u1 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU1_1 fine u1 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XS1 u1 trim1_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bit 1: 2 units of 0.75x0.8 um, switch and tie scaled with it
+XC1 u1 fine u1 u1 sky130_fd_pr__pfet_01v8 W=1.5 L=0.8 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XS1 u1 trim1_b vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XK1 u1 trim1 fine vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* bit 2: 4 units, switch 4 um (about 8 ps RC), tie 1.68 um
-XU2_0 fine u2 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU2_1 fine u2 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU2_2 fine u2 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU2_3 fine u2 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XS2 u2 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bit 2: 4 units of 0.75x0.8 um, switch and tie scaled with it
+XC2 u2 fine u2 u2 sky130_fd_pr__pfet_01v8 W=3 L=0.8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS2 u2 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XK2 u2 trim2 fine vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* bit 3: 8 units, switch 8 um (about 8 ps RC), tie 3.36 um
-XU3_0 fine u3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU3_1 fine u3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU3_2 fine u3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU3_3 fine u3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU3_4 fine u3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU3_5 fine u3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU3_6 fine u3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU3_7 fine u3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XS3 u3 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* bit 3: 8 units of 0.75x0.8 um, switch and tie scaled with it
+XC3 u3 fine u3 u3 sky130_fd_pr__pfet_01v8 W=6 L=0.8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XS3 u3 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 W=4.8 L=0.15 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 XK3 u3 trim3 fine vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-* bit 4: 16 units, switch 16 um (about 8 ps RC), tie 6.72 um
-XU4_0 fine u4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU4_1 fine u4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU4_2 fine u4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU4_3 fine u4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU4_4 fine u4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU4_5 fine u4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU4_6 fine u4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU4_7 fine u4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU4_8 fine u4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU4_9 fine u4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU4_10 fine u4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU4_11 fine u4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU4_12 fine u4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU4_13 fine u4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU4_14 fine u4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU4_15 fine u4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XS4 u4 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* bit 4: 16 units of 0.75x0.8 um, switch and tie scaled with it
+XC4 u4 fine u4 u4 sky130_fd_pr__pfet_01v8 W=12 L=0.8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XS4 u4 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 W=9.6 L=0.15 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
 XK4 u4 trim4 fine vdd sky130_fd_pr__pfet_01v8 W=6.72 L=0.15 nf=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
-* bit 5: 32 units, switch 32 um (about 8 ps RC), tie 13.44 um
-XU5_0 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_1 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_2 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_3 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_4 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_5 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_6 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_7 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_8 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_9 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_10 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_11 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_12 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_13 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_14 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_15 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_16 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_17 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_18 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_19 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_20 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_21 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_22 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_23 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_24 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_25 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_26 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_27 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_28 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_29 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_30 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XU5_31 fine u5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XS5 u5 trim5_b vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* bit 5: 32 units of 0.75x0.8 um, switch and tie scaled with it
+XC5 u5 fine u5 u5 sky130_fd_pr__pfet_01v8 W=24 L=0.8 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XS5 u5 trim5_b vdd vdd sky130_fd_pr__pfet_01v8 W=19.2 L=0.15 nf=1 ad=5.568 as=5.568 pd=38.98 ps=38.98
 XK5 u5 trim5 fine vdd sky130_fd_pr__pfet_01v8 W=13.44 L=0.15 nf=1 ad=3.898 as=3.898 pd=27.46 ps=27.46
 
-* coarse bit 6, on the rising edge of n2
+* coarse bank, trim7..trim6, on the rising edge of n2
 * stage: weak, so that a small MIM makes the step
 X2n n2 fine vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 X2p n2 fine vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* one coarse step: 3.7x3.7 um, sized for 68 ps at ff_cold
-XM6 n2 b6 sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7
-* switch: about 10 ps RC with the MIM, tie minimum size
+* Both coarse bits sit on n2, bit 7 as two copies of bit 6, because a second loaded node
+* made each bit's step depend on the other.
+* bit 6: 1 MIM of 3.6x3.6 um, one coarse step each
+XM6_0 n2 b6 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+* switch: about 10 ps RC with its MIMs, tie minimum size
 XS6 b6 trim6 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
 XK6 b6 trim6_b n2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bit 7: 2 MIMs of 3.6x3.6 um, one coarse step each
+XM7_0 n2 b7 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+XM7_1 n2 b7 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+* switch: about 10 ps RC with its MIMs, tie minimum size
+XS7 b7 trim7 vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45
+XK7 b7 trim7_b n2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* coarse bit 7, on the falling edge of n3
-* stage: same as bit 6
+* restoring stage: sharpens the slow n2 edge for the output stage
 X3n n3 n2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 X3p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* two coarse steps: 6.5x6.5 um
-XM7 n3 b7 sky130_fd_pr__cap_mim_m3_1 W=6.5 L=6.5
-* switch: PMOS, since n3 rests high, with the RC of bit 6, tie minimum size
-XS7 b7 trim7_b vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=8 ad=2.61 as=2.61 pd=20.61 ps=20.61
-XK7 b7 trim7 n3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output stage: drives the StrongARM clock gates and wire, about 15 fF
 X4n samp_clk n3 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

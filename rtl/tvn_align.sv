@@ -2,7 +2,9 @@
 // the detector, runs the pulse gate and moves the sample trim towards a
 // divided edge, acting on every second decision because a trim change needs
 // two cycles to show in a decision. The decision that follows each removed
-// pulse is not used for alignment but sent on as a fast or slow toggle.
+// pulse is not used for alignment. It is compared with the decision of the
+// sample just before it, taken at the same trim, and where the two differ the
+// drift crossed the sample point and is sent on as a fast or slow toggle.
 
 module tvn_align (
   input  logic       clk,
@@ -29,6 +31,8 @@ module tvn_align (
   logic       last_early;
   logic       started;
   logic       moved;
+  logic       reference_early;
+  logic       gate_parity;
 
   // Pulse gate
 
@@ -139,9 +143,11 @@ module tvn_align (
   assign move         = early ? move_if_high : move_if_low;
 
   // gate_now removes the pulse of the next edge, so the sample of the edge
-  // after that has drifted for two cycles and its decision arrives now.
+  // after that has drifted for two cycles and its decision arrives now. The
+  // trim holds still on the edge after gate_now, so that sample and the one
+  // before it are taken at the same trim.
   assign gated = gate_pipe[2];
-  assign act   = enable && enable_q && !gated && !moved;
+  assign act   = enable && enable_q && !gated && !moved && !gate_pipe[0] && !(gate_pipe[1] && gate_parity);
 
   // Alignment loop
 
@@ -175,14 +181,22 @@ module tvn_align (
   // Gated decisions
 
   // Gated samples only mean something once the trim dithers on an edge, so
-  // they are dropped while the alignment still takes big steps.
+  // they are dropped while the alignment still takes big steps. Comparing
+  // with the sample before removes the bias of the dither, whose phase is
+  // locked to the gate period.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      fast_toggle <= 1'b0;
-      slow_toggle <= 1'b0;
-    end else if (enable && enable_q && gated && step_shift == 2'd0) begin
-      if (early ^ polarity) fast_toggle <= !fast_toggle;
-      else                  slow_toggle <= !slow_toggle;
+      reference_early <= 1'b0;
+      gate_parity     <= 1'b0;
+      fast_toggle     <= 1'b0;
+      slow_toggle     <= 1'b0;
+    end else begin
+      if (gate_pipe[1]) reference_early <= early;
+      if (gated) gate_parity <= !gate_parity;
+      if (enable && enable_q && gated && step_shift == 2'd0 && early != reference_early) begin
+        if (early ^ polarity) fast_toggle <= !fast_toggle;
+        else                  slow_toggle <= !slow_toggle;
+      end
     end
   end
 

@@ -5,6 +5,8 @@ import subprocess
 import numpy as np
 import pytest
 
+from turvane import spice
+
 from turvane import measure
 from turvane.spice import ROOT, read_table, run
 
@@ -84,5 +86,5 @@ def test_smoke_deck_with_verilator(tmp_path):
 # We test a missing library with the Verilator model only, because a missing
 # Icarus file hung ngspice in 17 of 40 runs here.
 def test_a_missing_library_is_caught(tmp_path):
-    with pytest.raises(AssertionError, match="failed to load"):
+    with pytest.raises(spice.SimulationError, match="failed to load"):
         check_smoke(tmp_path, DECK.read_text())

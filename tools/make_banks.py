@@ -2,7 +2,6 @@
 """Write the coarse and fine capacitor banks, cells/tvn_bank_coarse.spice and cells/tvn_bank_fine.spice."""
 
 import argparse
-import math
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,10 +57,6 @@ def bank(block, prefix, bits, units_of, tap):
         "",
         f".subckt {block} tp tn {ports} vdd vss",
         "",
-        "* A bit's units are simulated as one MIM pair and one switch of their summed size, which is the",
-        "* drawn bit's parallel units after merging. One unit's switch is 16 um in 2 fingers, for Q above 40",
-        "* at ss_hot with the off capacitance near 2.9 fF.",
-        "",
         "* code inverters",
     ]
     for bit in reversed(range(bits)):
@@ -70,14 +65,9 @@ def bank(block, prefix, bits, units_of, tap):
         count = units_of(bit)
         group = f"{prefix}{bit}"
         length = BIAS_LENGTH / count
-        lines += ["", f"* bit {bit}: {count} unit{'s' if count > 1 else ''} (20 fF MIMs in series, 7.0 fF differential step each)"]
-        side = MIM_SIDE * math.sqrt(count)
-        lines += [
-            f"XC{group}_p tp {group}_plate_p sky130_fd_pr__cap_mim_m3_1 W={side:.4g} L={side:.4g}",
-            f"XC{group}_n tn {group}_plate_n sky130_fd_pr__cap_mim_m3_1 W={side:.4g} L={side:.4g}",
-            nfet(f"XM{group}_switch", f"{group}_plate_p", group, f"{group}_plate_n", SWITCH_WIDTH * count, 0.15,
-                 SWITCH_FINGERS * count),
-        ]
+        lines += ["", f"* bit {bit}: {count} unit{'s' if count > 1 else ''}"]
+        for unit in range(count):
+            lines.append(f"X{group}_u{unit} tp tn {group} {group}_plate_p {group}_plate_n vss {block}_unit")
         lines += [
             f"* plate bias, {count} unit{'s' if count > 1 else ''} in parallel",
             f"XR{group}_bias_p {group}_plate_p {group}_b vss sky130_fd_pr__res_xhigh_po_0p35 l={length:.4g}",
@@ -92,6 +82,15 @@ def bank(block, prefix, bits, units_of, tap):
         "Cwire_tp tp vss 5f",
         "Cwire_tn tn vss 5f",
         f".ends {block}",
+        "",
+        "* One unit: 7.0 fF differential step, Q about 94 when on at tt and 49 at ss_hot",
+        f".subckt {block}_unit tp tn on plate_p plate_n vss",
+        "* 20 fF each, two in series",
+        f"XCp tp plate_p sky130_fd_pr__cap_mim_m3_1 W={MIM_SIDE} L={MIM_SIDE}",
+        f"XCn tn plate_n sky130_fd_pr__cap_mim_m3_1 W={MIM_SIDE} L={MIM_SIDE}",
+        "* switch: Q above 40 at ss_hot, small enough to keep the off capacitance near 2.9 fF",
+        nfet("XMswitch", "plate_p", "on", "plate_n", SWITCH_WIDTH, 0.15, SWITCH_FINGERS),
+        f".ends {block}_unit",
         "",
         "* Inverted code bit for the plate bias",
         f".subckt {block}_inv in out vdd vss",

@@ -37,6 +37,9 @@ Rinj_hold inj_hold inj_pulse 1k
 * code bits
 {sources}
 
+* KLU finds the operating point at ff_cold where Sparse's gmin and source stepping both fail
+.option klu
+
 * kick
 * A current pulse rather than .ic, because .ic on the tank would also force its common mode, which
 * the core sets only at run time. About 3 pC leaves the tank near its final swing.

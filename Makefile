@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build logic logic-test test pytest loop osc inj trim signoff clean
+.PHONY: build logic logic-test model-test test pytest loop osc inj trim signoff clean
 
 build: logic
 
@@ -13,7 +13,10 @@ logic:
 logic-test:
 	$(MAKE) -C rtl lint tb reset
 
-test: pytest logic-test
+model-test:
+	$(MAKE) -C model run
+
+test: pytest logic-test model-test
 
 pytest:
 	$(PYTHON) -m pytest -q tests

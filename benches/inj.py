@@ -20,13 +20,15 @@ CYCLES = 26
 WINDOW = 20
 MAX_PPM = 10.0
 SEARCH_LIMIT = 32e6
-SEARCH_RUNS = 5
+SEARCH_RUNS = 4
 
 # free-running run
 FREE_SETTLE = 5e-9
 FREE_STOP = 25e-9
 
-STEP = 5e-12
+# 25 steps a tank cycle keeps a corner near ten minutes. Every run uses the same step, so the
+# trapezoidal rule's small frequency shift is common to the free-running and the lock runs.
+STEP = 10e-12
 KICK = 30e-3
 REF_START = 1e-9
 
@@ -215,13 +217,12 @@ def search(corner, folder, free):
     return searches["low"].locked, searches["high"].locked, pulses
 
 
-def main():
-    corner = spice.Corner()
-    folder = corner.folder / "inj"
-    free = free_running(corner, folder)
-    low, high, pulses = search(corner, folder, free)
+def figures(free, low, high, pulses):
+    """The printed figures from the free-running frequency, both lock offsets (Hz) and the runs' pulse figures (s)."""
+    if not pulses:
+        raise LockError("no run gave pulse figures")
     widths, delays = zip(*pulses)
-    figures = {
+    return {
         "free_ghz": free / 1e9,
         "lock_low_mhz": low / 1e6,
         "lock_high_mhz": high / 1e6,
@@ -229,7 +230,14 @@ def main():
         "pulse_ps": float(np.mean(widths)) * 1e12,
         "pulse_delay_ps": float(np.mean(delays)) * 1e12,
     }
-    for name, value in figures.items():
+
+
+def main():
+    corner = spice.Corner()
+    folder = corner.folder / "inj"
+    free = free_running(corner, folder)
+    low, high, pulses = search(corner, folder, free)
+    for name, value in figures(free, low, high, pulses).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -89,16 +89,15 @@ def logic(coarse, fine, trim, phase_nodes):
     ]
 
 
-def fixed_codes(coarse, fine):
-    lines = [f"Vcode_{name}{bit} a_{name}{bit} vss {{vdd*{level}}}"
-             for name, value in (("coarse", coarse), ("fine", fine))
-             for bit, level in zip(range(WIDTHS[name] - 1, -1, -1), bits(name, value))]
-    return lines + [f"Vcode_trim{bit} a_trim{bit} vss 0" for bit in range(8)]
+def fixed_codes(coarse, fine, trim):
+    return [f"Vcode_{name}{bit} a_{name}{bit} vss {{vdd*{level}}}"
+            for name, value in (("coarse", coarse), ("fine", fine), ("trim", trim))
+            for bit, level in zip(range(WIDTHS[name] - 1, -1, -1), bits(name, value))]
 
 
 def fit_deck(corner, coarse, fine, delay, stop, name):
-    """Transistor oscillator, injection, reference path and dividers, codes fixed, every pulse on."""
-    return "\n".join(header(f"Turvane injection fit at {corner.name}", corner) + reference(delay) + fixed_codes(coarse, fine) + [
+    """Transistor oscillator, injection, reference path and dividers, codes fixed, trim at its top, every pulse on."""
+    return "\n".join(header(f"Turvane injection fit at {corner.name}", corner) + reference(delay) + fixed_codes(coarse, fine, 255) + [
         "Vinj_en inj_en vss {vdd}",
         "Xbias vdd vss vbn_core vbn_cml vbp tvn_bias",
         "Xrefbuf vdd vss ref_in inj_en inj_pulse ref_buf tvn_refbuf",
@@ -115,8 +114,8 @@ def fit_deck(corner, coarse, fine, delay, stop, name):
         "* first tspc stage and retimer on div2",
         "Cwire_div2 div2 vss 8f",
         ".ic v(tank_p)={vdd/2+0.05} v(tank_n)={vdd/2-0.05}",
-    ] + control(name, stop, ["ref_src", "inj_pulse", "tank_p", "tank_n", "div2_p", "div2_n"],
-                ["v(ref_src)", "v(inj_pulse)", "v(tank_p)-v(tank_n)", "v(div2_p)", "v(div2_n)"]))
+    ] + control(name, stop, ["ref_src", "inj_pulse", "tank_p", "tank_n", "div2_p", "div2_n", "samp_clk"],
+                ["v(ref_src)", "v(inj_pulse)", "v(tank_p)-v(tank_n)", "v(div2_p)", "v(div2_n)", "v(samp_clk)"]))
 
 
 def settle_deck(corner, coarse, fine, trim, fit, theta_start, theta_lock, stop, name):
@@ -185,9 +184,23 @@ def zero_code(corner, folder):
     return coarse, fine, found[(coarse, fine)], float(slope), float(coarse_slope)
 
 
-def lock_delay(table, vdd, wanted, frequency):
-    """Reference delay that puts the first pulse at tank phase wanted (cycles modulo a half), and the pulse centre."""
+def enabled_from(folder, name):
+    """Time at which the logic first raises inj_en, from the run's change dump."""
+    times, values = vcd.bus(vcd.read((folder / f"{name}.vcd").read_text()), ["inj_en"])
+    rises = [time for time, value in zip(times, values) if value == 1]
+    if not rises:
+        raise spice.SimulationError(f"the logic never enabled injection in run {name}")
+    return rises[0]
+
+
+def lock_delay(table, vdd, wanted, frequency, after=0.0):
+    """Reference delay that puts the first pulse after a time at tank phase wanted (cycles modulo a half), and its centre.
+
+    The pulse gate's flop has no reset, so a pulse can come on the first reference edge before the logic enables it."""
     centres, _ = injection.pulses(table["time"], table[column(table, "inj_pulse")], vdd)
+    centres = centres[centres > after]
+    if centres.size == 0:
+        raise spice.SimulationError("no enabled pulse in the run")
     zero = measure.crossings(table["time"], table[column(table, "tank_p")], 0.0, "both")
     before = zero[zero < centres[0] - 20e-12]
     if before.size < 8:
@@ -225,7 +238,14 @@ def fit(corner, folder, coarse, fine, f_zero):
     window = t > centres[-3]
     swing = table["v(div2_p)"][window] - table["v(div2_n)"][window]
     ref_edges = measure.crossings(t, table["v(ref_src)"], corner.vdd / 2, "rise")
+    samples = measure.crossings(t, table["v(samp_clk)"], corner.vdd / 2, "rise")
+    # each pulse against the sample edge of the same reference edge, which may come after it
+    own_edges = np.array([ref_edges[ref_edges < centre][-1] for centre in centres])
+    margin = centres - measure.nearest_after(samples, own_edges)
+    if np.any(np.isnan(margin)):
+        raise measure.MeasureError("a reference edge has no sample edge after it")
     return {
+        "sample_margin": float(min(margin)),
         "f_zero": f_zero, "alpha": alpha, "lock_phase": settled, "width": float(np.median(widths)),
         "pulse_delay": float(np.median([centre - ref_edges[ref_edges < centre][-1] for centre in centres])),
         "div2_delay": delay, "div2_cm": float(np.mean(table["v(div2_p)"][window] + table["v(div2_n)"][window]) / 2),
@@ -237,11 +257,19 @@ def settle(corner, folder, fit_figures, coarse, fine, trim):
     """Fitted-oscillator run from a 90 degree phase error; lock figures from the fitted phase."""
     spice.run(settle_deck(corner, coarse, fine, trim, fit_figures, 0.0, 0.0, SETTLE_PRE, "settle_pre"), folder, "settle_pre")
     pre = spice.read_table(folder / "settle_pre.txt")
+    enabled = enabled_from(folder, "settle_pre")
     centres, _ = injection.pulses(pre["time"], pre[column(pre, "inj_pulse")], corner.vdd)
-    before = pre["time"] < centres[0] - 60e-12
-    theta_first = float(pre[column(pre, "theta")][before][-1])
+    centres = centres[centres > enabled]
     theta_lock = float(injection.wrap(fit_figures["lock_phase"] - TARGET * centres[0]))
-    theta_start = theta_lock + 0.25 - theta_first
+
+    # A pulse before the logic enables injection pulls the phase too, so the start is found in two passes.
+    theta_start = 0.0
+    for attempt in range(2):
+        spice.run(settle_deck(corner, coarse, fine, trim, fit_figures, theta_start, theta_lock, centres[0], "settle_pre"),
+                  folder, "settle_pre")
+        pre = spice.read_table(folder / "settle_pre.txt")
+        theta_first = float(np.interp(centres[0] - 60e-12, pre["time"], pre[column(pre, "theta")]))
+        theta_start += float(injection.wrap(theta_lock + 0.25 - theta_first))
     spice.run(settle_deck(corner, coarse, fine, trim, fit_figures, theta_start, theta_lock, SETTLE_STOP, "settle"), folder, "settle")
     table = spice.read_table(folder / "settle.txt")
     t = table["time"]
@@ -255,16 +283,17 @@ def settle(corner, folder, fit_figures, coarse, fine, trim):
     _, trim_values = vcd.bus(changes, [f"trim{bit}" for bit in range(7, -1, -1)], at_least=3e-9)
     ref_edges = ref_edges[ref_edges > centres[0]]
     last, settled = lock.settling(ref_edges, out_edges, fine_times)
-    return {"last": last, "settled": settled, "first_pulse": centres[0], "start_error": start_error,
+    return {"last": last, "settled": settled, "first_pulse": centres[0], "enabled": enabled, "start_error": start_error,
             "coarse": coarse_values[-1], "fine": fine_values[-1], "trim": trim_values[-1], "end": t[-1]}
 
 
-def transistor(corner, folder, coarse, fine, trim, fit_figures, first_pulse):
-    """The whole transistor deck, started at the given codes with the first pulse at the lock phase."""
-    pre_stop = first_pulse + 10e-9
+def transistor(corner, folder, coarse, fine, trim, fit_figures, enabled):
+    """The whole transistor deck, started at the given codes with the first enabled pulse at the lock phase."""
+    pre_stop = enabled + 5 * T_REF
     spice.run(transistor_deck(corner, coarse, fine, trim, REF_DELAY, pre_stop, "transistor_pre"), folder, "transistor_pre")
     pre = spice.read_table(folder / "transistor_pre.txt")
-    shift, first = lock_delay(pre, corner.vdd, fit_figures["lock_phase"], fit_figures["f_zero"])
+    shift, first = lock_delay(pre, corner.vdd, fit_figures["lock_phase"], fit_figures["f_zero"],
+                              enabled_from(folder, "transistor_pre"))
     stop = first + shift + TRANSISTOR_CYCLES * T_REF + 1e-9
     spice.run(transistor_deck(corner, coarse, fine, trim, REF_DELAY + shift, stop, "transistor"), folder, "transistor")
     table = spice.read_table(folder / "transistor.txt")
@@ -313,6 +342,7 @@ def main():
     print(f"pull_alpha = {fit_figures['alpha']:.4f}")
     print(f"pulse_width_ps = {fit_figures['width'] * 1e12:.2f}")
     print(f"lock_phase_deg = {fit_figures['lock_phase'] * 360:.2f}")
+    print(f"sample_margin_ps = {fit_figures['sample_margin'] * 1e12:.1f}")
 
     fine_start = fine_zero + START_OFFSET if fine_zero + START_OFFSET <= 63 else fine_zero - START_OFFSET
     trim_start = int(os.environ.get("TURVANE_LOOP_TRIM", "96"))
@@ -329,13 +359,14 @@ def main():
     print(f"coarse_final = {settling['coarse']}")
     print(f"fine_final = {settling['fine']}")
     print(f"trim_final = {settling['trim']}")
-    print(f"fine_from_zero = {settling['fine'] - fine_zero + FINE_PER_COARSE * (settling['coarse'] - coarse)}")
+    from_zero = settling['fine'] - fine_zero + FINE_PER_COARSE * (settling['coarse'] - coarse)
+    print(f"fine_from_zero = {from_zero}")
 
     # two fine codes slower than the settled code, so the free cycle drifts the phase later by a few ps
     offset = START_OFFSET if settling["fine"] + START_OFFSET <= 63 else -START_OFFSET
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     run = transistor(corner, folder, settling["coarse"], settling["fine"] + offset, settling["trim"], fit_figures,
-                     settling["first_pulse"])
+                     settling["enabled"])
     transistor_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     count_ok = all(count == RATIO for count in run["counts"])
     sign = correction_sign(run["check"], run["phase"], run["skipped"], 1 if offset > 0 else -1)
@@ -343,7 +374,7 @@ def main():
     print(f"transistor_count_max = {max(run['counts'])}")
     print(f"transistor_correction_sign = {sign}")
     print(f"transistor_phase_pp_ps = {(run['phase'].max() - run['phase'].min()) * 1e12:.3f}")
-    print(f"locked = {int(settle_ok and count_ok and sign == 1)}")
+    print(f"locked = {int(settle_ok and abs(from_zero) <= 1 and count_ok and sign == 1)}")
     print(f"transistor_cpu_s = {transistor_cpu:.1f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     print(f"wall_s = {time.time() - started:.1f}")

@@ -69,3 +69,50 @@ pending list (``signoff/pending``).
      - degrades CI
      - The loop bench starts in ACQUIRE two fine codes off with a 90 degree phase error.
      - loop bench, which prints its CPU seconds at every corner.
+
+Second review
+-------------
+
+A second reading of the plan and the specification, again without simulation, raised five more cases.
+Each is kept here with what was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - Case
+     - Failing case
+     - Status
+     - Covered by
+   * - R2-1
+     - After the sync request a logic cycle can be cut to 8 ns, so one window pair spans 255 reference
+       cycles and the loss-of-lock rule drops a good lock. Jitter or drift moving a read across a Gray
+       counter transition does the same later.
+     - Not built yet. The monitor must restart its count after the sync, and enter and leave lock on a
+       total within one count of 128 per window.
+     - Logic-bench case with a sync and with a read moved across a transition (pending, monitors).
+   * - R2-2
+     - With only one divided edge in reach near an end of the trim, warming moves the edge past the end,
+       and "trim at an end" then drops a good lock.
+     - Not built yet. In lock, a trim reaching an end moves by half a divide-by-2 period with a sign
+       flip and keeps lock. The trim range is held above 255 ps by the row trim_range.
+     - trim bench (range at every corner); lock-state case pending with the lock detector.
+   * - R2-3
+     - Starting two fine codes off, injection alone passes the lock rows even with tracking dead or
+       reversed.
+     - Fixed for one side on transistors: loop.locked also needs the fine code to end within one code
+       of the zero-error code, which the bench measures on the transistor oscillator. The model bench
+       runs both sides. The other side and the second divide-by-2 polarity on transistors are pending.
+     - loop bench (fine_from_zero), model bench (cases fine +2 and fine -2).
+   * - R2-4
+     - After a sync reset the TSPC chain ripples a rising edge through every stage, so clk_log rises
+       4 to 5 ns after the reset instead of 8 ns.
+     - Not built yet. The sync request is held low in this revision; the chain still clocks each stage
+       on the rising output of the one before, and is to be checked over every sync phase.
+     - Pending with the sync request.
+   * - R2-5
+     - If the detector samples after the next injection pulse, the pulse removes 80 to 90% of the drift
+       and tracking stalls.
+     - Handled: the reference buffer delays the pulse past the sample edge at the trim's top. The loop
+       bench measures the margin on transistors at every corner with the trim at all ones.
+     - loop bench (sample_margin_ps) and the row sample_before_pulse.

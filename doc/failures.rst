@@ -79,3 +79,34 @@ Retimer read a stale count at ss_hot
 At ss_hot and 4.7 GHz the ripple to div16 took 437 ps, longer than a 425 ps div2 cycle, so a latch on div2
 held an old div16 in 2 of 15 captures. Fix: div8 and div16 are latched on their own stage clocks, the
 TSPC falling output is faster (214 to 155 ps), and the capture clock is delayed by two inverters.
+
+Sample trim with varactors on the trim bits
+-------------------------------------------
+
+PMOS varactors with source and drain on the trim bits had an off capacitance about as large as the
+switched part, so the trim's own delay was 455 ps at tt. Fix: switched capacitors behind series switches.
+
+Floating trim switch nodes
+--------------------------
+
+A trim bit that turned off while its node was high forward-biased the switch junction, so the next edge
+came up to 11 ps late, and large code changes pushed charge onto the delay node and made a false sample
+edge. Fix: a tie from each switch node back to its delay node, with switch and tie on the rail that the
+node rests at while ref_buf is low. The logic now also moves the trim on the falling reference edge.
+
+Trim steps uneven and corner-sensitive
+--------------------------------------
+
+A fixed-size tie on every bit gave carry steps of about 3 LSB (fixed by scaling switches and ties with the
+bit). Fine units of 1 um square MIMs moved by +30/-25% at the cap corners, so the fine step ran from 1.36 ps
+at ff_cold to 4.9 ps at ss_hot (fixed with PMOS gate-capacitor units, a spread of 1.8). With both coarse
+bits on separate nodes each bit's step depended on the other (fixed by putting both on one node). At
+ff_cold the fine span of 57 ps fell short of the 80 to 94 ps coarse step, leaving gaps (fixed with a weaker
+input stage and rebalanced coarse capacitors; the bench now prints overlap_min_ps).
+
+Detector latch and offset
+-------------------------
+
+A hold latch on the StrongARM outputs coupled back and held early at one value with 3 mV in (fixed with
+output inverters and a NOR latch). An input pair of 4/0.15 um reached 27 mV offset in one of five
+mismatch seeds (6/0.3 um gives 11.6 mV at worst).

@@ -86,6 +86,8 @@ module tvn_logic #(
   tvn_sync u_acquire_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(acquire), .q(ref_acquire));
   tvn_sync u_gear_sync    (.clk(ref_clk), .rst_n(ref_rst_n), .d(track_gear), .q(ref_track_gear));
 
+  logic [7:0] align_trim;
+
   tvn_align u_align (
     .clk           (ref_clk),
     .rst_n         (ref_rst_n),
@@ -95,11 +97,19 @@ module tvn_logic #(
     .early,
     .acquire_period(9'(AcquirePeriod)),
     .track_period  (9'(TrackPeriod)),
-    .trim,
+    .trim          (align_trim),
     .inj_en,
     .fast_toggle,
     .slow_toggle
   );
+
+  // The trim reaches the sample delay on the falling reference edge, while
+  // ref_buf is low, because a change in the high phase can make a false
+  // sample edge. The next sample still sees it.
+  always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) trim <= '0;
+    else            trim <= align_trim;
+  end
 
   // Crossing back to clk_log
   //

@@ -116,3 +116,16 @@ def test_code_sources_follow_the_bus_order():
     assert nets == "coarse4 coarse3 coarse2 coarse1 coarse0"
     assert sources[0] == "Vcoarse4 coarse4 vss {vdd}"
     assert all(line.endswith(" 0") for line in sources[1:])
+
+
+def test_lock_range_is_the_smaller_side_in_either_order():
+    pulses = [(45e-12, 700e-12), (47e-12, 702e-12)]
+    one = inj.figures(4.0e9, 12e6, 17e6, pulses)
+    other = inj.figures(4.0e9, 17e6, 12e6, pulses)
+    assert one["lock_range_mhz"] == other["lock_range_mhz"] == pytest.approx(12.0)
+    assert (one["lock_low_mhz"], one["lock_high_mhz"]) == pytest.approx((12.0, 17.0))
+    assert one["pulse_ps"] == pytest.approx(46.0)
+    assert one["pulse_delay_ps"] == pytest.approx(701.0)
+    assert one["free_ghz"] == pytest.approx(4.0)
+    with pytest.raises(inj.LockError, match="no run"):
+        inj.figures(4.0e9, 1e6, 1e6, [])

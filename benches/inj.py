@@ -60,7 +60,7 @@ def lock_decision(ref_edges, tank_edges, ratio=RATIO, cycles=WINDOW, max_ppm=MAX
     inside = tank_edges[(tank_edges >= window[0]) & (tank_edges < window[-1])]
     ref_period = (window[-1] - window[0]) / cycles
     error_ppm = (ref_period / (ratio * measure.period(inside)) - 1) * 1e6
-    locked = bool(np.all(counts == ratio)) and abs(error_ppm) <= max_ppm
+    locked = bool(np.all(counts == ratio) and abs(error_ppm) <= max_ppm)
     return locked, float(error_ppm)
 
 

@@ -68,7 +68,9 @@ pending list (``signoff/pending``).
      - The transistor loop from CHECK takes 6.1 us, about 45 minutes a corner.
      - degrades CI
      - The loop bench starts in ACQUIRE two fine codes off with a 90 degree phase error.
-     - loop bench, which prints its CPU seconds at every corner.
+     - loop bench, which prints its CPU seconds at every corner. The whole transistor loop measured
+       about 4 s of CPU per simulated ns, so the bench uses the specification's two-run form (see the
+       design failures).
 
 Second review
 -------------

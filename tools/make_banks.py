@@ -67,8 +67,12 @@ def bank(block, prefix, bits, units_of, tap):
         length = BIAS_LENGTH / count
         lines += ["", f"* bit {bit}: {count} unit{'s' if count > 1 else ''}"]
         for unit in range(count):
-            lines.append(f"X{group}_u{unit} tp tn {group} {group}_plate_p {group}_plate_n vss {block}_unit")
+            lines.append(f"X{group}_u{unit} tp tn {group}_plate_p {group}_plate_n {block}_unit")
         lines += [
+            f"* the bit's {count} unit switch{'es' if count > 1 else ''} (16/0.15 in 2 fingers each) share their plates,",
+            "* so they are simulated as one device of the summed width",
+            nfet(f"XM{group}_switch", f"{group}_plate_p", group, f"{group}_plate_n", SWITCH_WIDTH * count, 0.15,
+                 SWITCH_FINGERS * count),
             f"* plate bias, {count} unit{'s' if count > 1 else ''} in parallel",
             f"XR{group}_bias_p {group}_plate_p {group}_b vss sky130_fd_pr__res_xhigh_po_0p35 l={length:.4g}",
             f"XR{group}_bias_n {group}_plate_n {group}_b vss sky130_fd_pr__res_xhigh_po_0p35 l={length:.4g}",
@@ -83,13 +87,12 @@ def bank(block, prefix, bits, units_of, tap):
         "Cwire_tn tn vss 5f",
         f".ends {block}",
         "",
-        "* One unit: 7.0 fF differential step, Q about 94 when on at tt and 49 at ss_hot",
-        f".subckt {block}_unit tp tn on plate_p plate_n vss",
+        "* One unit's capacitors: 7.0 fF differential step with its switch, Q about 94 when on at tt and 49",
+        "* at ss_hot; the switch (16/0.15, Q above 40 at ss_hot, off capacitance near 2.9 fF) sits in the bank",
+        f".subckt {block}_unit tp tn plate_p plate_n",
         "* 20 fF each, two in series",
         f"XCp tp plate_p sky130_fd_pr__cap_mim_m3_1 W={MIM_SIDE} L={MIM_SIDE}",
         f"XCn tn plate_n sky130_fd_pr__cap_mim_m3_1 W={MIM_SIDE} L={MIM_SIDE}",
-        "* switch: Q above 40 at ss_hot, small enough to keep the off capacitance near 2.9 fF",
-        nfet("XMswitch", "plate_p", "on", "plate_n", SWITCH_WIDTH, 0.15, SWITCH_FINGERS),
         f".ends {block}_unit",
         "",
         "* Inverted code bit for the plate bias",

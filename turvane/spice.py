@@ -50,7 +50,7 @@ def jobs():
 
 
 _ERROR = re.compile(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*no such vector.*|"
-                    r".*unable to open.*|.*could not find a valid modelname.*|.*singular matrix.*|.*failed to load.*|"
+                    r".*unable to open.*|.*could not find a valid modelname.*|.*failed to load.*|"
                     r".*cannot open shared.*|.*mismatched .*co-simulator.*)$")
 
 

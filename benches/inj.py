@@ -26,7 +26,7 @@ SEARCH_RUNS = 4
 FREE_SETTLE = 5e-9
 FREE_STOP = 25e-9
 
-# 25 steps a tank cycle keeps a corner near ten minutes. Every run uses the same step, so the
+# 25 steps a tank cycle, to keep a corner near a quarter of an hour. Every run uses the same step, so the
 # trapezoidal rule's small frequency shift is common to the free-running and the lock runs.
 STEP = 10e-12
 KICK = 30e-3
@@ -196,25 +196,38 @@ def free_running(corner, folder):
 
 
 def search(corner, folder, free):
-    """Largest locked offsets below and above free (Hz), and the pulse figures of every run."""
+    """Largest locked offsets below and above free (Hz), whether free itself locks, and the pulse figures of every run.
+
+    The bisection takes zero offset as locked, so a run at zero offset checks that; where it does not lock,
+    both offsets are 0, since no range around the free-running frequency locks."""
     sides = {"low": -1, "high": 1}
     searches = {side: Search(SEARCH_LIMIT, SEARCH_RUNS) for side in sides}
     pulses = []
+    zero_locked = None
     for step in range(SEARCH_RUNS):
         decks, offsets = {}, {}
+        if step == 0:
+            decks["zero"] = deck(corner, "zero", free / RATIO, True, REF_START + (CYCLES + 0.7) * RATIO / free)
         for side, sign in sides.items():
             offsets[side] = searches[side].next_offset()
             f_ref = (free + sign * offsets[side]) / RATIO
             stop = REF_START + (CYCLES + 0.7) / f_ref
             decks[f"{side}_{step}"] = deck(corner, f"{side}_{step}", f_ref, True, stop)
         spice.run_many(decks, folder)
+        if step == 0:
+            time, tank, ref_buf, pulse = waves(folder, "zero")
+            references = measure.crossings(time, ref_buf, corner.vdd / 2, "rise")
+            zero_locked, _ = lock_decision(references, measure.crossings(time, tank, 0.0, "rise"))
+            pulses.append(pulse_figures(time, ref_buf, pulse, corner.vdd))
         for side in sides:
             time, tank, ref_buf, pulse = waves(folder, f"{side}_{step}")
             references = measure.crossings(time, ref_buf, corner.vdd / 2, "rise")
             locked, _ = lock_decision(references, measure.crossings(time, tank, 0.0, "rise"))
             searches[side].record(offsets[side], locked)
             pulses.append(pulse_figures(time, ref_buf, pulse, corner.vdd))
-    return searches["low"].locked, searches["high"].locked, pulses
+    if not zero_locked:
+        return 0.0, 0.0, False, pulses
+    return searches["low"].locked, searches["high"].locked, True, pulses
 
 
 def figures(free, low, high, pulses):
@@ -236,7 +249,8 @@ def main():
     corner = spice.Corner()
     folder = corner.folder / "inj"
     free = free_running(corner, folder)
-    low, high, pulses = search(corner, folder, free)
+    low, high, zero_locked, pulses = search(corner, folder, free)
+    print(f"locked_at_free = {int(zero_locked)}")
     for name, value in figures(free, low, high, pulses).items():
         print(f"{name} = {value:.6g}")
 

@@ -33,7 +33,8 @@ STEP = 5e-12
 SETTLE_STEP = 20e-12
 FIT_DELAY = 10e-9
 FIT_PULSES = 9
-SETTLE_STOP = float(os.environ.get("TURVANE_SETTLE_STOP", "1.6e-6"))
+FIT_SPREAD = 0.02
+SETTLE_STOP = float(os.environ.get("TURVANE_SETTLE_STOP", "1.3e-6"))
 SETTLE_PRE = 120e-9
 TRANSISTOR_CYCLES = 12
 CHECK_CYCLES = 10
@@ -55,7 +56,11 @@ def bits(name, value):
 
 
 def reference(delay):
-    return [f"Vref ref_src vss PULSE(0 {{vdd}} {delay:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})",
+    """50 ohm source with 100 ps edges, rising at delay and every period after it.
+
+    It starts high, so the pulse gate's flop (which has no reset) samples the logic's reset state on the
+    first falling edge and no pulse comes before the logic enables injection."""
+    return [f"Vref ref_src vss PULSE({{vdd}} 0 {delay - T_REF / 2:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})",
             "Rref ref_src ref_in 50"]
 
 
@@ -217,6 +222,18 @@ def column(table, part):
     return found[0]
 
 
+def margin_of(table, centres, vdd):
+    """Smallest time from the sample edge to the pulse centre of the same reference edge (negative when the pulse leads)."""
+    t = table["time"]
+    ref_edges = measure.crossings(t, table["v(ref_src)"], vdd / 2, "rise")
+    samples = measure.crossings(t, table["v(samp_clk)"], vdd / 2, "rise")
+    own_edges = np.array([ref_edges[ref_edges < centre][-1] for centre in centres])
+    margin = centres - measure.nearest_after(samples, own_edges)
+    if np.any(np.isnan(margin)):
+        raise measure.MeasureError("a reference edge has no sample edge after it")
+    return float(np.min(margin))
+
+
 def fit(corner, folder, coarse, fine, f_zero):
     """Pull, lock phase, pulse width and divider figures from transistor runs at the zero code."""
     spice.run(fit_deck(corner, coarse, fine, FIT_DELAY, FIT_DELAY + T_REF + 2e-9, "fit_pre"), folder, "fit_pre")
@@ -230,6 +247,11 @@ def fit(corner, folder, coarse, fine, f_zero):
     zero = measure.crossings(t, table[column(table, "tank_p")], 0.0, "both")
     phases = injection.tank_phase(centres, zero)
     settled = float(np.angle(np.mean(np.exp(4j * np.pi * phases[-3:]))) / (4 * np.pi)) % 0.5
+    # locked when the last four pulses find the tank at one phase, within 0.02 cycles
+    spread = float(np.max(np.abs(injection.wrap(phases[-4:] - settled))))
+    if spread > FIT_SPREAD:
+        return {"locked": False, "spread": spread, "phases": phases, "sample_margin": margin_of(table, centres, corner.vdd),
+                "width": float(np.median(widths))}
     alpha = injection.pull_strength(phases - settled)
     rising = measure.crossings(t, table[column(table, "tank_p")], 0.0, "rise")
     div2 = measure.crossings(t, table["v(div2_p)"] - table["v(div2_n)"], 0.0, "both")
@@ -238,14 +260,8 @@ def fit(corner, folder, coarse, fine, f_zero):
     window = t > centres[-3]
     swing = table["v(div2_p)"][window] - table["v(div2_n)"][window]
     ref_edges = measure.crossings(t, table["v(ref_src)"], corner.vdd / 2, "rise")
-    samples = measure.crossings(t, table["v(samp_clk)"], corner.vdd / 2, "rise")
-    # each pulse against the sample edge of the same reference edge, which may come after it
-    own_edges = np.array([ref_edges[ref_edges < centre][-1] for centre in centres])
-    margin = centres - measure.nearest_after(samples, own_edges)
-    if np.any(np.isnan(margin)):
-        raise measure.MeasureError("a reference edge has no sample edge after it")
     return {
-        "sample_margin": float(min(margin)),
+        "locked": True, "spread": spread, "sample_margin": margin_of(table, centres, corner.vdd),
         "f_zero": f_zero, "alpha": alpha, "lock_phase": settled, "width": float(np.median(widths)),
         "pulse_delay": float(np.median([centre - ref_edges[ref_edges < centre][-1] for centre in centres])),
         "div2_delay": delay, "div2_cm": float(np.mean(table["v(div2_p)"][window] + table["v(div2_n)"][window]) / 2),
@@ -288,14 +304,12 @@ def settle(corner, folder, fit_figures, coarse, fine, trim):
 
 
 def transistor(corner, folder, coarse, fine, trim, fit_figures, enabled):
-    """The whole transistor deck, started at the given codes with the first enabled pulse at the lock phase."""
-    pre_stop = enabled + 5 * T_REF
-    spice.run(transistor_deck(corner, coarse, fine, trim, REF_DELAY, pre_stop, "transistor_pre"), folder, "transistor_pre")
-    pre = spice.read_table(folder / "transistor_pre.txt")
-    shift, first = lock_delay(pre, corner.vdd, fit_figures["lock_phase"], fit_figures["f_zero"],
-                              enabled_from(folder, "transistor_pre"))
-    stop = first + shift + TRANSISTOR_CYCLES * T_REF + 1e-9
-    spice.run(transistor_deck(corner, coarse, fine, trim, REF_DELAY + shift, stop, "transistor"), folder, "transistor")
+    """The whole transistor deck at the given codes and trim, run to twelve reference cycles after injection starts.
+
+    A second run to place the first pulse at the lock phase would double the cost, so the first pulse lands where
+    the start leaves it; the checked cycles are the last ten, after the pull-in."""
+    stop = enabled + (TRANSISTOR_CYCLES + 1) * T_REF + 1e-9
+    spice.run(transistor_deck(corner, coarse, fine, trim, REF_DELAY, stop, "transistor"), folder, "transistor")
     table = spice.read_table(folder / "transistor.txt")
     t = table["time"]
     ref_edges = measure.crossings(t, table["v(ref_src)"], corner.vdd / 2, "rise")
@@ -305,7 +319,11 @@ def transistor(corner, folder, coarse, fine, trim, fit_figures, enabled):
     phase = lock.phases(check, out_edges)
     centres, _ = injection.pulses(t, table[column(table, "inj_pulse")], corner.vdd)
     skipped = [edge for edge in check[:-2] if not np.any((centres > edge) & (centres < edge + T_REF / 2))]
-    return {"counts": counts, "phase": phase, "check": check, "skipped": skipped, "ref_edges": ref_edges}
+    first = centres[centres > enabled_from(folder, "transistor")][0]
+    zero = measure.crossings(t, table[column(table, "tank_p")], 0.0, "both")
+    start_error = float(injection.wrap(injection.tank_phase([first], zero)[0] - fit_figures["lock_phase"]))
+    return {"counts": counts, "phase": phase, "check": check, "skipped": skipped, "start_error": start_error,
+            "first": first, "end": t[-1]}
 
 
 def correction_sign(check, phase, skipped, expected):
@@ -339,10 +357,19 @@ def main():
 
     fit_figures = fit(corner, folder, coarse, fine_zero, f_zero)
     fit_figures.update(coarse_zero=coarse, fine_zero=fine_zero, fine_slope=fine_slope, coarse_slope=coarse_slope)
-    print(f"pull_alpha = {fit_figures['alpha']:.4f}")
-    print(f"pulse_width_ps = {fit_figures['width'] * 1e12:.2f}")
-    print(f"lock_phase_deg = {fit_figures['lock_phase'] * 360:.2f}")
     print(f"sample_margin_ps = {fit_figures['sample_margin'] * 1e12:.1f}")
+    print(f"pulse_width_ps = {fit_figures['width'] * 1e12:.2f}")
+    print(f"fit_phase_spread_deg = {fit_figures['spread'] * 360:.1f}")
+    print(f"fit_locked = {int(fit_figures['locked'])}")
+    if not fit_figures["locked"]:
+        # The transistor injection does not hold the zero-error code, so there is no lock to fit or to settle into.
+        steps = np.diff(np.unwrap(fit_figures["phases"] * 4 * np.pi)) / (4 * np.pi)
+        print(f"fit_phase_step_deg = {float(np.median(steps)) * 360:.1f}")
+        print("locked = 0")
+        print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+        return
+    print(f"pull_alpha = {fit_figures['alpha']:.4f}")
+    print(f"lock_phase_deg = {fit_figures['lock_phase'] * 360:.2f}")
 
     fine_start = fine_zero + START_OFFSET if fine_zero + START_OFFSET <= 63 else fine_zero - START_OFFSET
     trim_start = int(os.environ.get("TURVANE_LOOP_TRIM", "96"))
@@ -370,6 +397,8 @@ def main():
     transistor_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     count_ok = all(count == RATIO for count in run["counts"])
     sign = correction_sign(run["check"], run["phase"], run["skipped"], 1 if offset > 0 else -1)
+    print(f"transistor_start_error_deg = {run['start_error'] * 360:.1f}")
+    print(f"transistor_cycles = {(run['end'] - run['first']) / T_REF:.1f}")
     print(f"transistor_count_min = {min(run['counts'])}")
     print(f"transistor_count_max = {max(run['counts'])}")
     print(f"transistor_correction_sign = {sign}")

@@ -110,3 +110,116 @@ Detector latch and offset
 A hold latch on the StrongARM outputs coupled back and held early at one value with 3 mV in (fixed with
 output inverters and a NOR latch). An input pair of 4/0.15 um reached 27 mV offset in one of five
 mismatch seeds (6/0.3 um gives 11.6 mV at worst).
+
+Core tail in triode at rest
+---------------------------
+
+With standard-threshold PMOS in the cross-coupled pair the tail node sat at 0.02 V and the core drew
+0.46 mA at rest. Fix: low-threshold PMOS pair.
+
+Bank plates drifted
+-------------------
+
+MOS pull-ups on the bank plates rectified the swing, so off plates crept up for more than 10 ns and the
+frequency drifted. Fix: poly resistors to the inverted bit, one pair a bit (one pair a unit made the
+oscillator runs eight times slower).
+
+Tail current moved with the swing
+---------------------------------
+
+The tail's ripple was rectified by the bias diode and moved the current for nanoseconds. Fix: an RC
+filter on the tail gate.
+
+Band too high
+-------------
+
+The middle code first ran at 4.79 GHz. Fix: a fixed 300 fF MIM at the tank.
+
+Merged bank capacitors lost area
+--------------------------------
+
+Merging a bit's units into one square MIM pair loses the kit's edge allowance of every unit but one,
+so bit 5 of the fine bank came out 8% small a unit and the 31 to 32 step was 2.0 fF against 7.0 fF.
+Fix: every unit keeps its own MIM pair, and only the switches of a bit, which share their plates,
+are merged into one device.
+
+Second line mode near the third harmonic (open)
+-----------------------------------------------
+
+With the fine bank near full code, the line model's second mode falls to about 12.8 GHz. At coarse
+codes 1 to 3 the third harmonic of the oscillation (about 13 GHz) crosses it and pulls the frequency,
+so the fine steps there bend. At tt the largest fine step is 1.85 MHz (fine_to_coarse 0.059 against
+0.05). At ff_cold one step goes backwards (-0.89 MHz) and one is 3.6 MHz. Moving the band down breaks
+range_high at ss_hot. A smaller fine-bank capacitance at t2, or a tap nearer the short, is the next
+attempt. This is the first recorded attempt on these rows.
+
+Injection pulse lost in its driver
+----------------------------------
+
+The first pulse generator formed the pulse at a small NOR and amplified it through inverters whose
+40 to 50 ps edges were as long as the pulse, so inj_pulse never rose above 0.2 V. Fix: only edges
+travel through the buffers, and the pulse is formed at the output NOR from two steps.
+
+Sample edge after the pulse at the trim's top
+---------------------------------------------
+
+The final sample trim (delay at its top 729, 1022 and 534 ps at tt, ss_hot and ff_cold) put the
+704 ps pulse centre 25 to 33 ps before the sample edge. Fix: larger delay loads in the reference
+buffer (26 to 32 fF), for margins of 62, 93 and 40 ps in the reference buffer's own runs. The loop
+bench measures the margin at every corner.
+
+Lock range not met (open)
+-------------------------
+
+Injection pairs of 8 to 128 um a side, driven by ideal 45 ps pulses, pulled the phase by -0.07 to
+0 cycles a pulse and almost only advanced it. The tank's common mode is about 1.13 V at tt, so with
+the gate at 1.8 V the pair barely conducts near the zero crossing, and the tank carries about 35 mA
+there. The inj bench found no lock at the free-running frequency at coarse 16, fine 32, so its lock
+range reads 0. The loop's own fit run locks at the zero-error code. The next attempt is a lower tank
+common mode or a complementary injection leg. This is the first recorded attempt on this row.
+
+Bias resistor in weak inversion
+-------------------------------
+
+The first constant-gm resistor (xhigh_po, from a square-law estimate) gave 1.4 uA. Fix:
+res_high_po_0p69 with l = 6.9.
+
+Loop bench past its time limit under load
+-----------------------------------------
+
+With a transistor run placed by a pre-run, the loop bench took more than 45 minutes at tt while the
+other benches of the sign-off run shared the machine, and was stopped. Fix: one transistor run from the
+settled codes (the first pulse lands where the start-up leaves it and the last ten of twelve cycles are
+checked), a 1.3 us settling run, and a 90 minute limit on the bench.
+
+Spurious pulse at power-up
+--------------------------
+
+The pulse gate's flop in the reference buffer has no reset, so with the reference starting low it
+could fire a pulse on the first reference edge before the logic enabled injection. That pulse locked
+the fitted oscillator's phase and defeated the 90 degree start. Fix in the bench: the reference source
+starts high, so the flop samples the logic's reset state first. The flop itself is unchanged.
+
+Loop not locked at ff_cold (open)
+---------------------------------
+
+At ff_cold the settling run aligned the trim (dithering between 242 and 243 from 300 ns) but never
+stepped the fine code from two codes off in 1.3 us, so its phase moved 1.8 ps in the last 16 cycles.
+The fitted pull there is 1.54 of a small error a pulse, so each pulse overshoots, and the fine step of
+the trim is 1 to 2.9 ps against a gated drift of about 1.7 ps. The cause is not found yet. This is the
+first recorded attempt on lock_corners.
+
+Fit run read a drifting phase as a lock
+---------------------------------------
+
+The first loop fit took the mean tank phase of the last three pulses as the lock phase and fitted a pull
+of 1.32 a pulse at tt, and the settling runs built on it locked at tt and ss_hot. The tank phase at
+successive pulses (44, 1, -37, -72, -104, -132, -157, -180 and -200 degrees) was in fact still moving,
+by steps shrinking by 0.90 a pulse, and a whole transistor run started from the settled codes showed
+the same creep (14 ps falling to 5 ps a cycle after 12 cycles, 32 output cycles in each). Fix in the
+bench: the fit needs the last four pulses within 0.02 cycles of one phase, or it reports fit_locked = 0
+and locked = 0 and stops. The creep looks like a free-running frequency that settles with a time
+constant near 80 ns after start-up (the tail gate's RC filter is one candidate) rather than a lock,
+and the inj bench, whose runs are 26 reference cycles, also finds no lock. Next attempt: let the
+oscillator settle before the reference starts, or preset the slow nodes, and run the fit longer.
+This is the first recorded attempt on lock_typical.

@@ -102,9 +102,10 @@ Each is kept here with what was done about it.
    * - R2-3
      - Starting two fine codes off, injection alone passes the lock rows even with tracking dead or
        reversed.
-     - Fixed for one side on transistors: loop.locked also needs the fine code to end within one code
-       of the zero-error code, which the bench measures on the transistor oscillator. The model bench
-       runs both sides. The other side and the second divide-by-2 polarity on transistors are pending.
+     - Fixed in the definition: loop.locked also needs the fine code to end within one code of the
+       zero-error code, which the bench measures on the transistor oscillator, and the model bench runs
+       both sides. The transistor loop itself is not locked yet, and its other side and second
+       divide-by-2 polarity are pending.
      - loop bench (fine_from_zero), model bench (cases fine +2 and fine -2).
    * - R2-4
      - After a sync reset the TSPC chain ripples a rising edge through every stage, so clk_log rises

@@ -223,3 +223,16 @@ constant near 80 ns after start-up (the tail gate's RC filter is one candidate) 
 and the inj bench, whose runs are 26 reference cycles, also finds no lock. Next attempt: let the
 oscillator settle before the reference starts, or preset the slow nodes, and run the fit longer.
 This is the first recorded attempt on lock_typical.
+
+Oscillator frequency settles slowly after start-up (open)
+---------------------------------------------------------
+
+A free-running run of the fit deck at the tt zero-error code (coarse 14, fine 28, no injection) moved
+from 3.9827 GHz in the first 20 ns to 3.9994 GHz at 180 ns and 4.0007 GHz at 260 ns, with the
+differential swing falling from 1.33 to 1.23 V: a time constant near 80 to 100 ns, which matches the
+creep seen in the fit and transistor runs. The osc bench measures 2.5 ns after its kick, so its absolute
+frequencies read up to about 18 MHz low (the range rows keep their margin; the steps are differences
+between codes and move less). The injection did not capture the 7 to 15 MHz offset of the fit run's
+first 80 ns, so its pull is also below that. Next attempt: find the slow node (the tail gate filter is
+the first suspect), shorten its time constant or preset it, and let the benches settle before they
+measure.

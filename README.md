@@ -22,8 +22,9 @@ ref_in -> refbuf ------> inj ==+== core ==+== line (ten cells) ==+== short
 Every figure below names the run that made it. All are schematic (transistor netlists with junction
 areas and estimated wire loads, no layout yet) unless marked otherwise.
 
-Rows of the specification and the design review, from `signoff run signoff/turvane.toml`. Each bench is
-named in the first column as BENCH.FIGURE; all figures are schematic.
+Rows of the specification and of the design review, from one `signoff run signoff/turvane.toml` of this
+revision (the run that `.ci/run` makes on a clean clone). Each figure is named BENCH.FIGURE after the
+bench that printed it. All are schematic.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -50,12 +51,15 @@ Other figures of the same runs:
 | trim.coarse_step_min_ps / max | 79.9 / 135.6 | 111.6 / 196.7 | 56.9 / 94.2 |
 | trim.decide_ps (detector, 1 mV) | 324 | 422 | 250 |
 | inj.pulse_delay_ps (ref_buf to pulse centre) | 799 | 1124 | 581 |
-| loop.fit_phase_step_deg (tank phase step a pulse, last of 9 pulses) | -20 | -17 | -20 |
+| loop.fit_phase_step_deg (median tank phase step a pulse over nine pulses) | -31.7 | -19.7 | -37.6 |
+| loop.fit_phase_spread_deg (last four pulses; lock needs 7.2) | 47.1 | 35.5 | 49.8 |
 
 The loop is not locked yet. In the transistor fit run at the zero-error code, the tank phase found by
 successive injection pulses keeps moving after nine pulses, by steps that shrink by about 0.9 a pulse.
-That is what a free-running frequency still settling after start-up, or a very weak pull, would give;
-the design failures log has the details. The bench then stops at the fit and prints loop.locked = 0.
+A free-running run at the same code shows the cause in part: the oscillator's frequency settles with a
+time constant near 80 to 100 ns after start-up (3.983 GHz at first, 4.001 GHz after 260 ns), which also
+makes the osc bench's absolute frequencies read low by up to about 18 MHz. The design failures log has
+the details. The bench then stops at the fit and prints loop.locked = 0.
 Rows of the specification that no bench measures yet (spur, jitter, cold start, flags, power, monotonic,
 model agreement, logic and flow) are listed with their reasons in `signoff/pending`.
 

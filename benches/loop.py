@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Turvane closed loop with the tracking logic in d_cosim, in the two-run form.
 
+A transistor fit run at the zero-error code comes first; where it shows no lock the bench stops there.
 The settling run uses the transistor reference buffer, sample trim, detector and injection gates with an
 oscillator and dividers fitted to transistor runs of the same corner; the transistor run then starts the
-whole transistor deck in lock and checks the count and the sign of the injection's correction.
+whole transistor deck at the settled codes and checks the count and the sign of the injection's correction.
 """
 
 import os

@@ -227,7 +227,8 @@ This is the first recorded attempt on lock_typical.
 Oscillator frequency settles slowly after start-up (open)
 ---------------------------------------------------------
 
-A free-running run of the fit deck at the tt zero-error code (coarse 14, fine 28, no injection) moved
+A 300 ns free-running run of the loop's fit deck at the tt zero-error code (coarse 14, fine 28, injection
+held off; schematic, run by hand, not part of CI) moved
 from 3.9827 GHz in the first 20 ns to 3.9994 GHz at 180 ns and 4.0007 GHz at 260 ns, with the
 differential swing falling from 1.33 to 1.23 V: a time constant near 80 to 100 ns, which matches the
 creep seen in the fit and transistor runs. The osc bench measures 2.5 ns after its kick, so its absolute

@@ -56,7 +56,7 @@ Other figures of the same runs:
 
 The loop is not locked yet. In the transistor fit run at the zero-error code, the tank phase found by
 successive injection pulses keeps moving after nine pulses, by steps that shrink by about 0.9 a pulse.
-A free-running run at the same code shows the cause in part: the oscillator's frequency settles with a
+A 300 ns free-running run of the loop's fit deck at the same code (schematic, tt, injection held off, run by hand and not part of CI) shows the cause in part: the oscillator's frequency settles with a
 time constant near 80 to 100 ns after start-up (3.983 GHz at first, 4.001 GHz after 260 ns), which also
 makes the osc bench's absolute frequencies read low by up to about 18 MHz. The design failures log has
 the details. The bench then stops at the fit and prints loop.locked = 0.

@@ -21,13 +21,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from turvane import injection, lock, measure, spice, tank, vcd  # noqa: E402
+from turvane import injection, lock, measure, session, spice, tank, vcd  # noqa: E402
 
 F_REF = 125e6
 T_REF = 1 / F_REF
 RATIO = 32
 TARGET = RATIO * F_REF
 START_OFFSET = 2
+LOCKED = 4
 FINE_PER_COARSE = 39
 COSIM = spice.ROOT / "build" / "cosim" / "tvn_logic_cosim.so"
 BENCHES = spice.ROOT / "benches"
@@ -54,9 +55,12 @@ SETTLE_PRE = 121e-9
 SETTLE_REF_DELAY = 6e-9
 SETTLE_RELEASE = 2e-9
 TRANSISTOR_CYCLES = 12
-# the transistor run stops its landing run this long before the first enabled pulse
-LANDING_LEAD = 0.4e-9
+# The transistor run pauses this long before the reference edge of its first enabled pulse, where the
+# reference source is low whether it is shifted or not.
+LANDING_LEAD = 0.2e-9
 CHECK_CYCLES = 10
+LOGIC_NODES = ["sync_req", "inj_en", *(f"trim{bit}" for bit in range(7, -1, -1)), *(f"fine{bit}" for bit in range(5, -1, -1)),
+               *(f"coarse{bit}" for bit in range(4, -1, -1)), "state2", "state1", "state0"]
 
 
 def free_run(corner, folder, codes):
@@ -235,10 +239,22 @@ def settle(corner, folder, fit_figures, coarse, fine, trim):
     _, fine_values = vcd.bus(changes, [f"fine{bit}" for bit in range(5, -1, -1)])
     _, coarse_values = vcd.bus(changes, [f"coarse{bit}" for bit in range(4, -1, -1)])
     _, trim_values = vcd.bus(changes, [f"trim{bit}" for bit in range(7, -1, -1)])
+    state_times, state_values = vcd.bus(changes, ["state2", "state1", "state0"])
     ref_edges = ref_edges[ref_edges > centres[0]]
     last, settled = lock.settling(ref_edges, out_edges, fine_times)
     return {"last": last, "settled": settled, "first_pulse": centres[0], "start_error": start_error,
-            "coarse": coarse_values[-1], "fine": fine_values[-1], "trim": trim_values[-1], "end": t[-1]}
+            "coarse": coarse_values[-1], "fine": fine_values[-1], "trim": trim_values[-1], "end": t[-1],
+            "locked_at": locked_from(state_times, state_values), "window_start": last.start}
+
+
+def locked_from(times, states):
+    """Time at which the logic last entered LOCKED and stayed there to the end, or None."""
+    if not len(states) or states[-1] != LOCKED:
+        return None
+    index = len(states) - 1
+    while index > 0 and states[index - 1] == LOCKED:
+        index -= 1
+    return times[index]
 
 
 def landing(fit_figures, coarse, fine, crossings, arrival):
@@ -265,31 +281,39 @@ def transistor(corner, folder, coarse, fine, trim, fit_figures, arrival):
     """The whole transistor deck, started in lock at the given codes and trim, run for TRANSISTOR_CYCLES reference
     cycles after the first pulse.
 
-    A landing run of the same deck stops just before the first enabled pulse, whose time the settling run gives,
-    since both decks share the reference path, its timing and the logic. The tank's phase there sets the
-    reference shift. The logic loads the warm codes on reference edges, so the shift moves that load too, by
-    under a tank cycle, which leaves a few degrees of start error."""
+    One transient pauses just before the first enabled pulse, whose time the settling run gives, since both
+    decks share the reference path, its timing and the logic. The tank's phase there sets a shift of every
+    later reference edge, which the paused run takes before it goes on. The logic has loaded the warm codes on
+    the earlier edges, so the shift leaves a few degrees of start error."""
     values = {"coarse": coarse, "fine": fine, "trim": trim, "rst_release": SETTLE_RELEASE,
-              "ref_delay": SETTLE_REF_DELAY, "stop": arrival - LANDING_LEAD, "step": STEP}
-    pre = spice.run_deck(TRANSISTOR_DECK, corner, values, folder / "transistor_landing")
-    enabled = enabled_from(pre)
-    table = spice.read_table(pre / "waves.txt")
-    zero = measure.crossings(table["time"], table[column(table, "tank_p)-v")], 0.0, "both")
-    recent = zero[zero > arrival - LANDING_LEAD - 2e-9]
-    shift, wanted = landing(fit_figures, coarse, fine, recent, arrival)
-
-    values.update(ref_delay=SETTLE_REF_DELAY + shift, stop=arrival + shift + TRANSISTOR_CYCLES * T_REF + 1e-9)
-    run = spice.run_deck(TRANSISTOR_DECK, corner, values, folder / "transistor")
-    table = spice.read_table(run / "waves.txt")
+              "ref_delay": SETTLE_REF_DELAY, "stop": arrival + T_REF / RATIO + TRANSISTOR_CYCLES * T_REF + 2e-9,
+              "step": STEP}
+    with session.Session(spice.compose(TRANSISTOR_DECK, corner, values), folder / "transistor") as run:
+        run.command("save ref_src clk_out xtop.tank_p xtop.tank_n xtop.inj_pulse")
+        pause = SETTLE_REF_DELAY + np.floor((arrival - SETTLE_REF_DELAY) / T_REF) * T_REF - LANDING_LEAD
+        run.advance(pause)
+        landing_table = spice.read_table(run.write(folder / "transistor" / "landing.txt", ["v(xtop.tank_p)-v(xtop.tank_n)"]))
+        zero = measure.crossings(landing_table["time"], landing_table[column(landing_table, "tank_p)-v")], 0.0, "both")
+        recent = zero[zero > pause - 2e-9]
+        shift, wanted = landing(fit_figures, coarse, fine, recent, arrival)
+        run.command(reference_alter(corner.vdd, SETTLE_REF_DELAY + shift))
+        run.advance(arrival + shift + TRANSISTOR_CYCLES * T_REF + 1e-9)
+        run.write(folder / "transistor" / "waves.txt", ["v(ref_src)", "v(clk_out)", "v(xtop.tank_p)-v(xtop.tank_n)",
+                                                        "v(xtop.inj_pulse)"])
+        run.command(f"eprvcd {' '.join(LOGIC_NODES)} > {folder / 'transistor' / 'logic.vcd'}")
+        run.save_log()
+    run_folder = folder / "transistor"
+    table = spice.read_table(run_folder / "waves.txt")
     t = table["time"]
+    enabled = enabled_from(run_folder)
     centres, _ = injection.pulses(t, table[column(table, "inj_pulse")], corner.vdd)
-    centres = centres[centres > enabled_from(run)]
+    centres = centres[centres > enabled]
     if centres.size < CHECK_CYCLES:
         raise spice.SimulationError(f"only {centres.size} enabled pulses in the transistor run")
     if abs(centres[0] - arrival - shift) > T_REF / 4:
         raise spice.SimulationError(f"the first enabled pulse came at {centres[0] * 1e9:.3f} ns, not at "
                                     f"{(arrival + shift) * 1e9:.3f} ns as the settling run had it (enabled at "
-                                    f"{enabled * 1e9:.3f} ns in the landing run)")
+                                    f"{enabled * 1e9:.3f} ns)")
     zero = measure.crossings(t, table[column(table, "tank_p)-v")], 0.0, "both")
     pulse_phases = injection.tank_phase(centres[:-1], zero)
     ref_edges = measure.crossings(t, table["v(ref_src)"], corner.vdd / 2, "rise")
@@ -301,6 +325,16 @@ def transistor(corner, folder, coarse, fine, trim, fit_figures, arrival):
     held = pulse_phases[centres[:-1] >= check[0]]
     return {"counts": counts, "phase": phase, "check": check, "skipped": skipped, "held": held,
             "start_error": float(injection.wrap(pulse_phases[0] - wanted)), "first": centres[0], "end": t[-1]}
+
+
+def reference_alter(vdd, delay):
+    """The alter command that gives the transistor deck's reference source the given delay."""
+    return (f"alter @vref[pulse] = [ {vdd:.12g} 0 {delay - 4e-9:.12g} 100e-12 100e-12 3.9e-9 {T_REF:.12g} ]")
+
+
+def cpu_seconds():
+    """CPU seconds of this process, which runs the transistor deck in ngspice's library, and of its ngspice runs."""
+    return resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
 def correction_sign(check, phase, skipped, expected):
@@ -349,7 +383,7 @@ def main():
         steps = np.diff(np.unwrap(fit_figures["phases"] * 4 * np.pi)) / (4 * np.pi)
         print(f"fit_phase_step_deg = {float(np.median(steps)) * 360:.1f}")
         print("locked = 0")
-        print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+        print(f"cpu_s = {cpu_seconds():.1f}")
         return
     print(f"lock_phase_deg = {fit_figures['lock_phase'] * 360:.2f}")
     fit_figures.update(c_offset=terms[0], c_sin=terms[1], c_cos=terms[2])
@@ -370,6 +404,11 @@ def main():
     print(f"fine_start = {fine_start}")
     print(f"start_error_deg = {settling['start_error'] * 360:.1f}")
     print(f"settle_locked = {int(settle_ok)}")
+    # the logic's own lock detection must have chosen the track gear before the judged cycles
+    logic_locked = settling["locked_at"] is not None and settling["locked_at"] <= settling["window_start"]
+    print(f"logic_locked = {int(logic_locked)}")
+    if settling["locked_at"] is not None:
+        print(f"logic_locked_ns = {(settling['locked_at'] - settling['first_pulse']) * 1e9:.1f}")
     print(f"settle_ns = {((settling['settled'] if settle_ok else settling['end']) - settling['first_pulse']) * 1e9:.1f}")
     print(f"period_error_ppm = {last.period_ppm:.3f}")
     print(f"phase_pp_ps = {last.phase_pp_ps:.3f}")
@@ -383,10 +422,10 @@ def main():
     # transistor run
     # two fine codes slower than the settled code, so a skipped pulse lets the phase drift later by a few ps
     offset = START_OFFSET if settling["fine"] + START_OFFSET <= 63 else -START_OFFSET
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    before = cpu_seconds()
     run = transistor(corner, folder, settling["coarse"], settling["fine"] + offset, settling["trim"], fit_figures,
                      settling["first_pulse"])
-    transistor_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    transistor_cpu = cpu_seconds() - before
     count_ok = all(count == RATIO for count in run["counts"])
     hold = float(np.max(np.abs(injection.wrap(run["held"] - np.median(run["held"])))))
     hold_ok = hold <= FIT_SPREAD
@@ -398,9 +437,9 @@ def main():
     print(f"transistor_count_max = {max(run['counts'])}")
     print(f"transistor_correction_sign = {sign}")
     print(f"transistor_phase_pp_ps = {(run['phase'].max() - run['phase'].min()) * 1e12:.3f}")
-    print(f"locked = {int(settle_ok and abs(from_zero) <= 1 and count_ok and hold_ok and sign == 1)}")
+    print(f"locked = {int(settle_ok and logic_locked and abs(from_zero) <= 1 and count_ok and hold_ok and sign == 1)}")
     print(f"transistor_cpu_s = {transistor_cpu:.1f}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
 
 

@@ -37,10 +37,10 @@ Vphase1 phase1 vss 0
 Vphase0 phase0 vss 0
 
 * wire estimates
+* The fitted div2 drives nothing here, so it has no wire: a load on its sharp edges halved the time step.
 Cwire_ref_buf ref_buf vss 8f
 Cwire_inj_pulse inj_pulse vss 4f
 Cwire_samp_clk samp_clk vss 3f
-Cwire_div2 div2 vss 8f
 Cwire_clk_log clk_log vss 10f
 Cwire_early early vss 3f
 

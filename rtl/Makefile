@@ -20,7 +20,7 @@ tb: $(BUILD)/tb/tvn_logic_tb
 
 $(BUILD)/tb/tvn_logic_tb: $(SOURCES) $(ROOT)/tb/tvn_logic_tb.sv
 	mkdir -p $(BUILD)
-	verilator --binary --timing --no-sched-zero-delay --timescale 1ps/1ps \
+	verilator --binary --timing -j 2 --no-sched-zero-delay --timescale 1ps/1ps \
 	  --top-module tvn_logic_tb --Mdir $(BUILD)/tb -o tvn_logic_tb \
 	  $(SOURCES) $(ROOT)/tb/tvn_logic_tb.sv
 

@@ -5,6 +5,8 @@
 // pulse is not used for alignment. It is compared with the decision of the
 // sample just before it, taken at the same trim, and where the two differ the
 // drift crossed the sample point and is sent on as a fast or slow toggle.
+// The lock detector gets a toggle for every push into a trim end and for
+// every 64 detector samples of one value.
 
 module tvn_align #(
   parameter int unsigned PeriodWidth = 9
@@ -21,7 +23,10 @@ module tvn_align #(
   output logic [7:0]             trim,
   output logic                   inj_en,
   output logic                   fast_toggle,
-  output logic                   slow_toggle
+  output logic                   slow_toggle,
+  output logic                   end_toggle,
+  output logic                   hold_toggle,
+  output logic                   at_end
 );
 
   localparam logic [1:0] StepFast = 2'd2;
@@ -186,6 +191,36 @@ module tvn_align #(
         polarity   <= polarity ^ move.flip;
         started    <= !move.flip;
         last_early <= early;
+      end
+    end
+  end
+
+  // Trim ends and detector holds
+
+  logic       last_sample;
+  logic [6:0] run_length;
+  logic [6:0] run_next;
+
+  assign run_next = (early == last_sample) ? run_length + 7'd1 : 7'd1;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      end_toggle  <= 1'b0;
+      hold_toggle <= 1'b0;
+      at_end      <= 1'b0;
+      last_sample <= 1'b0;
+      run_length  <= '0;
+    end else begin
+      at_end      <= trim == 8'h00 || trim == 8'hff;
+      last_sample <= early;
+      if (act && move.flip) end_toggle <= !end_toggle;
+      if (!(enable && enable_q)) begin
+        run_length <= '0;
+      end else if (run_next == 7'd64) begin
+        run_length  <= '0;
+        hold_toggle <= !hold_toggle;
+      end else begin
+        run_length <= run_next;
       end
     end
   end

@@ -24,10 +24,26 @@ module tvn_logic_tb;
   logic       sync_req;
   logic [2:0] state;
 
+  // Register fields
+  //
+  // The tracking cases run unlocked for longer than the default ACQUIRE
+  // timeout, so they raise it to the largest value.
+
+  logic       enable = 1'b0;
+  logic [8:0] acquire_period  = tvn_pkg::AcquirePeriod;
+  logic [8:0] acquire_depth   = tvn_pkg::AcquireDepth;
+  logic [8:0] acquire_band    = tvn_pkg::AcquireBand;
+  logic [8:0] track_period    = tvn_pkg::TrackPeriod;
+  logic [8:0] track_depth     = tvn_pkg::TrackDepth;
+  logic [8:0] track_band      = tvn_pkg::TrackBand;
+  logic [7:0] acquire_timeout = 8'd255;
+  logic [5:0] fine_per_coarse = tvn_pkg::FinePerCoarse;
+  logic [5:0] trim_fine_per_coarse = tvn_pkg::TrimFinePerCoarse;
+
   // A second copy with a wider coarse trim step and an odd gate period, and
   // the outputs that the model sees
-  localparam int WideTrimFinePerCoarse = 61;
-  localparam int WideAcquirePeriod     = 9;
+  localparam logic [5:0] WideTrimFinePerCoarse = 6'd61;
+  localparam logic [8:0] WideAcquirePeriod     = 9'd9;
 
   logic       wide = 1'b0;
   logic [4:0] main_coarse;
@@ -41,12 +57,32 @@ module tvn_logic_tb;
   logic       wide_sync_req;
   logic [2:0] wide_state;
   logic       polarity;
+  logic       lock;
+  logic [8:0] window_latest;
+  logic [8:0] window_previous;
+  logic       wide_lock;
+  logic [8:0] wide_window_latest;
+  logic [8:0] wide_window_previous;
 
-  tvn_logic dut (.*, .coarse(main_coarse), .fine(main_fine), .trim(main_trim), .inj_en(main_inj_en));
+  tvn_control dut (
+    .clk_log, .ref_clk, .rst_n, .early, .phase,
+    .enable, .warm_start,
+    .stored_coarse(warm_coarse), .stored_fine(warm_fine), .stored_trim(warm_trim),
+    .acquire_period, .acquire_depth, .acquire_band, .track_period, .track_depth, .track_band,
+    .acquire_timeout, .fine_per_coarse, .trim_fine_per_coarse,
+    .coarse(main_coarse), .fine(main_fine), .trim(main_trim), .inj_en(main_inj_en), .sync_req,
+    .state, .lock, .window_latest, .window_previous
+  );
 
-  tvn_logic #(.AcquirePeriod(WideAcquirePeriod), .TrimFinePerCoarse(WideTrimFinePerCoarse)) dut_wide (
-    .*, .coarse(wide_coarse), .fine(wide_fine), .trim(wide_trim), .inj_en(wide_inj_en),
-    .sync_req(wide_sync_req), .state(wide_state)
+  tvn_control dut_wide (
+    .clk_log, .ref_clk, .rst_n, .early, .phase,
+    .enable, .warm_start,
+    .stored_coarse(warm_coarse), .stored_fine(warm_fine), .stored_trim(warm_trim),
+    .acquire_period(WideAcquirePeriod), .acquire_depth, .acquire_band, .track_period, .track_depth,
+    .track_band, .acquire_timeout, .fine_per_coarse, .trim_fine_per_coarse(WideTrimFinePerCoarse),
+    .coarse(wide_coarse), .fine(wide_fine), .trim(wide_trim), .inj_en(wide_inj_en), .sync_req(wide_sync_req),
+    .state(wide_state), .lock(wide_lock), .window_latest(wide_window_latest),
+    .window_previous(wide_window_previous)
   );
 
   assign coarse   = wide ? wide_coarse : main_coarse;
@@ -70,17 +106,38 @@ module tvn_logic_tb;
   // Clocks
   //
   // clk_log gets its own period and start phase in every case, because it is
-  // not related to the reference until lock.
+  // not related to the reference until lock. The free-running half period of
+  // 8.1 ns makes windows of 129.6 counts, a pair that can never pass for lock
+  // and no window in a harmonic band. In lock it is exactly 8 ns.
+  //
+  // A sync stops clk_log for SyncStopPs after its next rising edge, as the
+  // TSPC reset does, which moves its phase by about two reference cycles.
 
-  int log_half = 8050;
+  localparam int FreeLogHalf = 8100;
+  localparam int LockLogHalf = 8000;
+  localparam int SyncStopPs  = 16000;
+
+  int log_half = FreeLogHalf;
   bit running  = 1'b1;
+  bit sync_emulated = 1'b1;
+  bit sync_pending  = 1'b0;
+  int syncs = 0;
 
   initial while (running) #(RefPeriod / 2) ref_clk = !ref_clk;
 
   initial begin
     #1234;
-    while (running) #(log_half) clk_log = !clk_log;
+    while (running) begin
+      #(log_half) clk_log = !clk_log;
+      if (clk_log && sync_pending) begin
+        sync_pending = 1'b0;
+        syncs++;
+        #(SyncStopPs);
+      end
+    end
   end
+
+  always @(posedge sync_req) if (sync_emulated) sync_pending = 1'b1;
 
   // Oscillator and detector model
   //
@@ -121,11 +178,25 @@ module tvn_logic_tb;
 
   always @(negedge ref_clk) pulse_armed = inj_en;
 
+  always @(posedge ref_clk) begin
+    if (early_mode == 2) begin
+      #1;
+      early <= #(SettleTime - 1) dut.u_align.moved ? !polarity : polarity;
+    end
+  end
+
   // The trim read here is the one set before this edge, since the logic
   // updates it with nonblocking assignments.
+  // early_mode 1 holds the detector at 1. early_mode 2 changes its answer on
+  // every sample, but each answer that the alignment acts on pushes the trim
+  // upwards. It reads the alignment just after the edge, when its skip flag
+  // says whether the next decision will be used.
+  int early_mode = 0;
+
   always @(posedge ref_clk) begin
     decision = sample_offset(trim) < Div2Period / 2;
-    early <= #(SettleTime) decision;
+    if (early_mode == 1) decision = 1'b1;
+    if (early_mode != 2) early <= #(SettleTime) decision;
     if (pulse_armed) rising_edge = lock_edge;
     rising_edge = rising_edge - drift_ps();
   end
@@ -203,6 +274,8 @@ module tvn_logic_tb;
     rst_n       = 1'b0;
     log_half    = log_half_ps;
     warm_start  = warm;
+    enable      = warm;
+    early_mode  = 0;
     warm_coarse = 5'(c);
     warm_fine   = 6'(f);
     warm_trim   = 8'(t);
@@ -238,7 +311,7 @@ module tvn_logic_tb;
   task automatic align_run(input int t, input int start_offset, input bit falling,
                            output int reached, output int worst);
     int gap;
-    start_case(1'b1, 12, 30, t, start_offset, 8050);
+    start_case(1'b1, 12, 30, t, start_offset, FreeLogHalf);
     reached = -1;
     worst   = 0;
     while (cycle < 140) begin
@@ -254,7 +327,7 @@ module tvn_logic_tb;
 
   task automatic settle_run(input int t, input int start_offset, output int settled, output int worst);
     int gap;
-    start_case(1'b1, 12, 30, t, start_offset, 8050);
+    start_case(1'b1, 12, 30, t, start_offset, FreeLogHalf);
     settled = 0;
     worst   = 0;
     while (cycle < 160) begin
@@ -362,7 +435,10 @@ module tvn_logic_tb;
     .trim           (gate_trim),
     .inj_en         (gate_inj_en),
     .fast_toggle    (gate_fast),
-    .slow_toggle    (gate_slow)
+    .slow_toggle    (gate_slow),
+    .end_toggle     (),
+    .hold_toggle    (),
+    .at_end         ()
   );
 
   // The other gear keeps a short period, so a wrong gear choice shows
@@ -413,7 +489,7 @@ module tvn_logic_tb;
     int delay_before;
     wide                = use_wide;
     coarse_trim_half_ps = coarse_half_ps;
-    start_case(1'b1, 12, 30, 'h38, 0, 8050);
+    start_case(1'b1, 12, 30, 'h38, 0, FreeLogHalf);
     worst        = 0;
     largest_move = 0;
     delay_before = trim_delay(trim);
@@ -436,11 +512,65 @@ module tvn_logic_tb;
     coarse_trim_half_ps = 125;
   endtask
 
+
+  // Lock detection helpers
+
+  localparam int WindowCycles = 64;
+
+  // clk_log cycles until the state reads wanted, -1 if not within budget
+  task automatic wait_for_state(input logic [2:0] wanted, input int budget, output int taken);
+    taken = -1;
+    for (int i = 0; i < budget && taken < 0; i++) begin
+      @(posedge clk_log);
+      if (state == wanted) taken = i;
+    end
+  endtask
+
+  // Warm start on a locked clk_log, returning the cycles from ACQUIRE to LOCKED
+  task automatic lock_case(input int t, input int start_offset, output int taken);
+    int entered;
+    start_case(1'b1, 12, 30, t, start_offset, LockLogHalf);
+    wait_for_state(3'd3, 8, entered);
+    wait_for_state(3'd4, 4 * WindowCycles, taken);
+  endtask
+
+  // Gaps between removed pulses over a number of reference cycles
+  task automatic gate_gaps(input int cycles, output int removed, output int shortest, output int longest);
+    int last;
+    removed  = 0;
+    shortest = 1 << 30;
+    longest  = 0;
+    last     = -1;
+    for (int i = 0; i < cycles; i++) begin
+      @(posedge ref_clk);
+      if (!inj_en) begin
+        if (last >= 0 && i - last < shortest) shortest = i - last;
+        if (last >= 0 && i - last > longest) longest = i - last;
+        removed++;
+        last = i;
+      end
+    end
+  endtask
+
+  // True if the state reads wanted on every clk_log cycle of the span
+  task automatic hold_state(input logic [2:0] wanted, input int cycles, output bit held);
+    held = 1'b1;
+    repeat (cycles) begin
+      @(posedge clk_log);
+      if (state != wanted) held = 1'b0;
+    end
+  endtask
+
   bit injected;
   int reached;
   int worst;
   int slowest;
   int misses;
+  int taken;
+  int removed;
+  int shortest;
+  int longest;
+  bit held;
 
 `ifdef VERILATOR
   import "DPI-C" function void exit(input int status);
@@ -449,7 +579,7 @@ module tvn_logic_tb;
   initial begin
     // Warm start
 
-    start_case(1'b1, 12, 40, 'h95, 100, 8050);
+    start_case(1'b1, 12, 40, 'h95, 100, FreeLogHalf);
     repeat (4) @(posedge clk_log);
     check(state == 3'd3, "warm start enters ACQUIRE");
     check(coarse == 5'd12 && fine == 6'd40, "warm start loads coarse and fine");
@@ -459,7 +589,7 @@ module tvn_logic_tb;
 
     // Cold reset holds START
 
-    start_case(1'b0, 12, 40, 'h95, 100, 8050);
+    start_case(1'b0, 12, 40, 'h95, 100, FreeLogHalf);
     injected = 1'b0;
     repeat (100) begin
       @(posedge ref_clk);
@@ -470,7 +600,7 @@ module tvn_logic_tb;
 
     // Pulse gate in the acquire gear
 
-    start_case(1'b1, 12, 30, 'h40, 100, 8050);
+    start_case(1'b1, 12, 30, 'h40, 100, FreeLogHalf);
     repeat (200) @(posedge ref_clk);
     $display("pulse gate: %0d removed pulses in 200 cycles", gate_lows);
     check(gate_lows >= 23 && bad_gaps == 0, "one pulse in 8 removed");
@@ -518,22 +648,22 @@ module tvn_logic_tb;
 
     // The same on a falling edge, where the sign of a decision is reversed
 
-    track_case(12, 20, 10, 8050, 600, "fast oscillator, falling edge", 'h00, 100);
+    track_case(12, 20, 10, FreeLogHalf, 600, "fast oscillator, falling edge", 'h00, 100);
     check(polarity == 1'b1 && steps_up >= 8 && wrong_steps == 0 && bad_steps == 0,
           "fast oscillator on a falling edge steps the fine code up");
-    track_case(12, 40, -10, 8050, 600, "slow oscillator, falling edge", 'h00, 100);
+    track_case(12, 40, -10, FreeLogHalf, 600, "slow oscillator, falling edge", 'h00, 100);
     check(polarity == 1'b1 && steps_down >= 8 && wrong_steps == 0 && bad_steps == 0,
           "slow oscillator on a falling edge steps the fine code down");
 
     // Handover between fine and coarse
 
-    track_case(10, 61, 5, 8050, 600, "handover at fine 63");
+    track_case(10, 61, 5, FreeLogHalf, 600, "handover at fine 63");
     check(handover_up && bad_steps == 0, "fine 63 hands over to coarse + 1, fine 25");
-    track_case(10, 2, -5, 8050, 600, "handover at fine 0");
+    track_case(10, 2, -5, FreeLogHalf, 600, "handover at fine 0");
     check(handover_down && bad_steps == 0, "fine 0 hands over to coarse - 1, fine 38");
-    track_case(31, 61, 20, 8050, 600, "top of the coarse range");
+    track_case(31, 61, 20, FreeLogHalf, 600, "top of the coarse range");
     check(coarse == 5'd31 && fine == 6'd63, "coarse saturates at 31");
-    track_case(0, 2, -20, 8050, 600, "bottom of the coarse range");
+    track_case(0, 2, -20, FreeLogHalf, 600, "bottom of the coarse range");
     check(coarse == 5'd0 && fine == 6'd0, "coarse saturates at 0");
 
     // Tracking from 0, 1 and 2 codes either side of the target. The edge
@@ -554,7 +684,7 @@ module tvn_logic_tb;
           if (copy == 1) name = {"period 9, ", name};
           wide = copy == 1;
           coarse_trim_half_ps = copy == 1 ? 182 : 125;
-          track_case(12, 30, offset_codes, 8050, 1500, name, 'h60, 470 + edge_shift);
+          track_case(12, 30, offset_codes, FreeLogHalf, 1500, name, 'h60, 470 + edge_shift);
           check(code_of(coarse, fine) - target_code <= 1 && target_code - code_of(coarse, fine) <= 1,
                 {name, ": ends within one code"});
           check(close_wrong_steps == 0 && bad_steps == 0, {name, ": no step against the drift"});
@@ -588,6 +718,80 @@ module tvn_logic_tb;
     unit_case(1'b1, 95, 161, -1, "track gear: sum of -66 steps down");
     unit_case(1'b0, 1, 1, 0, "acquire gear: disagreeing pair holds");
     unit_case(1'b0, 0, 2, -1, "acquire gear: two slow step down");
+
+
+    // LOCKED after a warm start on a locked clk_log. The pair that starts
+    // with ACQUIRE must already count, and the sync that LOCKED raises moves
+    // clk_log by two reference cycles, which only the count restart hides.
+
+    acquire_timeout = tvn_pkg::AcquireTimeout;
+    lock_case('h60, 470, taken);
+    $display("warm start: LOCKED %0d clk_log cycles after ACQUIRE", taken);
+    check(taken >= 2 * WindowCycles && taken <= 2 * WindowCycles + 16,
+          "warm start reaches LOCKED two windows after ACQUIRE");
+    check(lock && sync_req && dut.track_gear, "LOCKED raises lock and the sync request and selects the track gear");
+    repeat (40) @(posedge ref_clk);
+    gate_gaps(800, removed, shortest, longest);
+    $display("track gear: %0d removed pulses in 800 cycles, gaps %0d to %0d", removed, shortest, longest);
+    check(removed == 3 && shortest == 256 && longest == 256, "track gear removes one pulse in 256");
+    hold_state(3'd4, 4 * WindowCycles, held);
+    check(held && syncs == 1, "LOCKED holds across its own sync");
+    check(window_latest >= 9'd127 && window_latest <= 9'd129 && window_previous >= 9'd127
+          && window_previous <= 9'd129, "COUNT reads 128 a window in lock");
+
+    // Loss of lock by a window pair: clk_log leaves the locked ratio by 1.25%
+
+    log_half = FreeLogHalf;
+    wait_for_state(3'd1, 3 * WindowCycles, taken);
+    $display("window pair: SEARCH %0d clk_log cycles after clk_log moved, pair %0d", taken,
+             window_latest + window_previous);
+    check(taken >= 0 && !lock && !sync_req, "a window pair off 256 returns to SEARCH");
+    repeat (4) @(posedge ref_clk);
+    check(!inj_en, "SEARCH turns injection off");
+
+    // Loss of lock by the trim: the detector keeps pushing it into the top
+    // end while it still dithers
+
+    lock_case('h60, 470, taken);
+    early_mode = 2;
+    wait_for_state(3'd1, 3 * WindowCycles, taken);
+    $display("trim end: SEARCH %0d clk_log cycles after the pushes began, pair %0d", taken,
+             window_latest + window_previous);
+    check(taken >= 0 && !dut.u_monitor.holds_latest && !dut.u_monitor.holds_previous,
+          "trim pushed into an end returns to SEARCH");
+
+    // Loss of lock by a detector that holds one value
+
+    lock_case('h60, 470, taken);
+    early_mode = 1;
+    wait_for_state(3'd1, 3 * WindowCycles, taken);
+    $display("detector held: SEARCH %0d clk_log cycles after it stuck", taken);
+    check(taken >= 0 && (dut.u_monitor.holds_latest || dut.u_monitor.holds_previous),
+          "detector holding one value returns to SEARCH");
+
+    // A trim that reaches an end once in lock flips to the other edge, half
+    // a divide-by-2 period away, and keeps lock. The edge starts 17 ps below
+    // the top of the trim and moves 1 ps later every 16 cycles for 640.
+
+    lock_case('hf4, 0, taken);
+    check(taken >= 0 && polarity == 1'b0, "lock near the top of the trim");
+    held = 1'b1;
+    for (int i = 0; i < 640 + 2 * 2 * WindowCycles; i++) begin
+      @(posedge ref_clk);
+      if (i < 640 && i % 16 == 0) lock_edge++;
+      if (state != 3'd4) held = 1'b0;
+    end
+    $display("trim end in lock: trim 0x%02h, polarity %0d", trim, polarity);
+    check(held && polarity == 1'b1 && trim < 8'h40, "one end push in lock moves to the other edge and keeps lock");
+
+    // ACQUIRE timeout on the default of eight windows
+
+    start_case(1'b1, 12, 30, 'h60, 470, FreeLogHalf);
+    wait_for_state(3'd3, 8, taken);
+    wait_for_state(3'd1, 10 * WindowCycles, taken);
+    $display("ACQUIRE timeout: SEARCH %0d clk_log cycles after ACQUIRE", taken);
+    check(taken >= 8 * WindowCycles && taken <= 8 * WindowCycles + 16, "ACQUIRE times out after eight windows");
+    acquire_timeout = 8'd255;
 
     running = 1'b0;
     $display("%0d passed, %0d failed", passed, failed);

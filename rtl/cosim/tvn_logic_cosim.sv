@@ -1,4 +1,4 @@
-// tvn_logic with one input and one output vector for ngspice d_cosim
+// tvn_control for ngspice d_cosim, one input and one output vector, warm start on the pins and GEARS at reset values
 
 // Icarus needs a time unit to follow the SPICE time.
 `timescale 1ps / 1ps
@@ -8,22 +8,41 @@ module tvn_logic_cosim (
   output logic [23:0] dout
 );
 
-  tvn_logic u_logic (
-    .clk_log    (din[0]),
-    .ref_clk    (din[1]),
-    .rst_n      (din[2]),
-    .early      (din[3]),
-    .phase      (din[6:4]),
-    .warm_start (din[7]),
-    .warm_coarse(din[12:8]),
-    .warm_fine  (din[18:13]),
-    .warm_trim  (din[26:19]),
-    .coarse     (dout[4:0]),
-    .fine       (dout[10:5]),
-    .trim       (dout[18:11]),
-    .inj_en     (dout[19]),
-    .sync_req   (dout[20]),
-    .state      (dout[23:21])
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic       lock;
+  logic [8:0] window_latest;
+  logic [8:0] window_previous;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  tvn_control u_control (
+    .clk_log             (din[0]),
+    .ref_clk             (din[1]),
+    .rst_n               (din[2]),
+    .early               (din[3]),
+    .phase               (din[6:4]),
+    .enable              (din[7]),
+    .warm_start          (din[7]),
+    .stored_coarse       (din[12:8]),
+    .stored_fine         (din[18:13]),
+    .stored_trim         (din[26:19]),
+    .acquire_period      (tvn_pkg::AcquirePeriod),
+    .acquire_depth       (tvn_pkg::AcquireDepth),
+    .acquire_band        (tvn_pkg::AcquireBand),
+    .track_period        (tvn_pkg::TrackPeriod),
+    .track_depth         (tvn_pkg::TrackDepth),
+    .track_band          (tvn_pkg::TrackBand),
+    .acquire_timeout     (tvn_pkg::AcquireTimeout),
+    .fine_per_coarse     (tvn_pkg::FinePerCoarse),
+    .trim_fine_per_coarse(tvn_pkg::TrimFinePerCoarse),
+    .coarse              (dout[4:0]),
+    .fine                (dout[10:5]),
+    .trim                (dout[18:11]),
+    .inj_en              (dout[19]),
+    .sync_req            (dout[20]),
+    .state               (dout[23:21]),
+    .lock,
+    .window_latest,
+    .window_previous
   );
 
 endmodule

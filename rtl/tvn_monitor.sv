@@ -1,0 +1,157 @@
+// Frequency monitor, lock detector and activity detector on clk_log. The
+// reference Gray count is read every 64 cycles, and each window's count and
+// the sum of the last two are kept. At exactly 32 times the reference a
+// window pair spans 256 reference cycles, and it is judged together with the
+// end pushes of the trim and the detector holds that arrived in the same two
+// windows. Each window is judged CheckDelay cycles after it closes, so that a
+// reference lost near its end is flagged first and the window is dropped.
+
+module tvn_monitor #(
+  parameter int unsigned CheckDelay = 12
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       restart,
+  input  logic [8:0] gray,
+  input  logic       activity,
+  input  logic       end_push,
+  input  logic       detector_hold,
+  output logic [8:0] window_latest,
+  output logic [8:0] window_previous,
+  output logic       check,
+  output logic       pair_ready,
+  output logic       pair_locked,
+  output logic       harmonic_low,
+  output logic       harmonic_high,
+  output logic       ref_lost
+);
+
+  // Gray count
+  //
+  // Each bit passes its own two flops. Only one bit changes per reference
+  // edge, so the sampled word is always a count that really occurred.
+
+  logic [8:0] gray_meta;
+  logic [8:0] gray_sync;
+  logic [8:0] count_now;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gray_meta <= '0;
+      gray_sync <= '0;
+    end else begin
+      gray_meta <= gray;
+      gray_sync <= gray_meta;
+    end
+  end
+
+  function automatic logic [8:0] binary_of(input logic [8:0] code);
+    logic [8:0] value;
+    value[8] = code[8];
+    for (int i = 7; i >= 0; i--) value[i] = value[i + 1] ^ code[i];
+    return value;
+  endfunction
+
+  assign count_now = binary_of(gray_sync);
+
+  // Activity detector
+
+  logic       activity_change;
+  logic [3:0] quiet;
+
+  tvn_toggle_sync u_activity (.clk, .rst_n, .toggle(activity), .pulse(activity_change));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      quiet    <= '0;
+      ref_lost <= 1'b0;
+    end else if (activity_change) begin
+      quiet    <= '0;
+      ref_lost <= 1'b0;
+    end else if (quiet != 4'd8) begin
+      quiet    <= quiet + 4'd1;
+      ref_lost <= quiet == 4'd7;
+    end
+  end
+
+  // Windows
+
+  logic [5:0] window_cycle;
+  logic [8:0] window_start;
+  logic [1:0] windows_seen;
+  logic [1:0] pushes_current;
+  logic [1:0] pushes_latest;
+  logic [1:0] pushes_previous;
+  logic       holds_current;
+  logic       holds_latest;
+  logic       holds_previous;
+  logic       boundary;
+  logic [1:0] pushes_closing;
+
+  assign boundary       = window_cycle == 6'd63;
+  assign pushes_closing = (end_push && pushes_current != 2'd3) ? pushes_current + 2'd1 : pushes_current;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      window_cycle    <= '0;
+      window_start    <= '0;
+      window_latest   <= '0;
+      window_previous <= '0;
+      windows_seen    <= '0;
+      pushes_current  <= '0;
+      pushes_latest   <= '0;
+      pushes_previous <= '0;
+      holds_current   <= 1'b0;
+      holds_latest    <= 1'b0;
+      holds_previous  <= 1'b0;
+      check           <= 1'b0;
+    end else begin
+      window_cycle <= restart ? 6'd0 : window_cycle + 6'd1;
+      check        <= !restart && !ref_lost && windows_seen != 2'd0
+                      && window_cycle == 6'(CheckDelay - 1);
+
+      if (restart) begin
+        window_start   <= count_now;
+        windows_seen   <= '0;
+        pushes_current <= '0;
+        holds_current  <= 1'b0;
+      end else if (boundary) begin
+        window_start    <= count_now;
+        window_latest   <= count_now - window_start;
+        window_previous <= window_latest;
+        pushes_latest   <= pushes_closing;
+        pushes_previous <= pushes_latest;
+        holds_latest    <= holds_current || detector_hold;
+        holds_previous  <= holds_latest;
+        pushes_current  <= '0;
+        holds_current   <= 1'b0;
+        if (windows_seen != 2'd2) windows_seen <= windows_seen + 2'd1;
+      end else begin
+        pushes_current <= pushes_closing;
+        holds_current  <= holds_current || detector_hold;
+      end
+
+      // A window in which the reference stopped counts for nothing.
+      if (ref_lost) windows_seen <= '0;
+    end
+  end
+
+  // Judgement of the last windows
+  //
+  // The pair may read one count either side of 256, because a reference
+  // edge that sits on the sampling instant at both ends of the pair can
+  // resolve either way at each end.
+
+  logic [9:0] pair_sum;
+  logic [2:0] pair_pushes;
+
+  assign pair_sum    = {1'b0, window_latest} + {1'b0, window_previous};
+  assign pair_pushes = {1'b0, pushes_latest} + {1'b0, pushes_previous};
+  assign pair_ready  = windows_seen == 2'd2;
+  assign pair_locked = pair_sum >= 10'd255 && pair_sum <= 10'd257 && pair_pushes < 3'd2
+                       && !holds_latest && !holds_previous;
+
+  assign harmonic_low  = window_latest >= 9'd131 && window_latest <= 9'd134;
+  assign harmonic_high = window_latest >= 9'd122 && window_latest <= 9'd125;
+
+endmodule

@@ -1,6 +1,6 @@
 `timescale 1ps / 1fs
 
-// Closed-loop testbench: the block models and tvn_logic, warm-started two fine codes above
+// Closed-loop testbench: the block models and tvn_control, warm-started two fine codes above
 // and below the zero-error code with a 90 degree phase error, both cases side by side.
 module tvn_ilcm_model_tb;
 
@@ -167,23 +167,50 @@ module tvn_ilcm_model_tb;
       inj_en, sync_req
     );
 
-    tvn_logic xlogic (
+    /* verilator lint_off PINCONNECTEMPTY */
+    tvn_control xlogic (
       .clk_log,
-      .ref_clk    (ref_buf),
+      .ref_clk             (ref_buf),
       .rst_n,
       .early,
       .phase,
-      .warm_start (1'b1),
-      .warm_coarse(zero_coarse),
-      .warm_fine  (zero_fine + Offset),
-      .warm_trim  (8'(WARM_TRIM)),
+      .enable              (1'b1),
+      .start               (1'b0),
+      .warm_start          (1'b1),
+      .manual              (1'b0),
+      .inject_off          (1'b0),
+      .freeze              (1'b0),
+      .stored_coarse       (zero_coarse),
+      .stored_fine         (zero_fine + Offset),
+      .stored_trim         (8'(WARM_TRIM)),
+      .acquire_period      (tvn_pkg::AcquirePeriod),
+      .acquire_depth       (tvn_pkg::AcquireDepth),
+      .acquire_band        (tvn_pkg::AcquireBand),
+      .track_period        (tvn_pkg::TrackPeriod),
+      .track_depth         (tvn_pkg::TrackDepth),
+      .track_band          (tvn_pkg::TrackBand),
+      .search_cycles       (tvn_pkg::SearchCycles),
+      .preset_cycles       (tvn_pkg::PresetCycles),
+      .acquire_timeout     (tvn_pkg::AcquireTimeout),
+      .fine_per_coarse     (tvn_pkg::FinePerCoarse),
+      .trim_fine_per_coarse(tvn_pkg::TrimFinePerCoarse),
+      .preset_factor       (tvn_pkg::PresetFactor),
       .coarse,
       .fine,
       .trim,
       .inj_en,
       .sync_req,
-      .state
+      .state,
+      .lock                (),
+      .fail                (),
+      .harmonic_low        (),
+      .harmonic_high       (),
+      .ref_lost            (),
+      .window_latest       (),
+      .window_previous     (),
+      .failcode            ()
     );
+    /* verilator lint_on PINCONNECTEMPTY */
 
     // Reference
     //
@@ -338,6 +365,7 @@ module tvn_ilcm_model_tb;
       check({name, " period"}, magnitude(period_ppm) <= PERIOD_PPM_MAX,
             $sformatf("%.4f ppm", period_ppm));
       check({name, " phase"}, phase_move_ps < PHASE_MOVE_MAX, $sformatf("%.4f ps", phase_move_ps));
+      check({name, " locked"}, state == tvn_pkg::Locked, $sformatf("state %0d", state));
     endtask
   end
 

@@ -7,4 +7,5 @@ rtl/tvn_monitor.sv
 rtl/tvn_align.sv
 rtl/tvn_track.sv
 rtl/tvn_control.sv
+rtl/tvn_regs.sv
 rtl/tvn_logic.sv

@@ -15,6 +15,8 @@ module tvn_align #(
   input  logic                   rst_n,
   input  logic                   enable,
   input  logic                   track_gear,
+  input  logic                   inject_on,
+  input  logic                   inject_off,
   input  logic [7:0]             trim_start,
   input  logic                   early,
   input  logic [PeriodWidth-1:0] acquire_period,
@@ -62,7 +64,7 @@ module tvn_align #(
       enable_q   <= enable;
       gate_count <= (enable && !gate_now) ? gate_count + PeriodWidth'(1) : '0;
       gate_pipe  <= {gate_pipe[1:0], gate_now};
-      inj_en     <= enable && !gate_now;
+      inj_en     <= !inject_off && ((enable && !gate_now) || inject_on);
     end
   end
 

@@ -1,24 +1,29 @@
 // Sequencer, tracking and monitors of the injection-locked multiplier, with
-// every register field as a port. A warm start loads the stored codes and
-// enters ACQUIRE, where the acquire gear tracks until a window pair, the trim
-// and the detector show lock. LOCKED selects the track gear and raises the
-// sync request, and a loss of lock or an ACQUIRE timeout returns to SEARCH.
+// every register field as a port. A cold start searches the coarse code and
+// presets the fine code on counted divider cycles with injection off, and a
+// warm start loads the stored codes. ACQUIRE then tracks in the acquire gear
+// until a window pair, the trim and the detector show lock, and LOCKED
+// selects the track gear and raises the sync request.
 
 module tvn_control
-  import tvn_pkg::Start, tvn_pkg::Search, tvn_pkg::Acquire, tvn_pkg::Locked;
+  import tvn_pkg::Start, tvn_pkg::Search, tvn_pkg::Preset, tvn_pkg::Acquire, tvn_pkg::Locked,
+         tvn_pkg::Fail, tvn_pkg::FailNone, tvn_pkg::FailTop, tvn_pkg::FailBottom, tvn_pkg::FailTimeout;
 (
   input  logic       clk_log,
   input  logic       ref_clk,
   input  logic       rst_n,
   input  logic       early,
-  /* verilator lint_off UNUSEDSIGNAL */
-  // The divider phase is used by the search, not by tracking.
   input  logic [2:0] phase,
-  /* verilator lint_on UNUSEDSIGNAL */
 
-  // CTRL and CODES
+  // CTRL
   input  logic       enable,
+  input  logic       start,
   input  logic       warm_start,
+  input  logic       manual,
+  input  logic       inject_off,
+  input  logic       freeze,
+
+  // CODES
   input  logic [4:0] stored_coarse,
   input  logic [5:0] stored_fine,
   input  logic [7:0] stored_trim,
@@ -30,9 +35,12 @@ module tvn_control
   input  logic [8:0] track_period,
   input  logic [8:0] track_depth,
   input  logic [8:0] track_band,
+  input  logic [8:0] search_cycles,
+  input  logic [8:0] preset_cycles,
   input  logic [7:0] acquire_timeout,
   input  logic [5:0] fine_per_coarse,
   input  logic [5:0] trim_fine_per_coarse,
+  input  logic [5:0] preset_factor,
 
   // Analog side
   output logic [4:0] coarse,
@@ -41,18 +49,30 @@ module tvn_control
   output logic       inj_en,
   output logic       sync_req,
 
-  // STATUS and COUNT
+  // STATUS, COUNT and FAILCODE
   output logic [2:0] state,
   output logic       lock,
+  output logic       fail,
+  output logic       harmonic_low,
+  output logic       harmonic_high,
+  output logic       ref_lost,
   output logic [8:0] window_latest,
-  output logic [8:0] window_previous
+  output logic [8:0] window_previous,
+  output logic [1:0] failcode
 );
 
   localparam int unsigned PeriodWidth = 9;
 
+  // START waits 0.5 us for the bias and the oscillator.
+  localparam logic [5:0] StartCycles = 6'd32;
+
   // The sync reaches the TSPC chain within two reference cycles and stops
   // clk_log for one, so the windows restart well after that.
   localparam logic [3:0] SyncWait = 4'd12;
+
+  // PRESET gives up moving the coarse code after this many moves and takes
+  // the nearest fine code, so a wrong PRESET factor cannot make it loop.
+  localparam logic [1:0] PresetMoves = 2'd3;
 
   logic log_rst_n;
   logic ref_rst_n;
@@ -71,35 +91,49 @@ module tvn_control
   assign acquire_gate = acquire_period < 9'd4 ? 9'd4 : acquire_period;
   assign track_gate   = track_period < 9'd4 ? 9'd4 : track_period;
 
+  // Reference-domain counters
+
+  logic               count_request;
+  logic [8:0]         count_cycles;
+  logic               count_ack;
+  logic signed [11:0] count_error;
+  logic [8:0]         gray;
+  logic               activity;
+
+  tvn_reference u_reference (
+    .clk          (ref_clk),
+    .rst_n        (ref_rst_n),
+    .phase,
+    .count_request,
+    .count_cycles,
+    .count_ack,
+    .count_error,
+    .gray,
+    .activity
+  );
+
   // Monitors
 
-  logic       restart;
-  logic       check;
-  logic       pair_ready;
-  logic       pair_locked;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic       harmonic_low;
-  logic       harmonic_high;
-  logic       ref_lost;
-  /* verilator lint_on UNUSEDSIGNAL */
-  logic [8:0] gray;
-  logic       activity;
-  logic       end_toggle;
-  logic       hold_toggle;
-  logic       ref_at_end;
-  logic       end_push;
-  logic       detector_hold;
-  logic       trim_at_end;
-
-  tvn_reference u_reference (.clk(ref_clk), .rst_n(ref_rst_n), .gray, .activity);
+  logic restart;
+  logic check;
+  logic pair_ready;
+  logic pair_locked;
+  logic window_low;
+  logic window_high;
+  logic end_toggle;
+  logic hold_toggle;
+  logic ref_at_end;
+  logic end_push;
+  logic detector_hold;
+  logic trim_at_end;
 
   tvn_toggle_sync u_end_sync  (.clk(clk_log), .rst_n(log_rst_n), .toggle(end_toggle), .pulse(end_push));
   tvn_toggle_sync u_hold_sync (.clk(clk_log), .rst_n(log_rst_n), .toggle(hold_toggle), .pulse(detector_hold));
   tvn_sync        u_end_level (.clk(clk_log), .rst_n(log_rst_n), .d(ref_at_end), .q(trim_at_end));
 
   tvn_monitor u_monitor (
-    .clk            (clk_log),
-    .rst_n          (log_rst_n),
+    .clk          (clk_log),
+    .rst_n        (log_rst_n),
     .restart,
     .gray,
     .activity,
@@ -110,21 +144,151 @@ module tvn_control
     .check,
     .pair_ready,
     .pair_locked,
-    .harmonic_low,
-    .harmonic_high,
+    .harmonic_low (window_low),
+    .harmonic_high(window_high),
     .ref_lost
   );
 
-  // Sequencer
+  // Count handshake
+
+  logic count_ack_sync;
+  logic counting;
+  logic count_done;
+
+  tvn_sync u_ack_sync (.clk(clk_log), .rst_n(log_rst_n), .d(count_ack), .q(count_ack_sync));
+
+  assign count_done = counting && count_ack_sync == count_request;
+
+  // Sequencer registers
 
   logic       acquire;
   logic       track_gear;
-  logic       load;
+  logic       frozen;
   logic [7:0] trim_start;
+  logic [5:0] start_wait;
   logic [3:0] sync_wait;
   logic [7:0] acquire_windows;
+  logic [2:0] search_bit;
+  logic [1:0] preset_moves;
+  logic       search_failed;
+  logic       acquire_failed;
 
-  assign load = state == Start && enable && warm_start;
+  // PRESET arithmetic
+  //
+  // The count is in divide-by-2 cycles over the preset window, and the
+  // factor gives fine codes per count in sixteenths, rounded to nearest.
+
+  logic signed [18:0] preset_product;
+  logic signed [14:0] preset_delta;
+  logic signed [15:0] preset_fine;
+  logic [5:0]         preset_code;
+  logic               preset_high;
+  logic               preset_low;
+
+  assign preset_product = 19'(count_error) * 19'(signed'({1'b0, preset_factor}));
+  assign preset_delta   = 15'((preset_product + 19'sd8) >>> 4);
+  assign preset_fine    = 16'(signed'({1'b0, fine})) + 16'(preset_delta);
+  assign preset_code    = preset_fine[5:0];
+  assign preset_high    = preset_fine > 16'sd63;
+  assign preset_low     = preset_fine < 16'sd0;
+
+  // Sequencer decisions
+  //
+  // A start command, a cleared enable or manual codes send the sequencer to
+  // START. Everything else waits while CTRL freezes it or while the
+  // reference is lost, except the restart once the reference is back.
+
+  logic running;
+  logic restart_sequence;
+  logic warm_entry;
+  logic cold_entry;
+  logic search_step;
+  logic search_done;
+  logic search_keep;
+  logic preset_step;
+  logic preset_stuck;
+  logic preset_ends;
+  logic search_fails;
+  logic lock_check;
+  logic harmonic;
+  logic lock_entry;
+  logic timeout;
+  logic lock_loss;
+  logic reference_back;
+  logic enter_search;
+  logic enter_fail;
+  logic enter_acquire;
+
+  assign running          = !freeze && !frozen && !ref_lost;
+  assign restart_sequence = start || !enable || (manual && state != Start);
+
+  assign warm_entry  = state == Start && enable && warm_start && !manual;
+  assign cold_entry  = state == Start && enable && !warm_start && !manual && start_wait == StartCycles;
+  assign search_step = running && state == Search && count_done;
+  assign search_done = search_step && search_bit == 3'd0;
+  assign search_keep = !count_error[11];
+  assign preset_step = running && state == Preset && count_done;
+
+  // A search has failed when PRESET would move the coarse code past its end,
+  // so the error stays outside what the fine code can reach.
+  assign preset_ends  = (preset_high && coarse == 5'd31) || (preset_low && coarse == 5'd0);
+  assign preset_stuck = (preset_high || preset_low) && preset_moves == PresetMoves;
+  assign search_fails = preset_step && preset_ends;
+
+  assign lock_check = running && check && (state == Acquire || state == Locked) && sync_wait == 4'd0;
+  assign harmonic   = lock_check && (window_low || window_high);
+  assign lock_entry = lock_check && !harmonic && state == Acquire && pair_ready && pair_locked && !trim_at_end;
+  assign timeout    = lock_check && !harmonic && !lock_entry && state == Acquire
+                      && acquire_windows + 8'd1 >= acquire_timeout;
+  assign lock_loss  = lock_check && !harmonic && state == Locked && pair_ready && !pair_locked;
+
+  assign reference_back = !freeze && frozen && !ref_lost;
+
+  assign enter_acquire = warm_entry || (preset_step && !preset_ends && (!(preset_high || preset_low) || preset_stuck));
+  assign enter_fail    = (search_fails && search_failed) || (timeout && acquire_failed);
+  assign enter_search  = (running && cold_entry) || (search_fails && !search_failed) || harmonic
+                         || (timeout && !acquire_failed) || lock_loss || reference_back;
+
+  // Code loads
+
+  logic       load;
+  logic [4:0] load_coarse;
+  logic [5:0] load_fine;
+  logic [4:0] kept_code;
+
+  assign kept_code = search_keep ? coarse : coarse & ~(5'd1 << search_bit);
+
+  always_comb begin
+    load        = 1'b1;
+    load_coarse = coarse;
+    load_fine   = fine;
+    if (restart_sequence || enter_search) begin
+      load_coarse = 5'd16;
+      load_fine   = 6'd32;
+    end else if ((state == Start && manual) || warm_entry) begin
+      load_coarse = stored_coarse;
+      load_fine   = stored_fine;
+    end else if (search_step) begin
+      load_coarse = search_done ? kept_code : kept_code | (5'd1 << (search_bit - 3'd1));
+      load_fine   = 6'd32;
+    end else if (preset_step && !preset_ends) begin
+      if (preset_stuck) begin
+        load_fine = preset_high ? 6'd63 : 6'd0;
+      end else if (preset_high) begin
+        load_coarse = coarse + 5'd1;
+        load_fine   = 6'd32;
+      end else if (preset_low) begin
+        load_coarse = coarse - 5'd1;
+        load_fine   = 6'd32;
+      end else begin
+        load_fine = preset_code;
+      end
+    end else begin
+      load = 1'b0;
+    end
+  end
+
+  // Sequencer
 
   always_ff @(posedge clk_log or negedge log_rst_n) begin
     if (!log_rst_n) begin
@@ -132,75 +296,140 @@ module tvn_control
       acquire         <= 1'b0;
       track_gear      <= 1'b0;
       lock            <= 1'b0;
+      fail            <= 1'b0;
       sync_req        <= 1'b0;
+      frozen          <= 1'b0;
       trim_start      <= '0;
       restart         <= 1'b0;
+      start_wait      <= '0;
       sync_wait       <= '0;
       acquire_windows <= '0;
+      search_bit      <= '0;
+      preset_moves    <= '0;
+      search_failed   <= 1'b0;
+      acquire_failed  <= 1'b0;
+      count_request   <= 1'b0;
+      count_cycles    <= '0;
+      counting        <= 1'b0;
+      harmonic_low    <= 1'b0;
+      harmonic_high   <= 1'b0;
+      failcode        <= FailNone;
     end else begin
       restart <= 1'b0;
 
-      case (state)
-        Start: begin
-          if (load) begin
-            state           <= Acquire;
-            acquire         <= 1'b1;
-            trim_start      <= stored_trim;
-            restart         <= 1'b1;
-            acquire_windows <= '0;
-          end
+      if (restart_sequence) begin
+        state          <= Start;
+        acquire        <= 1'b0;
+        track_gear     <= 1'b0;
+        lock           <= 1'b0;
+        fail           <= 1'b0;
+        sync_req       <= 1'b0;
+        frozen         <= 1'b0;
+        counting       <= 1'b0;
+        start_wait     <= '0;
+        search_failed  <= 1'b0;
+        acquire_failed <= 1'b0;
+        harmonic_low   <= 1'b0;
+        harmonic_high  <= 1'b0;
+        failcode       <= FailNone;
+      end else begin
+        // Lost reference
+        if (ref_lost && state != Start && state != Fail) frozen <= 1'b1;
+
+        if (state == Start && start_wait != StartCycles) start_wait <= start_wait + 6'd1;
+
+        if (state == Locked && sync_wait != 4'd0) begin
+          sync_wait <= sync_wait - 4'd1;
+          restart   <= sync_wait == 4'd1;
         end
 
-        Acquire: begin
-          if (check) begin
-            if (pair_ready && pair_locked && !trim_at_end) begin
-              state      <= Locked;
-              track_gear <= 1'b1;
-              lock       <= 1'b1;
-              sync_req   <= 1'b1;
-              sync_wait  <= SyncWait;
-            end else if (acquire_windows + 8'd1 >= acquire_timeout) begin
-              state   <= Search;
-              acquire <= 1'b0;
-            end else begin
-              acquire_windows <= acquire_windows + 8'd1;
-            end
-          end
+        if (lock_check && state == Acquire) acquire_windows <= acquire_windows + 8'd1;
+        if (harmonic) begin
+          harmonic_low  <= harmonic_low || window_low;
+          harmonic_high <= harmonic_high || window_high;
         end
 
-        Locked: begin
-          if (sync_wait != 4'd0) begin
-            sync_wait <= sync_wait - 4'd1;
-            restart   <= sync_wait == 4'd1;
-          end else if (check && pair_ready && !pair_locked) begin
-            state      <= Search;
-            acquire    <= 1'b0;
-            track_gear <= 1'b0;
-            lock       <= 1'b0;
-            sync_req   <= 1'b0;
+        if (enter_search) begin
+          state         <= Search;
+          acquire       <= 1'b0;
+          track_gear    <= 1'b0;
+          lock          <= 1'b0;
+          sync_req      <= 1'b0;
+          frozen        <= 1'b0;
+          search_bit    <= 3'd4;
+          count_request <= !count_request;
+          count_cycles  <= search_cycles;
+          counting      <= 1'b1;
+          if (search_fails) search_failed <= 1'b1;
+          if (timeout) acquire_failed <= 1'b1;
+        end else if (enter_fail) begin
+          state    <= Fail;
+          acquire  <= 1'b0;
+          counting <= 1'b0;
+          fail     <= 1'b1;
+          failcode <= timeout ? FailTimeout : (coarse == 5'd31 ? FailTop : FailBottom);
+        end else if (enter_acquire) begin
+          state           <= Acquire;
+          acquire         <= 1'b1;
+          counting        <= 1'b0;
+          trim_start      <= stored_trim;
+          restart         <= 1'b1;
+          acquire_windows <= '0;
+          search_failed   <= 1'b0;
+        end else if (search_step) begin
+          count_request <= !count_request;
+          if (search_done) begin
+            state        <= Preset;
+            count_cycles <= preset_cycles;
+            preset_moves <= '0;
+          end else begin
+            search_bit <= search_bit - 3'd1;
           end
+        end else if (preset_step) begin
+          count_request <= !count_request;
+          preset_moves  <= preset_moves + 2'd1;
+        end else if (lock_entry) begin
+          state          <= Locked;
+          track_gear     <= 1'b1;
+          lock           <= 1'b1;
+          sync_req       <= 1'b1;
+          sync_wait      <= SyncWait;
+          acquire_failed <= 1'b0;
         end
-
-        default: ;
-      endcase
+      end
     end
   end
 
   // Crossing to the reference domain
   //
-  // acquire and track_gear are levels and pass two-flop synchronizers.
-  // trim_start is written on the clk_log edge that raises acquire and is read
-  // only when the synchronized acquire rises, at least one reference cycle
-  // later, so it is stable when read. The GEARS fields are static while the
-  // sequencer runs.
+  // The levels pass two-flop synchronizers. trim_start is written on the
+  // clk_log edge that raises acquire and is read only when the synchronized
+  // acquire rises, at least one reference cycle later, so it is stable when
+  // read. The GEARS and CODES fields are static while they are in use.
 
+  logic manual_on;
+  logic injection_off;
   logic ref_acquire;
   logic ref_track_gear;
+  logic ref_manual;
+  logic ref_injection_off;
   logic fast_toggle;
   logic slow_toggle;
 
+  always_ff @(posedge clk_log or negedge log_rst_n) begin
+    if (!log_rst_n) begin
+      manual_on     <= 1'b0;
+      injection_off <= 1'b0;
+    end else begin
+      manual_on     <= enable && manual;
+      injection_off <= inject_off;
+    end
+  end
+
   tvn_sync u_acquire_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(acquire), .q(ref_acquire));
   tvn_sync u_gear_sync    (.clk(ref_clk), .rst_n(ref_rst_n), .d(track_gear), .q(ref_track_gear));
+  tvn_sync u_manual_sync  (.clk(ref_clk), .rst_n(ref_rst_n), .d(manual_on), .q(ref_manual));
+  tvn_sync u_off_sync     (.clk(ref_clk), .rst_n(ref_rst_n), .d(injection_off), .q(ref_injection_off));
 
   logic [7:0] align_trim;
 
@@ -209,6 +438,8 @@ module tvn_control
     .rst_n          (ref_rst_n),
     .enable         (ref_acquire),
     .track_gear     (ref_track_gear),
+    .inject_on      (ref_manual),
+    .inject_off     (ref_injection_off),
     .trim_start,
     .early,
     .acquire_period (acquire_gate),
@@ -228,7 +459,7 @@ module tvn_control
   // sample edge. The next sample still sees it.
   always_ff @(negedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) trim <= '0;
-    else            trim <= align_trim;
+    else            trim <= ref_manual ? stored_trim : align_trim;
   end
 
   // Crossing back to clk_log
@@ -245,14 +476,16 @@ module tvn_control
   tvn_toggle_sync u_slow_sync (.clk(clk_log), .rst_n(log_rst_n), .toggle(slow_toggle), .pulse(slow_event));
 
   // Oscillator codes
+  //
+  // Tracking stops while the sequencer waits, so the codes freeze with it.
 
   tvn_track u_track (
     .clk            (clk_log),
     .rst_n          (log_rst_n),
-    .enable         (acquire),
+    .enable         (acquire && running),
     .load,
-    .load_coarse    (stored_coarse),
-    .load_fine      (stored_fine),
+    .load_coarse,
+    .load_fine,
     .track_gear,
     .fast_event,
     .slow_event,

@@ -1,68 +1,66 @@
-// Tracking logic with the warm start on its pins and the GEARS fields as parameters
+// Turvane logic top: the SPI register block and the sequencer with its tracking and monitors
 
-module tvn_logic #(
-  parameter logic [8:0] AcquirePeriod     = tvn_pkg::AcquirePeriod,
-  parameter logic [8:0] AcquireDepth      = tvn_pkg::AcquireDepth,
-  parameter logic [8:0] AcquireBand       = tvn_pkg::AcquireBand,
-  parameter logic [8:0] TrackPeriod       = tvn_pkg::TrackPeriod,
-  parameter logic [8:0] TrackDepth        = tvn_pkg::TrackDepth,
-  parameter logic [8:0] TrackBand         = tvn_pkg::TrackBand,
-  parameter logic [7:0] AcquireTimeout    = tvn_pkg::AcquireTimeout,
-  parameter logic [5:0] FinePerCoarse     = tvn_pkg::FinePerCoarse,
-  parameter logic [5:0] TrimFinePerCoarse = tvn_pkg::TrimFinePerCoarse
-) (
+module tvn_logic (
   input  logic       clk_log,
   input  logic       ref_clk,
   input  logic       rst_n,
+
+  // Analog side
   input  logic       early,
   input  logic [2:0] phase,
-  input  logic       warm_start,
-  input  logic [4:0] warm_coarse,
-  input  logic [5:0] warm_fine,
-  input  logic [7:0] warm_trim,
   output logic [4:0] coarse,
   output logic [5:0] fine,
   output logic [7:0] trim,
   output logic       inj_en,
   output logic       sync_req,
-  output logic [2:0] state
+  output logic       lock,
+  output logic       fail,
+
+  // SPI
+  input  logic       spi_sclk,
+  input  logic       spi_csn,
+  input  logic       spi_mosi,
+  output logic       spi_miso
 );
 
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic       lock;
+  logic       log_rst_n;
+  logic       enable;
+  logic       start;
+  logic       warm_start;
+  logic       manual;
+  logic       inject_off;
+  logic       freeze;
+  logic [4:0] stored_coarse;
+  logic [5:0] stored_fine;
+  logic [7:0] stored_trim;
+  logic [8:0] acquire_period;
+  logic [8:0] acquire_depth;
+  logic [8:0] acquire_band;
+  logic [8:0] track_period;
+  logic [8:0] track_depth;
+  logic [8:0] track_band;
+  logic [8:0] search_cycles;
+  logic [8:0] preset_cycles;
+  logic [7:0] acquire_timeout;
+  logic [5:0] fine_per_coarse;
+  logic [5:0] trim_fine_per_coarse;
+  logic [5:0] preset_factor;
+  logic [2:0] state;
+  logic       harmonic_low;
+  logic       harmonic_high;
+  logic       ref_lost;
   logic [8:0] window_latest;
   logic [8:0] window_previous;
-  /* verilator lint_on UNUSEDSIGNAL */
+  logic [1:0] failcode;
 
-  tvn_control u_control (
-    .clk_log,
-    .ref_clk,
-    .rst_n,
-    .early,
-    .phase,
-    .enable              (warm_start),
-    .warm_start,
-    .stored_coarse       (warm_coarse),
-    .stored_fine         (warm_fine),
-    .stored_trim         (warm_trim),
-    .acquire_period      (AcquirePeriod),
-    .acquire_depth       (AcquireDepth),
-    .acquire_band        (AcquireBand),
-    .track_period        (TrackPeriod),
-    .track_depth         (TrackDepth),
-    .track_band          (TrackBand),
-    .acquire_timeout     (AcquireTimeout),
-    .fine_per_coarse     (FinePerCoarse),
-    .trim_fine_per_coarse(TrimFinePerCoarse),
-    .coarse,
-    .fine,
-    .trim,
-    .inj_en,
-    .sync_req,
-    .state,
-    .lock,
-    .window_latest,
-    .window_previous
+  tvn_reset_sync u_reset (.clk(clk_log), .rst_n, .rst_n_sync(log_rst_n));
+
+  tvn_regs u_regs (
+    .clk(clk_log),
+    .rst_n(log_rst_n),
+    .*
   );
+
+  tvn_control u_control (.*);
 
 endmodule

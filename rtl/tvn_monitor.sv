@@ -54,6 +54,28 @@ module tvn_monitor #(
 
   assign count_now = binary_of(gray_sync);
 
+  // The flops above hold zero for two cycles after reset while the count
+  // already runs, so a restart waits until they carry a real count. A warm
+  // start asks for one in its first cycle.
+
+  logic [1:0] warmup;
+  logic       primed;
+  logic       restart_pending;
+  logic       restart_now;
+
+  assign primed      = warmup == 2'd3;
+  assign restart_now = (restart || restart_pending) && primed;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      warmup          <= '0;
+      restart_pending <= 1'b0;
+    end else begin
+      if (!primed) warmup <= warmup + 2'd1;
+      restart_pending <= (restart || restart_pending) && !primed;
+    end
+  end
+
   // Activity detector
 
   logic       activity_change;
@@ -106,11 +128,11 @@ module tvn_monitor #(
       holds_previous  <= 1'b0;
       check           <= 1'b0;
     end else begin
-      window_cycle <= restart ? 6'd0 : window_cycle + 6'd1;
-      check        <= !restart && !ref_lost && windows_seen != 2'd0
+      window_cycle <= restart_now ? 6'd0 : window_cycle + 6'd1;
+      check        <= !restart_now && !ref_lost && windows_seen != 2'd0
                       && window_cycle == 6'(CheckDelay - 1);
 
-      if (restart) begin
+      if (restart_now) begin
         window_start   <= count_now;
         windows_seen   <= '0;
         pushes_current <= '0;

@@ -29,16 +29,23 @@ module tvn_logic_tb;
   // The tracking cases run unlocked for longer than the default ACQUIRE
   // timeout, so they raise it to the largest value.
 
-  logic       enable = 1'b0;
+  logic       enable     = 1'b0;
+  logic       start      = 1'b0;
+  logic       manual     = 1'b0;
+  logic       inject_off = 1'b0;
+  logic       freeze     = 1'b0;
   logic [8:0] acquire_period  = tvn_pkg::AcquirePeriod;
   logic [8:0] acquire_depth   = tvn_pkg::AcquireDepth;
   logic [8:0] acquire_band    = tvn_pkg::AcquireBand;
   logic [8:0] track_period    = tvn_pkg::TrackPeriod;
   logic [8:0] track_depth     = tvn_pkg::TrackDepth;
   logic [8:0] track_band      = tvn_pkg::TrackBand;
+  logic [8:0] search_cycles   = tvn_pkg::SearchCycles;
+  logic [8:0] preset_cycles   = tvn_pkg::PresetCycles;
   logic [7:0] acquire_timeout = 8'd255;
   logic [5:0] fine_per_coarse = tvn_pkg::FinePerCoarse;
   logic [5:0] trim_fine_per_coarse = tvn_pkg::TrimFinePerCoarse;
+  logic [5:0] preset_factor   = tvn_pkg::PresetFactor;
 
   // A second copy with a wider coarse trim step and an odd gate period, and
   // the outputs that the model sees
@@ -58,32 +65,30 @@ module tvn_logic_tb;
   logic [2:0] wide_state;
   logic       polarity;
   logic       lock;
+  logic       fail;
+  logic       harmonic_low;
+  logic       harmonic_high;
+  logic       ref_lost;
   logic [8:0] window_latest;
   logic [8:0] window_previous;
-  logic       wide_lock;
-  logic [8:0] wide_window_latest;
-  logic [8:0] wide_window_previous;
+  logic [1:0] failcode;
 
   tvn_control dut (
-    .clk_log, .ref_clk, .rst_n, .early, .phase,
-    .enable, .warm_start,
+    .*,
     .stored_coarse(warm_coarse), .stored_fine(warm_fine), .stored_trim(warm_trim),
-    .acquire_period, .acquire_depth, .acquire_band, .track_period, .track_depth, .track_band,
-    .acquire_timeout, .fine_per_coarse, .trim_fine_per_coarse,
-    .coarse(main_coarse), .fine(main_fine), .trim(main_trim), .inj_en(main_inj_en), .sync_req,
-    .state, .lock, .window_latest, .window_previous
+    .coarse(main_coarse), .fine(main_fine), .trim(main_trim), .inj_en(main_inj_en)
   );
 
+  /* verilator lint_off PINCONNECTEMPTY */
   tvn_control dut_wide (
-    .clk_log, .ref_clk, .rst_n, .early, .phase,
-    .enable, .warm_start,
+    .*,
     .stored_coarse(warm_coarse), .stored_fine(warm_fine), .stored_trim(warm_trim),
-    .acquire_period(WideAcquirePeriod), .acquire_depth, .acquire_band, .track_period, .track_depth,
-    .track_band, .acquire_timeout, .fine_per_coarse, .trim_fine_per_coarse(WideTrimFinePerCoarse),
+    .acquire_period(WideAcquirePeriod), .trim_fine_per_coarse(WideTrimFinePerCoarse),
     .coarse(wide_coarse), .fine(wide_fine), .trim(wide_trim), .inj_en(wide_inj_en), .sync_req(wide_sync_req),
-    .state(wide_state), .lock(wide_lock), .window_latest(wide_window_latest),
-    .window_previous(wide_window_previous)
+    .state(wide_state), .lock(), .fail(), .harmonic_low(), .harmonic_high(), .ref_lost(),
+    .window_latest(), .window_previous(), .failcode()
   );
+  /* verilator lint_on PINCONNECTEMPTY */
 
   assign coarse   = wide ? wide_coarse : main_coarse;
   assign fine     = wide ? wide_fine : main_fine;
@@ -117,18 +122,41 @@ module tvn_logic_tb;
   localparam int LockLogHalf = 8000;
   localparam int SyncStopPs  = 16000;
 
+  // log_jitter_ps moves every clk_log edge by up to that much either way
+  // around its ideal time, and log_shift_ps delays the clock once.
   int log_half = FreeLogHalf;
+  int log_jitter_ps = 0;
+  int log_shift_ps  = 0;
+  int jitter_now    = 0;
+  int jitter_next   = 0;
   bit running  = 1'b1;
   bit sync_emulated = 1'b1;
   bit sync_pending  = 1'b0;
   int syncs = 0;
 
-  initial while (running) #(RefPeriod / 2) ref_clk = !ref_clk;
+  // ref_stopped holds the reference low, as a lost reference does.
+  int ref_half    = RefPeriod / 2;
+  bit ref_stopped = 1'b0;
+
+  always @(posedge ref_clk) last_ref_edge = int'($time);
+
+  initial begin
+    while (running) begin
+      #(ref_half);
+      if (!ref_stopped || ref_clk) ref_clk = !ref_clk;
+    end
+  end
 
   initial begin
     #1234;
     while (running) begin
-      #(log_half) clk_log = !clk_log;
+      jitter_next = log_jitter_ps == 0 ? 0 : int'($urandom_range(2 * log_jitter_ps)) - log_jitter_ps;
+      #(log_half + jitter_next - jitter_now) clk_log = !clk_log;
+      jitter_now = jitter_next;
+      if (log_shift_ps != 0) begin
+        #(log_shift_ps);
+        log_shift_ps = 0;
+      end
       if (clk_log && sync_pending) begin
         sync_pending = 1'b0;
         syncs++;
@@ -199,6 +227,73 @@ module tvn_logic_tb;
     if (early_mode != 2) early <= #(SettleTime) decision;
     if (pulse_armed) rising_edge = lock_edge;
     rising_edge = rising_edge - drift_ps();
+  end
+
+
+  // Behavioural oscillator for the sequence cases
+  //
+  // With osc_model set, the free-running frequency follows the codes on a
+  // straight line, osc_mid_mhz at coarse 16 and fine 32 and lower for higher
+  // codes. The divider phase falls by one for every divide-by-2 cycle and is
+  // captured 500 ps after each reference edge, and clk_log runs at the
+  // oscillator over 64. While injection is on, the oscillator sits exactly on
+  // 32 times the reference if it runs within lock_range_mhz of it, or on a
+  // forced harmonic until injection next stops.
+
+  bit     osc_model       = 1'b0;
+  real    osc_mid_mhz     = 4000.0;
+  real    coarse_step_mhz = 25.0;
+  real    fine_step_mhz   = 0.6;
+  real    lock_range_mhz  = 8.0;
+  int     forced_harmonic = 0;
+  real    osc_cycles      = 0.0;
+  real    osc_mhz         = 4000.0;
+  longint div2_count;
+
+  function automatic real free_mhz(input int c, input int f);
+    return osc_mid_mhz - coarse_step_mhz * (real'(c) - 16.0) - fine_step_mhz * (real'(f) - 32.0);
+  endfunction
+
+  function automatic real ref_mhz();
+    return 1.0e6 / (2.0 * real'(ref_half));
+  endfunction
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // Code whose free-running frequency is nearest 32 times the reference
+  function automatic int zero_error_code();
+    int  best;
+    real best_error;
+    best       = 0;
+    best_error = 1.0e9;
+    for (int c = 0; c < 32; c++) begin
+      for (int f = 0; f < 64; f++) begin
+        if (magnitude(free_mhz(c, f) - 32.0 * ref_mhz()) < best_error) begin
+          best_error = magnitude(free_mhz(c, f) - 32.0 * ref_mhz());
+          best       = code_of(5'(c), 6'(f));
+        end
+      end
+    end
+    return best;
+  endfunction
+
+  // A removed pulse does not end a forced harmonic, four missing in a row do.
+  int missing_pulses = 0;
+
+  always @(posedge ref_clk) begin
+    if (osc_model) begin
+      missing_pulses = pulse_armed ? 0 : missing_pulses + 1;
+      if (missing_pulses >= 4) forced_harmonic = 0;
+      osc_mhz = free_mhz(int'(coarse), int'(fine));
+      if (pulse_armed && forced_harmonic != 0) osc_mhz = real'(forced_harmonic) * ref_mhz();
+      else if (pulse_armed && magnitude(osc_mhz - 32.0 * ref_mhz()) <= lock_range_mhz) osc_mhz = 32.0 * ref_mhz();
+      osc_cycles += osc_mhz / ref_mhz();
+      div2_count = longint'($floor(osc_cycles / 2.0));
+      phase    <= #500 3'(-div2_count);
+      log_half = int'(32.0e6 / osc_mhz);
+    end
   end
 
   // Code monitor
@@ -276,6 +371,8 @@ module tvn_logic_tb;
     warm_start  = warm;
     enable      = warm;
     early_mode  = 0;
+    ref_stopped = 1'b0;
+    forced_harmonic = 0;
     warm_coarse = 5'(c);
     warm_fine   = 6'(f);
     warm_trim   = 8'(t);
@@ -427,6 +524,8 @@ module tvn_logic_tb;
     .rst_n          (gate_rst_n),
     .enable         (gate_enable),
     .track_gear     (gate_track),
+    .inject_on      (1'b0),
+    .inject_off     (1'b0),
     .trim_start     (8'h80),
     .early          (1'b0),
     .acquire_period (gate_acquire_period),
@@ -561,13 +660,120 @@ module tvn_logic_tb;
     end
   endtask
 
+
+  // Top with the register block
+  //
+  // SCK runs at one eighth of clk_log at most, so a bit takes 132 ns here.
+
+  localparam int SpiHalf = 66000;
+
+  logic       spi_sclk = 1'b0;
+  logic       spi_csn  = 1'b1;
+  logic       spi_mosi = 1'b0;
+  logic       spi_miso;
+  logic [4:0] top_coarse;
+  logic [5:0] top_fine;
+  logic [7:0] top_trim;
+  logic       top_inj_en;
+  logic       top_sync_req;
+  logic       top_lock;
+  logic       top_fail;
+
+  tvn_logic top (
+    .clk_log, .ref_clk, .rst_n, .early, .phase,
+    .coarse(top_coarse), .fine(top_fine), .trim(top_trim), .inj_en(top_inj_en), .sync_req(top_sync_req),
+    .lock(top_lock), .fail(top_fail), .spi_sclk, .spi_csn, .spi_mosi, .spi_miso
+  );
+
+  // One frame, MSB first: read bit, address, 32 data bits
+  task automatic spi(input bit read, input logic [6:0] address, input logic [31:0] data,
+                     output logic [31:0] value);
+    logic [39:0] frame;
+    frame   = {read, address, data};
+    value   = '0;
+    spi_csn = 1'b0;
+    #(SpiHalf);
+    for (int i = 39; i >= 0; i--) begin
+      spi_mosi = frame[i];
+      #(SpiHalf) spi_sclk = 1'b1;
+      if (i < 32) value[i] = spi_miso;
+      #(SpiHalf) spi_sclk = 1'b0;
+    end
+    #(SpiHalf) spi_csn = 1'b1;
+    #(SpiHalf);
+  endtask
+
+  task automatic spi_write(input logic [6:0] address, input logic [31:0] data);
+    logic [31:0] ignored;
+    spi(1'b0, address, data, ignored);
+  endtask
+
+  task automatic spi_read(input logic [6:0] address, output logic [31:0] value);
+    spi(1'b1, address, 32'd0, value);
+  endtask
+
+  task automatic read_case(input logic [6:0] address, input logic [31:0] expected, input string name);
+    logic [31:0] value;
+    spi_read(address, value);
+    if (value != expected) $display("%s: read 0x%08h, expected 0x%08h", name, value, expected);
+    check(value == expected, name);
+  endtask
+
+  // Cold start on the behavioural oscillator. It reports the coarse code
+  // after SEARCH, the code when ACQUIRE begins, whether PRESET moved the
+  // coarse code and the clk_log cycles from enable to LOCKED.
+  task automatic cold_case(input real mid_mhz, input int half_ps, output int searched, output int preset_code,
+                           output bit moved, output int locked_after);
+    int taken;
+    int spent;
+    osc_model   = 1'b1;
+    osc_mid_mhz = mid_mhz;
+    ref_half    = half_ps;
+    start_case(1'b0, 16, 32, 'h80, 470, FreeLogHalf);
+    target_code = zero_error_code();
+    lock_edge   = trim_delay(8'h80) - 470;
+    enable      = 1'b1;
+    searched    = -1;
+    preset_code = -1;
+    moved       = 1'b0;
+    wait_for_state(3'd2, 2000, taken);
+    spent = taken;
+    if (taken >= 0) searched = int'(coarse);
+    wait_for_state(3'd3, 600, taken);
+    spent += taken;
+    if (taken >= 0) begin
+      preset_code = code_of(coarse, fine);
+      moved       = int'(coarse) != searched;
+    end
+    wait_for_state(3'd4, 1000, taken);
+    locked_after = taken < 0 ? -1 : spent + taken;
+  endtask
+
+  // Expected end of the search: the largest coarse code still fast at fine 32
+  function automatic int expected_search();
+    int result;
+    result = 0;
+    for (int c = 0; c < 32; c++) if (free_mhz(c, 32) >= 32.0 * ref_mhz()) result = c;
+    return result;
+  endfunction
+
   bit injected;
   int reached;
   int worst;
   int slowest;
   int misses;
   int taken;
+  int searched;
+  int preset_code;
+  bit moved;
+  int locked_after;
+  logic [31:0] value;
+  real cold_mids [3] = '{4017.0, 4024.0, 3790.0};
+  int  loss_points [4] = '{5, 30, 55, 62};
   int removed;
+  int lowest_window;
+  int highest_window;
+  int last_ref_edge;
   int shortest;
   int longest;
   bit held;
@@ -784,6 +990,31 @@ module tvn_logic_tb;
     $display("trim end in lock: trim 0x%02h, polarity %0d", trim, polarity);
     check(held && polarity == 1'b1 && trim < 8'h40, "one end push in lock moves to the other edge and keeps lock");
 
+    // Lock with every clk_log edge within 60 ps of a reference edge, so that
+    // single Gray reads fall either side of a count. The sync is not
+    // emulated here, to keep the edges there.
+
+    sync_emulated = 1'b0;
+    lock_case('h60, 470, taken);
+    check(taken >= 0, "lock with the reads on reference edges");
+    @(posedge ref_clk);
+    @(posedge clk_log);
+    log_shift_ps  = (int'($time) - last_ref_edge) % 8000 == 0 ? 0 : 8000 - (int'($time) - last_ref_edge) % 8000;
+    log_jitter_ps = 60;
+    lowest_window  = 512;
+    highest_window = 0;
+    held = 1'b1;
+    for (int i = 0; i < 10 * WindowCycles; i++) begin
+      @(posedge clk_log);
+      if (int'(window_latest) < lowest_window) lowest_window = int'(window_latest);
+      if (int'(window_latest) > highest_window) highest_window = int'(window_latest);
+      if (state != 3'd4) held = 1'b0;
+    end
+    $display("reads on reference edges: windows of %0d to %0d", lowest_window, highest_window);
+    check(held && lowest_window < highest_window, "lock holds while single windows read one count either side");
+    log_jitter_ps = 0;
+    sync_emulated = 1'b1;
+
     // ACQUIRE timeout on the default of eight windows
 
     start_case(1'b1, 12, 30, 'h60, 470, FreeLogHalf);
@@ -792,6 +1023,219 @@ module tvn_logic_tb;
     $display("ACQUIRE timeout: SEARCH %0d clk_log cycles after ACQUIRE", taken);
     check(taken >= 8 * WindowCycles && taken <= 8 * WindowCycles + 16, "ACQUIRE times out after eight windows");
     acquire_timeout = 8'd255;
+
+
+    // SEARCH and PRESET on the behavioural oscillator, then lock. The first
+    // oscillator runs 17 MHz fast at coarse 16 and fine 32, the second 24 MHz
+    // fast, where PRESET must move the coarse code (its search counts 511
+    // cycles a bit, so that coarse 17 at 1 MHz slow is never kept), and the
+    // third needs coarse 7.
+
+    foreach (cold_mids[index]) begin
+      string name;
+      name = $sformatf("cold start, %.1f MHz at coarse 16", cold_mids[index]);
+      search_cycles = index == 1 ? 9'd511 : tvn_pkg::SearchCycles;
+      cold_case(cold_mids[index], RefPeriod / 2, searched, preset_code, moved, locked_after);
+      $display("%s: search ends at coarse %0d (expected %0d), code %0d after PRESET for %0d, %s, LOCKED after %0d clk_log cycles",
+               name, searched, expected_search(), preset_code, target_code, moved ? "coarse moved" : "no move",
+               locked_after);
+      check(searched == expected_search(), {name, ": search ends on the last fast coarse code"});
+      check(preset_code >= target_code - 3 && preset_code <= target_code + 3,
+            {name, ": PRESET ends within three codes of the zero-error code"});
+      check(moved == (index == 1), {name, index == 1 ? ": PRESET moves the coarse code" : ": PRESET sets the fine code"});
+      check(locked_after > 0, {name, ": LOCKED"});
+      if (index != 1) check(locked_after * 16 <= 20000, {name, ": LOCKED within 20 us of enable"});
+      check(code_of(coarse, fine) >= target_code - 1 && code_of(coarse, fine) <= target_code + 1,
+            {name, ": locked within one code"});
+    end
+    search_cycles = tvn_pkg::SearchCycles;
+
+    // FAIL for a reference out of range: 140 MHz needs 4.48 GHz, above the
+    // oscillator at coarse 0 and fine 0, and 110 MHz needs 3.52 GHz, below
+    // it at coarse 31 and fine 63. Each must search twice and then fail.
+
+    for (int side = 0; side < 2; side++) begin
+      string name;
+      int    searches;
+      name = side == 0 ? "reference at 140 MHz" : "reference at 110 MHz";
+      osc_model   = 1'b1;
+      osc_mid_mhz = 4000.0;
+      ref_half    = side == 0 ? 3571 : 4545;
+      start_case(1'b0, 16, 32, 'h80, 470, FreeLogHalf);
+      enable   = 1'b1;
+      searches = 0;
+      taken    = -1;
+      for (int i = 0; i < 2000 && taken < 0; i++) begin
+        @(posedge clk_log);
+        if (state == 3'd1 && dut.search_bit == 3'd4 && dut.load) searches++;
+        if (state == 3'd5) taken = i;
+      end
+      $display("%s: FAIL after %0d clk_log cycles and %0d searches, FAILCODE %0d, coarse %0d", name, taken,
+               searches, failcode, coarse);
+      check(taken > 0 && fail && !lock && searches == 2, {name, ": FAIL after a second search"});
+      check(failcode == (side == 0 ? tvn_pkg::FailBottom : tvn_pkg::FailTop), {name, ": FAILCODE"});
+      repeat (20) @(posedge ref_clk);
+      check(!inj_en && state == 3'd5, {name, ": FAIL holds with injection off"});
+    end
+    ref_half = RefPeriod / 2;
+
+    // FAIL after two ACQUIRE timeouts, with a detector that holds one value
+
+    osc_model   = 1'b1;
+    osc_mid_mhz = 4017.0;
+    start_case(1'b0, 16, 32, 'h80, 470, FreeLogHalf);
+    target_code     = zero_error_code();
+    acquire_timeout = tvn_pkg::AcquireTimeout;
+    enable          = 1'b1;
+    early_mode      = 1;
+    wait_for_state(3'd5, 3000, taken);
+    $display("two timeouts: FAIL after %0d clk_log cycles, FAILCODE %0d", taken, failcode);
+    check(taken > 2 * 8 * WindowCycles && failcode == tvn_pkg::FailTimeout, "FAIL after two ACQUIRE timeouts");
+    acquire_timeout = 8'd255;
+
+    // Wrong harmonic: from lock at 32 times the reference, injection pulls
+    // the oscillator to 31 or 33 times. The flag must rise within two windows,
+    // the sequence return to SEARCH and lock again at 32.
+
+    for (int side = 0; side < 2; side++) begin
+      string name;
+      name = side == 0 ? "31st harmonic" : "33rd harmonic";
+      osc_model   = 1'b1;
+      osc_mid_mhz = 4000.0;
+      start_case(1'b1, 16, 32, 'h60, 470, LockLogHalf);
+      target_code = zero_error_code();
+      wait_for_state(3'd4, 4 * WindowCycles, taken);
+      check(taken >= 0 && !harmonic_low && !harmonic_high, {name, ": lock at 32 first"});
+      forced_harmonic = side == 0 ? 31 : 33;
+      wait_for_state(3'd1, 3 * WindowCycles, taken);
+      $display("%s: window %0d, SEARCH %0d clk_log cycles after the pull", name, window_latest, taken);
+      check(taken >= 0 && taken * 16 <= 2100 + 200 && (side == 0 ? harmonic_low && !harmonic_high
+                                                                  : harmonic_high && !harmonic_low),
+            {name, ": flagged within two windows"});
+      wait_for_state(3'd4, 1000, taken);
+      check(taken >= 0 && code_of(coarse, fine) >= target_code - 1 && code_of(coarse, fine) <= target_code + 1,
+            {name, ": relocks at 32 with the flag kept"});
+      check(side == 0 ? harmonic_low : harmonic_high, {name, ": flag held until the next start"});
+    end
+
+    // Reference lost at several points of a window while locked. It must be
+    // flagged within 0.2 us, with the codes and the state held and no
+    // harmonic flag, and the sequence must restart at SEARCH once it returns.
+
+    foreach (loss_points[index]) begin
+      string name;
+      int    flagged;
+      int    code_before;
+      bit    still;
+      name = $sformatf("reference lost at window cycle %0d", loss_points[index]);
+      osc_model   = 1'b1;
+      osc_mid_mhz = 4000.0;
+      start_case(1'b1, 16, 32, 'h60, 470, LockLogHalf);
+      target_code = zero_error_code();
+      wait_for_state(3'd4, 4 * WindowCycles, taken);
+      repeat (3 * WindowCycles) @(posedge clk_log);
+      while (dut.u_monitor.window_cycle != 6'(loss_points[index])) @(posedge clk_log);
+      @(negedge ref_clk);
+      ref_stopped = 1'b1;
+      code_before = code_of(coarse, fine);
+      flagged = -1;
+      still   = 1'b1;
+      for (int i = 0; i < 125; i++) begin
+        @(posedge clk_log);
+        if (flagged < 0 && ref_lost) flagged = i;
+        if (code_of(coarse, fine) != code_before || state != 3'd4 || harmonic_low || harmonic_high) still = 1'b0;
+      end
+      $display("%s: flagged after %0d clk_log cycles", name, flagged);
+      check(flagged >= 0 && flagged * 16 <= 200, {name, ": flagged within 0.2 us"});
+      check(still && ref_lost, {name, ": codes and state held, no harmonic flag"});
+      ref_stopped = 1'b0;
+      wait_for_state(3'd1, 40, taken);
+      check(taken >= 0, {name, ": SEARCH once the reference returns"});
+      if (index == 0) begin
+        wait_for_state(3'd4, 1000, taken);
+        check(taken >= 0, {name, ": locks again"});
+      end
+    end
+    osc_model = 1'b0;
+
+    // CTRL freeze and injection off on the control block
+
+    start_case(1'b1, 12, 20, 'h60, 470, FreeLogHalf);
+    target_code = code_of(5'd12, 6'd20) + 10;
+    freeze = 1'b1;
+    repeat (600) @(posedge ref_clk);
+    check(code_of(coarse, fine) == code_of(5'd12, 6'd20) && state == 3'd3, "freeze holds the codes and the state");
+    freeze = 1'b0;
+    repeat (600) @(posedge ref_clk);
+    check(code_of(coarse, fine) > code_of(5'd12, 6'd20), "tracking resumes after freeze");
+    inject_off = 1'b1;
+    injected   = 1'b0;
+    repeat (4) @(posedge ref_clk);
+    repeat (100) begin
+      @(posedge ref_clk);
+      if (inj_en) injected = 1'b1;
+    end
+    check(!injected, "injection off holds inj_en low");
+    inject_off = 1'b0;
+
+    // SPI: reset values of every register, then writes and read-back
+
+    start_case(1'b0, 16, 32, 'h80, 470, FreeLogHalf);
+    read_case(7'h00, 32'h0000_0000, "CTRL reset value");
+    read_case(7'h01, 32'h0000_0000, "STATUS in START");
+    read_case(7'h02, 32'h0000_2010, "CODES in START");
+    read_case(7'h04, 32'h0000_0000, "FAILCODE reset value");
+    read_case(7'h05, {5'd0, 9'd1, 9'd2, 9'd8}, "GEARS0 reset value");
+    read_case(7'h06, {5'd0, 9'd64, 9'd256, 9'd256}, "GEARS1 reset value");
+    read_case(7'h07, {6'd0, 8'd8, 9'd256, 9'd64}, "GEARS2 reset value");
+    read_case(7'h08, {10'd0, 6'd24, 2'd0, 6'd42, 2'd0, 6'd39}, "GEARS3 reset value");
+    spi_read(7'h03, value);
+    $display("COUNT: latest %0d, previous %0d", value[8:0], value[24:16]);
+    check(value[8:0] >= 9'd129 && value[8:0] <= 9'd130 && value[24:16] >= 9'd129 && value[24:16] <= 9'd130
+          && value[15:9] == '0 && value[31:25] == '0, "COUNT holds two windows of 129.6 counts");
+    spi_write(7'h05, {5'd0, 9'h155, 9'h0aa, 9'h133});
+    spi_write(7'h06, {5'd0, 9'h0aa, 9'h155, 9'h0cc});
+    spi_write(7'h07, {6'd0, 8'ha5, 9'h15a, 9'h0a5});
+    spi_write(7'h08, {10'd0, 6'h2a, 2'd0, 6'h15, 2'd0, 6'h3c});
+    read_case(7'h05, {5'd0, 9'h155, 9'h0aa, 9'h133}, "GEARS0 read-back");
+    read_case(7'h06, {5'd0, 9'h0aa, 9'h155, 9'h0cc}, "GEARS1 read-back");
+    read_case(7'h07, {6'd0, 8'ha5, 9'h15a, 9'h0a5}, "GEARS2 read-back");
+    read_case(7'h08, {10'd0, 6'h2a, 2'd0, 6'h15, 2'd0, 6'h3c}, "GEARS3 read-back");
+    check(top.u_control.track_period == 9'h0cc && top.u_control.preset_factor == 6'h2a
+          && top.u_control.acquire_timeout == 8'ha5, "GEARS fields reach the control block");
+    spi_write(7'h08, {10'd0, 6'd24, 2'd0, 6'd42, 2'd0, 6'd39});
+
+    // Manual codes: CODES written, then CTRL with enable and manual
+    spi_write(7'h02, {8'd0, 8'h81, 2'd0, 6'd50, 3'd0, 5'd9});
+    spi_write(7'h00, 32'h0000_0009);
+    read_case(7'h00, 32'h0000_0009, "CTRL read-back");
+    read_case(7'h02, {8'd0, 8'h81, 2'd0, 6'd50, 3'd0, 5'd9}, "CODES read-back through manual codes");
+    check(top_coarse == 5'd9 && top_fine == 6'd50 && top_trim == 8'h81 && top_inj_en,
+          "manual codes reach the outputs with injection on");
+    spi_write(7'h00, 32'h0000_0019);
+    read_case(7'h00, 32'h0000_0019, "CTRL read-back with injection off");
+    check(!top_inj_en, "CTRL injection off");
+
+    // STATUS and FAILCODE from a FAIL: one-window timeouts with a held
+    // detector, from a warm start
+    spi_write(7'h07, {6'd0, 8'd1, 9'd256, 9'd64});
+    early_mode = 1;
+    spi_write(7'h00, 32'h0000_0005);
+    taken = -1;
+    for (int i = 0; i < 2000 && taken < 0; i++) begin
+      @(posedge clk_log);
+      if (top_fail) taken = i;
+    end
+    read_case(7'h01, 32'h0000_0015, "STATUS in FAIL");
+    read_case(7'h04, 32'h0000_0003, "FAILCODE after two timeouts");
+    check(taken >= 0 && !top_lock, "fail pin");
+
+    // A start command leaves FAIL and clears FAILCODE
+    spi_write(7'h00, 32'h0000_0003);
+    read_case(7'h00, 32'h0000_0001, "CTRL start reads back as 0");
+    read_case(7'h04, 32'h0000_0000, "start clears FAILCODE");
+    check(!top_fail, "start clears the fail pin");
+    early_mode = 0;
 
     running = 1'b0;
     $display("%0d passed, %0d failed", passed, failed);

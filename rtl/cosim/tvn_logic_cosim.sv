@@ -10,8 +10,13 @@ module tvn_logic_cosim (
 
   /* verilator lint_off UNUSEDSIGNAL */
   logic       lock;
+  logic       fail;
+  logic       harmonic_low;
+  logic       harmonic_high;
+  logic       ref_lost;
   logic [8:0] window_latest;
   logic [8:0] window_previous;
+  logic [1:0] failcode;
   /* verilator lint_on UNUSEDSIGNAL */
 
   tvn_control u_control (
@@ -21,7 +26,11 @@ module tvn_logic_cosim (
     .early               (din[3]),
     .phase               (din[6:4]),
     .enable              (din[7]),
+    .start               (1'b0),
     .warm_start          (din[7]),
+    .manual              (1'b0),
+    .inject_off          (1'b0),
+    .freeze              (1'b0),
     .stored_coarse       (din[12:8]),
     .stored_fine         (din[18:13]),
     .stored_trim         (din[26:19]),
@@ -31,9 +40,12 @@ module tvn_logic_cosim (
     .track_period        (tvn_pkg::TrackPeriod),
     .track_depth         (tvn_pkg::TrackDepth),
     .track_band          (tvn_pkg::TrackBand),
+    .search_cycles       (tvn_pkg::SearchCycles),
+    .preset_cycles       (tvn_pkg::PresetCycles),
     .acquire_timeout     (tvn_pkg::AcquireTimeout),
     .fine_per_coarse     (tvn_pkg::FinePerCoarse),
     .trim_fine_per_coarse(tvn_pkg::TrimFinePerCoarse),
+    .preset_factor       (tvn_pkg::PresetFactor),
     .coarse              (dout[4:0]),
     .fine                (dout[10:5]),
     .trim                (dout[18:11]),
@@ -41,8 +53,13 @@ module tvn_logic_cosim (
     .sync_req            (dout[20]),
     .state               (dout[23:21]),
     .lock,
+    .fail,
+    .harmonic_low,
+    .harmonic_high,
+    .ref_lost,
     .window_latest,
-    .window_previous
+    .window_previous,
+    .failcode
   );
 
 endmodule

@@ -1,6 +1,6 @@
 # Behavioural models
 
-Each analog block has a real-number SystemVerilog model here, named after the block with the suffix `_model` and with the ports of its SPICE subcircuit in the same order. `tvn_ilcm_model` wires the models as `tvn_ilcm` wires the circuits, and the testbench `tvn_ilcm_model_tb` closes the loop around them with the tracking logic (`tvn_logic`).
+Each analog block has a real-number SystemVerilog model here, named after the block with the suffix `_model` and with the ports of its SPICE subcircuit in the same order. `tvn_ilcm_model` wires the models as `tvn_ilcm` wires the circuits, and the testbench `tvn_ilcm_model_tb` closes the loop around them with the tracking logic (`tvn_control`, the logic without its SPI register block, with GEARS at their reset values).
 
 ## Nets
 
@@ -59,6 +59,7 @@ The testbench first sweeps a spare bank and line pair through every code and tak
 | codes | the coarse code equals the zero-error one and the fine code is within one code of it, from the settling time to the end |
 | period | the mean clk_out period over the last 16 reference cycles is within 10 ppm of T_ref/32 |
 | phase | the first clk_out rising edge after each reference edge moves by less than 1 ps peak to peak over those cycles |
+| locked | the logic is in LOCKED at the end |
 
 The settling time is measured from the first injection pulse. Note that 90 degrees lies exactly halfway between two lock points, so rounding decides which way the first pulse pulls, and Verilator and Icarus can pull opposite ways and lock on different divided edges. The testbench prints its figures as `name = value`, one PASS or FAIL line per check and the count of passed and failed checks last, and it exits non-zero on any failure.
 

@@ -173,7 +173,8 @@ Fields
      - 8:0
      - acquire_period
      - 8
-     - G of the acquire gear, reference cycles between removed pulses (4 to 511, lower values act as 4)
+     - G of the acquire gear, the reference cycles from one gate to the next (at least acquire_skip plus 4,
+       lower values act as that)
    * - GEARS0
      - 17:9
      - acquire_depth
@@ -184,6 +185,12 @@ Fields
      - acquire_band
      - 1
      - Dead band of the acquire gear. A sum must exceed it to step.
+   * - GEARS0
+     - 28:27
+     - acquire_skip
+     - 2
+     - Pulses removed in a row at each gate of the acquire gear (1 to 3, 0 acts as 1). Two pulses
+       double the drift that a gated sample sees, which the trim's dither step needs at ss_hot.
    * - GEARS1
      - 8:0
      - track_period
@@ -199,6 +206,11 @@ Fields
      - track_band
      - 64
      - Dead band of the track gear
+   * - GEARS1
+     - 28:27
+     - track_skip
+     - 1
+     - Pulses removed in a row at each gate of the track gear
    * - GEARS2
      - 8:0
      - search_cycles

@@ -21,6 +21,8 @@ module tvn_align #(
   input  logic                   early,
   input  logic [PeriodWidth-1:0] acquire_period,
   input  logic [PeriodWidth-1:0] track_period,
+  input  logic [1:0]             acquire_skip,
+  input  logic [1:0]             track_skip,
   input  logic [5:0]             fine_per_coarse,
   output logic [7:0]             trim,
   output logic                   inj_en,
@@ -35,7 +37,7 @@ module tvn_align #(
 
   logic                   enable_q;
   logic [PeriodWidth-1:0] gate_count;
-  logic [2:0]             gate_pipe;
+  logic [4:0]             gate_pipe;
   logic                   polarity;
   logic [1:0]             step_shift;
   logic                   last_early;
@@ -43,16 +45,22 @@ module tvn_align #(
   logic                   moved;
   logic                   reference_early;
   logic                   gate_parity;
+  logic                   disturbed;
 
   // Pulse gate
 
   logic [PeriodWidth-1:0] period;
+  logic [1:0]             skip;
   logic                   gate_now;
+  logic                   gate_first;
 
   // The counter is as wide as the period, because a narrower one wraps
   // before it reaches a long period and then no pulse is ever removed.
-  assign period   = track_gear ? track_period : acquire_period;
-  assign gate_now = enable && (gate_count >= period - PeriodWidth'(1));
+  // The last skip counts of each period remove a pulse each.
+  assign period     = track_gear ? track_period : acquire_period;
+  assign skip       = track_gear ? track_skip : acquire_skip;
+  assign gate_now   = enable && (gate_count >= period - PeriodWidth'(skip));
+  assign gate_first = enable && (gate_count == period - PeriodWidth'(skip));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -62,8 +70,8 @@ module tvn_align #(
       inj_en     <= 1'b0;
     end else begin
       enable_q   <= enable;
-      gate_count <= (enable && !gate_now) ? gate_count + PeriodWidth'(1) : '0;
-      gate_pipe  <= {gate_pipe[1:0], gate_now};
+      gate_count <= (enable && gate_count < period - PeriodWidth'(1)) ? gate_count + PeriodWidth'(1) : '0;
+      gate_pipe  <= {gate_pipe[3:0], gate_first};
       inj_en     <= !inject_off && ((enable && !gate_now) || inject_on);
     end
   end
@@ -161,12 +169,30 @@ module tvn_align #(
   assign move_if_high = next_move(1'b1, trim, polarity, step_shift, started, last_early, fine_per_coarse);
   assign move         = early ? move_if_high : move_if_low;
 
-  // gate_now removes the pulse of the next edge, so the sample of the edge
-  // after that has drifted for two cycles and its decision arrives now. The
-  // trim holds still on the edge after gate_now, so that sample and the one
-  // before it are taken at the same trim.
-  assign gated = gate_pipe[2];
-  assign act   = enable && enable_q && !gated && !moved && !gate_pipe[0] && !(gate_pipe[1] && gate_parity);
+  // The first gate_now removes the pulse of the next edge and the following
+  // skip-1 ones the pulses after it, so the sample of the edge after the last
+  // removed pulse has drifted for skip+1 cycles, and its decision arrives
+  // skip+2 edges after the first gate_now. The trim holds still over the skip
+  // edges after it, so that sample and the normal one before the first removed
+  // pulse are taken at the same trim.
+  logic hold;
+  logic parity_edge;
+
+  always_comb begin
+    hold        = 1'b0;
+    gated       = 1'b0;
+    parity_edge = 1'b0;
+    for (int index = 0; index < 5; index++) begin
+      if (index < int'(skip))      hold        = hold | gate_pipe[index];
+      if (index == int'(skip))     parity_edge = gate_pipe[index];
+      if (index == int'(skip) + 1) gated       = gate_pipe[index];
+    end
+  end
+
+  // While the alignment still takes big steps its gated decisions are
+  // dropped, so the trim need not hold for them and the search keeps its pace.
+  assign act = enable && enable_q && !moved
+               && (step_shift != 2'd0 || (!gated && !hold && !(parity_edge && gate_parity)));
 
   // Alignment loop
 
@@ -236,13 +262,16 @@ module tvn_align #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       reference_early <= 1'b0;
+      disturbed       <= 1'b0;
       gate_parity     <= 1'b0;
       fast_toggle     <= 1'b0;
       slow_toggle     <= 1'b0;
     end else begin
+      if (gate_first)       disturbed <= 1'b0;
+      else if (hold && act) disturbed <= 1'b1;
       if (gate_pipe[1]) reference_early <= early;
       if (gated) gate_parity <= !gate_parity;
-      if (enable && enable_q && gated && step_shift == 2'd0 && early != reference_early) begin
+      if (enable && enable_q && gated && !disturbed && step_shift == 2'd0 && early != reference_early) begin
         if (early ^ polarity) fast_toggle <= !fast_toggle;
         else                  slow_toggle <= !slow_toggle;
       end

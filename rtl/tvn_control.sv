@@ -32,9 +32,11 @@ module tvn_control
   input  logic [8:0] acquire_period,
   input  logic [8:0] acquire_depth,
   input  logic [8:0] acquire_band,
+  input  logic [1:0] acquire_skip,
   input  logic [8:0] track_period,
   input  logic [8:0] track_depth,
   input  logic [8:0] track_band,
+  input  logic [1:0] track_skip,
   input  logic [8:0] search_cycles,
   input  logic [8:0] preset_cycles,
   input  logic [7:0] acquire_timeout,
@@ -82,14 +84,20 @@ module tvn_control
 
   // Gate periods
   //
-  // A period below 4 would put two gates in the decision pipe at once and
-  // flip a toggle faster than clk_log can follow, so it is raised to 4.
+  // A gate removes 1 to 3 pulses in a row (0 counts as 1). A period shorter
+  // than the removed pulses and four more would put two gates in the decision
+  // pipe at once and flip a toggle faster than clk_log can follow, so it is
+  // raised to that.
 
+  logic [1:0]             acquire_removed;
+  logic [1:0]             track_removed;
   logic [PeriodWidth-1:0] acquire_gate;
   logic [PeriodWidth-1:0] track_gate;
 
-  assign acquire_gate = acquire_period < 9'd4 ? 9'd4 : acquire_period;
-  assign track_gate   = track_period < 9'd4 ? 9'd4 : track_period;
+  assign acquire_removed = acquire_skip == 2'd0 ? 2'd1 : acquire_skip;
+  assign track_removed   = track_skip == 2'd0 ? 2'd1 : track_skip;
+  assign acquire_gate    = acquire_period < 9'(acquire_removed) + 9'd4 ? 9'(acquire_removed) + 9'd4 : acquire_period;
+  assign track_gate      = track_period < 9'(track_removed) + 9'd4 ? 9'(track_removed) + 9'd4 : track_period;
 
   // Reference-domain counters
 
@@ -444,6 +452,8 @@ module tvn_control
     .early,
     .acquire_period (acquire_gate),
     .track_period   (track_gate),
+    .acquire_skip   (acquire_removed),
+    .track_skip     (track_removed),
     .fine_per_coarse(trim_fine_per_coarse),
     .trim           (align_trim),
     .inj_en,

@@ -36,9 +36,11 @@ module tvn_logic (
   logic [8:0] acquire_period;
   logic [8:0] acquire_depth;
   logic [8:0] acquire_band;
+  logic [1:0] acquire_skip;
   logic [8:0] track_period;
   logic [8:0] track_depth;
   logic [8:0] track_band;
+  logic [1:0] track_skip;
   logic [8:0] search_cycles;
   logic [8:0] preset_cycles;
   logic [7:0] acquire_timeout;

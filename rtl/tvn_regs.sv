@@ -5,7 +5,8 @@
 // during the data bits of every frame.
 
 module tvn_regs
-  import tvn_pkg::AcquirePeriod, tvn_pkg::AcquireDepth, tvn_pkg::AcquireBand, tvn_pkg::TrackPeriod,
+  import tvn_pkg::AcquirePeriod, tvn_pkg::AcquireDepth, tvn_pkg::AcquireBand, tvn_pkg::AcquireSkip,
+         tvn_pkg::TrackPeriod, tvn_pkg::TrackSkip,
          tvn_pkg::TrackDepth, tvn_pkg::TrackBand, tvn_pkg::SearchCycles, tvn_pkg::PresetCycles,
          tvn_pkg::AcquireTimeout, tvn_pkg::FinePerCoarse, tvn_pkg::TrimFinePerCoarse,
          tvn_pkg::PresetFactor, tvn_pkg::StartCoarse, tvn_pkg::StartFine, tvn_pkg::StartTrim;
@@ -34,9 +35,11 @@ module tvn_regs
   output logic [8:0] acquire_period,
   output logic [8:0] acquire_depth,
   output logic [8:0] acquire_band,
+  output logic [1:0] acquire_skip,
   output logic [8:0] track_period,
   output logic [8:0] track_depth,
   output logic [8:0] track_band,
+  output logic [1:0] track_skip,
   output logic [8:0] search_cycles,
   output logic [8:0] preset_cycles,
   output logic [7:0] acquire_timeout,
@@ -109,8 +112,8 @@ module tvn_regs
       CodesAddress:    return {8'd0, trim, 2'd0, fine, 3'd0, coarse};
       CountAddress:    return {7'd0, window_previous, 7'd0, window_latest};
       FailcodeAddress: return {30'd0, failcode};
-      Gears0Address:   return {5'd0, acquire_band, acquire_depth, acquire_period};
-      Gears1Address:   return {5'd0, track_band, track_depth, track_period};
+      Gears0Address:   return {3'd0, acquire_skip, acquire_band, acquire_depth, acquire_period};
+      Gears1Address:   return {3'd0, track_skip, track_band, track_depth, track_period};
       Gears2Address:   return {6'd0, acquire_timeout, preset_cycles, search_cycles};
       Gears3Address:   return {10'd0, preset_factor, 2'd0, trim_fine_per_coarse, 2'd0, fine_per_coarse};
       default:         return '0;
@@ -176,9 +179,11 @@ module tvn_regs
       acquire_period       <= AcquirePeriod;
       acquire_depth        <= AcquireDepth;
       acquire_band         <= AcquireBand;
+      acquire_skip         <= AcquireSkip;
       track_period         <= TrackPeriod;
       track_depth          <= TrackDepth;
       track_band           <= TrackBand;
+      track_skip           <= TrackSkip;
       search_cycles        <= SearchCycles;
       preset_cycles        <= PresetCycles;
       acquire_timeout      <= AcquireTimeout;
@@ -206,11 +211,13 @@ module tvn_regs
             acquire_period <= data_next[8:0];
             acquire_depth  <= data_next[17:9];
             acquire_band   <= data_next[26:18];
+            acquire_skip   <= data_next[28:27];
           end
           Gears1Address: begin
             track_period <= data_next[8:0];
             track_depth  <= data_next[17:9];
             track_band   <= data_next[26:18];
+            track_skip   <= data_next[28:27];
           end
           Gears2Address: begin
             search_cycles   <= data_next[8:0];

@@ -7,6 +7,7 @@ module tvn_logic_tb;
   localparam int RefPeriod  = 8000;
   localparam int Div2Period = 500;
   localparam int SettleTime = 2000;
+  localparam int AcquireSkip = 2;
 
   logic       clk_log = 1'b0;
   logic       ref_clk = 1'b0;
@@ -37,9 +38,11 @@ module tvn_logic_tb;
   logic [8:0] acquire_period  = tvn_pkg::AcquirePeriod;
   logic [8:0] acquire_depth   = tvn_pkg::AcquireDepth;
   logic [8:0] acquire_band    = tvn_pkg::AcquireBand;
+  logic [1:0] acquire_skip    = tvn_pkg::AcquireSkip;
   logic [8:0] track_period    = tvn_pkg::TrackPeriod;
   logic [8:0] track_depth     = tvn_pkg::TrackDepth;
   logic [8:0] track_band      = tvn_pkg::TrackBand;
+  logic [1:0] track_skip      = tvn_pkg::TrackSkip;
   logic [8:0] search_cycles   = tvn_pkg::SearchCycles;
   logic [8:0] preset_cycles   = tvn_pkg::PresetCycles;
   logic [7:0] acquire_timeout = 8'd255;
@@ -340,6 +343,7 @@ module tvn_logic_tb;
   int gate_lows;
   int last_low;
   int bad_gaps;
+  int run_length;
   bit injection_seen;
   bit trim_changed;
   logic [7:0] first_trim;
@@ -353,10 +357,17 @@ module tvn_logic_tb;
       first_trim   = trim;
     end
     last_trim = trim;
+    // Removed pulses come in runs of AcquireSkip, one run every 8 cycles
     if (injection_seen && !inj_en) begin
-      if (gate_lows > 0 && cycle - last_low != 8) bad_gaps++;
+      if (run_length == 0) begin
+        if (gate_lows > 0 && cycle - last_low != 8) bad_gaps++;
+        last_low = cycle;
+      end
       gate_lows++;
-      last_low = cycle;
+      run_length++;
+    end else if (inj_en) begin
+      if (run_length != 0 && run_length != AcquireSkip) bad_gaps++;
+      run_length = 0;
     end
   end
 
@@ -389,6 +400,7 @@ module tvn_logic_tb;
     handover_down = 1'b0;
     gate_lows     = 0;
     bad_gaps      = 0;
+    run_length    = 0;
     injection_seen = 1'b0;
     trim_changed   = 1'b0;
     #777 rst_n = 1'b1;
@@ -530,6 +542,8 @@ module tvn_logic_tb;
     .early          (1'b0),
     .acquire_period (gate_acquire_period),
     .track_period   (gate_track_period),
+    .acquire_skip   (2'd1),
+    .track_skip     (2'd1),
     .fine_per_coarse(6'd42),
     .trim           (gate_trim),
     .inj_en         (gate_inj_en),
@@ -809,7 +823,7 @@ module tvn_logic_tb;
     start_case(1'b1, 12, 30, 'h40, 100, FreeLogHalf);
     repeat (200) @(posedge ref_clk);
     $display("pulse gate: %0d removed pulses in 200 cycles", gate_lows);
-    check(gate_lows >= 23 && bad_gaps == 0, "one pulse in 8 removed");
+    check(gate_lows >= 46 && bad_gaps == 0, "two pulses in 8 removed");
 
     // Alignment from both ends, with and without a flip
 
@@ -1185,24 +1199,27 @@ module tvn_logic_tb;
     read_case(7'h01, 32'h0000_0000, "STATUS in START");
     read_case(7'h02, 32'h0000_2010, "CODES in START");
     read_case(7'h04, 32'h0000_0000, "FAILCODE reset value");
-    read_case(7'h05, {5'd0, 9'd1, 9'd2, 9'd8}, "GEARS0 reset value");
-    read_case(7'h06, {5'd0, 9'd64, 9'd256, 9'd256}, "GEARS1 reset value");
+    read_case(7'h05, {3'd0, 2'd2, 9'd1, 9'd2, 9'd8}, "GEARS0 reset value");
+    read_case(7'h06, {3'd0, 2'd1, 9'd64, 9'd256, 9'd256}, "GEARS1 reset value");
     read_case(7'h07, {6'd0, 8'd8, 9'd256, 9'd64}, "GEARS2 reset value");
     read_case(7'h08, {10'd0, 6'd24, 2'd0, 6'd42, 2'd0, 6'd39}, "GEARS3 reset value");
     spi_read(7'h03, value);
     $display("COUNT: latest %0d, previous %0d", value[8:0], value[24:16]);
     check(value[8:0] >= 9'd129 && value[8:0] <= 9'd130 && value[24:16] >= 9'd129 && value[24:16] <= 9'd130
           && value[15:9] == '0 && value[31:25] == '0, "COUNT holds two windows of 129.6 counts");
-    spi_write(7'h05, {5'd0, 9'h155, 9'h0aa, 9'h133});
-    spi_write(7'h06, {5'd0, 9'h0aa, 9'h155, 9'h0cc});
+    spi_write(7'h05, {3'd0, 2'd3, 9'h155, 9'h0aa, 9'h133});
+    spi_write(7'h06, {3'd0, 2'd2, 9'h0aa, 9'h155, 9'h0cc});
     spi_write(7'h07, {6'd0, 8'ha5, 9'h15a, 9'h0a5});
     spi_write(7'h08, {10'd0, 6'h2a, 2'd0, 6'h15, 2'd0, 6'h3c});
-    read_case(7'h05, {5'd0, 9'h155, 9'h0aa, 9'h133}, "GEARS0 read-back");
-    read_case(7'h06, {5'd0, 9'h0aa, 9'h155, 9'h0cc}, "GEARS1 read-back");
+    read_case(7'h05, {3'd0, 2'd3, 9'h155, 9'h0aa, 9'h133}, "GEARS0 read-back");
+    read_case(7'h06, {3'd0, 2'd2, 9'h0aa, 9'h155, 9'h0cc}, "GEARS1 read-back");
     read_case(7'h07, {6'd0, 8'ha5, 9'h15a, 9'h0a5}, "GEARS2 read-back");
     read_case(7'h08, {10'd0, 6'h2a, 2'd0, 6'h15, 2'd0, 6'h3c}, "GEARS3 read-back");
     check(top.u_control.track_period == 9'h0cc && top.u_control.preset_factor == 6'h2a
-          && top.u_control.acquire_timeout == 8'ha5, "GEARS fields reach the control block");
+          && top.u_control.acquire_timeout == 8'ha5 && top.u_control.acquire_skip == 2'd3
+          && top.u_control.track_skip == 2'd2, "GEARS fields reach the control block");
+    spi_write(7'h05, {3'd0, 2'd2, 9'd1, 9'd2, 9'd8});
+    spi_write(7'h06, {3'd0, 2'd1, 9'd64, 9'd256, 9'd256});
     spi_write(7'h08, {10'd0, 6'd24, 2'd0, 6'd42, 2'd0, 6'd39});
 
     // Manual codes: CODES written, then CTRL with enable and manual

@@ -59,7 +59,7 @@ TRANSISTOR_CYCLES = 12
 # reference source is low whether it is shifted or not.
 LANDING_LEAD = 0.2e-9
 CHECK_CYCLES = 10
-LOGIC_NODES = ["sync_req", "inj_en", *(f"trim{bit}" for bit in range(7, -1, -1)), *(f"fine{bit}" for bit in range(5, -1, -1)),
+LOGIC_NODES = ["inj_boost", "sync_req", "inj_en", *(f"trim{bit}" for bit in range(7, -1, -1)), *(f"fine{bit}" for bit in range(5, -1, -1)),
                *(f"coarse{bit}" for bit in range(4, -1, -1)), "state2", "state1", "state0"]
 
 
@@ -338,16 +338,25 @@ def cpu_seconds():
 
 
 def correction_sign(check, phase, skipped, expected):
-    """1 when each skipped pulse lets the phase drift the expected way and the next pulse moves it back."""
+    """1 when each gate's skipped pulses let the phase drift the expected way and the next pulse moves it back.
+
+    Skipped edges next to each other belong to one gate, which removes pulses in a row."""
     if not skipped:
         raise measure.MeasureError("no pulse was skipped in the checked cycles")
+    indices = sorted(int(np.argmin(np.abs(check - edge))) for edge in skipped)
+    gates = [[indices[0]]]
+    for index in indices[1:]:
+        if index == gates[-1][-1] + 1:
+            gates[-1].append(index)
+        else:
+            gates.append([index])
     right = True
-    for edge in skipped:
-        index = int(np.argmin(np.abs(check - edge)))
-        if index + 2 >= len(phase):
+    for gate in gates:
+        first, last = gate[0], gate[-1]
+        if last + 2 >= len(phase):
             raise measure.MeasureError("a skipped pulse lies too near the end of the checked cycles")
-        drift = phase[index + 1] - phase[index]
-        correction = phase[index + 2] - phase[index + 1]
+        drift = phase[last + 1] - phase[first]
+        correction = phase[last + 2] - phase[last + 1]
         right = right and drift * expected > 0 and drift * correction < 0
     return int(right)
 

@@ -35,17 +35,18 @@ Aadc [warm_trim7 warm_trim6 warm_trim5 warm_trim4 warm_trim3 warm_trim2 warm_tri
 + [d26 d25 d24 d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 Alogic [d26 d25 d24 d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
-+ [state2 state1 state0 sync_req inj_en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ [inj_boost state2 state1 state0 sync_req inj_en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + fine5 fine4 fine3 fine2 fine1 fine0 coarse4 coarse3 coarse2 coarse1 coarse0] logic
-Adac [sync_req inj_en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
+Adac [inj_boost sync_req inj_en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + fine5 fine4 fine3 fine2 fine1 fine0 coarse4 coarse3 coarse2 coarse1 coarse0]
-+ [l_sync_req l_inj_en l_trim7 l_trim6 l_trim5 l_trim4 l_trim3 l_trim2 l_trim1 l_trim0
++ [l_inj_boost l_sync_req l_inj_en l_trim7 l_trim6 l_trim5 l_trim4 l_trim3 l_trim2 l_trim1 l_trim0
 + l_fine5 l_fine4 l_fine3 l_fine2 l_fine1 l_fine0 l_coarse4 l_coarse3 l_coarse2 l_coarse1 l_coarse0] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
 * output buffers
 Xbuf_sync_req l_sync_req vss vss vdd vdd a_sync_req sky130_fd_sc_hd__buf_2
 Xbuf_inj_en l_inj_en vss vss vdd vdd a_inj_en sky130_fd_sc_hd__buf_2
+Xbuf_inj_boost l_inj_boost vss vss vdd vdd a_inj_boost sky130_fd_sc_hd__buf_2
 Xbuf_trim7 l_trim7 vss vss vdd vdd a_trim7 sky130_fd_sc_hd__buf_2
 Xbuf_trim6 l_trim6 vss vss vdd vdd a_trim6 sky130_fd_sc_hd__buf_2
 Xbuf_trim5 l_trim5 vss vss vdd vdd a_trim5 sky130_fd_sc_hd__buf_2

@@ -56,7 +56,7 @@ set wr_vecnames
 save ref_src inj_pulse theta
 run
 wrdata waves.txt v(ref_src) v(inj_pulse) v(theta)
-eprvcd sync_req inj_en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 fine5 fine4 fine3 fine2 fine1 fine0 coarse4 coarse3 coarse2 coarse1 coarse0 state2 state1 state0 > logic.vcd
+eprvcd inj_boost sync_req inj_en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 fine5 fine4 fine3 fine2 fine1 fine0 coarse4 coarse3 coarse2 coarse1 coarse0 state2 state1 state0 > logic.vcd
 quit
 .endc
 .end

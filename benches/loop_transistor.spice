@@ -49,7 +49,7 @@ set wr_vecnames
 save ref_src clk_out xtop.tank_p xtop.tank_n xtop.inj_pulse
 run
 wrdata waves.txt v(ref_src) v(clk_out) v(xtop.tank_p)-v(xtop.tank_n) v(xtop.inj_pulse)
-eprvcd sync_req inj_en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 fine5 fine4 fine3 fine2 fine1 fine0 coarse4 coarse3 coarse2 coarse1 coarse0 state2 state1 state0 > logic.vcd
+eprvcd inj_boost sync_req inj_en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 fine5 fine4 fine3 fine2 fine1 fine0 coarse4 coarse3 coarse2 coarse1 coarse0 state2 state1 state0 > logic.vcd
 quit
 .endc
 .end

@@ -201,6 +201,7 @@ module tvn_ilcm_model_tb;
       .fine,
       .trim,
       .inj_en,
+      .inj_boost          (),
       .sync_req,
       .state,
       .lock                (),

@@ -49,6 +49,7 @@ module tvn_control
   output logic [5:0] fine,
   output logic [7:0] trim,
   output logic       inj_en,
+  output logic       inj_boost,
   output logic       sync_req,
 
   // STATUS, COUNT and FAILCODE
@@ -463,6 +464,16 @@ module tvn_control
     .hold_toggle,
     .at_end         (ref_at_end)
   );
+
+  // Second injection segment
+  //
+  // Both segments pull in ACQUIRE and only the first in LOCKED, where the
+  // spur counts. The level changes on a rising reference edge like inj_en,
+  // and the reference buffer retimes both the same way.
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) inj_boost <= 1'b0;
+    else            inj_boost <= ref_acquire && !ref_track_gear;
+  end
 
   // The trim reaches the sample delay on the falling reference edge, while
   // ref_buf is low, because a change in the high phase can make a false

@@ -12,6 +12,7 @@ module tvn_logic (
   output logic [5:0] fine,
   output logic [7:0] trim,
   output logic       inj_en,
+  output logic       inj_boost,
   output logic       sync_req,
   output logic       lock,
   output logic       fail,

@@ -17,6 +17,7 @@ module tvn_logic_reset_tb;
   logic [5:0] fine;
   logic [7:0] trim;
   logic       inj_en;
+  logic       inj_boost;
   logic       sync_req;
   logic       lock;
   logic       fail;
@@ -42,7 +43,7 @@ module tvn_logic_reset_tb;
   // Count every unknown output bit at every edge of either clock
   always @(ref_clk or clk_log) begin
     if (checking) begin
-      unknown += $countbits({coarse, fine, trim, inj_en, sync_req, lock, fail, spi_miso}, 'x, 'z);
+      unknown += $countbits({coarse, fine, trim, inj_en, inj_boost, sync_req, lock, fail, spi_miso}, 'x, 'z);
     end
   end
 

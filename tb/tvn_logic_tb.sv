@@ -22,6 +22,7 @@ module tvn_logic_tb;
   logic [5:0] fine;
   logic [7:0] trim;
   logic       inj_en;
+  logic       inj_boost;
   logic       sync_req;
   logic [2:0] state;
 
@@ -79,7 +80,7 @@ module tvn_logic_tb;
   tvn_control dut (
     .*,
     .stored_coarse(warm_coarse), .stored_fine(warm_fine), .stored_trim(warm_trim),
-    .coarse(main_coarse), .fine(main_fine), .trim(main_trim), .inj_en(main_inj_en)
+    .coarse(main_coarse), .fine(main_fine), .trim(main_trim), .inj_en(main_inj_en), .inj_boost
   );
 
   /* verilator lint_off PINCONNECTEMPTY */
@@ -87,7 +88,7 @@ module tvn_logic_tb;
     .*,
     .stored_coarse(warm_coarse), .stored_fine(warm_fine), .stored_trim(warm_trim),
     .acquire_period(WideAcquirePeriod), .trim_fine_per_coarse(WideTrimFinePerCoarse),
-    .coarse(wide_coarse), .fine(wide_fine), .trim(wide_trim), .inj_en(wide_inj_en), .sync_req(wide_sync_req),
+    .coarse(wide_coarse), .fine(wide_fine), .trim(wide_trim), .inj_en(wide_inj_en), .inj_boost(), .sync_req(wide_sync_req),
     .state(wide_state), .lock(), .fail(), .harmonic_low(), .harmonic_high(), .ref_lost(),
     .window_latest(), .window_previous(), .failcode()
   );
@@ -689,13 +690,15 @@ module tvn_logic_tb;
   logic [5:0] top_fine;
   logic [7:0] top_trim;
   logic       top_inj_en;
+  logic       top_inj_boost;
   logic       top_sync_req;
   logic       top_lock;
   logic       top_fail;
 
   tvn_logic top (
     .clk_log, .ref_clk, .rst_n, .early, .phase,
-    .coarse(top_coarse), .fine(top_fine), .trim(top_trim), .inj_en(top_inj_en), .sync_req(top_sync_req),
+    .coarse(top_coarse), .fine(top_fine), .trim(top_trim), .inj_en(top_inj_en), .inj_boost(top_inj_boost),
+    .sync_req(top_sync_req),
     .lock(top_lock), .fail(top_fail), .spi_sclk, .spi_csn, .spi_mosi, .spi_miso
   );
 
@@ -806,6 +809,7 @@ module tvn_logic_tb;
     repeat (4) @(posedge ref_clk);
     check(trim_changed && first_trim == 8'h95, "warm start loads the trim");
     check(inj_en == 1'b1, "warm start turns injection on");
+    check(inj_boost == 1'b1, "ACQUIRE turns the second injection segment on");
 
     // Cold reset holds START
 
@@ -950,6 +954,8 @@ module tvn_logic_tb;
     check(taken >= 2 * WindowCycles && taken <= 2 * WindowCycles + 16,
           "warm start reaches LOCKED two windows after ACQUIRE");
     check(lock && sync_req && dut.track_gear, "LOCKED raises lock and the sync request and selects the track gear");
+    repeat (4) @(posedge ref_clk);
+    check(!inj_boost, "LOCKED drops the second injection segment");
     repeat (40) @(posedge ref_clk);
     gate_gaps(800, removed, shortest, longest);
     $display("track gear: %0d removed pulses in 800 cycles, gaps %0d to %0d", removed, shortest, longest);

@@ -51,6 +51,17 @@ def test_correction_sign():
     assert loop.correction_sign(check, running, [check[1]], 1) == 0
 
 
+def test_correction_sign_takes_pulses_skipped_in_a_row_as_one_gate():
+    check = np.arange(7) * 8e-9
+    phase = np.array([10, 10, 12, 14, 12, 11, 10.5]) * 1e-12
+    assert loop.correction_sign(check, phase, [check[2], check[1]], 1) == 1
+    assert loop.correction_sign(check, phase, [check[1], check[2]], -1) == 0
+    # read as two gates, the second skipped pulse's drift would look like a wrong correction
+    assert loop.correction_sign(check, phase, [check[1]], 1) == 0
+    running = np.array([10, 10, 12, 14, 16, 18, 20]) * 1e-12
+    assert loop.correction_sign(check, running, [check[1], check[2]], 1) == 0
+
+
 def test_correction_sign_needs_a_skipped_pulse_inside():
     check = np.arange(6) * 8e-9
     with pytest.raises(MeasureError, match="no pulse was skipped"):

@@ -5,7 +5,7 @@
 
 module tvn_logic_cosim (
   input  logic [26:0] din,
-  output logic [23:0] dout
+  output logic [24:0] dout
 );
 
   /* verilator lint_off UNUSEDSIGNAL */
@@ -54,6 +54,7 @@ module tvn_logic_cosim (
     .inj_en              (dout[19]),
     .sync_req            (dout[20]),
     .state               (dout[23:21]),
+    .inj_boost           (dout[24]),
     .lock,
     .fail,
     .harmonic_low,

@@ -90,15 +90,17 @@ Each is kept here with what was done about it.
      - After the sync request a logic cycle can be cut to 8 ns, so one window pair spans 255 reference
        cycles and the loss-of-lock rule drops a good lock. Jitter or drift moving a read across a Gray
        counter transition does the same later.
-     - Not built yet. The monitor must restart its count after the sync, and enter and leave lock on a
-       total within one count of 128 per window.
-     - Logic-bench case with a sync and with a read moved across a transition (pending, monitors).
+     - Fixed in the logic. The monitor restarts its windows after the sync, and enters and leaves lock
+       on a pair total within one count of 256.
+     - Logic testbench cases: LOCKED held across its own sync, and lock held with clk_log sampling on
+       reference edges with 60 ps of jitter.
    * - R2-2
      - With only one divided edge in reach near an end of the trim, warming moves the edge past the end,
        and "trim at an end" then drops a good lock.
-     - Not built yet. In lock, a trim reaching an end moves by half a divide-by-2 period with a sign
-       flip and keeps lock. The trim range is held above 255 ps by the row trim_range.
-     - trim bench (range at every corner); lock-state case pending with the lock detector.
+     - Fixed in the logic. A single push into an end flips the alignment to the other edge and keeps
+       lock; two pushes in a window pair drop it. The trim range is held above 255 ps by the row
+       trim_range.
+     - trim bench (range at every corner); logic testbench case of one trim-end push in lock.
    * - R2-3
      - Starting two fine codes off, injection alone passes the lock rows even with tracking dead or
        reversed.
@@ -110,9 +112,9 @@ Each is kept here with what was done about it.
    * - R2-4
      - After a sync reset the TSPC chain ripples a rising edge through every stage, so clk_log rises
        4 to 5 ns after the reset instead of 8 ns.
-     - Not built yet. The sync request is held low in this revision; the chain still clocks each stage
-       on the rising output of the one before, and is to be checked over every sync phase.
-     - Pending with the sync request.
+     - The logic raises the sync request on entering LOCKED, and its windows restart afterwards. The
+       shortest clk_log cycle over every sync phase on transistors is not run yet.
+     - Pending (sync_request).
    * - R2-5
      - If the detector samples after the next injection pulse, the pulse removes 80 to 90% of the drift
        and tracking stalls.
@@ -210,3 +212,38 @@ them for this revision with the run that made them.
        bench fails a code whose ring decays or whose core current is out of range.
      - bias bench rows bias_current and bias_start at every corner and at -40 and 125 C with 1.71 and
        1.89 V; tests of the decay and current checks in tests/test_tank.py.
+
+Changes from the loop at every corner
+-------------------------------------
+
+The loop at every corner changed the plan in two places. Both were reviewed against the same cases as
+the rows above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-21
+     - At ss_hot the trim's two dither positions lie 4.0 ps apart, and one skipped pulse at one or two
+       codes off moves the divided edge by 1 to 2.1 ps, so gated decisions came one gate in four and
+       tracking stalled two codes off.
+     - blocks
+     - The acquire gear removes two pulses in a row at each gate (GEARS0 acquire_skip, default 2), which
+       doubles the drift at the gated sample. While the alignment still takes big steps the trim does not
+       hold for the gate, so the search keeps its pace.
+     - loop bench settling run at every corner; logic testbench cases "two pulses in 8 removed" and the
+       alignment sweep.
+   * - DR-22
+     - In the acquire gear every gate lets the phase drift, and half a fine step of residual moves it 0.8
+       to 1.05 ps, over the 1 ps of the lock condition.
+     - blocks
+     - LOCKED, entered on two windows summing to 256 with the trim off its ends and the detector
+       dithering, selects the track gear (one pulse in 256) and drops the second injection segment. The
+       settling run lasts 2.6 us so that its judged cycles fall in LOCKED, and loop.locked needs it.
+     - loop bench (logic_locked, logic_locked_ns) at every corner; logic testbench LOCKED cases.
+

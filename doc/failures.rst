@@ -472,3 +472,34 @@ the reference). Fix: the step is set by the truncation error (trtol 0.15 under a
 0.13 ps of the reference, and the deck keeps only the coarse ends and the codes around each fine carry,
 where the smallest and largest fine steps fall at every corner.
 
+
+Tracking stalled one or two codes off (fourth attempt on the lock rows)
+-----------------------------------------------------------------------
+
+The acquire gear now removes two pulses in a row at each gate, which doubles the drift that the gated
+sample sees, and the logic has its LOCKED state with the track gear. Hand runs of the settling deck
+(schematic, 2.6 us from two codes off) then tracked to the zero-error code at tt (34) and ff_cold (27),
+entered LOCKED 2.35 us after the reset and held 0.05 ps of phase over the last 16 cycles. At ss_hot the
+code reached one code off (34 against 33) but the logic never entered LOCKED. The lock detector's debug
+print showed the second window flagged a detector hold: from 0.9 to 1.8 us the trim slid from 164 to 137
+with one decision sign, because the oscillator slipped against the reference. The injection there holds
+only 1.34 MHz on the low side, and two codes are 2.1 MHz. Next: the two-segment injection switch, both
+segments in ACQUIRE, with at least 5 MHz on the smaller side.
+
+First lock detector read one window two counts long (fixed)
+-----------------------------------------------------------
+
+With the first version of the frequency monitor, a hand run of the settling deck at ff_cold counted 130
+and 128 in the two windows after a warm start, so the pair summed to 258 and LOCKED never came. The
+warm start asked for a window restart in its first clk_log cycle, while the Gray count's synchronizer
+flops still held their reset zero, so the first window started from a count two cycles old. Fix: a
+restart waits until the synchronizer carries a real count. Ideal-clock runs of the logic now read 128
+and 128.
+
+Transistor run's sign check with pulses skipped in a row (fixed)
+----------------------------------------------------------------
+
+With two pulses removed at each gate the transistor run at ff_cold printed a correction sign of 0 while
+the phase drifted late over both skipped pulses and came back after them. The check took every skipped
+pulse as its own gate, so the second drift step read as a wrong correction. Fix: skipped pulses next to
+each other form one gate, whose drift runs from before the first to after the last, with a test.

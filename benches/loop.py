@@ -147,8 +147,8 @@ def fit(corner, folder, zero):
 
     The tank runs free until FREE_STOP, which gives the frequency that the settling run's oscillator takes,
     and then takes FIT_PULSES pulses from wherever its phase happens to be."""
-    values = {"coarse": zero["coarse_zero"], "fine": zero["fine_zero"], "trim": 255, "inj_on": 1, "ref_delay": FIRST_EDGE,
-              "stop": FIRST_EDGE + FIT_PULSES * T_REF + 1.5e-9, "step": STEP}
+    values = {"coarse": zero["coarse_zero"], "fine": zero["fine_zero"], "trim": 255, "inj_on": 1, "boost": 1,
+              "ref_delay": FIRST_EDGE, "stop": FIRST_EDGE + FIT_PULSES * T_REF + 1.5e-9, "step": STEP}
     run = spice.run_deck(FIT_DECK, corner, values, folder / "fit")
     table = spice.read_table(run / "waves.txt")
     t = table["time"]
@@ -187,16 +187,16 @@ def fit(corner, folder, zero):
     return figures
 
 
-def curve(corner, folder, zero, f_zero):
+def curve(corner, folder, zero, f_zero, boost):
     """Offset, sine and cosine terms (cycles) of the correction per pulse at the zero-error code, from pulses that
-    slide over the tank cycle.
+    slide over the tank cycle, with both injection segments (boost 1) or the first alone (boost 0).
 
     It runs beside the fit run, so it takes the search's frequency of the code; over the two nanoseconds either
     side of a pulse that it extrapolates, the difference is far below a degree."""
     f_ref = (f_zero + CURVE_OFFSET) / RATIO
-    values = {"coarse": zero["coarse_zero"], "fine": zero["fine_zero"], "trim": 255, "inj_on": 1, "ref_delay": FREE_START,
-              "f_ref": f_ref, "stop": FREE_START + (CURVE_PULSES + 0.3) / f_ref, "step": STEP}
-    run = spice.run_deck(FIT_DECK, corner, values, folder / "curve")
+    values = {"coarse": zero["coarse_zero"], "fine": zero["fine_zero"], "trim": 255, "inj_on": 1, "boost": boost,
+              "ref_delay": FREE_START, "f_ref": f_ref, "stop": FREE_START + (CURVE_PULSES + 0.3) / f_ref, "step": STEP}
+    run = spice.run_deck(FIT_DECK, corner, values, folder / ("curve" if boost else "curve_locked"))
     table = spice.read_table(run / "waves.txt")
     centres, _ = injection.pulses(table["time"], table[column(table, "inj_pulse")], corner.vdd)
     arrivals, steps = injection.corrections(table["time"], table[column(table, "tank_p)-v")], centres, f_zero)
@@ -204,8 +204,8 @@ def curve(corner, folder, zero, f_zero):
 
 
 def settle_values(fit_figures, coarse, fine, trim, theta_start, stop):
-    keys = ("f_zero", "coarse_zero", "fine_zero", "fine_slope", "coarse_slope", "c_offset", "c_sin", "c_cos", "width",
-            "div2_delay", "div2_cm", "div2_amp", "tank_cm")
+    keys = ("f_zero", "coarse_zero", "fine_zero", "fine_slope", "coarse_slope", "c_offset", "c_sin", "c_cos",
+            "c_offset_boost", "c_sin_boost", "c_cos_boost", "width", "div2_delay", "div2_cm", "div2_amp", "tank_cm")
     values = {key: fit_figures[key] for key in keys}
     values.update(f_target=TARGET, coarse=coarse, fine=fine, trim=trim, theta_start=theta_start,
                   stop=stop, step=SETTLE_STEP, ref_delay=SETTLE_REF_DELAY, rst_release=SETTLE_RELEASE)
@@ -263,10 +263,10 @@ def landing(fit_figures, coarse, fine, crossings, arrival):
 
     crossings are the tank's zero crossings just before the pulse, from a run of the same deck stopped there.
     The pulse must find the tank at the phase where the correction cancels the drift of this code, which the
-    correction curve gives relative to the zero code."""
+    correction curve of both segments gives relative to the zero code, since the run stays in ACQUIRE."""
     offset = fit_figures["fine_slope"] * (fine - fit_figures["fine_zero"]) \
         + fit_figures["coarse_slope"] * (coarse - fit_figures["coarse_zero"])
-    terms = (fit_figures["c_offset"], fit_figures["c_sin"], fit_figures["c_cos"])
+    terms = (fit_figures["c_offset_boost"], fit_figures["c_sin_boost"], fit_figures["c_cos_boost"])
     here = injection.stable_phase(terms, offset / F_REF + (fit_figures["f_zero"] - TARGET) / F_REF)
     there = injection.stable_phase(terms, (fit_figures["f_zero"] - TARGET) / F_REF)
     if here is None or there is None:
@@ -374,10 +374,11 @@ def main():
     print(f"coarse_zero = {zero['coarse_zero']}")
     print(f"fine_zero = {zero['fine_zero']}")
     print(f"fine_slope_mhz = {zero['fine_slope'] / 1e6:.4f}")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         fitted = pool.submit(fit, corner, folder, zero)
-        curved = pool.submit(curve, corner, folder, zero, zero["f_search"])
-        fit_figures, terms = fitted.result(), curved.result()
+        curved = pool.submit(curve, corner, folder, zero, zero["f_search"], 1)
+        curved_locked = pool.submit(curve, corner, folder, zero, zero["f_search"], 0)
+        fit_figures, terms, terms_locked = fitted.result(), curved.result(), curved_locked.result()
     fit_figures.update(zero)
     print(f"f_zero_ghz = {fit_figures['f_zero'] / 1e9:.6f}")
     print(f"search_error_mhz = {(fit_figures['f_zero'] - zero['f_search']) / 1e6:.4f}")
@@ -395,9 +396,12 @@ def main():
         print(f"cpu_s = {cpu_seconds():.1f}")
         return
     print(f"lock_phase_deg = {fit_figures['lock_phase'] * 360:.2f}")
-    fit_figures.update(c_offset=terms[0], c_sin=terms[1], c_cos=terms[2])
+    fit_figures.update(c_offset_boost=terms[0], c_sin_boost=terms[1], c_cos_boost=terms[2],
+                       c_offset=terms_locked[0], c_sin=terms_locked[1], c_cos=terms_locked[2])
     for name, value in zip(("offset", "sin", "cos"), terms):
         print(f"corr_{name}_deg = {value * 360:.3f}")
+    for name, value in zip(("offset", "sin", "cos"), terms_locked):
+        print(f"corr_locked_{name}_deg = {value * 360:.3f}")
     # the pull of one pulse against a small error at the lock phase, 1 for a pulse that removes it all
     pull = -4 * np.pi * (terms[1] * np.cos(4 * np.pi * fit_figures["lock_phase"])
                          - terms[2] * np.sin(4 * np.pi * fit_figures["lock_phase"]))

@@ -3,7 +3,7 @@ Turvane loop settling run: fitted oscillator and dividers around the transistor 
 .param coarse=16 fine=34 trim=96 rst_release=2n
 .param ref_delay=20n stop=1.3u step=20p theta_start=0
 .param f_target=4e9 f_zero=4e9 coarse_zero=16 fine_zero=32 fine_slope=-0.6e6 coarse_slope=-25e6
-.param c_offset=0 c_sin=-0.05 c_cos=0 width=40p div2_delay=30p div2_cm=1.5 div2_amp=0.25 tank_cm=0.6
+.param c_offset=0 c_sin=-0.05 c_cos=0 c_offset_boost=0 c_sin_boost=-0.1 c_cos_boost=0 width=40p div2_delay=30p div2_cm=1.5 div2_amp=0.25 tank_cm=0.6
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -22,10 +22,11 @@ Vtank tank vss {tank_cm}
 Xinj tank tank inj_pulse vss tvn_inj
 
 * fitted oscillator and dividers, taking the code bits straight from the bridge
-Xosc inj_pulse l_coarse4 l_coarse3 l_coarse2 l_coarse1 l_coarse0 l_fine5 l_fine4 l_fine3 l_fine2 l_fine1 l_fine0
+Xosc inj_pulse inj_pulse_boost l_coarse4 l_coarse3 l_coarse2 l_coarse1 l_coarse0 l_fine5 l_fine4 l_fine3 l_fine2 l_fine1 l_fine0
 + div2_p div2_n div2 clk_log theta vdd vss tvn_osc_fit f_target={f_target} f_zero={f_zero} coarse_zero={coarse_zero}
 + fine_zero={fine_zero} fine_slope={fine_slope} coarse_slope={coarse_slope} c_offset={c_offset} c_sin={c_sin}
-+ c_cos={c_cos} width={width} div2_delay={div2_delay} div2_cm={div2_cm} div2_amp={div2_amp}
++ c_cos={c_cos} c_offset_boost={c_offset_boost} c_sin_boost={c_sin_boost} c_cos_boost={c_cos_boost}
++ width={width} div2_delay={div2_delay} div2_cm={div2_cm} div2_amp={div2_amp}
 
 * logic
 .model logic d_cosim simulation="$ROOT/build/cosim/tvn_logic_cosim.so" delay=800p

@@ -79,7 +79,8 @@ class FakeCorner:
 
 def test_settle_deck_takes_every_fitted_parameter():
     fitted = {key: 1.0 for key in ("f_zero", "coarse_zero", "fine_zero", "fine_slope", "coarse_slope", "c_offset", "c_sin",
-                                   "c_cos", "width", "div2_delay", "div2_cm", "div2_amp", "tank_cm")}
+                                   "c_cos", "c_offset_boost", "c_sin_boost", "c_cos_boost", "width", "div2_delay",
+                                   "div2_cm", "div2_amp", "tank_cm")}
     values = loop.settle_values(fitted, 14, 30, 96, 0.1, 1e-6)
     text = loop.spice.compose(loop.SETTLE_DECK, FakeCorner(), values)
     assert ".param coarse=14 fine=30 trim=96 " in text
@@ -137,7 +138,7 @@ def test_landing_puts_the_pulse_at_the_lock_phase_of_its_code():
     crossings = (np.arange(16) / 2 - start) / frequency + 67e-9
     terms = (0.004, -0.06, 0.015)
     fitted = {"f_zero": f_zero, "fine_slope": slope, "coarse_slope": -20e6, "fine_zero": 30, "coarse_zero": 14,
-              "c_offset": terms[0], "c_sin": terms[1], "c_cos": terms[2], "lock_phase": 0.31}
+              "c_offset_boost": terms[0], "c_sin_boost": terms[1], "c_cos_boost": terms[2], "lock_phase": 0.31}
     shift, wanted = loop.landing(fitted, 14, 32, crossings, arrival)
     assert 0 <= shift < 0.5 / frequency
     # the shifted pulse finds the tank at the wanted phase
@@ -151,6 +152,6 @@ def test_landing_puts_the_pulse_at_the_lock_phase_of_its_code():
 
 def test_landing_fails_without_enough_crossings():
     fitted = {"f_zero": 4e9, "fine_slope": -0.5e6, "coarse_slope": -20e6, "fine_zero": 30, "coarse_zero": 14,
-              "c_offset": 0.004, "c_sin": -0.06, "c_cos": 0.015, "lock_phase": 0.31}
+              "c_offset_boost": 0.004, "c_sin_boost": -0.06, "c_cos_boost": 0.015, "lock_phase": 0.31}
     with pytest.raises(loop.measure.MeasureError):
         loop.landing(fitted, 14, 32, np.array([1e-9, 1.125e-9]), 2e-9)

@@ -17,21 +17,24 @@ DIFFUSION = 0.29
 # An off bit's plates sit at vdd less one NMOS VGS (0.77 to 1.13 V over the corners), not at vdd.
 # They carry about 72% of the tank swing, so this keeps them within 1.95 V of the switch's gate and
 # body and above vss. An on bit's plates go to vss. Each plate has BIAS_OHMS a unit of
-# res_high_po_0p35. Longer resistors settle slower and shorter ones lower the off-state Q, which they
-# set. The plain poly resistor, not res_xhigh_po: the kit models res_xhigh_po's voltage coefficient
-# with a behavioural source that took two thirds of every oscillator run's time.
+# res_high_po_0p35. The plain poly resistor, not res_xhigh_po: the kit models res_xhigh_po's voltage
+# coefficient with a behavioural source that took two thirds of every oscillator run's time.
 RESISTOR = "sky130_fd_pr__res_high_po_0p35"
 # res_high_po_0p35 at tt and 25 C, from an operating point of the kit model: about 963 Ohm of heads
 # and 994 Ohm a um of body
 HEAD_OHMS = 963
 OHMS_PER_UM = 994
-BIAS_OHMS = 60e3
-# The follower is held at its level by a bleed of about 1 uA a unit, so its last tens of mV
-# settle in C*n*Vt/I, well inside 10 ns at ss_hot, and width and bleed scale together to keep every
-# bit at one level. Bits under BLEED_FLOOR units take the floor's current and width, so that no bleed
-# resistor is longer than about 145 um.
-FOLLOWER_WIDTH = 0.75
-BLEED_OHMS = 1.16e6
+# The bias resistors set the off-state Q. With the bit off, each plate sees its resistor beside the
+# switch's junction and overlap capacitance (Cs, about 9 fF), so Q is near w*R*Cs*(1 + Cs/Cmim): 17 at
+# ff_cold with 60 kOhm, 49 with 180 kOhm. The plate's time constant R*(Cmim + Cs) grows with it, and
+# 180 kOhm gives 8.8 ns at ss_hot with the follower's tail included.
+BIAS_OHMS = 180e3
+# The follower is held at its level by a bleed of about 2 uA a unit, so its last tens of mV settle in
+# C*n*Vt/I, about 1.5 ns at ss_hot, which leaves the rest of the 10 ns to the plate resistors. Width
+# and bleed scale together to keep every bit at one level. Bits under BLEED_FLOOR units take the
+# floor's current and width, so that no bleed resistor is longer than about 72 um.
+FOLLOWER_WIDTH = 1.5
+BLEED_OHMS = 0.58e6
 BLEED_FLOOR = 8
 MIN_WIDTH = 0.42
 
@@ -83,7 +86,7 @@ def bias_driver(group, count):
     width = max(MIN_WIDTH, FOLLOWER_WIDTH * share)
     fingers = 2 if width > 7 else 1
     return [
-        f"* bias driver, about {FOLLOWER_WIDTH:g} um and 1 uA a unit for {share} unit{'s' if share > 1 else ''}",
+        f"* bias driver, about {FOLLOWER_WIDTH:g} um and 2 uA a unit for {share} unit{'s' if share > 1 else ''}",
         nfet(f"XM{group}_follower", "vdd", f"{group}_b", f"{group}_bias", width, 0.15, fingers),
         nfet(f"XM{group}_pulldown", f"{group}_bias", group, "vss", width, 0.15, fingers),
         f"XR{group}_bleed {group}_bias vss vss {RESISTOR} l={length_for(BLEED_OHMS / share):.4g}",

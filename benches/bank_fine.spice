@@ -1,0 +1,77 @@
+Turvane fine bank alone: differential Q and capacitance at 4 GHz over every code
+
+.param freq=4e9 common=0.6
+
+* tank sides at the core's common mode, driven in antiphase
+Vtp tp 0 DC {common} AC 0.5
+Vtn tn 0 DC {common} AC 0.5 180
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+Vfine5 fine5 vss 0
+Vfine4 fine4 vss 0
+Vfine3 fine3 vss 0
+Vfine2 fine2 vss 0
+Vfine1 fine1 vss 0
+Vfine0 fine0 vss 0
+
+Xbank tp tn fine5 fine4 fine3 fine2 fine1 fine0 vdd vss tvn_bank_fine
+
+.csparam supply={vdd}
+.csparam freq={freq}
+
+.control
+set num_threads=1
+let qs = vector(64)
+let cs = vector(64)
+let code = 0
+while code < 64
+  let bit = supply * (floor(code / 32) - 2 * floor(code / 64))
+  alter vfine5 = bit
+  let bit = supply * (floor(code / 16) - 2 * floor(code / 32))
+  alter vfine4 = bit
+  let bit = supply * (floor(code / 8) - 2 * floor(code / 16))
+  alter vfine3 = bit
+  let bit = supply * (floor(code / 4) - 2 * floor(code / 8))
+  alter vfine2 = bit
+  let bit = supply * (floor(code / 2) - 2 * floor(code / 4))
+  alter vfine1 = bit
+  let bit = supply * (code - 2 * floor(code / 2))
+  alter vfine0 = bit
+  ac lin 1 $&freq $&freq
+
+  * differential admittance, current into tp less current into tn over 2 V of drive
+  let y = (i(vtn) - i(vtp)) / 2
+  let q = imag(y) / real(y)
+  let c = imag(y) / (2 * pi * frequency)
+  set qtext = "$&q"
+  set ctext = "$&c"
+  setplot const
+  destroy all
+  let qs[code] = $qtext
+  let cs[code] = $ctext
+  echo "code $&code q $qtext c $ctext"
+  let code = code + 1
+end
+
+let q_min = vecmin(qs)
+let c_min_ff = vecmin(cs) * 1e15
+let c_max_ff = vecmax(cs) * 1e15
+let c_span_ff = c_max_ff - c_min_ff
+let code = 0
+let q_min_code = -1
+while code < 64
+  if qs[code] = q_min
+    if q_min_code < 0
+      let q_min_code = code
+    end
+  end
+  let code = code + 1
+end
+echo "q_min = $&q_min"
+echo "q_min_code = $&q_min_code"
+echo "c_min_ff = $&c_min_ff"
+echo "c_max_ff = $&c_max_ff"
+echo "c_span_ff = $&c_span_ff"
+.endc
+.end

@@ -10,7 +10,6 @@ ROOT = Path(__file__).resolve().parent.parent
 MIM_SIDE = 3.0
 SWITCH_WIDTH = 16
 SWITCH_FINGERS = 2
-PLATE_WIRE = 0.15
 DIFFUSION = 0.29
 
 # plate bias
@@ -128,22 +127,15 @@ def bank(block, prefix, bits, units_of, tap):
             f"XR{group}_bias_n {group}_plate_n {group}_bias vss {RESISTOR} l={length_for(BIAS_OHMS / count):.4g}",
         ]
         lines += bias_driver(group, count)
-        lines += [
-            "* wire estimate",
-            f"Cwire_{group}_plate_p {group}_plate_p vss {PLATE_WIRE * count:.3g}f",
-            f"Cwire_{group}_plate_n {group}_plate_n vss {PLATE_WIRE * count:.3g}f",
-        ]
     plates, side = FIXED_PLATES.get(block, (0, 0))
     if plates:
         lines += ["", "* fixed plates for the line's second mode, with alternate bottom plates for symmetry"]
         for plate in range(plates):
             ends = "tp tn" if plate % 2 == 0 else "tn tp"
             lines.append(f"XCfixed{plate + 1} {ends} sky130_fd_pr__cap_mim_m3_1 W={side:g} L={side:g}")
+    # The banks are drawn, so they carry no wire estimate: the extracted netlist has the real wiring.
     lines += [
         "",
-        "* wire estimate",
-        "Cwire_tp tp vss 5f",
-        "Cwire_tn tn vss 5f",
         f".ends {block}",
         "",
         "* One unit's capacitors, 20 fF each and two in series. With its switch, the differential step",

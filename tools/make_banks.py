@@ -23,11 +23,14 @@ RESISTOR = "sky130_fd_pr__res_high_po_0p35"
 # and 994 Ohm a um of body
 HEAD_OHMS = 963
 OHMS_PER_UM = 994
-# The bias resistors set the off-state Q. With the bit off, each plate sees its resistor beside the
-# switch's junction and overlap capacitance (Cs, about 9 fF), so Q is near w*R*Cs*(1 + Cs/Cmim): 17 at
-# ff_cold with 60 kOhm, 49 with 180 kOhm. The plate's time constant R*(Cmim + Cs) grows with it, and
-# 180 kOhm gives 8.8 ns at ss_hot with the follower's tail included.
-BIAS_OHMS = 180e3
+# The bias resistors set the coarse bank's off-state Q. With the bit off, each plate sees its resistor
+# beside the switch's junction and overlap capacitance (Cs, about 9 fF), so Q is near
+# w*R*Cs*(1 + Cs/Cmim): 17 at ff_cold with 60 kOhm, 49 with 180 kOhm. The plate's time constant
+# R*(Cmim + Cs) grows with it, and 180 kOhm gives 8.8 ns at ss_hot with the follower's tail included.
+# The fine bank keeps 60 kOhm. Its fixed plates hold its Q near 100 at every corner, and the loss of
+# its off plates damps the line's second mode: with 180 kOhm there, fine_to_coarse at ss_hot rose
+# from 0.044 to 0.048.
+BIAS_OHMS = {"tvn_bank_coarse": 180e3, "tvn_bank_fine": 60e3}
 # The follower is held at its level by a bleed of about 2 uA a unit, so its last tens of mV settle in
 # C*n*Vt/I, about 1.5 ns at ss_hot, which leaves the rest of the 10 ns to the plate resistors. Width
 # and bleed scale together to keep every bit at one level. Bits under BLEED_FLOOR units take the
@@ -115,6 +118,7 @@ def bank(block, prefix, bits, units_of, tap):
     for bit in reversed(range(bits)):
         count = units_of(bit)
         group = f"{prefix}{bit}"
+        bias_length = length_for(BIAS_OHMS[block] / count)
         lines += ["", f"* bit {bit}: {count} unit{'s' if count > 1 else ''}"]
         for unit in range(count):
             lines.append(f"X{group}_u{unit} tp tn {group}_plate_p {group}_plate_n {block}_unit")
@@ -123,8 +127,8 @@ def bank(block, prefix, bits, units_of, tap):
             nfet(f"XM{group}_switch", f"{group}_plate_p", group, f"{group}_plate_n", SWITCH_WIDTH, 0.15,
                  SWITCH_FINGERS, count),
             f"* plate bias, {count} unit{'s' if count > 1 else ''} in parallel",
-            f"XR{group}_bias_p {group}_plate_p {group}_bias vss {RESISTOR} l={length_for(BIAS_OHMS / count):.4g}",
-            f"XR{group}_bias_n {group}_plate_n {group}_bias vss {RESISTOR} l={length_for(BIAS_OHMS / count):.4g}",
+            f"XR{group}_bias_p {group}_plate_p {group}_bias vss {RESISTOR} l={bias_length:.4g}",
+            f"XR{group}_bias_n {group}_plate_n {group}_bias vss {RESISTOR} l={bias_length:.4g}",
         ]
         lines += bias_driver(group, count)
     plates, side = FIXED_PLATES.get(block, (0, 0))

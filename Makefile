@@ -46,7 +46,7 @@ build/layout/%.gds: layout/%.tcl layout/bank.tcl cells/%.spice
 
 # pictures of the drawn banks for the documents
 pictures: layout
-	for bank in $(BANKS); do $(PYTHON_EXE) tools/plot_bank.py build/layout/$$bank.gds doc/$$bank.png || exit 1; done
+	for bank in $(BANKS); do $(PYTHON_EXE) doc/plot_bank.py build/layout/$$bank.gds doc/$$bank.png || exit 1; done
 
 signoff:
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done

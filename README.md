@@ -21,7 +21,7 @@ The core's current source sits at the top (a PMOS tail mirrored from the bias) a
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/turvane.toml` of this revision (the run that `.ci/run` makes on a clean clone) and names the bench that printed it (BENCH.FIGURE). All are schematic: transistor netlists with junction areas and estimated wire loads, and no layout yet. That run of `.ci/run` took 51 minutes on 8 cores, 45 of them in the sign-off; the loop bench alone used 2,040 to 2,680 CPU-seconds a corner (loop.cpu_s), with every bench of the three corners sharing the machine.
+Every figure below comes from one `signoff run signoff/turvane.toml` of the revision before the banks were drawn (the run that `.ci/run` makes on a clean clone) and names the bench that printed it (BENCH.FIGURE). All are schematic: transistor netlists with junction areas and estimated wire loads. The drawn banks' section below gives the osc bench's figures with the banks' present schematics. That run of `.ci/run` took 51 minutes on 8 cores, 45 of them in the sign-off; the loop bench alone used 2,040 to 2,680 CPU-seconds a corner (loop.cpu_s), with every bench of the three corners sharing the machine.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -87,6 +87,59 @@ the dither (4 ps) is larger than the drift that two codes give over a skipped pu
 too rarely to step the code. The design failures log has the details, and `signoff/pending` lists every open
 row with its reason.
 
+## Drawn banks
+
+Both banks are drawn in Magic by `layout/tvn_bank_coarse.tcl` and `layout/tvn_bank_fine.tcl`, which share `layout/bank.tcl`, from the kit's device generators (cap_mim_m3_1, nfet_01v8, pfet_01v8 and res_high_po_0p35). The scripts read every size from the generated schematics in `cells/`, so a change in `tools/make_banks.py` reaches both views, and `make layout` writes `build/layout/tvn_bank_coarse.gds` and `build/layout/tvn_bank_fine.gds`.
+
+The unit is one cell, and both banks place the same one: the tp side MIM, the 16/0.15 switch turned on its side, and the tn side MIM, 21 um wide on a 4.6 um pitch. Units stack into columns of one bit. The tank plates run up on metal4 to the tn and tp buses on metal5 above the array, and both plates run to the top of the tp bus, so the two tank sides see the same wiring. Each column's bit plates, gate lines and substrate rings run down to bus rows on metal3. The bits' bias (inverter, follower, pulldown, bleed and the two plate resistors) sits under the bus rows, and every terminal there is taken straight up to its bus on metal4. The fine bank's four fixed 11 um plates sit above its tank buses.
+
+The groups share one centroid. The two largest bits are split into halves and the smaller ones into pairs of columns, mirrored about the array's centre, and the fine bank's single bit 0 unit sits in the centre. The bits of the columns from left to right are:
+
+| Bank | Columns (bit and units) |
+|---|---|
+| coarse | 4 (8), 3 (8), 4 (8), 2 (4), 1 (2), 0 (1), 0 (1), 1 (2), 2 (4), 4 (8), 3 (8), 4 (8) |
+| fine | 5 (8), 4 (8), 5 (8), 3 (4), 2 (2), 1 (1), 0 (1), 1 (1), 2 (2), 3 (4), 5 (8), 4 (8), 5 (8) |
+
+![coarse bank](doc/tvn_bank_coarse.png)
+
+![fine bank](doc/tvn_bank_fine.png)
+
+The pictures come from `make pictures` (`doc/plot_bank.py`, KLayout on the built GDS). `signoff run signoff/tvn_bank_coarse.toml` and `signoff run signoff/tvn_bank_fine.toml` check each bank alone: Magic's full DRC rules and the kit's KLayout deck, LVS against the schematic, extraction, and the Q row on the extracted netlist at every corner. The bank bench (`benches/bank_coarse.spice`, `benches/bank_fine.spice`) holds the tank sides at 0.6 V, applies vdd and each code as DC levels, and reads the differential admittance between tp and tn at 4 GHz over every code in one ngspice process.
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| bank_coarse.q_min (code), extracted | at least 40 | 86.4 (31) | 49.7 (31) | 166.7 (3) |
+| bank_coarse.q_min (code), schematic | | 56.1 (0) | 49.1 (31) | 46.8 (0) |
+| bank_fine.q_min (code), extracted | at least 40 | 212.1 (63) | 120.0 (63) | 226.8 (1) |
+| bank_fine.q_min (code), schematic | | 119.9 (0) | 124.0 (63) | 97.3 (0) |
+| bank_coarse.c_min_ff / c_max_ff, extracted | | 376 / 713 | 410 / 825 | 343 / 613 |
+| bank_coarse.c_min_ff / c_max_ff, schematic | | 199 / 615 | 224 / 727 | 175 / 515 |
+| bank_fine.c_min_ff / c_max_ff, extracted | | 1441 / 1778 | 1609 / 2025 | 1282 / 1552 |
+| bank_fine.c_min_ff / c_max_ff, schematic | | 1197 / 1620 | 1355 / 1867 | 1048 / 1393 |
+
+| Area (CELL.area_um2) | um2 |
+|---|---|
+| tvn_bank_coarse | 29,411 |
+| tvn_bank_fine | 41,698 |
+
+An off bit's Q is set by its plate resistors, which load each plate beside the switch's junction and overlap capacitance. The coarse bank's plates take 180 kOhm a unit, which lifts its off-state Q on the schematic from 17 to 47 at ff_cold, and its plates then settle with a time constant of 8.7 ns at ss_hot (bit 4, follower included). The on-state Q at ss_hot (49, the switch's on-resistance) is then the coarse bank's lowest. The fine bank keeps 60 kOhm, because its fixed plates hold its Q near 100 and the loss in its off plates damps the line's second mode (with 180 kOhm there, fine_to_coarse at ss_hot rose from 0.044 to 0.048), and its plates settle in 4.4 ns at ss_hot.
+
+Extraction adds about 180 fF of differential capacitance to the coarse bank at code 0 and 240 fF to the fine bank, and takes a fifth off each span. Most of it is the switch's own drain and source metal (2.6 fF between the plates of every unit), the plates' metal to the substrate, and the two tank buses (39 fF between them). The oscillator still simulates the banks' schematics, so the tuning rows below are schematic figures, and the band will move down when the extracted banks go into the loop.
+
+The osc bench after this change (`signoff sim signoff/turvane.toml osc` at each corner, schematic), with the same bench before it in parentheses:
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| osc.f_min_ghz | at most 3.92 | 3.632 (3.628) | 3.468 (3.465) | 3.752 (3.748) |
+| osc.f_max_ghz | at least 4.08 | 4.352 (4.352) | 4.253 (4.252) | 4.379 (4.382) |
+| osc.span_ratio_min | at least 1.0 | 2.02 (1.97) | 2.07 (2.02) | 1.68 (1.68) |
+| osc.fine_step_min_mhz | at least 0.3 | 0.52 (0.51) | 0.57 (0.56) | 0.40 (0.40) |
+| osc.fine_step_max_mhz | at most 2.5 | 1.17 (1.19) | 1.48 (1.48) | 0.75 (0.80) |
+| osc.fine_to_coarse_max | at most 0.05 | 0.042 (0.039) | 0.044 (0.044) | 0.031 (0.031) |
+| osc.drift_fine_steps | at most 0.1 | 0.010 (0.005) | 0.033 (0.014) | 0.000 (0.000) |
+| osc.terminal_max_v | at most 1.95 | 1.813 (1.812) | 1.722 (1.721) | 1.910 (1.909) |
+| osc.pushing_mhz_per_10mv | | -1.84 (-1.84) | -1.31 (-1.30) | -2.39 (-2.38) |
+
 ## Commands
 
 The main job runs the closed loop at the typical corner:
@@ -97,11 +150,11 @@ The tests (Python measurement tests, the logic's testbench, lint and reset test,
 
     make build && make test
 
-One bench at one corner while designing: `make osc CORNER=ss_hot` (also `inj`, `trim`, `div`, `bias`). CI (`.ci/run`) installs what it needs, runs both commands above, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+One bench at one corner while designing: `make osc CORNER=ss_hot` (also `inj`, `trim`, `div`, `bias`). `make build` also draws the banks (`make layout`), and `make pictures` redraws their pictures in `doc/`. CI (`.ci/run`) installs what it needs, runs both commands above, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, and its shared library libngspice.so.0 (the inj bench pauses and forks one transient through it), Verilator 5, Icarus Verilog 13, Python 3 with NumPy, and `signoff`, the sign-off command installed on the design machines. `signoff run signoff/turvane.toml` runs every bench at every corner and judges each figure against the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which is the one list of what is not met or not built yet.
+The project needs ngspice 45 with XSPICE and d_cosim, and its shared library libngspice.so.0 (the inj bench pauses and forks one transient through it), Verilator 5, Icarus Verilog 13, Python 3 with NumPy, Magic with the kit's technology files and device generators (the banks), KLayout's Python module in the Python that `PYTHON_EXE` names (the banks' pictures only), and `signoff`, the sign-off command installed on the design machines. `signoff run signoff/turvane.toml` runs every bench at every corner and judges each figure against the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which is the one list of what is not met or not built yet.
 
 ## Benches
 
@@ -115,6 +168,7 @@ Each bench is a plain ngspice deck in `benches/`. The div, bias and trim benches
 | div | `div.spice` | highest input that the CML divider and the first TSPC stage still halve |
 | bias | `bias.spice` | reference current and start-up on a supply ramp, at every corner and at -40 and 125 C with 1.71 and 1.89 V |
 | loop | `loop_fit.spice`, `loop_settle.spice`, `loop_transistor.spice` | the closed loop, below |
+| bank_coarse, bank_fine | `bank_coarse.spice`, `bank_fine.spice` (one bank alone, every code in one process) | lowest differential Q at 4 GHz and its code, and the capacitance at either end of the code range |
 
 ## The loop bench and `loop.locked`
 

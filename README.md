@@ -124,7 +124,7 @@ The pictures come from `make pictures` (`doc/plot_bank.py`, KLayout on the built
 
 An off bit's Q is set by its plate resistors, which load each plate beside the switch's junction and overlap capacitance. The coarse bank's plates take 180 kOhm a unit, which lifts its off-state Q on the schematic from 17 to 47 at ff_cold, and its plates then settle with a time constant of 8.7 ns at ss_hot (bit 4, follower included). The on-state Q at ss_hot (49, the switch's on-resistance) is then the coarse bank's lowest. The fine bank keeps 60 kOhm, because its fixed plates hold its Q near 100 and the loss in its off plates damps the line's second mode (with 180 kOhm there, fine_to_coarse at ss_hot rose from 0.044 to 0.048), and its plates settle in 4.4 ns at ss_hot.
 
-Extraction adds about 180 fF of differential capacitance to the coarse bank at code 0 and 240 fF to the fine bank, and takes a fifth off each span. Most of it is the switch's own drain and source metal (2.6 fF between the plates of every unit), the plates' metal to the substrate, and the two tank buses (39 fF between them). The oscillator still simulates the banks' schematics, so the tuning rows below are schematic figures, and the band will move down when the extracted banks go into the loop.
+Extraction adds about 180 fF of differential capacitance to the coarse bank at code 0 and 240 fF to the fine bank, and takes a fifth off each span. Most of it is the switch's own drain and source metal (2.6 fF between the plates of every unit), the plates' metal to the substrate, and the two tank buses (39 fF between them). The oscillator still simulates the banks' schematics, so the tuning rows below are schematic figures. A hand run of the osc bench's coarse sweep at ss_hot with both extracted netlists in place of the schematics put coarse 1 (fine 0) at 3.886 GHz against 4.253 GHz on the schematics, so range_high (at least 4.08 GHz) will be missed when the extracted banks go into the loop unless the tank sheds about a sixth of its capacitance. The same sweep took 7.4 s a code against 1.6 s on the schematics, because the extracted netlist holds every unit's switch and its parasitic capacitors.
 
 The osc bench after this change (`signoff sim signoff/turvane.toml osc` at each corner, schematic), with the same bench before it in parentheses:
 

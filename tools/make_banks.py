@@ -25,8 +25,8 @@ HEAD_OHMS = 963
 OHMS_PER_UM = 994
 # The bias resistors set the coarse bank's off-state Q. With the bit off, each plate sees its resistor
 # beside the switch's junction and overlap capacitance (Cs, about 9 fF), so Q is near
-# w*R*Cs*(1 + Cs/Cmim): 17 at ff_cold with 60 kOhm, 49 with 180 kOhm. The plate's time constant
-# R*(Cmim + Cs) grows with it, and 180 kOhm gives 8.8 ns at ss_hot with the follower's tail included.
+# w*R*Cs*(1 + Cs/Cmim): 17 at ff_cold with 60 kOhm, 47 with 180 kOhm. The plate's time constant
+# R*(Cmim + Cs) grows with it, and 180 kOhm gives 8.7 ns at ss_hot with the follower's tail included.
 # The fine bank keeps 60 kOhm. Its fixed plates hold its Q near 100 at every corner, and the loss of
 # its off plates damps the line's second mode: with 180 kOhm there, fine_to_coarse at ss_hot rose
 # from 0.044 to 0.048.

@@ -472,3 +472,24 @@ the reference). Fix: the step is set by the truncation error (trtol 0.15 under a
 0.13 ps of the reference, and the deck keeps only the coarse ends and the codes around each fine carry,
 where the smallest and largest fine steps fall at every corner.
 
+
+Oscillator on the extracted banks below the band, with uneven coarse steps (open)
+---------------------------------------------------------------------------------
+
+The drawn banks pass DRC, LVS and their Q row, but their extracted netlists hold more capacitance than
+the schematics: about 180 fF more between the tank sides at coarse 0 and a fifth less span. Most of it
+is the switch's own drain and source metal (2.6 fF between a unit's plates), the plates' metal to the
+substrate, the bit plate buses and the two tank buses. A hand run of the osc bench at ss_hot with both
+extracted netlists in place of the schematics (the first drawing, with short columns at the top of the
+array and all the bias at one end) gave f_max 3.886 GHz (range_high needs 4.08), f_min 3.339 GHz,
+fine_step_min 0.249 MHz, fine_step_max 3.03 MHz, fine_to_coarse 0.185 and coarse steps of 10.7 to
+35.8 MHz against 19.1 to 33.6 on the schematics. The small bits were the cause of the uneven steps: bit 0
+of the coarse bank carried 23 fF a unit on its plates against 7 fF for bit 4, from its long plate
+strips and from plate buses that ran to its bias at the far end of the row. Moving the short columns to
+the bottom of the array, putting bit 0 whole in the centre column and its bias beside it brought bit 0
+down to 14 fF a unit. The coarse sweep of the same run on that drawing gives coarse 1 at 3.881 GHz and
+steps of 13.4 to 31.4 MHz, the largest at the carry into bit 4, where the steps beside it are 15 to 16
+MHz. This is the first recorded attempt on range_high, fine_step_min, fine_step_max and fine_to_coarse
+with the extracted banks. The oscillator's bench and the loop still simulate the schematics. Next: take
+out about a sixth of the tank's capacitance (the core's centring plates and the fixed capacitance at
+tap 10) to put the band back, and even out the plate wiring per unit between the bits.

@@ -232,10 +232,13 @@ set forbidden {}
 set index 0
 foreach {bit count} $column_order {
     set x [expr {$index * $column_pitch}]
+    # A short column sits at the bottom, next to the bus rows, so its bit plates stay short and the
+    # longer wire is on the tank plates, where it adds the same capacitance to every code.
     for {set unit 0} {$unit < $count} {incr unit} {
-        place tvn_bank_unit $x [expr {-$unit * $unit_pitch}]
+        place tvn_bank_unit $x [expr {-($tallest - $count + $unit) * $unit_pitch}]
     }
-    set low [expr {$array_top - $count * $unit_pitch}]
+    set low $array_bottom
+    set high [expr {$array_top - ($tallest - $count) * $unit_pitch}]
 
     # bit plates down to their buses
     foreach {offset net} [list -5.83 ${prefix}${bit}_plate_p 5.83 ${prefix}${bit}_plate_n] {
@@ -264,8 +267,8 @@ foreach {bit count} $column_order {
     }
 
     # tank plates up to the tank buses
-    rect m4 [expr {$x - 10.035}] $array_top [expr {$x - 7.425}] [expr {$array_top + $tp_high}]
-    rect m4 [expr {$x + 7.425}] $array_top [expr {$x + 10.035}] [expr {$array_top + $tp_high}]
+    rect m4 [expr {$x - 10.035}] $high [expr {$x - 7.425}] [expr {$array_top + $tp_high}]
+    rect m4 [expr {$x + 7.425}] $high [expr {$x + 10.035}] [expr {$array_top + $tp_high}]
     square via4 [expr {$x - 8.73}] [expr {$array_top + ($tp_low + $tp_high) / 2.0}] 1.18
     square via4 [expr {$x + 8.73}] [expr {$array_top + ($tn_low + $tn_high) / 2.0}] 1.18
     incr index
@@ -416,8 +419,34 @@ proc resistor {x length one two} {
     return [expr {$centre + $half_width + 0.775}]
 }
 
-set x [expr {$array_left + 1.0}]
+# Every group has its centroid on the array's centre, so its bias wants to sit there too. The row
+# runs from the largest bit at the left, through every second bit down to bit 0 near the centre,
+# and back up, so the smallest bits, whose steps the plate buses would take most from, get the
+# shortest buses.
+proc block_width {group} {
+    global prepared
+    set width [expr {2 * 4.8 + 2 * 7.0 + 1.5}]
+    foreach role {bias_p bias_n bleed} {
+        lassign [dict get $prepared resistor[dict get $group $role]] cell legs half_width
+        set width [expr {$width + ($legs == 1 ? 3.6 : 2 * $half_width + 2.15)}]
+    }
+    return $width
+}
+set left {}
+set right {}
 foreach bit $bits {
+    if {$bit % 2 == [lindex $bits 0] % 2} { lappend left $bit } else { set right [linsert $right 0 $bit] }
+}
+set order [concat $left $right]
+set ahead 0
+foreach bit $order {
+    if {$bit == 0} { break }
+    set ahead [expr {$ahead + [block_width [dict get $sizes $prefix$bit]]}]
+}
+set centre [expr {($array_left + $array_right) / 2.0}]
+set x [expr {$centre - $ahead - [block_width [dict get $sizes ${prefix}0]] / 2.0}]
+set left_edge [expr {min($array_left, $x - 1.0)}]
+foreach bit $order {
     set code $prefix$bit
     set group [dict get $sizes $code]
     set x [small_mos $inverter_n $x ${code}_b vss $code vss 0.6 1.7 1.9 0.37]
@@ -446,7 +475,7 @@ foreach name $bus_names {
     set y [dict get $bus_y $name]
     lassign [dict get $bus_span $name] low high
     if {$name in {vdd vss}} {
-        set low $array_left
+        set low $left_edge
         set high $right_edge
     }
     dict set bus_span $name [list [expr {$low - 0.5}] [expr {$high + 0.5}]]

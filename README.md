@@ -91,13 +91,13 @@ row with its reason.
 
 Both banks are drawn in Magic by `layout/tvn_bank_coarse.tcl` and `layout/tvn_bank_fine.tcl`, which share `layout/bank.tcl`, from the kit's device generators (cap_mim_m3_1, nfet_01v8, pfet_01v8 and res_high_po_0p35). The scripts read every size from the generated schematics in `cells/`, so a change in `tools/make_banks.py` reaches both views, and `make layout` writes `build/layout/tvn_bank_coarse.gds` and `build/layout/tvn_bank_fine.gds`.
 
-The unit is one cell, and both banks place the same one: the tp side MIM, the 16/0.15 switch turned on its side, and the tn side MIM, 21 um wide on a 4.6 um pitch. Units stack into columns of one bit. The tank plates run up on metal4 to the tn and tp buses on metal5 above the array, and both plates run to the top of the tp bus, so the two tank sides see the same wiring. Each column's bit plates, gate lines and substrate rings run down to bus rows on metal3. The bits' bias (inverter, follower, pulldown, bleed and the two plate resistors) sits under the bus rows, and every terminal there is taken straight up to its bus on metal4. The fine bank's four fixed 11 um plates sit above its tank buses.
+The unit is one cell, and both banks place the same one: the tp side MIM, the 16/0.15 switch turned on its side, and the tn side MIM, 21 um wide on a 4.6 um pitch. Units stack into columns of one bit, and a short column sits at the bottom of the array. The tank plates run up on metal4 to the tn and tp buses on metal5 above the array, and both plates run to the top of the tp bus, so the two tank sides see the same wiring. Each column's bit plates, gate lines and substrate rings run down to bus rows on metal3. The bits' bias (inverter, follower, pulldown, bleed and the two plate resistors) sits under the bus rows, bit 0's in the middle and the larger bits' further out, and every terminal there is taken straight up to its bus on metal4. The fine bank's four fixed 11 um plates sit above its tank buses.
 
-The groups share one centroid. The two largest bits are split into halves and the smaller ones into pairs of columns, mirrored about the array's centre, and the fine bank's single bit 0 unit sits in the centre. The bits of the columns from left to right are:
+The groups share one centroid. The two largest bits are split into halves and the smaller ones into pairs of columns, mirrored about the array's centre, and bit 0 sits whole in the centre column. Every bit's plate buses add to its units' off capacitance, and they add the most to a bit of few units, so bit 0 is kept in one column and its bias next to it. The bits of the columns from left to right are:
 
 | Bank | Columns (bit and units) |
 |---|---|
-| coarse | 4 (8), 3 (8), 4 (8), 2 (4), 1 (2), 0 (1), 0 (1), 1 (2), 2 (4), 4 (8), 3 (8), 4 (8) |
+| coarse | 4 (8), 3 (8), 4 (8), 2 (4), 1 (2), 0 (2), 1 (2), 2 (4), 4 (8), 3 (8), 4 (8) |
 | fine | 5 (8), 4 (8), 5 (8), 3 (4), 2 (2), 1 (1), 0 (1), 1 (1), 2 (2), 3 (4), 5 (8), 4 (8), 5 (8) |
 
 ![coarse bank](doc/tvn_bank_coarse.png)
@@ -108,23 +108,23 @@ The pictures come from `make pictures` (`doc/plot_bank.py`, KLayout on the built
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| bank_coarse.q_min (code), extracted | at least 40 | 86.4 (31) | 49.7 (31) | 166.7 (3) |
+| bank_coarse.q_min (code), extracted | at least 40 | 86.9 (31) | 49.9 (31) | 167.5 (3) |
 | bank_coarse.q_min (code), schematic | | 56.1 (0) | 49.1 (31) | 46.8 (0) |
-| bank_fine.q_min (code), extracted | at least 40 | 212.1 (63) | 120.0 (63) | 226.8 (1) |
+| bank_fine.q_min (code), extracted | at least 40 | 213.6 (63) | 120.7 (63) | 227.7 (0) |
 | bank_fine.q_min (code), schematic | | 119.9 (0) | 124.0 (63) | 97.3 (0) |
-| bank_coarse.c_min_ff / c_max_ff, extracted | | 376 / 713 | 410 / 825 | 343 / 613 |
+| bank_coarse.c_min_ff / c_max_ff, extracted | | 377 / 717 | 410 / 830 | 344 / 617 |
 | bank_coarse.c_min_ff / c_max_ff, schematic | | 199 / 615 | 224 / 727 | 175 / 515 |
-| bank_fine.c_min_ff / c_max_ff, extracted | | 1441 / 1778 | 1609 / 2025 | 1282 / 1552 |
+| bank_fine.c_min_ff / c_max_ff, extracted | | 1451 / 1791 | 1619 / 2038 | 1293 / 1565 |
 | bank_fine.c_min_ff / c_max_ff, schematic | | 1197 / 1620 | 1355 / 1867 | 1048 / 1393 |
 
 | Area (CELL.area_um2) | um2 |
 |---|---|
-| tvn_bank_coarse | 29,411 |
-| tvn_bank_fine | 41,698 |
+| tvn_bank_coarse | 30,498 |
+| tvn_bank_fine | 41,362 |
 
 An off bit's Q is set by its plate resistors, which load each plate beside the switch's junction and overlap capacitance. The coarse bank's plates take 180 kOhm a unit, which lifts its off-state Q on the schematic from 17 to 47 at ff_cold, and its plates then settle with a time constant of 8.7 ns at ss_hot (bit 4, follower included). The on-state Q at ss_hot (49, the switch's on-resistance) is then the coarse bank's lowest. The fine bank keeps 60 kOhm, because its fixed plates hold its Q near 100 and the loss in its off plates damps the line's second mode (with 180 kOhm there, fine_to_coarse at ss_hot rose from 0.044 to 0.048), and its plates settle in 4.4 ns at ss_hot.
 
-Extraction adds about 180 fF of differential capacitance to the coarse bank at code 0 and 240 fF to the fine bank, and takes a fifth off each span. Most of it is the switch's own drain and source metal (2.6 fF between the plates of every unit), the plates' metal to the substrate, and the two tank buses (39 fF between them). The oscillator still simulates the banks' schematics, so the tuning rows below are schematic figures. A hand run of the osc bench's coarse sweep at ss_hot with both extracted netlists in place of the schematics put coarse 1 (fine 0) at 3.886 GHz against 4.253 GHz on the schematics, so range_high (at least 4.08 GHz) will be missed when the extracted banks go into the loop unless the tank sheds about a sixth of its capacitance. The same sweep took 7.4 s a code against 1.6 s on the schematics, because the extracted netlist holds every unit's switch and its parasitic capacitors.
+Extraction adds about 180 fF of differential capacitance to the coarse bank at code 0 and 250 fF to the fine bank, and takes a fifth off each span. Most of it is the switch's own drain and source metal (2.6 fF between the plates of every unit), the plates' metal to the substrate, the bit plate buses, and the two tank buses (39 fF between them). The oscillator still simulates the banks' schematics, so the tuning rows below are schematic figures. Hand runs of the osc bench with both extracted netlists in place of the schematics show what moving the loop onto them will take, and the design failures log has the figures: at ss_hot the band falls by about 9% (coarse 1 at 3.88 GHz against 4.25 GHz, below range_high), and the coarse steps are no longer even, because a bit of few units carries more bus per unit than bit 4 does. The same runs took 7.4 s a code against 1.6 s on the schematics, because the extracted netlist holds every unit's switch and its parasitic capacitors.
 
 The osc bench after this change (`signoff sim signoff/turvane.toml osc` at each corner, schematic), with the same bench before it in parentheses:
 

@@ -487,7 +487,7 @@ fine_step_min 0.249 MHz, fine_step_max 3.03 MHz, fine_to_coarse 0.185 and coarse
 of the coarse bank carried 23 fF a unit on its plates against 7 fF for bit 4, from its long plate
 strips and from plate buses that ran to its bias at the far end of the row. Moving the short columns to
 the bottom of the array, putting bit 0 whole in the centre column and its bias beside it brought bit 0
-down to 14 fF a unit. The coarse sweep of the same run on that drawing gives coarse 1 at 3.881 GHz and
+down to 14 fF a unit. A coarse sweep at ss_hot on that drawing (hand run) gives coarse 1 at 3.881 GHz and
 steps of 13.4 to 31.4 MHz, the largest at the carry into bit 4, where the steps beside it are 15 to 16
 MHz. This is the first recorded attempt on range_high, fine_step_min, fine_step_max and fine_to_coarse
 with the extracted banks. The oscillator's bench and the loop still simulate the schematics. Next: take

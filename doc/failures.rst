@@ -503,3 +503,24 @@ With two pulses removed at each gate the transistor run at ff_cold printed a cor
 the phase drifted late over both skipped pulses and came back after them. The check took every skipped
 pulse as its own gate, so the second drift step read as a wrong correction. Fix: skipped pulses next to
 each other form one gate, whose drift runs from before the first to after the last, with a test.
+
+Oscillator on the extracted banks below the band, with uneven coarse steps (open)
+---------------------------------------------------------------------------------
+
+The drawn banks pass DRC, LVS and their Q row, but their extracted netlists hold more capacitance than
+the schematics: about 180 fF more between the tank sides at coarse 0 and a fifth less span. Most of it
+is the switch's own drain and source metal (2.6 fF between a unit's plates), the plates' metal to the
+substrate, the bit plate buses and the two tank buses. A hand run of the osc bench at ss_hot with both
+extracted netlists in place of the schematics (the first drawing, with short columns at the top of the
+array and all the bias at one end) gave f_max 3.886 GHz (range_high needs 4.08), f_min 3.339 GHz,
+fine_step_min 0.249 MHz, fine_step_max 3.03 MHz, fine_to_coarse 0.185 and coarse steps of 10.7 to
+35.8 MHz against 19.1 to 33.6 on the schematics. The small bits were the cause of the uneven steps: bit 0
+of the coarse bank carried 23 fF a unit on its plates against 7 fF for bit 4, from its long plate
+strips and from plate buses that ran to its bias at the far end of the row. Moving the short columns to
+the bottom of the array, putting bit 0 whole in the centre column and its bias beside it brought bit 0
+down to 14 fF a unit. A coarse sweep at ss_hot on that drawing (hand run) gives coarse 1 at 3.881 GHz and
+steps of 13.4 to 31.4 MHz, the largest at the carry into bit 4, where the steps beside it are 15 to 16
+MHz. This is the first recorded attempt on range_high, fine_step_min, fine_step_max and fine_to_coarse
+with the extracted banks. The oscillator's bench and the loop still simulate the schematics. Next: take
+out about a sixth of the tank's capacitance (the core's centring plates and the fixed capacitance at
+tap 10) to put the band back, and even out the plate wiring per unit between the bits.

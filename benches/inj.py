@@ -16,7 +16,7 @@ COARSE = 16
 FINE = 32
 DECK = spice.ROOT / "benches" / "inj.spice"
 SWITCH_DECK = spice.ROOT / "benches" / "inj_switch.spice"
-WAVES = ("v(tank_p)-v(tank_n)", "v(tank_p)+v(tank_n)", "v(ref_buf)", "v(inj_pulse)")
+WAVES = ("v(tank_p)-v(tank_n)", "v(tank_p)+v(tank_n)", "v(ref_buf)", "v(inj_pulse)", "v(inj_pulse_boost)")
 
 # One transient free-runs the tank to FREE_STOP and pauses, and the curve and lock runs are forks of it, so
 # each starts from the same settled tank and the settling is paid for once. All of them use one step, so the
@@ -36,7 +36,9 @@ CURVE_OFFSET = 30e6
 CURVE_PULSES = 16
 
 # lock runs: the decision looks at the last WINDOW of CYCLES reference periods
-CYCLES = 14
+# Both segments pull the low side's lock phase back by only about 0.3 of an error a pulse at ss_hot (a time
+# constant of 2.8 periods), and the landing can be 0.07 cycles off, so the window starts 12 periods in.
+CYCLES = 22
 WINDOW = 10
 TAIL = 0.25
 MAX_PPM = 10.0
@@ -103,22 +105,23 @@ def reference(vdd, f_ref, start):
             f"{period / 2 - EDGE:.12g} {period:.12g} ]")
 
 
-def read(path):
-    """time, tank differential, tank common mode (V), ref_buf and inj_pulse from a waves.txt table."""
+def read(path, boost=False):
+    """time, tank differential, tank common mode (V), ref_buf and inj_pulse from a waves.txt table, or
+    inj_pulse_boost in place of inj_pulse."""
     wave = spice.read_table(path)
     columns = list(wave)
-    if len(columns) != 5:
-        raise LockError(f"{path} holds {len(columns)} columns, expected 5")
-    time, difference, total, ref_buf, pulse = (wave[column] for column in columns)
-    return time, difference, total / 2, ref_buf, pulse
+    if len(columns) != 6:
+        raise LockError(f"{path} holds {len(columns)} columns, expected 6")
+    time, difference, total, ref_buf, pulse, pulse_boost = (wave[column] for column in columns)
+    return time, difference, total / 2, ref_buf, pulse_boost if boost else pulse
 
 
 def free_run(corner, folder):
     """The bench's transient, free-running with the reference held high and paused just past FREE_STOP."""
-    values = {"coarse": COARSE, "fine": FINE, "step": STEP, "inj_on": 1, "f_ref": F_REF, "ref_delay": 1.0,
+    values = {"coarse": COARSE, "fine": FINE, "step": STEP, "inj_on": 1, "boost": 1, "f_ref": F_REF, "ref_delay": 1.0,
               "stop": SESSION_STOP}
     run = session.Session(spice.compose(DECK, corner, values), folder / "free")
-    run.command("save tank_p tank_n ref_buf inj_pulse")
+    run.command("save tank_p tank_n ref_buf inj_pulse inj_pulse_boost")
     run.advance(FREE_STOP)
     run.save_log()
     return run
@@ -153,27 +156,29 @@ def switch(corner, folder, common):
     return 10e-3 / on, injection.threshold(gate, current)
 
 
-def curve(run, corner, folder, free):
+def curve(run, corner, folder, free, boost=1):
     """Correction per pulse against arrival phase, from pulses that slide over the tank cycle; the delay from a
-    reference source edge to the pulse centre; and the waveforms for the pulse figures."""
+    reference source edge to the pulse centre; and the path of the waveforms for the pulse figures."""
     f_ref = (free + CURVE_OFFSET) / RATIO
-    done = branch(run, folder / "curve", corner.vdd, f_ref, REF_START, REF_START + (CURVE_PULSES + 0.3) / f_ref)
+    done = branch(run, folder, corner.vdd, f_ref, REF_START, REF_START + (CURVE_PULSES + 0.3) / f_ref, boost)
     try:
         session.wait([done])
     finally:
         session.cancel([done])
-    time, tank, _, ref_buf, pulse = read(done.folder / "waves.txt")
+    time, tank, _, _, pulse = read(done.folder / "waves.txt")
     centres, _ = injection.pulses(time, pulse, corner.vdd)
     arrivals, steps = injection.corrections(time, tank, centres, free)
     delay = float(np.median((centres - REF_START) % (1 / f_ref)))
-    return injection.correction_terms(arrivals, steps), delay, (time, ref_buf, pulse)
+    return injection.correction_terms(arrivals, steps), delay, done.folder / "waves.txt"
 
 
-def branch(run, folder, vdd, f_ref, begin, until):
-    """A fork of the paused free run whose reference rises first at begin, run on to until."""
+def branch(run, folder, vdd, f_ref, begin, until, boost=1):
+    """A fork of the paused free run whose reference rises first at begin, run on to until, with segment B's
+    boost high (ACQUIRE) or low (LOCKED)."""
     if begin - 0.5 / f_ref <= run.now():
         raise LockError(f"a reference starting at {begin:.4g} s falls before the pause at {run.now():.4g} s")
-    return run.branch(folder, [reference(vdd, f_ref, begin)], until, WAVES)
+    commands = [reference(vdd, f_ref, begin), f"alter vinj_boost = {vdd * boost:.12g}"]
+    return run.branch(folder, commands, until, WAVES)
 
 
 def lock_plan(free, offset, landing):
@@ -202,7 +207,7 @@ def held(path, vdd, cycles=CYCLES):
     return locked
 
 
-def confirmed(run, corner, folder, free, ranges, landing):
+def confirmed(run, corner, folder, free, ranges, landing, boost=1):
     """For the low and the high side, the largest share in CONFIRM of the predicted range (Hz) at which a
     transistor run holds lock, or 0.
 
@@ -223,7 +228,7 @@ def confirmed(run, corner, folder, free, ranges, landing):
                     continue
                 f_ref, begin = plan
                 name = f"lock_{'high' if sign > 0 else 'low'}_{size / 1e6:.2f}"
-                lock_run = branch(run, folder / name, corner.vdd, f_ref, begin, begin + (CYCLES + TAIL) / f_ref)
+                lock_run = branch(run, folder / name, corner.vdd, f_ref, begin, begin + (CYCLES + TAIL) / f_ref, boost)
                 running[lock_run] = (sign, size)
                 break
 
@@ -242,6 +247,17 @@ def confirmed(run, corner, folder, free, ranges, landing):
     return found[-1], found[1]
 
 
+def strength(run, corner, folder, free, crossings, boost):
+    """Correction terms, the curve run's waveforms, and the predicted and confirmed lock ranges (Hz, low side
+    first) with segment B's boost high or low."""
+    terms, source_delay, waves = curve(run, corner, folder / "curve", free, boost)
+    low_predicted, high_predicted = injection.lock_ranges(terms, F_REF)
+    landing = (crossings, terms, source_delay)
+    ranges = ((-1, low_predicted), (1, high_predicted))
+    low, high = confirmed(run, corner, folder, free, ranges, landing, boost)
+    return terms, waves, (low_predicted, high_predicted), (low, high)
+
+
 def main():
     corner = spice.Corner()
     folder = corner.folder / "inj"
@@ -249,13 +265,24 @@ def main():
     time, tank, common_mode, _, pulse = read(run.write(run.folder / "waves.txt", WAVES))
     free, drift, common, crossings = free_figures(time, tank, common_mode, pulse, corner.vdd)
     on_resistance, vth = switch(corner, folder, common)
-    terms, source_delay, (time, ref_buf, pulse) = curve(run, corner, folder, free)
+
+    # ACQUIRE, both segments: the figures that the rows judge
+    terms, waves, (low_predicted, high_predicted), (low, high) = strength(run, corner, folder / "acquire", free,
+                                                                         crossings, 1)
+    time, _, _, ref_buf, pulse = read(waves)
     width, delay = pulse_figures(time, ref_buf, pulse, corner.vdd)
     # the switch conducts while its gate is above the threshold, which the sweep gives from ground
     peak, conducting = injection.gate_figures(time, pulse, vth, corner.vdd)
-    low_predicted, high_predicted = injection.lock_ranges(terms, F_REF)
-    landing = (crossings, terms, source_delay)
-    low, high = confirmed(run, corner, folder, free, ((-1, low_predicted), (1, high_predicted)), landing)
+    pulse_boost = read(waves, boost=True)[4]
+    width_boost, _ = pulse_figures(time, ref_buf, pulse_boost, corner.vdd)
+    peak_boost, _ = injection.gate_figures(time, pulse_boost, vth, corner.vdd)
+
+    # LOCKED, segment A alone
+    terms_locked, waves_locked, _, (low_locked, high_locked) = strength(run, corner, folder / "locked", free,
+                                                                        crossings, 0)
+    if np.max(read(waves_locked, boost=True)[4]) > corner.vdd / 2:
+        raise LockError("segment B pulsed with its boost low")
+
     figures = {
         "free_ghz": free / 1e9,
         "free_drift_mhz": abs(drift) / 1e6,
@@ -275,6 +302,13 @@ def main():
         "lock_low_mhz": low / 1e6,
         "lock_high_mhz": high / 1e6,
         "lock_range_mhz": min(low, high) / 1e6,
+        "pulse_boost_ps": width_boost * 1e12,
+        "gate_peak_boost_share": peak_boost / corner.vdd,
+        "corr_offset_locked_deg": terms_locked[0] * 360,
+        "corr_amplitude_locked_deg": float(np.hypot(terms_locked[1], terms_locked[2])) * 360,
+        "lock_low_locked_mhz": low_locked / 1e6,
+        "lock_high_locked_mhz": high_locked / 1e6,
+        "lock_range_locked_mhz": min(low_locked, high_locked) / 1e6,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,6 +1,6 @@
 Turvane injection: oscillator with its loads, the reference path and the injection pair
 
-.param coarse=16 fine=32 f_ref=125e6 inj_on=1
+.param coarse=16 fine=32 f_ref=125e6 inj_on=1 boost=1
 .param ref_delay=40n stop=100n step=5p
 
 Vdd vdd 0 {vdd}
@@ -19,6 +19,7 @@ Vfine2 fine2 vss {vdd*(floor(fine/4)-2*floor(fine/8))}
 Vfine1 fine1 vss {vdd*(floor(fine/2)-2*floor(fine/4))}
 Vfine0 fine0 vss {vdd*(fine-2*floor(fine/2))}
 Vinj_en inj_en vss {vdd*inj_on}
+Vinj_boost inj_boost vss {vdd*boost}
 
 * reference through 50 ohm with 100 ps edges
 * It starts high and first rises at ref_delay, so the first falling edge loads the pulse gate. The bench
@@ -28,8 +29,8 @@ Rref ref_src ref_in 50
 
 * blocks
 Xbias vdd vss vbp vbn_cml tvn_bias
-Xrefbuf vdd vss ref_in inj_en inj_pulse ref_buf tvn_refbuf
-Xinj tank_p tank_n inj_pulse vss tvn_inj
+Xrefbuf vdd vss ref_in inj_en inj_boost inj_pulse inj_pulse_boost ref_buf tvn_refbuf
+Xinj tank_p tank_n inj_pulse inj_pulse_boost vss tvn_inj
 Xcore tank_p tank_n vdd vss vbp tvn_core
 Xline tank_p tank_n t2_p t2_n tvn_line
 Xcoarse tank_p tank_n coarse4 coarse3 coarse2 coarse1 coarse0 vdd vss tvn_bank_coarse
@@ -44,6 +45,7 @@ Cwire_div2_p div2_p vss 4f
 Cwire_div2_n div2_n vss 4f
 Cwire_div2 div2 vss 13f
 Cwire_inj_pulse inj_pulse vss 4f
+Cwire_inj_pulse_boost inj_pulse_boost vss 4f
 Cwire_tank_p tank_p vss 15f
 Cwire_tank_n tank_n vss 15f
 * sample trim, retimer and logic on ref_buf
@@ -59,9 +61,9 @@ Ikick tank_n tank_p PULSE(0 30m 10p 20p 20p 80p 1)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save tank_p tank_n ref_buf inj_pulse
+save tank_p tank_n ref_buf inj_pulse inj_pulse_boost
 run
-wrdata waves.txt v(tank_p)-v(tank_n) v(tank_p)+v(tank_n) v(ref_buf) v(inj_pulse)
+wrdata waves.txt v(tank_p)-v(tank_n) v(tank_p)+v(tank_n) v(ref_buf) v(inj_pulse) v(inj_pulse_boost)
 quit
 .endc
 .end

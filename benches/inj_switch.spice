@@ -9,7 +9,7 @@ Vss vss 0 0
 Vtank_p tank_p vss {tank_cm+5m}
 Vtank_n tank_n vss {tank_cm-5m}
 Vgate inj_pulse vss {vdd}
-Xinj tank_p tank_n inj_pulse vss tvn_inj
+Xinj tank_p tank_n inj_pulse inj_pulse vss tvn_inj
 
 .dc Vgate 0 {vdd} 5m
 .control

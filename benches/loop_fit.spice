@@ -1,6 +1,6 @@
 Turvane loop fit: oscillator, injection, reference path and detector at fixed codes
 
-.param coarse=16 fine=32 trim=255 inj_on=1 f_ref=125e6
+.param coarse=16 fine=32 trim=255 inj_on=1 boost=1 f_ref=125e6
 .param ref_delay=41n stop=100n step=5p tank_cm=0.6
 
 Vdd vdd 0 {vdd}
@@ -33,12 +33,13 @@ Vtrim2 a_trim2 vss {vdd*(floor(trim/4)-2*floor(trim/8))}
 Vtrim1 a_trim1 vss {vdd*(floor(trim/2)-2*floor(trim/4))}
 Vtrim0 a_trim0 vss {vdd*(trim-2*floor(trim/2))}
 Vinj_en a_inj_en vss {vdd*inj_on}
+Vinj_boost a_inj_boost vss {vdd*boost}
 
 * blocks: the top netlist's reference path, tank and detector, without the TSPC chain and retimer
 Xbias vdd vss vbp vbn_cml tvn_bias
-Xrefbuf vdd vss ref_in a_inj_en inj_pulse ref_buf tvn_refbuf
+Xrefbuf vdd vss ref_in a_inj_en a_inj_boost inj_pulse inj_pulse_boost ref_buf tvn_refbuf
 Xsamptrim vdd vss ref_buf a_trim7 a_trim6 a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 samp_clk tvn_samptrim
-Xinj tank_p tank_n inj_pulse vss tvn_inj
+Xinj tank_p tank_n inj_pulse inj_pulse_boost vss tvn_inj
 Xcore tank_p tank_n vdd vss vbp tvn_core
 Xline tank_p tank_n t2_p t2_n tvn_line
 Xcoarse tank_p tank_n a_coarse4 a_coarse3 a_coarse2 a_coarse1 a_coarse0 vdd vss tvn_bank_coarse
@@ -53,6 +54,7 @@ Cconverter clk_out vss 30f
 Cwire_clk_out clk_out vss 5f
 Cwire_ref_buf ref_buf vss 8f
 Cwire_inj_pulse inj_pulse vss 4f
+Cwire_inj_pulse_boost inj_pulse_boost vss 4f
 Cwire_samp_clk samp_clk vss 3f
 Cwire_div2_p div2_p vss 4f
 Cwire_div2_n div2_n vss 4f

@@ -13,13 +13,13 @@ Vref ref_src vss PULSE({vdd} 0 {ref_delay-4n} 100p 100p 3.9n 8n)
 Rref ref_src ref_in 50
 
 * transistor reference path and detector
-Xrefbuf vdd vss ref_in a_inj_en inj_pulse ref_buf tvn_refbuf
+Xrefbuf vdd vss ref_in a_inj_en a_inj_boost inj_pulse inj_pulse_boost ref_buf tvn_refbuf
 Xsamptrim vdd vss ref_buf a_trim7 a_trim6 a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 samp_clk tvn_samptrim
 Xbbpd div2_p div2_n samp_clk early vdd vss tvn_bbpd
 
 * injection gates as the pulse's load, drains at the tank's common mode
 Vtank tank vss {tank_cm}
-Xinj tank tank inj_pulse vss tvn_inj
+Xinj tank tank inj_pulse inj_pulse_boost vss tvn_inj
 
 * fitted oscillator and dividers, taking the code bits straight from the bridge
 Xosc inj_pulse l_coarse4 l_coarse3 l_coarse2 l_coarse1 l_coarse0 l_fine5 l_fine4 l_fine3 l_fine2 l_fine1 l_fine0
@@ -40,6 +40,7 @@ Vphase0 phase0 vss 0
 * The fitted div2 drives nothing here, so it has no wire: a load on its sharp edges halved the time step.
 Cwire_ref_buf ref_buf vss 8f
 Cwire_inj_pulse inj_pulse vss 4f
+Cwire_inj_pulse_boost inj_pulse_boost vss 4f
 Cwire_samp_clk samp_clk vss 3f
 Cwire_clk_log clk_log vss 10f
 Cwire_early early vss 3f

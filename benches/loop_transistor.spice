@@ -12,7 +12,7 @@ Rref ref_src ref_in 50
 
 Xtop vdd vss ref_in clk_out clk_log ref_buf early phase2 phase1 phase0
 + a_coarse4 a_coarse3 a_coarse2 a_coarse1 a_coarse0 a_fine5 a_fine4 a_fine3 a_fine2 a_fine1 a_fine0
-+ a_trim7 a_trim6 a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 a_inj_en a_sync_req tvn_ilcm
++ a_trim7 a_trim6 a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 a_inj_en a_inj_boost a_sync_req tvn_ilcm
 Cconverter clk_out vss 30f
 
 * logic

@@ -37,7 +37,7 @@ Xcore tank_p tank_n vdd_core vss vbp tvn_core
 Xline tank_p tank_n t2_p t2_n tvn_line
 Xcoarse tank_p tank_n coarse4 coarse3 coarse2 coarse1 coarse0 vdd vss tvn_bank_coarse
 Xfine t2_p t2_n fine5 fine4 fine3 fine2 fine1 fine0 vdd vss tvn_bank_fine
-Xinj tank_p tank_n inj_pulse vss tvn_inj
+Xinj tank_p tank_n inj_pulse inj_pulse_boost vss tvn_inj
 Xdiv2 tank_p tank_n div2_p div2_n div2 vdd vss vbn_cml tvn_div2cml
 Xoutbuf tank_p tank_n clk_out vdd vss tvn_outbuf
 
@@ -48,12 +48,14 @@ Cwire_div2_p div2_p vss 4f
 Cwire_div2_n div2_n vss 4f
 Cwire_div2 div2 vss 13f
 Cwire_inj_pulse inj_pulse vss 4f
+Cwire_inj_pulse_boost inj_pulse_boost vss 4f
 Cwire_tank_p tank_p vss 15f
 Cwire_tank_n tank_n vss 15f
 
 * injection held off
 Vinj_hold inj_hold vss 0
 Rinj_hold inj_hold inj_pulse 1k
+Rinj_hold_boost inj_hold inj_pulse_boost 1k
 
 * KLU finds the operating point at ff_cold where Sparse's gmin and source stepping both fail
 .option klu

@@ -2,17 +2,17 @@
 
 .subckt tvn_ilcm vdd vss ref_in clk_out clk_log ref_buf early phase2 phase1 phase0
 + coarse4 coarse3 coarse2 coarse1 coarse0 fine5 fine4 fine3 fine2 fine1 fine0
-+ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 inj_en sync_req
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 inj_en inj_boost sync_req
 
 * bias
 Xbias vdd vss vbp vbn_cml tvn_bias
 
 * reference path
-Xrefbuf vdd vss ref_in inj_en inj_pulse ref_buf tvn_refbuf
+Xrefbuf vdd vss ref_in inj_en inj_boost inj_pulse inj_pulse_boost ref_buf tvn_refbuf
 Xsamptrim vdd vss ref_buf trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 samp_clk tvn_samptrim
 
 * resonator
-Xinj tank_p tank_n inj_pulse vss tvn_inj
+Xinj tank_p tank_n inj_pulse inj_pulse_boost vss tvn_inj
 Xcore tank_p tank_n vdd vss vbp tvn_core
 Xline tank_p tank_n t2_p t2_n tvn_line
 Xcoarse tank_p tank_n coarse4 coarse3 coarse2 coarse1 coarse0 vdd vss tvn_bank_coarse
@@ -34,6 +34,7 @@ Xoutbuf tank_p tank_n clk_out vdd vss tvn_outbuf
 * wire estimates between blocks
 Cwire_ref_buf ref_buf vss 8f
 Cwire_inj_pulse inj_pulse vss 4f
+Cwire_inj_pulse_boost inj_pulse_boost vss 4f
 Cwire_samp_clk samp_clk vss 3f
 Cwire_div2_p div2_p vss 4f
 Cwire_div2_n div2_n vss 4f

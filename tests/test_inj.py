@@ -142,8 +142,8 @@ def write_lock_waves(path, cycles, slip_at=None):
     if slip_at is not None:
         phase = phase - np.clip((t - slip_at) / 1e-9, 0, 1)
     tank = np.sin(2 * np.pi * phase)
-    rows = np.column_stack([t, tank, np.full_like(t, 1.1), ref_buf, np.zeros_like(t)])
-    header = " time v(tank_p)-v(tank_n) v(tank_p)+v(tank_n) v(ref_buf) v(inj_pulse)\n"
+    rows = np.column_stack([t, tank, np.full_like(t, 1.1), ref_buf, np.zeros_like(t), np.zeros_like(t)])
+    header = " time v(tank_p)-v(tank_n) v(tank_p)+v(tank_n) v(ref_buf) v(inj_pulse) v(inj_pulse_boost)\n"
     path.write_text(header + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
     return path
 
@@ -172,7 +172,7 @@ class LockRuns:
         self.running = []
         self.most = 0
 
-    def branch(self, run, folder, vdd, f_ref, begin, until):
+    def branch(self, run, folder, vdd, f_ref, begin, until, boost=1):
         offset = round(f_ref * inj.RATIO - 4e9)
         self.started.append(offset)
         self.running.append(LockRun(folder, offset))
@@ -216,3 +216,19 @@ def test_confirmed_reads_zero_when_no_share_holds_or_the_curve_never_reaches(mon
     monkeypatch.setattr(inj.session, "cancel", lambda branches: None)
     assert inj.confirmed(None, corner, tmp_path, 4e9, ((-1, 4e6), (1, 10e6)), None) == pytest.approx((3.6e6, 0.0))
     assert sorted(runs.started) == [-3_600_000, 5_000_000]
+
+
+def test_read_picks_either_pulse_and_refuses_an_old_table(tmp_path):
+    t = np.linspace(0, 1e-9, 101)
+    rows = np.column_stack([t, np.sin(t * 1e10), np.full_like(t, 1.2), np.zeros_like(t), np.full_like(t, 0.5),
+                            np.full_like(t, 1.5)])
+    path = tmp_path / "waves.txt"
+    header = " time v(tank_p)-v(tank_n) v(tank_p)+v(tank_n) v(ref_buf) v(inj_pulse) v(inj_pulse_boost)\n"
+    path.write_text(header + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    assert inj.read(path)[4][0] == pytest.approx(0.5)
+    assert inj.read(path, boost=True)[4][0] == pytest.approx(1.5)
+    assert inj.read(path)[2][0] == pytest.approx(0.6)
+    old = tmp_path / "old.txt"
+    old.write_text(" time a b c d\n" + "\n".join(" ".join(f"{value:.9e}" for value in row[:5]) for row in rows) + "\n")
+    with pytest.raises(inj.LockError, match="expected 6"):
+        inj.read(old)

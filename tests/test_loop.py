@@ -80,7 +80,7 @@ def test_fit_and_transistor_decks_take_the_run_parameters():
     text = loop.spice.compose(loop.FIT_DECK, FakeCorner(), {"coarse": 3, "fine": 60, "trim": 255, "inj_on": 0,
                                                              "f_ref": 1.26e8, "ref_delay": 7.6e-8, "stop": 7.8e-8,
                                                              "step": 5e-12})
-    assert ".param coarse=3 fine=60 trim=255 inj_on=0 f_ref=126000000" in text
+    assert ".param coarse=3 fine=60 trim=255 inj_on=0 boost=1 f_ref=126000000" in text
     text = loop.spice.compose(loop.TRANSISTOR_DECK, FakeCorner(), {"coarse": 3, "fine": 60, "trim": 7,
                                                                     "rst_release": 4e-8, "tank_cm": 0.61})
     assert ".param coarse=3 fine=60 trim=7 rst_release=4e-08" in text and "tank_cm=0.61" in text

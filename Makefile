@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build logic logic-test model-test test pytest loop osc inj trim div bias signoff clean
+.PHONY: build logic logic-test model-test test pytest loop osc inj spur trim div bias signoff clean
 
 build: logic
 
@@ -25,7 +25,7 @@ pytest:
 loop:
 	signoff sim signoff/turvane.toml loop --corner $(CORNER)
 
-osc inj trim div bias:
+osc inj spur trim div bias:
 	signoff sim signoff/turvane.toml $@ --corner $(CORNER)
 
 signoff:

@@ -1,0 +1,100 @@
+"""Reference sidebands of a locked clock, from a fixed window of whole reference periods."""
+
+import numpy as np
+
+from .measure import MeasureError, _checked, crossings
+
+# bins a reference period, about 1 ps at 125 MHz
+POINTS_PER_PERIOD = 8192
+
+
+def window(size):
+    """Periodic Hann window of size points.
+
+    With a whole number of reference periods every line of a locked clock falls on a bin, and the Hann
+    window spreads each line over one bin either side only, so the carrier never leaks into a sideband
+    that lies the window's number of periods away."""
+    return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(size) / size)
+
+
+def bin_means(t, v, bounds):
+    """Means of the piecewise-linear v between successive bounds, integrated exactly.
+
+    Averaging rather than sampling keeps an edge's position inside a bin, which a sharp edge on a coarse
+    grid would otherwise round to the grid."""
+    area = np.concatenate([[0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)])
+    index = np.clip(np.searchsorted(t, bounds, side="right") - 1, 0, t.size - 2)
+    into = bounds - t[index]
+    slope = (v[index + 1] - v[index]) / (t[index + 1] - t[index])
+    at_bounds = area[index] + v[index] * into + slope * into ** 2 / 2
+    return np.diff(at_bounds) / np.diff(bounds)
+
+
+def lines(t, v, f_ref, start, periods, ratio=32, points=POINTS_PER_PERIOD):
+    """Amplitudes of the carrier at ratio*f_ref and of the lines f_ref below and above it, over periods
+    whole reference periods from start."""
+    t, v = _checked(t, v)
+    if periods < 2 or int(periods) != periods:
+        raise MeasureError(f"the window needs a whole number of at least two reference periods, got {periods}")
+    if f_ref <= 0 or ratio < 2:
+        raise MeasureError("the reference frequency and the ratio must be positive, the ratio at least 2")
+    periods = int(periods)
+    stop = start + periods / f_ref
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s runs outside the waveform "
+                           f"({t[0]:.4g} to {t[-1]:.4g} s)")
+    size = periods * points
+    samples = bin_means(t, v, start + np.arange(size + 1) / (points * f_ref))
+    samples = samples - np.mean(samples)
+    spectrum = np.abs(np.fft.rfft(samples * window(size)))
+    carrier = ratio * periods
+    return float(spectrum[carrier]), float(spectrum[carrier - periods]), float(spectrum[carrier + periods])
+
+
+def spur_dbc(t, v, f_ref, start, periods, ratio=32):
+    """Larger of the two sidebands at f_ref from the carrier, in dB below the carrier."""
+    carrier, lower, upper = lines(t, v, f_ref, start, periods, ratio)
+    if carrier <= 0:
+        raise MeasureError("the waveform has no carrier at the ratio times the reference")
+    worst = max(lower, upper)
+    if worst <= 0:
+        raise MeasureError("both sidebands are exactly zero, which no simulated clock gives")
+    return float(20 * np.log10(worst / carrier))
+
+
+def cycle_counts(t, v, level, f_ref, start, periods):
+    """Rising crossings of level in each of periods reference periods from start."""
+    edges = crossings(t, v, level, "rise")
+    bounds = start + np.arange(int(periods) + 1) / f_ref
+    return np.diff(np.searchsorted(edges, bounds))
+
+
+def edge_phase(t, v, level, f_ref, start, periods, ratio=32):
+    """Mean phase (s, modulo one carrier period) of the rising crossings over periods reference periods from
+    start, against the grid of the reference."""
+    edges = crossings(t, v, level, "rise")
+    edges = edges[(edges >= start) & (edges < start + periods / f_ref)]
+    if edges.size < ratio:
+        raise MeasureError(f"{edges.size} rising edges in the window, fewer than one reference period holds")
+    carrier = ratio * f_ref
+    angle = np.angle(np.mean(np.exp(2j * np.pi * (edges - start) * carrier)))
+    return float(angle / (2 * np.pi * carrier))
+
+
+def decay_periods(phases, floor=0.1e-12):
+    """Time constant, in reference periods, of a settling phase sampled once a reference period.
+
+    It comes from the ratio of successive changes while they stay above floor (s), which keeps the
+    simulator's noise out. Returns 0 when fewer than two changes are above floor, since the run then
+    started at its lock, and raises when the changes grow."""
+    changes = np.abs(np.diff(np.asarray(phases, dtype=float)))
+    if changes.size < 2 or not np.all(np.isfinite(changes)):
+        raise MeasureError("a decay needs at least three finite phases")
+    below = np.flatnonzero(changes < floor)
+    large = changes[:below[0]] if below.size else changes
+    if large.size < 2:
+        return 0.0
+    ratio = float(np.exp(np.mean(np.log(large[1:] / large[:-1]))))
+    if ratio >= 1:
+        raise MeasureError(f"the phase changes grow by {ratio:.3g} a period instead of settling")
+    return float(-1 / np.log(ratio))

@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build logic logic-test model-test test pytest loop osc inj trim div bias layout pictures signoff clean
+.PHONY: build logic logic-test model-test test pytest loop osc inj spur trim div bias layout pictures signoff clean
 
 build: logic layout
 
@@ -27,7 +27,7 @@ pytest:
 loop:
 	signoff sim signoff/turvane.toml loop --corner $(CORNER)
 
-osc inj trim div bias:
+osc inj spur trim div bias:
 	signoff sim signoff/turvane.toml $@ --corner $(CORNER)
 
 # drawn banks, from the kit's device generators in Magic

@@ -53,7 +53,7 @@ def check_smoke(folder, deck):
     middles = np.arange(REFERENCE_START + REFERENCE_PERIOD / 2, time[-1], REFERENCE_PERIOD)
     middles = middles[middles > 20e-9]
     index = np.searchsorted(time, middles)
-    codes = {name: waves[name][index] for name in ("coarse", "fine", "trim", "state", "injection", "request")}
+    codes = {name: waves[name][index] for name in ("coarse", "fine", "trim", "state", "injection", "request", "boost")}
     for name, values in codes.items():
         assert values == pytest.approx(np.round(values), abs=0.01), f"{name} is not a clean code"
 
@@ -62,17 +62,18 @@ def check_smoke(folder, deck):
     assert np.all(codes["coarse"][loaded] == pytest.approx(12))
     assert np.all(codes["fine"][loaded] == pytest.approx(40))
     assert np.all(codes["request"] == pytest.approx(0))
+    assert np.all(codes["boost"][loaded] == pytest.approx(1)), "ACQUIRE did not raise the second injection segment"
     moved = codes["trim"][np.round(codes["trim"]) != 0]
     assert moved[0] == pytest.approx(0x95), "the trim did not start from the warm code"
 
-    # One injection pulse in 8 removed, one reference cycle each
+    # Two injection pulses in a row removed every 8 reference cycles
     falls = measure.crossings(time, waves["injection"], 0.5, "fall")
     rises = measure.crossings(time, waves["injection"], 0.5, "rise")
     assert falls.size >= 12
     assert np.diff(falls) == pytest.approx(np.full(falls.size - 1, 8 * REFERENCE_PERIOD), abs=20e-12)
     lows = measure.nearest_after(rises, falls) - falls
     lows = lows[np.isfinite(lows)]
-    assert lows == pytest.approx(np.full(lows.size, REFERENCE_PERIOD), abs=20e-12)
+    assert lows == pytest.approx(np.full(lows.size, 2 * REFERENCE_PERIOD), abs=20e-12)
 
 
 def test_smoke_deck_with_icarus(tmp_path):

@@ -31,12 +31,12 @@ Aadc [hi lo lo hi lo hi lo hi
 
 Alogic [d26 d25 d24 d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8
 +       d7 d6 d5 d4 d3 d2 d1 d0]
-+      [q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5
++      [q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5
 +       q4 q3 q2 q1 q0] tvn_logic_model
 
-Adac [q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5
+Adac [q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5
 +     q4 q3 q2 q1 q0]
-+    [state2 state1 state0 sync_req inj_en trim7 trim6 trim5 trim4 trim3 trim2
++    [inj_boost state2 state1 state0 sync_req inj_en trim7 trim6 trim5 trim4 trim3 trim2
 +     trim1 trim0 fine5 fine4 fine3 fine2 fine1 fine0 coarse4 coarse3 coarse2
 +     coarse1 coarse0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high=1.8 t_rise=20p t_fall=20p
@@ -50,9 +50,10 @@ let trim = (trim7*128 + trim6*64 + trim5*32 + trim4*16 + trim3*8 + trim2*4 + tri
 let state = (state2*4 + state1*2 + state0)/1.8
 let injection = inj_en/1.8
 let request = sync_req/1.8
+let boost = inj_boost/1.8
 set wr_singlescale
 set wr_vecnames
-wrdata cosim_smoke.txt coarse fine trim state injection request
+wrdata cosim_smoke.txt coarse fine trim state injection request boost
 .endc
 
 .end

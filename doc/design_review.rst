@@ -26,8 +26,8 @@ pending list (``signoff/pending``).
      - A 94 ps trim leaves 62% of divider offsets with no edge in reach, so the alignment never settles.
      - blocks
      - Trim of 2 coarse bits of 62.5 ps and 6 fine bits of 1.5 ps (about 282 ps), sign flip at an end.
-     - trim bench (range and both step sizes at every corner). The model case with the edge at each
-       end of the range is *not built yet*.
+     - trim bench (range and both step sizes at every corner), and logic-bench cases edge_at_trim_0 and
+       edge_at_trim_255.
    * - DR-3
      - A shorting pulse pulls at most a quarter cycle per reference period, so a 40 MHz lock range
        needs pulses wide enough to collapse the swing.
@@ -40,7 +40,8 @@ pending list (``signoff/pending``).
      - blocks
      - Search and PRESET count divide-by-2 cycles between retimed reference edges, and lock needs a
        window pair summing to 256.
-     - Model and logic-bench cases at 0.9 and 1.5 times the lock range (*not built yet*).
+     - Logic-bench cases free_error_0.9_lock_range and free_error_1.5_lock_range, both listed as misses
+       (below the table). The model bench case is *not built yet*.
    * - DR-5
      - A track gear of 256 gated cycles and depth 16 steps the fine code every 33 us, a 15 kHz limit
        cycle in the jitter band.
@@ -53,17 +54,19 @@ pending list (``signoff/pending``).
        ended in FAIL.
      - degrades self-test
      - A wrong harmonic returns to SEARCH; FAIL only when a fresh search fails.
-     - Logic-bench harmonic cases (*not built yet*).
+     - Logic-bench cases harmonic_31 and harmonic_33, and out_of_range_140MHz and out_of_range_110MHz
+       for FAIL.
    * - DR-7
      - A reference lost mid-window reads 64 to 125 and raises the harmonic flag first.
      - minor
      - Activity detector on reference-domain toggles; the harmonic flag needs the reference present.
-     - Logic-bench loss cases and the refloss_flag row (*not built yet*).
+     - Logic-bench cases ref_lost_window_cycle_4, ref_lost_window_cycle_40 and ref_lost_window_cycle_62.
+       The refloss_flag row needs the model bench (*not built yet*).
    * - DR-8
      - A 50 MHz error slipping at 40 MHz reads 126.7 and keeps the lock bit.
      - blocks
      - Loss of lock on a window pair that does not sum to 256, a trim at an end, or a stuck detector.
-     - Logic-bench case that pushes the oscillator out of the lock range (*not built yet*).
+     - Logic-bench case pushed_out_of_lock.
    * - DR-9
      - The transistor loop from CHECK takes 6.1 us, about 45 minutes a corner.
      - degrades CI
@@ -71,6 +74,13 @@ pending list (``signoff/pending``).
      - loop bench, which prints its CPU seconds at every corner. The whole transistor loop measured
        about 4 s of CPU per simulated ns, so the bench uses the specification's two-run form (see the
        design failures).
+
+The logic bench misses both DR-4 cases. From a warm start 15.5 MHz off (0.89 of the model's 17.5 MHz
+lock range) injection holds the oscillator, so a window pair sums to 256 and LOCKED comes 2.3 us after
+ACQUIRE, before the acquire gear has moved the code. The track gear's removed pulse then lets the phase
+drift past the next crossing, the output slips half a cycle at a gate, and lock is lost after 3.5 us. From
+26.5 MHz off (1.52 of the lock range) the slipping oscillator still reads pairs of 255 to 257, and LOCKED
+is declared 7.4 us after ACQUIRE. Both loops end locked at the zero-error code after a fresh search.
 
 Second review
 -------------
@@ -178,7 +188,8 @@ them for this revision with the run that made them.
      - degrades
      - Fine trim codes per coarse trim step are a parameter of the logic (a GEARS field once the register
        block exists). The trim bench prints the overlap.
-     - Row trim_overlap; logic testbench case across a coarse trim boundary.
+     - Row trim_overlap; logic testbench case across a coarse trim boundary and logic-bench case
+       edge_at_coarse_trim_boundary.
    * - DR-16
      - Off bank switches saw up to 2.4 V at ff_cold with their plates at vdd.
      - degrades
@@ -188,7 +199,9 @@ them for this revision with the run that made them.
      - The gate counter was narrower than its period, and the testbench missed a removed alignment rule.
      - blocks
      - Counter as wide as the period; cases at the largest period and at 0, 1 and 2 codes either side.
-     - Logic testbench (154 checks; the mutation fails 13 of them at gate period 9).
+     - Logic testbench (154 checks; the mutation fails 13 of them at gate period 9), and logic-bench
+       cases gear_period_511, offset_minus_2 to offset_plus_2, and the same at gate period 9, where
+       the planted fault same_trim_removed ends two of them off the zero-error code.
    * - DR-18
      - A top current source alone leaves the common mode near 0.9 V, and 15 MHz of lock range costs the
        spur.

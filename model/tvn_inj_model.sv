@@ -53,6 +53,19 @@ module tvn_inj_model #(
 
   // Frequency changes and zero crossings. A frequency that was set before this process first
   // ran is picked up at the top of the loop.
+  //
+  // Each wait for a crossing starts a timer of its own, and a timer that a retune or a frequency
+  // change has made stale ends without firing. A timer cancelled with disable fork instead stayed
+  // listed under this process in Verilator until the next retune, which made runs without
+  // injection slow down as they went.
+  int   timer_id = 0;
+  event due;
+
+  task automatic timer(input int id, input realtime delay_ps);
+    #(delay_ps);
+    if (id == timer_id) ->due;
+  endtask
+
   initial begin
     real     next;
     realtime wait_ps;
@@ -64,11 +77,11 @@ module tvn_inj_model #(
         next    = crossing + 0.5;
         wait_ps = anchor_time + (next - anchor_phase) / (frequency * 1.0e-3) - $realtime;
         if (wait_ps < 0.0) wait_ps = 0.0;
+        timer_id++;
         fork
-          #(wait_ps);
-          @(retune or tank_n);
-        join_any
-        disable fork;
+          timer(timer_id, wait_ps);
+        join_none
+        @(retune or tank_n or due);
         if (phase_at($realtime) >= next - Tolerance) crossing = next;
       end
     end

@@ -97,7 +97,7 @@ The tests (Python measurement tests, the logic's testbench, lint and reset test,
 
     make build && make test
 
-One bench at one corner while designing: `make osc CORNER=ss_hot` (also `inj`, `trim`, `div`, `bias`). CI (`.ci/run`) installs what it needs, runs both commands above, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+The logic bench, below, runs with `make logic-bench` (about 70 CPU-seconds to build and 85 to run), and `make logic-bench LOGIC_BENCH_ARGS='+first=5 +last=6 +trace'` runs part of its list with every state change printed. One bench at one corner while designing: `make osc CORNER=ss_hot` (also `inj`, `trim`, `div`, `bias`). CI (`.ci/run`) installs what it needs, runs both commands above, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Tools
 
@@ -115,6 +115,7 @@ Each bench is a plain ngspice deck in `benches/`. The div, bias and trim benches
 | div | `div.spice` | highest input that the CML divider and the first TSPC stage still halve |
 | bias | `bias.spice` | reference current and start-up on a supply ramp, at every corner and at -40 and 125 C with 1.71 and 1.89 V |
 | loop | `loop_fit.spice`, `loop_settle.spice`, `loop_transistor.spice` | the closed loop, below |
+| logic | `logic.sh` (the logic bench in Verilator and the reset test in Icarus, at no corner) | failed cases, cases run, outputs still unknown after reset |
 
 ## The loop bench and `loop.locked`
 
@@ -138,3 +139,22 @@ A whole transistor loop of about 1 us costs over an hour of CPU a corner (the me
 | transistor | at each skipped pulse the phase drifts the way the frequency offset says, and the next pulse moves it back |
 
 The bench also prints the settling time (from the first pulse to the start of the first window after which every window is locked), the final codes, the fit figures, the transistor run's landing error, and the CPU seconds of the runs.
+
+## The logic bench
+
+The logic bench (`tb/tvn_logic_bench.sv`) closes the real logic, `tvn_logic` with its SPI register block, around the block models of `model/` at their typical figures. It configures the logic through SPI as a chip would (CODES and CTRL for a warm start, GEARS where a case needs other gears) and reads STATUS and FAILCODE back. The cases run one after another, each from a reset, and each prints its name, `pass` or `MISS`, its key times, and every failed check below it. The last lines are `logic.cases` and `logic.failures`, the number of cases that missed. Every case also checks that the lock pin is never high while the free-running error lies outside the model's lock range (17.5 MHz at 125 MHz) and that the output does not slip by a quarter period while locked. The supply pushing of the core model (-1.84 MHz per 10 mV, from the osc bench at tt) drives the push case.
+
+| Case | What it checks | Result |
+|---|---|---|
+| cold_start at 122.5, 125 and 127.5 MHz | SEARCH, PRESET, ACQUIRE and LOCKED in order within 20 us, lock held, code within a fine step and a half of the zero error, STATUS | pass, lock 8.36, 8.22 and 8.06 us after enable |
+| out_of_range at 140 and 110 MHz | FAIL after a second search, FAILCODE 2 and 1, no pulse in FAIL | pass, FAIL 10.2 and 12.8 us after enable |
+| free_error 0.9 and 1.5 times the lock range | warm start off by that much, lock held, never declared outside the lock range (DR-4) | MISS both (design review, DR-4) |
+| harmonic_31 and harmonic_33 | stale codes lock injection on the wrong harmonic, the flag within 2.5 us, relock at 32 (DR-6) | pass, flags 1.29 and 1.21 us after ACQUIRE, relock 7.7 us later |
+| ref_lost at window cycles 4, 40 and 62 | flag within 0.2 us, codes and state held, no harmonic flag, SEARCH and relock on return (DR-7) | pass, flag 0.138 us after the first missing edge |
+| pushed_out_of_lock | a supply step of 1.25 times the lock range drops lock within 2.5 us, then relock (DR-8) | pass, lock dropped 2.34 us after the push |
+| edge_at_trim_0 and edge_at_trim_255 | the divided edge 1 ps inside each end of the trim, lock with the trim off its ends (DR-2) | pass |
+| edge_at_coarse_trim_boundary | the edge 0.5 ps below coarse trim 2, no trim move over 3 ps in lock (DR-15) | pass |
+| gear_period_511 | both gears at period 511, one removed pulse every 511 cycles in lock, tracking on (DR-17) | pass |
+| offset -2 to +2, at gate periods 8 and 9 | warm start a few codes off, end within a fine step and a half, no step against the drift or away from the two codes around the zero error (DR-17) | pass |
+
+The trim cases move the sample path's fixed delay of the model, so the bench holds four model copies and powers only the one that the case uses. The planted fault `same_trim_removed` (`tests/faults/`) lets the trim move between the reference and the gated sample, and the offset cases at gate period 9 then end two codes off.

@@ -33,6 +33,8 @@ The line turns the bank loads into a frequency,
 
 where the mid loads are those of coarse 16 and fine 32. `tvn_ilcm_model` derives C_TANK and w from three figures of the code table that the osc bench writes (osc_codes.csv): the frequency at coarse 16 and fine 32, the coarse step f(16, 0) - f(17, 0), and that step divided by the mean fine step at coarse 16, which is the number of fine codes in a coarse code. Then C_TANK = F_MID * C_unit / coarse step and w = 2 / fine codes per coarse code, because a coarse code is two units.
 
+The core sustains that frequency once its tail is biased, moved by the supply at -1.84 MHz per 10 mV away from 1.8 V (the osc bench's pushing at tt, coarse 16 and fine 32), so a supply step can push a locked loop out of its lock range.
+
 Each injection pulse shorts the tank, which pulls it towards a zero crossing of either polarity. At the pulse centre the model takes the error e = phase - round(2 * phase) / 2 and moves the phase by -k * e. One pulse can pull at most k/4 cycle, so the lock range each side is k * f_ref / 4. The default k of 0.56 gives 17.5 MHz at 125 MHz.
 
 The delays are fixed numbers:

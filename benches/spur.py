@@ -29,9 +29,11 @@ REF_START = FREE_STOP + 5e-9
 EDGE = 100e-12
 SESSION_STOP = 1e-6
 
-# The lock run must settle for five of its own time constants before the window, which the bench checks
-# from the phase of clk_out in each reference period.
+# The lock run must settle for five of its own time constants before the window, counted from where the
+# phase of clk_out starts to settle (2.33 periods at ss_hot, the slowest). A first pulse near the unstable
+# side drifts away for several periods before that, so the run goes on as far as the count needs.
 SETTLE_PERIODS = 14
+MAX_SETTLE_PERIODS = 40
 WINDOW_PERIODS = 4
 
 
@@ -56,27 +58,38 @@ def free_frequency(path, start, stop):
     return 1 / measure.period(edges[(edges > start) & (edges <= stop)])
 
 
-def figures(path, vdd, f_ref):
-    """Spur and lock figures of the lock run's waveforms."""
+def read_lock(path, vdd):
+    """time and clk_out of the lock run, checked for a pulse of segment B."""
     wave = spice.read_table(path)
     columns = list(wave)
     if len(columns) != 4:
         raise SpurError(f"{path} holds {len(columns)} columns, expected 4")
     time, _, clk_out, boost = (wave[column] for column in columns)
-    late = time > FREE_STOP
-    if np.max(boost[late]) > vdd / 2:
+    if np.max(boost[time > FREE_STOP]) > vdd / 2:
         raise SpurError("segment B pulsed with its boost low")
+    return time, clk_out
 
-    start = REF_START + SETTLE_PERIODS / f_ref
+
+def settled_after(time, clk_out, vdd, f_ref, periods):
+    """Reference periods from the first pulse to five time constants into the settling, and the time
+    constant, from the phase of clk_out over the first periods of the lock run."""
+    carrier = RATIO * f_ref
+    phases = np.array([spectrum.edge_phase(time, clk_out, vdd / 2, f_ref, REF_START + index / f_ref, 1)
+                       for index in range(periods)])
+    start, tau = spectrum.settling(np.unwrap(phases * 2 * np.pi * carrier) / (2 * np.pi * carrier))
+    return int(np.ceil(start + 5 * tau)), tau
+
+
+def figures(path, vdd, f_ref, settle):
+    """Spur and lock figures of the lock run's waveforms, with the window settle periods in."""
+    time, clk_out = read_lock(path, vdd)
+    start = REF_START + settle / f_ref
     counts = spectrum.cycle_counts(time, clk_out, vdd / 2, f_ref, start, WINDOW_PERIODS)
     if not np.all(counts == RATIO):
         raise SpurError(f"clk_out is not locked in the window: {counts.tolist()} rising edges a reference period")
-    phases = [spectrum.edge_phase(time, clk_out, vdd / 2, f_ref, REF_START + index / f_ref, 1)
-              for index in range(SETTLE_PERIODS + WINDOW_PERIODS)]
-    tau = spectrum.decay_periods(np.unwrap(np.asarray(phases) * 2 * np.pi * RATIO * f_ref) / (2 * np.pi * RATIO * f_ref))
-    if SETTLE_PERIODS < 5 * tau:
-        raise SpurError(f"the lock settles with a time constant of {tau:.3g} periods, more than a fifth of the "
-                        f"{SETTLE_PERIODS} periods before the window")
+    needed, tau = settled_after(time, clk_out, vdd, f_ref, settle + WINDOW_PERIODS)
+    if needed > settle:
+        raise SpurError(f"the lock needs {needed} periods to settle, more than the {settle} before the window")
 
     half = WINDOW_PERIODS // 2
     first = spectrum.edge_phase(time, clk_out, vdd / 2, f_ref, start, half)
@@ -113,8 +126,17 @@ def main():
     # reference half a fine step below the tank, as the tracking loop can leave it
     f_ref = (free - fine_step / 2) / RATIO
     run.command(reference(corner.vdd, f_ref, REF_START))
-    run.advance(REF_START + (SETTLE_PERIODS + WINDOW_PERIODS + 0.25) / f_ref)
-    spur, drift, tau = figures(run.write(run.folder / "waves.txt", WAVES), corner.vdd, f_ref)
+    settle = SETTLE_PERIODS
+    while True:
+        run.advance(REF_START + (settle + WINDOW_PERIODS + 0.25) / f_ref)
+        waves = run.write(run.folder / "waves.txt", WAVES)
+        needed, _ = settled_after(*read_lock(waves, corner.vdd), corner.vdd, f_ref, settle + WINDOW_PERIODS)
+        if needed <= settle:
+            break
+        if needed > MAX_SETTLE_PERIODS:
+            raise SpurError(f"the lock needs {needed} periods to settle, more than {MAX_SETTLE_PERIODS}")
+        settle = needed
+    spur, drift, tau = figures(waves, corner.vdd, f_ref, settle)
     run.close()
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
@@ -125,6 +147,7 @@ def main():
         "offset_mhz": -fine_step / 2 / 1e6,
         "phase_drift_ps": abs(drift) * 1e12,
         "lock_tau_periods": tau,
+        "settle_periods": settle,
         "cpu_s": sum(use.ru_utime + use.ru_stime for use in usage),
     }
     for name, value in results.items():

@@ -33,7 +33,7 @@ pending list (``signoff/pending``).
        needs pulses wide enough to collapse the swing.
      - blocks
      - Lock range 15 to 20 MHz, pulses of 35 to 60 ps, spur read after the limiting output buffer.
-     - inj bench (pulse width and lock range at every corner). The spur bench is *not built yet*.
+     - inj bench (pulse width and lock range at every corner) and the spur bench (row ref_spur).
    * - DR-4
      - A 64-cycle edge count resolves only 31 MHz, so the search ends far off and lock is declared on a
        slipping output.
@@ -193,15 +193,19 @@ them for this revision with the run that made them.
      - A top current source alone leaves the common mode near 0.9 V, and 15 MHz of lock range costs the
        spur.
      - blocks
-     - Low-threshold NMOS pair; the injection strength is to be set by the spur row, with the 15 MHz lock
-       range row pending while missed.
-     - inj bench tank_cm_v and lock range; the spur bench is not built yet (pending).
+     - Low-threshold NMOS pair. The switch has two segments: segment A (two 24 um halves) alone in
+       LOCKED, sized by the spur row, and segment B (two 48 um halves) beside it in ACQUIRE for capture.
+       The 15 MHz lock range row stays pending while missed.
+     - The inj bench prints tank_cm_v and the lock range with both segments (6.38, 6.55 and 6.91 MHz on
+       the smaller side at tt, ss_hot and ff_cold) and with segment A alone (names ending in ``_locked``).
+       The spur bench runs segment A alone (-45.2, -45.7 and -46.8 dBc). Hand runs, schematic.
    * - DR-19
      - A PMOS tail turns supply droop into frequency.
      - degrades
      - Tail gate filter referenced to vdd through the tail's own gate capacitance; the bias is
        referenced to vdd; the pulse driver has its own decoupled supply.
-     - osc bench: pushing_mhz_per_10mv. The spur bench is pending.
+     - osc bench: pushing_mhz_per_10mv. The spur bench runs on an ideal supply, so its figure holds no
+       droop.
    * - DR-20
      - The constant-gm reference stayed at zero current at ss, 1.71 V, -40 C, and the osc bench read a
        decaying ring.

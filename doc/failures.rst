@@ -472,3 +472,49 @@ the reference). Fix: the step is set by the truncation error (trtol 0.15 under a
 0.13 ps of the reference, and the deck keeps only the coarse ends and the codes around each fine carry,
 where the smallest and largest fine steps fall at every corner.
 
+Segment B's pulse taken from segment A's stages
+-----------------------------------------------
+
+The first two-segment reference buffer drove segment B's gates from a second gate and output stage on
+segment A's edge, late and stop nodes, with the retimed boost as a third series NMOS. In a hand run of
+the reference buffer alone (schematic, switch drains held at 0.6 V) the added load cut segment A's
+pulse to a peak of 0.72 to 0.76 of vdd at tt, and at ss_hot neither segment pulsed, so the gate_peak
+and pulse width rows were missed. Fix: segment B has its own copy of the pulse path from ref_buf on,
+every stage from sharp_1 on twice as wide for twice the gates, with its own driver supply. Both pulses
+then matched the single-segment pulse (49.8, 56.4 and 42.9 ps at tt, ss_hot and ff_cold, peaks of 0.97
+to 1.0 of vdd), with segment B's within 1.5 ps of segment A's.
+
+Lock runs judged before the low side settled (fixed)
+----------------------------------------------------
+
+With both segments on at ss_hot, the inj bench's lock run 6.55 MHz below the free-running tank held 32
+tank cycles in every reference period, yet read 39 ppm over its last ten periods and was judged
+unlocked. The first pulse landed 20 ps from the lock phase, and on the low side the pulses take back
+only about a third of an error each (a time constant of 2.8 periods), so the phase was still settling
+in the window. Fix: lock runs of 22 reference periods, so the window of ten starts 12 periods in.
+
+
+Spur read before the lock settled at ss_hot (fixed)
+---------------------------------------------------
+
+The first spur bench settled for ten reference periods. At ss_hot segment A alone pulls the phase back
+with a time constant of 2.33 periods, so the bench refused the run, and the same waveforms show why the
+rule matters: the spur read -51.4, -47.8 and -46.4 dBc after 6, 8 and 10 periods, because the pulses
+move the edges most once they arrive at the lock phase. Fix: 14 periods of settling before the window.
+
+Lock range with a two-segment switch (open)
+-------------------------------------------
+
+The switch now has two segments. Segment A (two 24 um halves, the size of the previous switch) is on in
+both ACQUIRE and LOCKED, and its spur is -45.2, -45.7 and -46.8 dBc at tt, ss_hot and ff_cold. Segment
+B (two 48 um halves) joins it in ACQUIRE. With both on, the correction curve's amplitude grew from 18.9,
+12.4 and 23.7 degrees a pulse to 41.0, 35.1 and 58.9, and its offset term, which moved the range off
+centre, went from 9.3, 4.7 and 13.8 degrees to 4.2, -2.6 and 19.1. The predicted low side is then 12.8, 13.1 and
+13.8 MHz. In the inj bench (hand runs, schematic) the lock runs slipped at 0.9 of that and held at half
+of it, so inj.lock_range_mhz reads 6.38, 6.55 and 6.91 MHz, with the high side held at 14.1, 10.2 and
+24.4 MHz. That clears the 5 MHz that capture needs and misses the 15 MHz row. Segment A alone holds
+1.67, 1.34 and 1.71 MHz below the free-running tank (8.8, 5.3 and 11.7 MHz above), as the
+single-segment switch did, which covers the half fine step that tracking leaves. This is the third recorded
+attempt on lock_range. A wider segment B is not limited by the spur row, but at ff_cold the high side
+would then pass a quarter of the reference frequency (31 MHz), and the bench's two shares (0.9 and 0.5)
+leave the real low side somewhere between about 6.5 and 11.5 MHz.

@@ -113,15 +113,25 @@ def test_cycle_counts_and_edge_phase():
         spectrum.edge_phase(t, np.zeros_like(t), 0.9, F_REF, 10e-9, 4)
 
 
-def test_decay_periods_reads_a_geometric_settling():
+def test_settling_reads_a_geometric_decay():
     for tau in (1.2, 2.5):
         phases = -42e-12 + 8e-12 * np.exp(-np.arange(16) / tau)
-        assert spectrum.decay_periods(phases) == pytest.approx(tau, rel=0.02)
+        start, found = spectrum.settling(phases)
+        assert start == 1
+        assert found == pytest.approx(tau, rel=0.02)
 
 
-def test_decay_periods_of_a_landed_start_is_zero_and_growth_fails():
-    assert spectrum.decay_periods(np.full(10, -42e-12)) == 0.0
-    with pytest.raises(MeasureError, match="grow"):
-        spectrum.decay_periods(1e-12 * np.exp(np.arange(8) / 3.0))
+def test_settling_starts_after_an_escape_from_the_unstable_side():
+    escape = 0.5e-12 * np.exp(np.arange(8) / 1.5)
+    decay = escape[-1] + 20e-12 * (1 - np.exp(-np.arange(1, 14) / 1.4))
+    start, tau = spectrum.settling(np.concatenate([escape, decay]))
+    assert start == 7
+    assert tau == pytest.approx(1.4, rel=0.02)
+
+
+def test_settling_of_a_landed_start_is_zero_and_growth_fails():
+    assert spectrum.settling(np.full(10, -42e-12)) == (0, 0.0)
+    with pytest.raises(MeasureError, match="largest at the end"):
+        spectrum.settling(1e-12 * np.exp(np.arange(8) / 3.0))
     with pytest.raises(MeasureError, match="three finite"):
-        spectrum.decay_periods([1e-12, np.nan, 2e-12])
+        spectrum.settling([1e-12, np.nan, 2e-12])

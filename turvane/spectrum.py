@@ -81,20 +81,28 @@ def edge_phase(t, v, level, f_ref, start, periods, ratio=32):
     return float(angle / (2 * np.pi * carrier))
 
 
-def decay_periods(phases, floor=0.1e-12):
-    """Time constant, in reference periods, of a settling phase sampled once a reference period.
+def settling(phases, floor=0.1e-12):
+    """Where a phase sampled once a reference period starts to settle, and its time constant, both in
+    reference periods.
 
-    It comes from the ratio of successive changes while they stay above floor (s), which keeps the
-    simulator's noise out. Returns 0 when fewer than two changes are above floor, since the run then
-    started at its lock, and raises when the changes grow."""
+    A start near the unstable side of the lock first drifts away with growing steps, so the settling
+    starts just after the largest change. The time constant comes from the ratio of successive changes after it
+    while they stay above floor (s), which keeps the simulator's noise out. A run whose changes never
+    rise above floor started at its lock and gives (0, 0). A run still growing at its end raises."""
     changes = np.abs(np.diff(np.asarray(phases, dtype=float)))
     if changes.size < 2 or not np.all(np.isfinite(changes)):
-        raise MeasureError("a decay needs at least three finite phases")
-    below = np.flatnonzero(changes < floor)
-    large = changes[:below[0]] if below.size else changes
+        raise MeasureError("a settling needs at least three finite phases")
+    if np.max(changes) < floor:
+        return 0, 0.0
+    start = int(np.argmax(changes)) + 1
+    after = changes[start:]
+    below = np.flatnonzero(after < floor)
+    large = after[:below[0]] if below.size else after
     if large.size < 2:
-        return 0.0
+        if below.size:
+            return start, 0.0
+        raise MeasureError("the phase changes are still at their largest at the end of the run")
     ratio = float(np.exp(np.mean(np.log(large[1:] / large[:-1]))))
     if ratio >= 1:
         raise MeasureError(f"the phase changes grow by {ratio:.3g} a period instead of settling")
-    return float(-1 / np.log(ratio))
+    return start, float(-1 / np.log(ratio))

@@ -5,7 +5,7 @@ Turvane is an injection-locked clock multiplier for SKY130 at 1.8 V that turns a
 The reference edge is shortened into a pulse that briefly shorts an LC tank, so the oscillator's 32nd harmonic locks to it. The tank is a shorted coplanar-strip line, modelled as ten lumped cells, tuned by where switched MIM capacitors sit along the line: a coarse bank at the open end and a fine bank near the short, where the same unit moves the frequency 14 to 19 times less. A digital frequency-tracking loop keeps the free-running frequency on 32 times the reference, so the pulses only trim the phase. It removes one pulse in every G reference cycles and reads the sign of the drift over that free cycle with a bang-bang detector, whose sample edge is trimmed onto a divided edge first.
 
 ```
-             inj_pulse
+             inj_pulse, inj_pulse_boost
 ref_in -> refbuf ------> inj ==+== core ==+== line (ten cells) ==+== short
             |                  |          |                      |
             |             coarse bank   div2 (CML) -> outbuf -> clk_out (4 GHz, 30 fF)
@@ -14,10 +14,17 @@ ref_in -> refbuf ------> inj ==+== core ==+== line (ten cells) ==+== short
             |                  |              v
             +--> retime ---- sync --> TSPC /2 x5 --> clk_log (62.5 MHz)
                                |
-        tracking logic (clk_log and ref_buf) --> coarse[4:0] fine[5:0] trim[7:0] inj_en
+        tracking logic (clk_log and ref_buf) --> coarse[4:0] fine[5:0] trim[7:0] inj_en inj_boost
 ```
 
-The core's current source sits at the top (a PMOS tail mirrored from the bias) and its low-threshold NMOS pair has its sources on vss, so the tank's common mode stays near 0.55 to 0.6 V and the low-threshold injection switch has about 1 V of overdrive when a pulse arrives. The divider's clock pair and the output buffer take the tank through MIM capacitors and bias their own inputs.
+The core's current source sits at the top (a PMOS tail mirrored from the bias) and its low-threshold NMOS pair has its sources on vss, so the tank's common mode stays near 0.55 to 0.6 V and the low-threshold injection switch has about 1 V of overdrive when a pulse arrives.
+
+The injection switch comes in two segments. Segment A (two 24 um halves) takes inj_pulse on every
+enabled reference edge, and segment B (two 48 um halves) takes inj_pulse_boost, which the reference
+buffer makes only while the logic holds inj_boost high. The logic raises inj_boost in ACQUIRE, where the
+wide lock range helps capture, and drops it in LOCKED, where segment A alone sets the reference spur.
+Both enables are retimed on the falling reference edge, so every pulse is whole or absent, and segment B
+has its own copy of the pulse path so that its pulse matches segment A's. The divider's clock pair and the output buffer take the tank through MIM capacitors and bias their own inputs.
 
 ## Results
 
@@ -97,7 +104,7 @@ The tests (Python measurement tests, the logic's testbench, lint and reset test,
 
     make build && make test
 
-One bench at one corner while designing: `make osc CORNER=ss_hot` (also `inj`, `trim`, `div`, `bias`). CI (`.ci/run`) installs what it needs, runs both commands above, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+One bench at one corner while designing: `make osc CORNER=ss_hot` (also `inj`, `spur`, `trim`, `div`, `bias`). CI (`.ci/run`) installs what it needs, runs both commands above, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Tools
 
@@ -105,12 +112,13 @@ The project needs ngspice 45 with XSPICE and d_cosim, and its shared library lib
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`. The div, bias and trim benches are run by signoff as decks, with a short post script where Python measures. The osc, inj and loop benches chain several runs of their decks (runs of codes, forks of one paused transient, or a search, fit and lock runs), so they are command benches whose Python fills the decks' `.param` lines and reads what they write.
+Each bench is a plain ngspice deck in `benches/`. The div, bias and trim benches are run by signoff as decks, with a short post script where Python measures. The osc, inj, spur and loop benches chain several runs of their decks (runs of codes, forks of one paused transient, or a search, fit and lock runs), so they are command benches whose Python fills the decks' `.param` lines and reads what they write.
 
 | Bench | Deck | What it prints |
 |---|---|---|
 | osc | `osc.spice` (one ngspice process walks a run of codes, each from its own operating point) | tuning rows from a coarse sweep and fine sweeps at coarse 1, 16 and 30, core current and swing, the late drift and supply pushing at coarse 16 fine 32, the largest voltage across any core or bank device |
-| inj | `inj.spice` (one free-running transient, paused at 70 ns and forked into the curve and lock runs), `inj_switch.spice` | tank common mode, switch resistance and threshold, pulse width, gate peak and conduction time, the correction per pulse against arrival phase, the lock range each side |
+| inj | `inj.spice` (one free-running transient, paused at 70 ns and forked into the curve and lock runs), `inj_switch.spice` | tank common mode, switch resistance and threshold, pulse width, gate peak and conduction time, the correction per pulse against arrival phase, the lock range each side, all with both segments (ACQUIRE), then the correction and lock range of segment A alone (LOCKED, names ending in `_locked`) |
+| spur | `spur.spice` (one transient at fine 32 beside a short one at fine 33, then the lock run) | the larger reference sideband of clk_out (`ref_spur_dbc`) with segment A alone, locked half a measured fine step below the free-running tank, from a Hann-windowed FFT over four reference periods; the lock's time constant and the settling before the window (at least 14 periods, and five time constants after the phase starts to settle), and the run's CPU seconds |
 | trim | `trim.spice` (from `tools/make_trim_deck.py`; both fine ends of every coarse code and the codes around each fine carry) | range, coarse steps and overlap of the sample trim, the fine steps at the carries (where the smallest and largest fall) and the mean fine step of each coarse code, detector decision time |
 | div | `div.spice` | highest input that the CML divider and the first TSPC stage still halve |
 | bias | `bias.spice` | reference current and start-up on a supply ramp, at every corner and at -40 and 125 C with 1.71 and 1.89 V |

@@ -44,6 +44,7 @@ Rref ref_source ref_in 50
 * every coarse code, and the fine carries at the top of coarse 0 and at the bottom of coarse 3.
 {sources}
 Xbuf_en vdd vss vss vdd vdd inj_en sky130_fd_sc_hd__buf_2
+Xbuf_boost vdd vss vss vdd vdd inj_boost sky130_fd_sc_hd__buf_2
 
 * divided clock at its crossing level with 2 mV differential, sign flipped every cycle
 Vdiv_p div_p_source 0 PULSE({{common+differential/2}} {{common-differential/2}} {{first_edge+period-lead}}
@@ -58,12 +59,13 @@ Cdiv_p div2_p 0 8f
 Cdiv_n div2_n 0 8f
 
 * blocks
-Xrefbuf vdd vss ref_in inj_en inj_pulse ref_buf tvn_refbuf
+Xrefbuf vdd vss ref_in inj_en inj_boost inj_pulse inj_pulse_boost ref_buf tvn_refbuf
 Xsamptrim vdd vss ref_buf trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 samp_clk tvn_samptrim
 Xbbpd div2_p div2_n samp_clk early vdd vss tvn_bbpd
 
 * loads of the blocks left out: injection pair gates, retimer and logic on ref_buf, capture flop
 Cinj inj_pulse 0 20f
+Cinj_boost inj_pulse_boost 0 40f
 Cref ref_buf 0 15f
 Cearly early 0 3f
 

@@ -9,7 +9,7 @@
 * body at vss.
 
 * segment A, on in ACQUIRE and LOCKED
-XMa1 tank_p inj_pulse tank_n vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 ; LOCKED strength: -45.2 to -46.8 dBc at the three corners, 5 dB inside the spur row
+XMa1 tank_p inj_pulse tank_n vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 ; LOCKED strength: -45.0 to -46.8 dBc at the three corners, 5 dB inside the spur row
 XMa2 tank_n inj_pulse tank_p vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 ; mirror of XMa1
 
 * segment B, on in ACQUIRE only

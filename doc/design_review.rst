@@ -198,7 +198,8 @@ them for this revision with the run that made them.
        The 15 MHz lock range row stays pending while missed.
      - The inj bench prints tank_cm_v and the lock range with both segments (6.38, 6.55 and 6.91 MHz on
        the smaller side at tt, ss_hot and ff_cold) and with segment A alone (names ending in ``_locked``).
-       The spur bench runs segment A alone (-45.2, -45.7 and -46.8 dBc). Hand runs, schematic.
+       The spur bench runs segment A alone (-45.0, -45.7 and -46.8 dBc). Schematic, from signoff sim at
+       tt and hand runs at the other corners.
    * - DR-19
      - A PMOS tail turns supply droop into frequency.
      - degrades

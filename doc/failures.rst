@@ -506,7 +506,7 @@ Lock range with a two-segment switch (open)
 -------------------------------------------
 
 The switch now has two segments. Segment A (two 24 um halves, the size of the previous switch) is on in
-both ACQUIRE and LOCKED, and its spur is -45.2, -45.7 and -46.8 dBc at tt, ss_hot and ff_cold. Segment
+both ACQUIRE and LOCKED, and its spur is -45.0, -45.7 and -46.8 dBc at tt, ss_hot and ff_cold. Segment
 B (two 48 um halves) joins it in ACQUIRE. With both on, the correction curve's amplitude grew from 18.9,
 12.4 and 23.7 degrees a pulse to 41.0, 35.1 and 58.9, and its offset term, which moved the range off
 centre, went from 9.3, 4.7 and 13.8 degrees to 4.2, -2.6 and 19.1. The predicted low side is then 12.8, 13.1 and

@@ -247,11 +247,14 @@ def confirmed(run, corner, folder, free, ranges, landing, boost=1):
     return found[-1], found[1]
 
 
-def strength(run, corner, folder, free, crossings, boost):
+def strength(run, corner, folder, free, crossings, boost, confirm=True):
     """Correction terms, the curve run's waveforms, and the predicted and confirmed lock ranges (Hz, low side
-    first) with segment B's boost high or low."""
+    first) with segment B's boost high or low. Without confirm the lock runs are left out and the confirmed
+    ranges are None."""
     terms, source_delay, waves = curve(run, corner, folder / "curve", free, boost)
     low_predicted, high_predicted = injection.lock_ranges(terms, F_REF)
+    if not confirm:
+        return terms, waves, (low_predicted, high_predicted), (None, None)
     landing = (crossings, terms, source_delay)
     ranges = ((-1, low_predicted), (1, high_predicted))
     low, high = confirmed(run, corner, folder, free, ranges, landing, boost)
@@ -277,9 +280,10 @@ def main():
     width_boost, _ = pulse_figures(time, ref_buf, pulse_boost, corner.vdd)
     peak_boost, _ = injection.gate_figures(time, pulse_boost, vth, corner.vdd)
 
-    # LOCKED, segment A alone
-    terms_locked, waves_locked, _, (low_locked, high_locked) = strength(run, corner, folder / "locked", free,
-                                                                        crossings, 0)
+    # LOCKED, segment A alone: its curve and predicted range only, since no row judges its lock range and
+    # the lock runs at both strengths doubled the bench's cost
+    terms_locked, waves_locked, (low_locked, high_locked), _ = strength(run, corner, folder / "locked", free,
+                                                                        crossings, 0, confirm=False)
     if np.max(read(waves_locked, boost=True)[4]) > corner.vdd / 2:
         raise LockError("segment B pulsed with its boost low")
 
@@ -306,9 +310,8 @@ def main():
         "gate_peak_boost_share": peak_boost / corner.vdd,
         "corr_offset_locked_deg": terms_locked[0] * 360,
         "corr_amplitude_locked_deg": float(np.hypot(terms_locked[1], terms_locked[2])) * 360,
-        "lock_low_locked_mhz": low_locked / 1e6,
-        "lock_high_locked_mhz": high_locked / 1e6,
-        "lock_range_locked_mhz": min(low_locked, high_locked) / 1e6,
+        "lock_low_locked_predicted_mhz": low_locked / 1e6,
+        "lock_high_locked_predicted_mhz": high_locked / 1e6,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

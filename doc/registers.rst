@@ -191,6 +191,13 @@ Fields
      - 2
      - Pulses removed in a row at each gate of the acquire gear (1 to 3, 0 acts as 1). Two pulses
        double the drift that a gated sample sees, which the trim's dither step needs at ss_hot.
+   * - GEARS0
+     - 29
+     - acquire_boost
+     - 0
+     - The second injection segment pulses in ACQUIRE. Off by default: with both segments the gated
+       samples read the tank's recovery from the stronger pulse, and tracking walked past the
+       zero-error code.
    * - GEARS1
      - 8:0
      - track_period

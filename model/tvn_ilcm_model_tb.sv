@@ -187,6 +187,7 @@ module tvn_ilcm_model_tb;
       .acquire_depth       (tvn_pkg::AcquireDepth),
       .acquire_band        (tvn_pkg::AcquireBand),
       .acquire_skip        (tvn_pkg::AcquireSkip),
+      .acquire_boost       (tvn_pkg::AcquireBoost),
       .track_period        (tvn_pkg::TrackPeriod),
       .track_depth         (tvn_pkg::TrackDepth),
       .track_band          (tvn_pkg::TrackBand),

@@ -33,6 +33,7 @@ module tvn_control
   input  logic [8:0] acquire_depth,
   input  logic [8:0] acquire_band,
   input  logic [1:0] acquire_skip,
+  input  logic       acquire_boost,
   input  logic [8:0] track_period,
   input  logic [8:0] track_depth,
   input  logic [8:0] track_band,
@@ -467,12 +468,12 @@ module tvn_control
 
   // Second injection segment
   //
-  // Both segments pull in ACQUIRE and only the first in LOCKED, where the
-  // spur counts. The level changes on a rising reference edge like inj_en,
+  // With acquire_boost both segments pull in ACQUIRE, and only the first in
+  // LOCKED, where the spur counts. The level changes on a rising reference edge like inj_en,
   // and the reference buffer retimes both the same way.
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) inj_boost <= 1'b0;
-    else            inj_boost <= ref_acquire && !ref_track_gear;
+    else            inj_boost <= acquire_boost && ref_acquire && !ref_track_gear;
   end
 
   // The trim reaches the sample delay on the falling reference edge, while

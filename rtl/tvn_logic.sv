@@ -38,6 +38,7 @@ module tvn_logic (
   logic [8:0] acquire_depth;
   logic [8:0] acquire_band;
   logic [1:0] acquire_skip;
+  logic       acquire_boost;
   logic [8:0] track_period;
   logic [8:0] track_depth;
   logic [8:0] track_band;

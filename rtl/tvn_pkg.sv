@@ -9,6 +9,10 @@ package tvn_pkg;
   localparam logic [8:0] AcquireDepth      = 9'd2;
   localparam logic [8:0] AcquireBand       = 9'd1;
   localparam logic [1:0] AcquireSkip       = 2'd2;
+  // The second injection segment stays off in ACQUIRE: with both segments
+  // the gated samples read the tank's recovery from the stronger pulse, and
+  // tracking walked five codes past the zero-error code at tt.
+  localparam logic       AcquireBoost      = 1'b0;
   localparam logic [8:0] TrackPeriod       = 9'd256;
   localparam logic [8:0] TrackDepth        = 9'd256;
   localparam logic [8:0] TrackBand         = 9'd64;

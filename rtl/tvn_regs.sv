@@ -5,7 +5,7 @@
 // during the data bits of every frame.
 
 module tvn_regs
-  import tvn_pkg::AcquirePeriod, tvn_pkg::AcquireDepth, tvn_pkg::AcquireBand, tvn_pkg::AcquireSkip,
+  import tvn_pkg::AcquirePeriod, tvn_pkg::AcquireDepth, tvn_pkg::AcquireBand, tvn_pkg::AcquireSkip, tvn_pkg::AcquireBoost,
          tvn_pkg::TrackPeriod, tvn_pkg::TrackSkip,
          tvn_pkg::TrackDepth, tvn_pkg::TrackBand, tvn_pkg::SearchCycles, tvn_pkg::PresetCycles,
          tvn_pkg::AcquireTimeout, tvn_pkg::FinePerCoarse, tvn_pkg::TrimFinePerCoarse,
@@ -36,6 +36,7 @@ module tvn_regs
   output logic [8:0] acquire_depth,
   output logic [8:0] acquire_band,
   output logic [1:0] acquire_skip,
+  output logic       acquire_boost,
   output logic [8:0] track_period,
   output logic [8:0] track_depth,
   output logic [8:0] track_band,
@@ -112,7 +113,7 @@ module tvn_regs
       CodesAddress:    return {8'd0, trim, 2'd0, fine, 3'd0, coarse};
       CountAddress:    return {7'd0, window_previous, 7'd0, window_latest};
       FailcodeAddress: return {30'd0, failcode};
-      Gears0Address:   return {3'd0, acquire_skip, acquire_band, acquire_depth, acquire_period};
+      Gears0Address:   return {2'd0, acquire_boost, acquire_skip, acquire_band, acquire_depth, acquire_period};
       Gears1Address:   return {3'd0, track_skip, track_band, track_depth, track_period};
       Gears2Address:   return {6'd0, acquire_timeout, preset_cycles, search_cycles};
       Gears3Address:   return {10'd0, preset_factor, 2'd0, trim_fine_per_coarse, 2'd0, fine_per_coarse};
@@ -180,6 +181,7 @@ module tvn_regs
       acquire_depth        <= AcquireDepth;
       acquire_band         <= AcquireBand;
       acquire_skip         <= AcquireSkip;
+      acquire_boost        <= AcquireBoost;
       track_period         <= TrackPeriod;
       track_depth          <= TrackDepth;
       track_band           <= TrackBand;
@@ -212,6 +214,7 @@ module tvn_regs
             acquire_depth  <= data_next[17:9];
             acquire_band   <= data_next[26:18];
             acquire_skip   <= data_next[28:27];
+            acquire_boost  <= data_next[29];
           end
           Gears1Address: begin
             track_period <= data_next[8:0];

@@ -40,6 +40,8 @@ module tvn_logic_tb;
   logic [8:0] acquire_depth   = tvn_pkg::AcquireDepth;
   logic [8:0] acquire_band    = tvn_pkg::AcquireBand;
   logic [1:0] acquire_skip    = tvn_pkg::AcquireSkip;
+  // the second segment on, so that its timing is checked
+  logic       acquire_boost   = 1'b1;
   logic [8:0] track_period    = tvn_pkg::TrackPeriod;
   logic [8:0] track_depth     = tvn_pkg::TrackDepth;
   logic [8:0] track_band      = tvn_pkg::TrackBand;
@@ -1205,7 +1207,7 @@ module tvn_logic_tb;
     read_case(7'h01, 32'h0000_0000, "STATUS in START");
     read_case(7'h02, 32'h0000_2010, "CODES in START");
     read_case(7'h04, 32'h0000_0000, "FAILCODE reset value");
-    read_case(7'h05, {3'd0, 2'd2, 9'd1, 9'd2, 9'd8}, "GEARS0 reset value");
+    read_case(7'h05, {2'd0, 1'b0, 2'd2, 9'd1, 9'd2, 9'd8}, "GEARS0 reset value");
     read_case(7'h06, {3'd0, 2'd1, 9'd64, 9'd256, 9'd256}, "GEARS1 reset value");
     read_case(7'h07, {6'd0, 8'd8, 9'd256, 9'd64}, "GEARS2 reset value");
     read_case(7'h08, {10'd0, 6'd24, 2'd0, 6'd42, 2'd0, 6'd39}, "GEARS3 reset value");
@@ -1213,18 +1215,18 @@ module tvn_logic_tb;
     $display("COUNT: latest %0d, previous %0d", value[8:0], value[24:16]);
     check(value[8:0] >= 9'd129 && value[8:0] <= 9'd130 && value[24:16] >= 9'd129 && value[24:16] <= 9'd130
           && value[15:9] == '0 && value[31:25] == '0, "COUNT holds two windows of 129.6 counts");
-    spi_write(7'h05, {3'd0, 2'd3, 9'h155, 9'h0aa, 9'h133});
+    spi_write(7'h05, {2'd0, 1'b1, 2'd3, 9'h155, 9'h0aa, 9'h133});
     spi_write(7'h06, {3'd0, 2'd2, 9'h0aa, 9'h155, 9'h0cc});
     spi_write(7'h07, {6'd0, 8'ha5, 9'h15a, 9'h0a5});
     spi_write(7'h08, {10'd0, 6'h2a, 2'd0, 6'h15, 2'd0, 6'h3c});
-    read_case(7'h05, {3'd0, 2'd3, 9'h155, 9'h0aa, 9'h133}, "GEARS0 read-back");
+    read_case(7'h05, {2'd0, 1'b1, 2'd3, 9'h155, 9'h0aa, 9'h133}, "GEARS0 read-back");
     read_case(7'h06, {3'd0, 2'd2, 9'h0aa, 9'h155, 9'h0cc}, "GEARS1 read-back");
     read_case(7'h07, {6'd0, 8'ha5, 9'h15a, 9'h0a5}, "GEARS2 read-back");
     read_case(7'h08, {10'd0, 6'h2a, 2'd0, 6'h15, 2'd0, 6'h3c}, "GEARS3 read-back");
     check(top.u_control.track_period == 9'h0cc && top.u_control.preset_factor == 6'h2a
           && top.u_control.acquire_timeout == 8'ha5 && top.u_control.acquire_skip == 2'd3
-          && top.u_control.track_skip == 2'd2, "GEARS fields reach the control block");
-    spi_write(7'h05, {3'd0, 2'd2, 9'd1, 9'd2, 9'd8});
+          && top.u_control.track_skip == 2'd2 && top.u_control.acquire_boost, "GEARS fields reach the control block");
+    spi_write(7'h05, {2'd0, 1'b0, 2'd2, 9'd1, 9'd2, 9'd8});
     spi_write(7'h06, {3'd0, 2'd1, 9'd64, 9'd256, 9'd256});
     spi_write(7'h08, {10'd0, 6'd24, 2'd0, 6'd42, 2'd0, 6'd39});
 

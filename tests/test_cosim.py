@@ -62,7 +62,7 @@ def check_smoke(folder, deck):
     assert np.all(codes["coarse"][loaded] == pytest.approx(12))
     assert np.all(codes["fine"][loaded] == pytest.approx(40))
     assert np.all(codes["request"] == pytest.approx(0))
-    assert np.all(codes["boost"][loaded] == pytest.approx(1)), "ACQUIRE did not raise the second injection segment"
+    assert np.all(codes["boost"] == pytest.approx(0)), "the second injection segment pulsed with its GEARS bit at reset"
     moved = codes["trim"][np.round(codes["trim"]) != 0]
     assert moved[0] == pytest.approx(0x95), "the trim did not start from the warm code"
 

@@ -571,3 +571,17 @@ single-segment switch did, which covers the half fine step that tracking leaves.
 attempt on lock_range. A wider segment B is not limited by the spur row, but at ff_cold the high side
 would then pass a quarter of the reference frequency (31 MHz), and the bench's two shares (0.9 and 0.5)
 leave the real low side somewhere between about 6.5 and 11.5 MHz.
+
+Tracking walked past the zero-error code with both injection segments
+---------------------------------------------------------------------
+
+With both segments pulsing in ACQUIRE (three times the LOCKED strength), hand runs of the loop bench
+(schematic) tracked the wrong way: at tt the fine code walked from 41 through the zero-error code 39 to
+34, and at ss_hot from 45 through 43 to 40. The strong pulse held lock across those codes, so the logic
+entered LOCKED, and with segment A alone the oscillator then slipped (1,540 and 1,440 ppm over the last
+16 cycles). ff_cold tracked to one code from zero. The pull of one pulse at the lock phase was 1.23, 0.89
+and 2.02 with both segments, against 0.55, 0.36 and 0.60 with segment A: the gated sample then reads the
+tank's recovery from the stronger pulse before it, not only the free-running drift. Fix for now: the
+second segment in ACQUIRE is a GEARS0 bit, acquire_boost, clear by default, so ACQUIRE uses segment A as
+before. Next: drop segment B for the pulse before each gate, or a smaller segment B, so that capture
+gets the wider range without biasing the gated samples.

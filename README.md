@@ -21,9 +21,11 @@ The core's current source sits at the top (a PMOS tail mirrored from the bias) a
 
 The injection switch comes in two segments. Segment A (two 24 um halves) takes inj_pulse on every
 enabled reference edge, and segment B (two 48 um halves) takes inj_pulse_boost, which the reference
-buffer makes only while the logic holds inj_boost high. The logic raises inj_boost in ACQUIRE, where the
-wide lock range helps capture, and drops it in LOCKED, where segment A alone sets the reference spur.
-Both enables are retimed on the falling reference edge, so every pulse is whole or absent, and segment B
+buffer makes only while the logic holds inj_boost high. With the GEARS0 bit acquire_boost set, the logic
+raises inj_boost in ACQUIRE, where the wide lock range helps capture, and drops it in LOCKED, where
+segment A alone sets the reference spur. The bit is clear by default, because with both segments the
+gated samples read the tank's recovery from the stronger pulse and tracking walked five codes past the
+zero-error code at tt (design failures log). Both enables are retimed on the falling reference edge, so every pulse is whole or absent, and segment B
 has its own copy of the pulse path so that its pulse matches segment A's. The divider's clock pair and the output buffer take the tank through MIM capacitors and bias their own inputs.
 
 ## Results

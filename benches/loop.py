@@ -29,6 +29,9 @@ RATIO = 32
 TARGET = RATIO * F_REF
 START_OFFSET = 2
 LOCKED = 4
+# GEARS0 acquire_boost at reset (rtl/tvn_pkg.sv): whether the second injection segment pulses in ACQUIRE,
+# where the transistor run stays
+ACQUIRE_BOOST = 0
 FINE_PER_COARSE = 39
 COSIM = spice.ROOT / "build" / "cosim" / "tvn_logic_cosim.so"
 BENCHES = spice.ROOT / "benches"
@@ -147,7 +150,7 @@ def fit(corner, folder, zero):
 
     The tank runs free until FREE_STOP, which gives the frequency that the settling run's oscillator takes,
     and then takes FIT_PULSES pulses from wherever its phase happens to be."""
-    values = {"coarse": zero["coarse_zero"], "fine": zero["fine_zero"], "trim": 255, "inj_on": 1, "boost": 1,
+    values = {"coarse": zero["coarse_zero"], "fine": zero["fine_zero"], "trim": 255, "inj_on": 1, "boost": ACQUIRE_BOOST,
               "ref_delay": FIRST_EDGE, "stop": FIRST_EDGE + FIT_PULSES * T_REF + 1.5e-9, "step": STEP}
     run = spice.run_deck(FIT_DECK, corner, values, folder / "fit")
     table = spice.read_table(run / "waves.txt")
@@ -263,7 +266,7 @@ def landing(fit_figures, coarse, fine, crossings, arrival):
 
     crossings are the tank's zero crossings just before the pulse, from a run of the same deck stopped there.
     The pulse must find the tank at the phase where the correction cancels the drift of this code, which the
-    correction curve of both segments gives relative to the zero code, since the run stays in ACQUIRE."""
+    correction curve of the ACQUIRE strength gives relative to the zero code, since the run stays in ACQUIRE."""
     offset = fit_figures["fine_slope"] * (fine - fit_figures["fine_zero"]) \
         + fit_figures["coarse_slope"] * (coarse - fit_figures["coarse_zero"])
     terms = (fit_figures["c_offset_boost"], fit_figures["c_sin_boost"], fit_figures["c_cos_boost"])
@@ -376,8 +379,9 @@ def main():
     print(f"fine_slope_mhz = {zero['fine_slope'] / 1e6:.4f}")
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         fitted = pool.submit(fit, corner, folder, zero)
-        curved = pool.submit(curve, corner, folder, zero, zero["f_search"], 1)
         curved_locked = pool.submit(curve, corner, folder, zero, zero["f_search"], 0)
+        # the curve with both segments only when ACQUIRE uses them
+        curved = pool.submit(curve, corner, folder, zero, zero["f_search"], 1) if ACQUIRE_BOOST else curved_locked
         fit_figures, terms, terms_locked = fitted.result(), curved.result(), curved_locked.result()
     fit_figures.update(zero)
     print(f"f_zero_ghz = {fit_figures['f_zero'] / 1e9:.6f}")
@@ -400,8 +404,9 @@ def main():
                        c_offset=terms_locked[0], c_sin=terms_locked[1], c_cos=terms_locked[2])
     for name, value in zip(("offset", "sin", "cos"), terms):
         print(f"corr_{name}_deg = {value * 360:.3f}")
-    for name, value in zip(("offset", "sin", "cos"), terms_locked):
-        print(f"corr_locked_{name}_deg = {value * 360:.3f}")
+    if ACQUIRE_BOOST:
+        for name, value in zip(("offset", "sin", "cos"), terms_locked):
+            print(f"corr_locked_{name}_deg = {value * 360:.3f}")
     # the pull of one pulse against a small error at the lock phase, 1 for a pulse that removes it all
     pull = -4 * np.pi * (terms[1] * np.cos(4 * np.pi * fit_figures["lock_phase"])
                          - terms[2] * np.sin(4 * np.pi * fit_figures["lock_phase"]))

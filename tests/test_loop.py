@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -155,3 +156,9 @@ def test_landing_fails_without_enough_crossings():
               "c_offset_boost": 0.004, "c_sin_boost": -0.06, "c_cos_boost": 0.015, "lock_phase": 0.31}
     with pytest.raises(loop.measure.MeasureError):
         loop.landing(fitted, 14, 32, np.array([1e-9, 1.125e-9]), 2e-9)
+
+def test_acquire_boost_follows_the_logic_reset_value():
+    package = (loop.spice.ROOT / "rtl" / "tvn_pkg.sv").read_text()
+    match = re.search(r"AcquireBoost\s*=\s*1'b([01])", package)
+    assert match, "tvn_pkg.sv defines no AcquireBoost"
+    assert loop.ACQUIRE_BOOST == int(match.group(1))

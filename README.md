@@ -185,9 +185,9 @@ Each bench is a plain ngspice deck in `benches/`. The div, bias and trim benches
 
 A whole transistor loop of about 1 us costs over an hour of CPU a corner (the measured cost is in the design failures log), so the loop bench uses the two-run form of the specification's sign-off rules. Both runs have the tracking logic acting through ngspice's d_cosim, with its outputs behind kit buffer cells (sky130_fd_sc_hd__buf_2), and the reference fed through 50 ohm with 100 ps edges. Every run that compares the tank with the reference uses one 5 ps step and raw frequencies, so the trapezoidal rule's lag of about 5 MHz is common to all of them.
 
-1. Fit runs on transistors at the corner. The code nearest 4.000 GHz comes from the osc bench's deck run long at the loop's step. At that code a run of the oscillator, injection pair, reference buffer, sample trim, detector and divider runs free for 30 ns (its frequency and drift over the last 10 ns), then takes nine pulses with both injection segments on: the last four must find the tank within 0.02 cycles of one phase (`fit_locked`). Beside it, two runs with the reference 30 MHz off give the correction per pulse against arrival phase as an offset, a sine and a cosine term, one with both segments (ACQUIRE) and one with the first segment alone (LOCKED).
+1. Fit runs on transistors at the corner. The code nearest 4.000 GHz comes from the osc bench's deck run long at the loop's step. At that code a run of the oscillator, injection pair, reference buffer, sample trim, detector and divider runs free for 30 ns (its frequency and drift over the last 10 ns), then takes nine pulses at the ACQUIRE strength: the last four must find the tank within 0.02 cycles of one phase (`fit_locked`). Beside it, a run with the reference 30 MHz off gives the correction per pulse against arrival phase of segment A as an offset, a sine and a cosine term, and a second run gives it with both segments when the logic's acquire_boost is set (`ACQUIRE_BOOST` in the bench follows its reset value, and a test ties the two).
 2. Settling run: the transistor reference buffer, sample trim, detector and injection gates around an oscillator and dividers fitted to step 1 (`benches/osc_fit.spice`, which applies the measured correction curve of whichever segments pulse). The fitted oscillator takes the code bits straight from the logic, since there is no transistor bank to buffer them into. It starts in ACQUIRE from codes two fine codes off the zero-error code, with the first pulse 90 degrees (a quarter of a 4 GHz cycle) from the lock phase, and runs 2.6 us, so that the logic can enter LOCKED after its two monitor windows (about 2.3 us) and the last 16 cycles run in the track gear.
-3. Transistor run: the whole transistor deck (`cells/tvn_ilcm.spice`) at the settled codes and trim, with the fine code two codes slower so that a skipped pulse shows a drift. The logic runs on its reset codes until its warm start loads the settled ones, so the tank's phase at the first enabled pulse is unknown beforehand. The run is one transient in ngspice's shared library that pauses 0.2 ns before the reference edge of that pulse, whose time the settling run gives (both runs share the reference path, its timing and the logic). The tank's phase there sets a shift of every later reference edge, so that the pulse lands where the correction curve puts the lock for that code, and the paused run goes on for twelve reference cycles after the first pulse, of which the last ten are judged. The logic stays in ACQUIRE, so both injection segments pulse and each gate removes two pulses in a row.
+3. Transistor run: the whole transistor deck (`cells/tvn_ilcm.spice`) at the settled codes and trim, with the fine code two codes slower so that a skipped pulse shows a drift. The logic runs on its reset codes until its warm start loads the settled ones, so the tank's phase at the first enabled pulse is unknown beforehand. The run is one transient in ngspice's shared library that pauses 0.2 ns before the reference edge of that pulse, whose time the settling run gives (both runs share the reference path, its timing and the logic). The tank's phase there sets a shift of every later reference edge, so that the pulse lands where the correction curve puts the lock for that code, and the paused run goes on for twelve reference cycles after the first pulse, of which the last ten are judged. The logic stays in ACQUIRE, so each gate removes two pulses in a row.
 
 `loop.locked` is 1 when all of these hold:
 

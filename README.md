@@ -30,71 +30,72 @@ has its own copy of the pulse path so that its pulse matches segment A's. The di
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/turvane.toml` of the revision before the banks were drawn (the run that `.ci/run` makes on a clean clone) and names the bench that printed it (BENCH.FIGURE). All are schematic: transistor netlists with junction areas and estimated wire loads. The drawn banks' section below gives the osc bench's figures with the banks' present schematics. That run of `.ci/run` took 51 minutes on 8 cores, 45 of them in the sign-off; the loop bench alone used 2,040 to 2,680 CPU-seconds a corner (loop.cpu_s), with every bench of the three corners sharing the machine.
+Every figure below comes from one `signoff run signoff/turvane.toml` of this revision, the run that `.ci/run` made on a clean clone, and names the bench that printed it (BENCH.FIGURE). All are schematic: transistor netlists with junction areas and estimated wire loads, with the banks' generated schematics (the drawn banks' own figures are in the next section). That run of `.ci/run` took 56 minutes on 8 cores, of which the sign-off of turvane took 47; the loop bench used 2,060 to 2,440 CPU-seconds a corner (loop.cpu_s) and the spur bench 320 to 360, with every bench of the three corners sharing the machine, and three hand runs of the loop bench sharing it for the first 25 minutes. The logic bench runs at no corner.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
-| osc.f_min_ghz (coarse 30, fine 63) | at most 3.92 | 3.628 | 3.465 | 3.748 | met |
-| osc.f_max_ghz (coarse 1, fine 0) | at least 4.08 | 4.352 | 4.252 | 4.382 | met |
-| osc.span_ratio_min | at least 1.0 | 1.97 | 2.02 | 1.68 | met |
-| osc.fine_step_min_mhz | at least 0.3 | 0.51 | 0.56 | 0.40 | met |
-| osc.fine_step_max_mhz | at most 2.5 | 1.19 | 1.48 | 0.80 | met |
-| osc.fine_to_coarse_max | at most 0.05 | 0.039 | 0.044 | 0.031 | met |
-| osc.drift_fine_steps (project) | at most 0.1 | 0.005 | 0.014 | 0.000 | met |
-| osc.terminal_max_v (project) | at most 1.95 | 1.812 | 1.721 | 1.909 | met |
-| inj.pulse_ps (project) | 35 to 60 | 49.0 | 56.1 | 42.0 | met |
-| inj.gate_peak_share (project) | at least 0.95 | 0.988 | 0.967 | 0.997 | met |
-| inj.conduct_ps (project) | at least 30 | 38.3 | 41.2 | 33.8 | met |
-| inj.free_drift_mhz (project) | at most 0.03 | 0.0029 | 0.0106 | 0.0001 | met |
-| inj.lock_range_mhz (project) | at least 15 | 1.67 | 1.34 | 1.67 | open |
-| trim.range_ps (project) | at least 255 | 449 | 635 | 322 | met |
-| trim.overlap_min_ps (project) | at least 0 | 23.1 | 25.0 | 21.3 | met |
-| div.cml_max_ghz (project) | at least 6.0 | 8.50 | 7.00 | 8.50 (top of sweep) | met |
-| div.tspc_max_ghz (project) | at least 3.0 | 5.62 | 4.50 | 6.38 (top of sweep) | met |
+| osc.f_min_ghz (coarse 30, fine 63) | at most 3.92 | 3.598 | 3.436 | 3.719 | met |
+| osc.f_max_ghz (coarse 1, fine 0) | at least 4.08 | 4.296 | 4.197 | 4.326 | met |
+| osc.span_ratio_min | at least 1.0 | 2.01 | 2.06 | 1.69 | met |
+| osc.fine_step_min_mhz | at least 0.3 | 0.51 | 0.55 | 0.33 | met |
+| osc.fine_step_max_mhz | at most 2.5 | 1.25 | 1.58 | 0.73 | met |
+| osc.fine_to_coarse_max | at most 0.05 | 0.042 | 0.048 | 0.032 | met |
+| osc.drift_fine_steps (project) | at most 0.1 | 0.007 | 0.033 | 0.001 | met |
+| osc.terminal_max_v (project) | at most 1.95 | 1.813 | 1.722 | 1.910 | met |
+| spur.ref_spur_dbc (segment A, half a fine step off) | at most -40 | -44.9 | -45.1 | -46.7 | met |
+| inj.pulse_ps (project) | 35 to 60 | 49.0 | 56.1 | 41.8 | met |
+| inj.gate_peak_share (project) | at least 0.95 | 0.995 | 0.972 | 1.003 | met |
+| inj.conduct_ps (project) | at least 30 | 38.4 | 41.6 | 33.8 | met |
+| inj.free_drift_mhz (project) | at most 0.03 | 0.0045 | 0.0260 | 0.0005 | met |
+| inj.lock_range_mhz, both segments (project) | at least 15 | 6.22 | 6.55 | 6.82 | open |
+| trim.range_ps (project) | at least 255 | 448 | 635 | 322 | met |
+| trim.overlap_min_ps (project) | at least 0 | 23.3 | 25.2 | 21.3 | met |
+| div.cml_max_ghz (project) | at least 6.0 | 8.50 | 7.00 | 8.50 | met |
+| div.tspc_max_ghz (project) | at least 3.0 | 5.62 | 4.50 | 6.38 | met |
 | bias.bias_ua at -40 and 125 C, 1.71 and 1.89 V (project) | 15 to 35 | 21.3 to 25.2 | 19.5 to 23.1 | 24.1 to 28.4 | met |
 | bias.bias_start_ns, same conditions (project) | at most 1000 | 613 to 810 | 641 to 862 | 585 to 764 | met |
-| loop.sample_margin_ps (project) | at least 30 | 89.3 | 142.7 | 53.7 | met |
-| loop.locked | 1 | 0 | 0 | 1 | met at ff_cold only |
+| loop.sample_margin_ps (project) | at least 30 | 89.1 | 142.6 | 53.4 | met |
+| loop.locked | 1 | 1 | 1 | 1 | met |
+| logic.cases (no corner) | at least 6 | 27 | | | met |
+| logic.failures (no corner) | at most 0 | 2 | | | open |
+| logic.reset_unknown (no corner) | at most 0 | 0 | | | met |
 
 Other figures of the same runs:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| inj.tank_cm_v | 0.561 | 0.551 | 0.601 |
-| inj.switch_ohm (gate at vdd, at that common mode) | 24.5 | 42.2 | 16.2 |
-| inj.switch_vth_v (gate to source) | 0.698 | 0.684 | 0.701 |
-| inj.corr_offset_deg / corr_sin_deg / corr_cos_deg (a pulse) | 9.6 / -16.3 / -10.2 | 5.0 / -11.3 / -5.7 | 14.4 / -19.3 / -14.3 |
-| inj.lock_low_mhz / lock_high_mhz (held from a landed start) | 1.67 / 9.02 | 1.34 / 5.50 | 1.67 / 12.03 |
-| inj.pulse_delay_ps (ref_buf to pulse centre) | 828 | 1176 | 595 |
-| osc.coarse_step_min_mhz / max | 18.4 / 30.4 | 19.5 / 34.0 | 16.6 / 26.2 |
-| osc.swing_v (differential peak, coarse 16, fine 32) | 1.08 | 0.84 | 1.27 |
-| osc.core_ma | 2.54 | 2.20 | 3.06 |
-| osc.pushing_mhz_per_10mv | -1.84 | -1.30 | -2.38 |
-| trim.fine_carry_step_min_ps / max (at the fine carries of coarse 0 and 3) | 1.43 / 3.41 | 1.69 / 4.89 | 1.13 / 2.67 |
-| trim.fine_mean_step_min_ps / max (fine span over 63, each coarse code) | 1.85 / 2.97 | 2.47 / 4.30 | 1.40 / 2.14 |
-| trim.coarse_step_min_ps / max | 80.0 / 135.4 | 111.8 / 197.7 | 57.4 / 94.2 |
-| trim.decide_ps (detector decision time) | 322 | 421 | 249 |
+| inj.tank_cm_v | 0.562 | 0.551 | 0.603 |
+| inj.switch_ohm (both segments, gate at vdd, at that common mode) | 8.2 | 14.1 | 5.4 |
+| inj.corr_offset_deg / corr_sin_deg / corr_cos_deg (a pulse, both segments) | 8.1 / -39.2 / -20.0 | 1.9 / -18.8 / -13.0 | 19.4 / -53.3 / -24.7 |
+| inj.lock_low_mhz / lock_high_mhz (both segments, held from a landed start) | 6.22 / 16.29 | 6.55 / 7.73 | 6.82 / 24.41 |
+| inj.lock_low_locked_predicted_mhz / high (segment A, from its curve) | 3.26 / 9.97 | 2.62 / 6.08 | 3.44 / 13.26 |
+| inj.pulse_boost_ps / gate_peak_boost_share (segment B) | 48.7 / 0.991 | 55.7 / 0.968 | 40.3 / 1 |
+| inj.pulse_delay_ps (ref_buf to pulse centre) | 830 | 1179 | 596 |
+| osc.coarse_step_min_mhz / max | 17.4 / 29.4 | 18.6 / 32.7 | 15.6 / 24.9 |
+| osc.swing_v (differential peak, coarse 16, fine 32) | 1.09 | 0.85 | 1.27 |
+| osc.core_ma | 2.55 | 2.20 | 3.05 |
+| osc.pushing_mhz_per_10mv | -1.78 | -1.26 | -2.32 |
+| spur.cpu_s | 352 | 318 | 364 |
+| trim.fine_carry_step_min_ps / max | 1.45 / 3.38 | 1.78 / 4.95 | 1.09 / 2.65 |
+| trim.fine_mean_step_min_ps / max | 1.85 / 2.97 | 2.47 / 4.31 | 1.40 / 2.14 |
+| trim.coarse_step_min_ps / max | 80.0 / 135.3 | 111.8 / 197.7 | 57.4 / 94.3 |
+| div.div_idd_ma | 0.99 | 0.82 | 1.19 |
+| loop.coarse_zero / fine_zero (zero-error code) | 11 / 39 | 6 / 43 | 15 / 26 |
+| loop.fine_slope_mhz (a fine code at the zero-error code) | -0.83 | -1.09 | -0.56 |
 | loop.fit_locked | 1 | 1 | 1 |
-| loop.pull_at_lock (share of a small error a pulse removes) | 0.55 | 0.36 | 0.60 |
-| loop.settle_locked | 0 | 0 | 1 |
-| loop.settle_ns | 1223 | 1223 | 535 |
-| loop.phase_pp_ps (settling run, last 16 cycles; lock needs under 1) | 1.94 | 3.02 | 0.87 |
-| loop.period_error_ppm | -0.33 | -3.25 | 0.91 |
-| loop.fine_from_zero | 1 | 2 | 1 |
-| loop.transistor_start_error_deg | 8.9 | 12.1 | 7.2 |
-| loop.transistor_phase_hold_deg (lock needs 7.2) | 2.2 | 2.5 | 1.5 |
+| loop.pull_at_lock (segment A) | 0.48 | 0.32 | 0.57 |
+| loop.start_error_deg (settling run) | -89.1 | -87.1 | 89.7 |
+| loop.logic_locked / logic_locked_ns (from the first pulse) | 1 / 2275 | 1 / 2276 | 1 / 2274 |
+| loop.phase_pp_ps (settling run, last 16 cycles) | 0.036 | 0.166 | 0.033 |
+| loop.period_error_ppm | -0.05 | -1.04 | 0.11 |
+| loop.fine_from_zero | 1 | 1 | 1 |
+| loop.transistor_start_error_deg | 8.9 | 10.8 | 7.5 |
+| loop.transistor_phase_hold_deg (lock needs 7.2) | 2.53 | 2.60 | 2.72 |
 | loop.transistor_count_min / max | 32 / 32 | 32 / 32 | 32 / 32 |
 | loop.transistor_correction_sign | 1 | 1 | 1 |
-| loop.cpu_s | 2309 | 2040 | 2679 |
+| loop.transistor_cpu_s / cpu_s | 768 / 2278 | 626 / 2060 | 982 / 2439 |
 
-The loop locks at ff_cold. The fit runs lock at every corner, and the transistor runs, landed at the lock
-phase by their landing runs, hold 32 clk_out cycles in every reference cycle with the right correction sign at
-every corner. The settling run ends one fine code from the zero-error code at tt and ff_cold and two codes off
-at ss_hot. At tt the fine step at the loop's code (0.80 MHz) drifts 1.6 ps over one reference cycle, so the
-acquire gear's skipped pulse moves the phase 1.9 ps over the last 16 cycles. At ss_hot the trim's fine step at
-the dither (4 ps) is larger than the drift that two codes give over a skipped pulse, so the gated decisions come
-too rarely to step the code. The design failures log has the details, and `signoff/pending` lists every open
-row with its reason.
+The loop locks at every corner. From two fine codes off and a 90 degree start, the settling run tracks to one code from the zero-error code in the acquire gear, whose gates remove two pulses in a row, and the logic enters LOCKED about 2.27 us after the first pulse. In the track gear no pulse is skipped in the last 16 cycles, which then hold their phase within 0.04 to 0.17 ps. The transistor runs, landed at the lock phase by their paused transient, hold 32 clk_out cycles in every reference cycle with the right correction sign. The injection's lock range with both segments is 6.2 to 6.8 MHz on its smaller side, short of the 15 MHz row, and ACQUIRE uses segment A alone by default (the GEARS0 bit acquire_boost). Two logic-bench cases miss (DR-4). The design failures log has the details, and `signoff/pending` lists every open row with its reason.
 
 ## Drawn banks
 
@@ -172,7 +173,7 @@ Each bench is a plain ngspice deck in `benches/`. The div, bias and trim benches
 | Bench | Deck | What it prints |
 |---|---|---|
 | osc | `osc.spice` (one ngspice process walks a run of codes, each from its own operating point) | tuning rows from a coarse sweep and fine sweeps at coarse 1, 16 and 30, core current and swing, the late drift and supply pushing at coarse 16 fine 32, the largest voltage across any core or bank device |
-| inj | `inj.spice` (one free-running transient, paused at 70 ns and forked into the curve and lock runs), `inj_switch.spice` | tank common mode, switch resistance and threshold, pulse width, gate peak and conduction time, the correction per pulse against arrival phase, the lock range each side, all with both segments (ACQUIRE), then the correction and lock range of segment A alone (LOCKED, names ending in `_locked`) |
+| inj | `inj.spice` (one free-running transient, paused at 70 ns and forked into the curve and lock runs), `inj_switch.spice` | tank common mode, switch resistance and threshold, pulse width, gate peak and conduction time, the correction per pulse against arrival phase, the lock range each side, all with both segments, then the correction and predicted lock range of segment A alone (names with `_locked`) |
 | spur | `spur.spice` (one transient at fine 32 beside a short one at fine 33, then the lock run) | the larger reference sideband of clk_out (`ref_spur_dbc`) with segment A alone, locked half a measured fine step below the free-running tank, from a Hann-windowed FFT over four reference periods; the lock's time constant and the settling before the window (at least 14 periods, and five time constants after the phase starts to settle), and the run's CPU seconds |
 | trim | `trim.spice` (from `tools/make_trim_deck.py`; both fine ends of every coarse code and the codes around each fine carry) | range, coarse steps and overlap of the sample trim, the fine steps at the carries (where the smallest and largest fall) and the mean fine step of each coarse code, detector decision time |
 | div | `div.spice` | highest input that the CML divider and the first TSPC stage still halve |

@@ -486,6 +486,13 @@ with one decision sign, because the oscillator slipped against the reference. Th
 only 1.34 MHz on the low side, and two codes are 2.1 MHz. Next: the two-segment injection switch, both
 segments in ACQUIRE, with at least 5 MHz on the smaller side.
 
+In the sign-off run of the final revision of this session, with the coarse bank's plates at 180 kOhm and
+ACQUIRE on segment A alone, ss_hot tracked to one code from its new zero-error code (coarse 6, fine 43,
+against coarse 8, fine 33 before), entered LOCKED and met every condition (0.17 ps), as did tt and
+ff_cold. The hold that blocked LOCKED did not recur there, but its cause (the oscillator slipping at two
+codes off where segment A holds only about 1.3 MHz below the free-running tank) is still in the design,
+so a start two codes off at another code may show it again.
+
 First lock detector read one window two counts long (fixed)
 -----------------------------------------------------------
 

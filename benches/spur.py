@@ -43,9 +43,7 @@ class SpurError(ValueError):
 
 def reference(vdd, f_ref, start):
     """The alter command that makes the reference fall half a period before start and rise at start."""
-    period = 1 / f_ref
-    return (f"alter @vref[pulse] = [ {vdd:.12g} 0 {start - period / 2:.12g} {EDGE:.12g} {EDGE:.12g} "
-            f"{period / 2 - EDGE:.12g} {period:.12g} ]")
+    return session.reference_alter(vdd, f_ref, start, EDGE)
 
 
 def free_frequency(path, start, stop):

@@ -78,6 +78,14 @@ def without_control(deck):
     return "\n".join(lines)
 
 
+def reference_alter(vdd, f_ref, start, edge=100e-12):
+    """The alter command that makes a deck's Vref pulse source fall half a period before start and rise at
+    start, with edges of the given length."""
+    period = 1 / f_ref
+    return (f"alter @vref[pulse] = [ {vdd:.12g} 0 {start - period / 2:.12g} {edge:.12g} {edge:.12g} "
+            f"{period / 2 - edge:.12g} {period:.12g} ]")
+
+
 def init_commands(environ=None):
     """The commands of the .spiceinit that the ngspice program reads and the library does not."""
     environ = os.environ if environ is None else environ

@@ -592,3 +592,14 @@ tank's recovery from the stronger pulse before it, not only the free-running dri
 second segment in ACQUIRE is a GEARS0 bit, acquire_boost, clear by default, so ACQUIRE uses segment A as
 before. Next: drop segment B for the pulse before each gate, or a smaller segment B, so that capture
 gets the wider range without biasing the gated samples.
+
+Lock entry on settled tracking did not clear the DR-4 cases
+-----------------------------------------------------------
+
+The logic bench declares LOCKED at 0.9 of the lock range before the acquire gear has centred the
+oscillator, and at 1.5 of it on a slipping output. We tried a third entry condition: LOCKED only when the
+fine code held still over the latest monitor window or stepped both ways in it. The bench (model, hand
+run of `make logic-bench`) gave the same two misses, because in both cases the code had not stepped at
+all in that window, so the condition was not what separates them. The change was taken out. Next: read
+why the acquire gear makes no step there (the gated decisions at a static phase near the edge of the lock
+range), and judge lock on the gated decisions themselves.

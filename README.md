@@ -210,6 +210,8 @@ The bench also prints the settling time (from the first pulse to the start of th
 
 The logic bench (`tb/tvn_logic_bench.sv`) closes the real logic, `tvn_logic` with its SPI register block, around the block models of `model/` at their typical figures. It configures the logic through SPI as a chip would (CODES and CTRL for a warm start, GEARS where a case needs other gears) and reads STATUS and FAILCODE back. The cases run one after another, each from a reset, and each prints its name, `pass` or `MISS`, its key times, and every failed check below it. The last lines are `logic.cases` and `logic.failures`, the number of cases that missed. Every case also checks that the lock pin is never high while the free-running error lies outside the model's lock range (17.5 MHz at 125 MHz) and that the output does not slip by a quarter period while locked. The supply pushing of the core model (-1.84 MHz per 10 mV, from the osc bench at tt) drives the push case.
 
+The results below are from the logic bench of the sign-off run of this revision (model, with the real logic), whose case lines match a `make logic-bench` hand run of the same revision.
+
 | Case | What it checks | Result |
 |---|---|---|
 | cold_start at 122.5, 125 and 127.5 MHz | SEARCH, PRESET, ACQUIRE and LOCKED in order within 20 us, lock held, code within a fine step and a half of the zero error, STATUS | pass, lock 8.36, 8.22 and 8.06 us after enable |

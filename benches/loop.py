@@ -299,7 +299,8 @@ def transistor(corner, folder, coarse, fine, trim, fit_figures, arrival):
         zero = measure.crossings(landing_table["time"], landing_table[column(landing_table, "tank_p)-v")], 0.0, "both")
         recent = zero[zero > pause - 2e-9]
         shift, wanted = landing(fit_figures, coarse, fine, recent, arrival)
-        run.command(reference_alter(corner.vdd, SETTLE_REF_DELAY + shift))
+        # the deck's source rises first at ref_delay, with 100 ps edges
+        run.command(session.reference_alter(corner.vdd, F_REF, SETTLE_REF_DELAY + shift))
         run.advance(arrival + shift + TRANSISTOR_CYCLES * T_REF + 1e-9)
         run.write(folder / "transistor" / "waves.txt", ["v(ref_src)", "v(clk_out)", "v(xtop.tank_p)-v(xtop.tank_n)",
                                                         "v(xtop.inj_pulse)"])
@@ -328,11 +329,6 @@ def transistor(corner, folder, coarse, fine, trim, fit_figures, arrival):
     held = pulse_phases[centres[:-1] >= check[0]]
     return {"counts": counts, "phase": phase, "check": check, "skipped": skipped, "held": held,
             "start_error": float(injection.wrap(pulse_phases[0] - wanted)), "first": centres[0], "end": t[-1]}
-
-
-def reference_alter(vdd, delay):
-    """The alter command that gives the transistor deck's reference source the given delay."""
-    return (f"alter @vref[pulse] = [ {vdd:.12g} 0 {delay - 4e-9:.12g} 100e-12 100e-12 3.9e-9 {T_REF:.12g} ]")
 
 
 def cpu_seconds():

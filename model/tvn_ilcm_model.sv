@@ -6,7 +6,9 @@ module tvn_ilcm_model #(
   parameter real COARSE_STEP_MHZ = 23.74,
   parameter real FINE_PER_COARSE = 43.9,
   parameter real UNIT_FF         = 6.85,
-  parameter real PULL            = 0.56,
+  parameter real CORR_OFFSET     = 0.028853,
+  parameter real CORR_SINE       = -0.044350,
+  parameter real CORR_COSINE     = -0.031206,
   parameter real PHASE_START     = 0.0,
   parameter real BIAS_START_PS   = 500000.0,
   parameter real BUFFER_PS       = 80.0,
@@ -115,7 +117,12 @@ module tvn_ilcm_model #(
     .T2_WEIGHT(T2Weight)
   ) xline (line_frequency, cap_t10, 0.0, cap_t2);
   tvn_core_model xcore (core_frequency, line_frequency, vdd, vss, vbn_core);
-  tvn_inj_model #(.PULL(PULL), .PHASE_START(PHASE_START)) xinj (tank_phase, core_frequency, inj_pulse, vss);
+  tvn_inj_model #(
+    .CORR_OFFSET(CORR_OFFSET),
+    .CORR_SINE  (CORR_SINE),
+    .CORR_COSINE(CORR_COSINE),
+    .PHASE_START(PHASE_START)
+  ) xinj (tank_phase, core_frequency, inj_pulse, vss);
 
   // dividers
   tvn_div2cml_model #(.DELAY_PS(DIV2_PS), .CONVERTER_PS(CONVERTER_PS)) xdiv2 (

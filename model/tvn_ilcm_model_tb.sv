@@ -9,7 +9,9 @@ module tvn_ilcm_model_tb;
   parameter real COARSE_STEP_MHZ = 23.74;
   parameter real FINE_PER_COARSE = 43.9;
   parameter real UNIT_FF         = 6.85;
-  parameter real PULL            = 0.56;
+  parameter real CORR_OFFSET     = 0.028853;
+  parameter real CORR_SINE       = -0.044350;
+  parameter real CORR_COSINE     = -0.031206;
 
   // block delays
   parameter real BUFFER_PS       = 80.0;
@@ -145,7 +147,9 @@ module tvn_ilcm_model_tb;
       .COARSE_STEP_MHZ(COARSE_STEP_MHZ),
       .FINE_PER_COARSE(FINE_PER_COARSE),
       .UNIT_FF        (UNIT_FF),
-      .PULL           (PULL),
+      .CORR_OFFSET    (CORR_OFFSET),
+      .CORR_SINE      (CORR_SINE),
+      .CORR_COSINE    (CORR_COSINE),
       .BIAS_START_PS  (0.0),
       .BUFFER_PS      (BUFFER_PS),
       .PULSE_DELAY_PS (PULSE_DELAY_PS),
@@ -260,7 +264,7 @@ module tvn_ilcm_model_tb;
     always @(negedge xilcm.xinj.inj_pulse) begin
       #1;
       if (first_pulse_ps < 0.0) begin
-        first_error_deg = 360.0 * xilcm.xinj.phase_error;
+        first_error_deg = 360.0 * (xilcm.xinj.arrival - (xilcm.xinj.arrival >= 0.25 ? 0.5 : 0.0));
         first_pulse_ps  = $realtime;
       end
     end
@@ -308,7 +312,7 @@ module tvn_ilcm_model_tb;
         ref_ps[edges]   = ref_edge;
         if (trace) begin
           $display("trace %0d t=%.3f ns cycle %0d phase %.4f ps error %.5f", Case,
-                   $realtime * 1.0e-3, edges, phase_ps[edges], xilcm.xinj.phase_error);
+                   $realtime * 1.0e-3, edges, phase_ps[edges], xilcm.xinj.arrival);
         end
         edges++;
         waiting = 1'b0;

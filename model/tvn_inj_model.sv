@@ -1,11 +1,15 @@
 `timescale 1ps / 1fs
 
 // Injection pair and tank phase. Between pulses the phase runs at the core's frequency.
-// A pulse shorts the tank, which pulls the phase at the pulse centre towards the nearest
-// zero crossing (either polarity) by PULL times the error, so the lock range is
-// PULL * f_ref / 4 each side (17.5 MHz at 125 MHz).
+// A pulse moves the phase by the measured correction curve at its arrival phase a (the tank
+// phase at the pulse centre, modulo a half cycle):
+//   step = CORR_OFFSET + CORR_SINE * sin(4 pi a) + CORR_COSINE * cos(4 pi a)   (cycles)
+// The defaults are segment A's curve from the loop bench at tt (the clean-clone sign-off run
+// of revision 15b9de5, schematic).
 module tvn_inj_model #(
-  parameter real PULL        = 0.56,
+  parameter real CORR_OFFSET = 0.028853,
+  parameter real CORR_SINE   = -0.044350,
+  parameter real CORR_COSINE = -0.031206,
   parameter real PHASE_START = 0.0
 ) (
   output real  tank_p,
@@ -18,6 +22,7 @@ module tvn_inj_model #(
 
   // Crossings closer than this to the computed time count as reached (about 2.5 fs).
   localparam real Tolerance = 1.0e-5;
+  localparam real Pi        = 3.14159265358979;
 
   // phase(t) = anchor_phase + frequency * (t - anchor_time), t in ps, frequency in GHz
   real     anchor_phase = PHASE_START;
@@ -25,7 +30,8 @@ module tvn_inj_model #(
   real     frequency    = 0.0;
   realtime pulse_start  = 0.0;
   real     crossing     = $floor(2.0 * PHASE_START) / 2.0;
-  real     phase_error  = 0.0;   // at the last pulse centre, cycles
+  real     arrival      = 0.0;   // at the last pulse centre, cycles
+  real     step         = 0.0;
   event    retune;
 
   function automatic real phase_at(input realtime when);
@@ -46,9 +52,10 @@ module tvn_inj_model #(
 
   always @(negedge inj_pulse) begin
     real centre;
-    centre      = phase_at((pulse_start + $realtime) / 2.0);
-    phase_error = centre - $floor(2.0 * centre + 0.5) / 2.0;
-    rebase(phase_at($realtime) - PULL * phase_error, frequency);
+    centre  = phase_at((pulse_start + $realtime) / 2.0);
+    arrival = centre - $floor(2.0 * centre) / 2.0;
+    step    = CORR_OFFSET + CORR_SINE * $sin(4.0 * Pi * arrival) + CORR_COSINE * $cos(4.0 * Pi * arrival);
+    rebase(phase_at($realtime) + step, frequency);
   end
 
   // Frequency changes and zero crossings. A frequency that was set before this process first

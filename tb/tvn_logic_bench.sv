@@ -7,7 +7,9 @@ module tvn_logic_bench #(
   parameter real COARSE_STEP_MHZ = 23.74,
   parameter real FINE_PER_COARSE = 43.9,
   parameter real UNIT_FF         = 6.85,
-  parameter real PULL            = 0.56,
+  parameter real CORR_OFFSET     = 0.028853,
+  parameter real CORR_SINE       = -0.044350,
+  parameter real CORR_COSINE     = -0.031206,
   parameter real TRIM_PS         = 60.0
 );
 
@@ -95,7 +97,9 @@ module tvn_logic_bench #(
       .COARSE_STEP_MHZ(COARSE_STEP_MHZ),
       .FINE_PER_COARSE(FINE_PER_COARSE),
       .UNIT_FF        (UNIT_FF),
-      .PULL           (PULL),
+      .CORR_OFFSET    (CORR_OFFSET),
+      .CORR_SINE      (CORR_SINE),
+      .CORR_COSINE    (CORR_COSINE),
       .TRIM_PS        (TRIM_PS + variant_delay_ps(copy))
     ) xilcm (
       supply, vss, ref_in, clk_out_of[copy], clk_log_of[copy], ref_buf_of[copy], early_of[copy],
@@ -246,8 +250,12 @@ module tvn_logic_bench #(
     return core_ghz() * 1.0e3 - 32.0 * ref_mhz;
   endfunction
 
-  function automatic real lock_range_mhz();
-    return PULL * ref_mhz / 4.0;
+  // Lock range on the side of a free-running error (MHz): a tank above 32 times the reference
+  // needs the curve's most negative step, a tank below it the most positive.
+  localparam real CorrAmplitude = $sqrt(CORR_SINE * CORR_SINE + CORR_COSINE * CORR_COSINE);
+
+  function automatic real lock_range_mhz(input real error_mhz);
+    return (error_mhz > 0.0 ? CorrAmplitude - CORR_OFFSET : CorrAmplitude + CORR_OFFSET) * ref_mhz;
   endfunction
 
   // Reference
@@ -358,7 +366,7 @@ module tvn_logic_bench #(
   end
 
   always @(posedge clk_log) begin
-    if (lock && watch && magnitude(free_error_mhz()) > lock_range_mhz()) outside_lock++;
+    if (lock && watch && magnitude(free_error_mhz()) > lock_range_mhz(free_error_mhz())) outside_lock++;
   end
 
   always @(posedge ref_in) begin
@@ -653,14 +661,14 @@ module tvn_logic_bench #(
     real        locked_mhz;
     logic       held;
     start_case(125.0);
-    nearest_code((32.0 * ref_mhz + share * lock_range_mhz()) * 1.0e-3, start_coarse, start_fine);
+    nearest_code((32.0 * ref_mhz + share * lock_range_mhz(share)) * 1.0e-3, start_coarse, start_fine);
     start_mhz   = code_ghz[start_coarse][start_fine] * 1.0e3 - 32.0 * ref_mhz;
     land_cycles = 0.2;
     warm_start(start_coarse, start_fine);
     wait_state(tvn_pkg::Locked, 30.0, locked_ps);
     locked_mhz = free_error_mhz();
     check(locked_ps >= 0.0, "no LOCKED within 30 us of ACQUIRE");
-    check(magnitude(locked_mhz) <= lock_range_mhz(),
+    check(magnitude(locked_mhz) <= lock_range_mhz(locked_mhz),
           $sformatf("LOCKED declared at %.2f MHz, outside the lock range", locked_mhz));
     hold_lock(4.2, held);
     check(held, "lock lost within two window pairs of LOCKED");
@@ -674,7 +682,7 @@ module tvn_logic_bench #(
     end
     check(near_zero_error(), {"ends off the zero-error code, ", error_text()});
     key = $sformatf("start %.2f MHz (%.2f of the %.2f MHz lock range), LOCKED %.2f us after ACQUIRE at %.2f MHz, last LOCKED %.2f us after ACQUIRE, states %s, %s",
-                    start_mhz, start_mhz / lock_range_mhz(), lock_range_mhz(),
+                    start_mhz, start_mhz / lock_range_mhz(start_mhz), lock_range_mhz(start_mhz),
                     since_us(entered_ps[tvn_pkg::Acquire], locked_ps), locked_mhz,
                     since_us(entered_ps[tvn_pkg::Acquire], final_ps), path, error_text());
   endtask
@@ -691,7 +699,7 @@ module tvn_logic_bench #(
     start_case(125.0);
     nearest_code(real'(harmonic) * ref_mhz * 1.0e-3, start_coarse, start_fine);
     start_mhz = code_ghz[start_coarse][start_fine] * 1.0e3 - real'(harmonic) * ref_mhz;
-    check(magnitude(start_mhz) < lock_range_mhz(), "start outside the harmonic's lock range");
+    check(magnitude(start_mhz) < lock_range_mhz(start_mhz), "start outside the harmonic's lock range");
     warm_start(start_coarse, start_fine);
     wait_flag(harmonic == 31 ? 5 : 6, 10.0, flagged_ps);
     wrong_flag = harmonic == 31 ? xlogic.harmonic_high : xlogic.harmonic_low;
@@ -784,7 +792,7 @@ module tvn_logic_bench #(
     #0.001;
     probe_mhz = free_error_mhz() - before_mhz;
     watch     = 1'b0;
-    vdd       = 1.8 - 0.1 * share * lock_range_mhz() / magnitude(probe_mhz);
+    vdd       = 1.8 - 0.1 * share * lock_range_mhz(probe_mhz) / magnitude(probe_mhz);
     #0.001;
     push_mhz  = free_error_mhz() - before_mhz;
     pushed_ps = $realtime;
@@ -796,7 +804,7 @@ module tvn_logic_bench #(
     check(relocked_ps >= 0.0, "no relock within 40 us");
     check(near_zero_error(), {"relocked off the zero-error code, ", error_text()});
     key = $sformatf("push %.2f MHz at vdd %.3f V (%.2f of the lock range), lock dropped %.2f us later, relock %.2f us after that, %s",
-                    push_mhz, vdd, magnitude(push_mhz) / lock_range_mhz(), since_us(pushed_ps, dropped_ps),
+                    push_mhz, vdd, magnitude(push_mhz) / lock_range_mhz(push_mhz), since_us(pushed_ps, dropped_ps),
                     since_us(dropped_ps, relocked_ps), error_text());
   endtask
 

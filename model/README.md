@@ -35,7 +35,11 @@ where the mid loads are those of coarse 16 and fine 32. `tvn_ilcm_model` derives
 
 The core sustains that frequency once its tail is biased, moved by the supply at -1.84 MHz per 10 mV away from 1.8 V (the osc bench's pushing at tt, coarse 16 and fine 32), so a supply step can push a locked loop out of its lock range.
 
-Each injection pulse shorts the tank, which pulls it towards a zero crossing of either polarity. At the pulse centre the model takes the error e = phase - round(2 * phase) / 2 and moves the phase by -k * e. One pulse can pull at most k/4 cycle, so the lock range each side is k * f_ref / 4. The default k of 0.56 gives 17.5 MHz at 125 MHz.
+Each injection pulse shorts the tank, which pulls it towards a zero crossing of either polarity. The model moves the phase by the correction curve that the inj and loop benches measure on transistors, taken at the arrival phase a (the tank phase at the pulse centre, modulo a half cycle):
+
+    step = c0 + c1 * sin(4 pi a) + c2 * cos(4 pi a)    (cycles, positive moves the edges earlier)
+
+With the reference below the tank a pulse must take back the drift with the curve's most negative step, so the lock range is (sqrt(c1^2 + c2^2) - c0) * f_ref on that side and (sqrt(c1^2 + c2^2) + c0) * f_ref on the other. The defaults (CORR_OFFSET 0.0289, CORR_SINE -0.0444, CORR_COSINE -0.0312 cycles) are segment A's curve from the loop bench at tt in the clean-clone sign-off run of revision 15b9de5 (schematic), which gives 3.2 MHz below and 10.4 MHz above at 125 MHz. Segment B is not modelled, because GEARS0 acquire_boost is clear at reset and no model run sets it.
 
 The delays are fixed numbers:
 
@@ -50,7 +54,7 @@ The delays are fixed numbers:
 | tvn_retime | div2 to rst and phase | 80 ps |
 | tvn_outbuf | tank crossing to clk_out | 40 ps |
 
-With these, the pulse centre lies 40.5 ps after the latest sample edge (trim all ones). The delays and k are still the plan's figures. The frequency defaults (3.944 GHz at coarse 16 and fine 32, a coarse step of 23.74 MHz there and 43.9 fine codes to a coarse code) come from the osc bench at tt on the schematic, and the law above then matches that bench within 5 MHz at every code it sweeps. Every default is a parameter that can be set at build time.
+With these, the pulse centre lies 40.5 ps after the latest sample edge (trim all ones). The delays are still the plan's figures. The frequency defaults (3.944 GHz at coarse 16 and fine 32, a coarse step of 23.74 MHz there and 43.9 fine codes to a coarse code) come from the osc bench at tt on the schematic, and the law above then matches that bench within 5 MHz at every code it sweeps. Every default is a parameter that can be set at build time.
 
 ## Closed-loop testbench
 

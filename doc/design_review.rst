@@ -211,10 +211,8 @@ them for this revision with the run that made them.
      - Low-threshold NMOS pair. The switch has two segments: segment A (two 24 um halves) alone in
        LOCKED, sized by the spur row, and segment B (two 48 um halves) beside it in ACQUIRE for capture.
        The 15 MHz lock range row stays pending while missed.
-     - The inj bench prints tank_cm_v and the lock range with both segments (6.38, 6.55 and 6.91 MHz on
-       the smaller side at tt, ss_hot and ff_cold) and with segment A alone (names ending in ``_locked``).
-       The spur bench runs segment A alone (-45.0, -45.7 and -46.8 dBc). Schematic, from signoff sim at
-       tt and hand runs at the other corners.
+     - The inj bench prints tank_cm_v and the lock range with both segments and the curve of segment A
+       alone (names ending in ``_locked``). The spur bench runs segment A alone. Figures below.
    * - DR-19
      - A PMOS tail turns supply droop into frequency.
      - degrades
@@ -230,6 +228,131 @@ them for this revision with the run that made them.
        bench fails a code whose ring decays or whose core current is out of range.
      - bias bench rows bias_current and bias_start at every corner and at -40 and 125 C with 1.71 and
        1.89 V; tests of the decay and current checks in tests/test_tank.py.
+
+The figures behind DR-10 to DR-20 are below, as printed by the named bench in the clean-clone sign-off
+run of revision 15b9de5 (schematic). The bias figures are the extremes over -40 and 125 C and 1.71 and
+1.89 V at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 30 12 12 12
+
+   * - Case
+     - Bench
+     - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - DR-10
+     - inj
+     - tank_cm_v (V)
+     - 0.562
+     - 0.551
+     - 0.603
+   * - DR-10
+     - inj
+     - switch_ohm (ohm)
+     - 8.17
+     - 14.06
+     - 5.40
+   * - DR-10
+     - inj
+     - switch_vth_v, threshold above the common mode (V)
+     - 0.699
+     - 0.683
+     - 0.701
+   * - DR-10
+     - inj
+     - corr_offset_deg, corr_sin_deg, corr_cos_deg (both segments)
+     - 8.1, -39.2, -20.0
+     - 1.9, -18.8, -13.0
+     - 19.4, -53.3, -24.7
+   * - DR-10
+     - inj
+     - lock_low_mhz, lock_high_mhz (both segments)
+     - 6.22, 16.29
+     - 6.55, 7.73
+     - 6.82, 24.41
+   * - DR-11
+     - inj
+     - gate_peak_share, conduct_ps, pulse_ps
+     - 0.995, 38.4, 49.0
+     - 0.972, 41.6, 56.1
+     - 1.003, 33.8, 41.8
+   * - DR-12
+     - osc
+     - drift_fine_steps
+     - 0.0068
+     - 0.0332
+     - 0.0008
+   * - DR-12
+     - inj
+     - free_drift_mhz
+     - 0.0045
+     - 0.0260
+     - 0.0005
+   * - DR-12
+     - loop
+     - free_drift_mhz (fit run, 10 ns windows)
+     - 0.048
+     - 0.126
+     - -0.024
+   * - DR-13
+     - loop
+     - search_error_mhz
+     - 0.186
+     - 0.378
+     - 0.077
+   * - DR-14
+     - loop
+     - transistor_start_error_deg, transistor_phase_hold_deg, transistor_correction_sign
+     - 8.9, 2.53, 1
+     - 10.8, 2.60, 1
+     - 7.5, 2.72, 1
+   * - DR-15
+     - trim
+     - coarse_step_min_ps, coarse_step_max_ps, overlap_min_ps
+     - 80.0, 135.3, 23.3
+     - 111.8, 197.7, 25.2
+     - 57.4, 94.3, 21.3
+   * - DR-16
+     - osc
+     - terminal_max_v (V)
+     - 1.813
+     - 1.722
+     - 1.910
+   * - DR-18
+     - inj
+     - corr_offset_locked_deg, corr_amplitude_locked_deg (segment A)
+     - 9.7, 19.1
+     - 5.0, 12.5
+     - 14.1, 24.1
+   * - DR-18
+     - spur
+     - ref_spur_dbc (segment A)
+     - -44.9
+     - -45.1
+     - -46.7
+   * - DR-19
+     - osc
+     - pushing_mhz_per_10mv
+     - -1.78
+     - -1.26
+     - -2.32
+   * - DR-20
+     - bias
+     - bias_ua, lowest and highest
+     - 21.3, 25.2
+     - 19.5, 23.1
+     - 24.1, 28.4
+   * - DR-20
+     - bias
+     - bias_start_ns, latest
+     - 810
+     - 862
+     - 764
+
+DR-17 is covered by the logic testbench and the logic bench, whose counts the README gives.
 
 Changes from the loop at every corner
 -------------------------------------

@@ -25,6 +25,7 @@ LOGIC_BENCH_SOURCES := $(shell cat rtl/files.f) $(filter-out %_tb.sv,$(shell cat
   tb/tvn_logic_bench_cases.sv tb/tvn_logic_bench.sv
 
 $(LOGIC_BENCH): $(LOGIC_BENCH_SOURCES) model/tvn_exit.cpp
+	mkdir -p $(dir $(LOGIC_BENCH))
 	verilator --binary --timing --unroll-count 8 -j 2 -Wall -Wno-DECLFILENAME -Wno-ZERODLY \
 	  -Wno-BLKSEQ -Wno-PROCASSINIT -Wno-SYNCASYNCNET --timescale 1ps/1fs --top-module tvn_logic_bench \
 	  --Mdir build/logic_bench -o Vtvn_logic_bench $(LOGIC_BENCH_SOURCES) model/tvn_exit.cpp

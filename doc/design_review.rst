@@ -38,10 +38,10 @@ pending list (``signoff/pending``).
      - A 64-cycle edge count resolves only 31 MHz, so the search ends far off and lock is declared on a
        slipping output.
      - blocks
-     - Search and PRESET count divide-by-2 cycles between retimed reference edges, and lock needs a
-       window pair summing to 256.
-     - Logic-bench cases free_error_0.9_lock_range and free_error_1.5_lock_range, both listed as misses
-       (below the table). The model bench case is *not built yet*.
+     - Search and PRESET count divide-by-2 cycles between retimed reference edges. Lock needs a window
+       pair summing to 256 and a divider that drifts by at most one divide-by-2 cycle over that pair.
+     - Logic-bench cases free_error_0.9_lock_range and free_error_1.5_lock_range (below the table), and
+       the logic testbench's divider drift cases. The model bench case is *not built yet*.
    * - DR-5
      - A track gear of 256 gated cycles and depth 16 steps the fine code every 33 us, a 15 kHz limit
        cycle in the jitter band.
@@ -75,12 +75,30 @@ pending list (``signoff/pending``).
        about 4 s of CPU per simulated ns, so the bench uses the specification's two-run form (see the
        design failures).
 
-The logic bench misses both DR-4 cases. From a warm start 15.5 MHz off (0.89 of the model's 17.5 MHz
-lock range) injection holds the oscillator, so a window pair sums to 256 and LOCKED comes 2.3 us after
-ACQUIRE, before the acquire gear has moved the code. The track gear's removed pulse then lets the phase
-drift past the next crossing, the output slips half a cycle at a gate, and lock is lost after 3.5 us. From
-26.5 MHz off (1.52 of the lock range) the slipping oscillator still reads pairs of 255 to 257, and LOCKED
-is declared 7.4 us after ACQUIRE. Both loops end locked at the zero-error code after a fresh search.
+A window pair counts reference edges, so it cannot see an output that slips by less than 32 output
+cycles in a pair. With the measured correction curve in the injection model the lock range is 3.17 MHz
+with the tank above 32 f_ref and 10.39 MHz below it. In the logic bench run before the fix (model) a
+warm start 15.47 MHz slow (-1.49 of the range) still read pairs of 256 and entered LOCKED 2.28 us after
+ACQUIRE, and the output then wandered 9.0 ns (36 output cycles) while the lock pin was high. A warm
+start 3.00 MHz fast (0.95 of the range) is inside the range, but the two pulses that the acquire gear
+removes at each gate let the phase pass the unstable point of the correction curve, so the output
+slipped half a cycle at most gates. The divided edge kept jumping away from the trim, tracking moved the
+code once by chance, and LOCKED came 3.29 us after ACQUIRE. In LOCKED the trim walked to its end to find
+the edge again, and the push and the detector hold dropped lock 2.5 us later.
+
+The lock detector now reads the divider as well. The reference side sums each cycle's divider error (the
+change of the retimed divider phase that SEARCH counts), clipped to one either way, and the monitor
+reads the running sum through a Gray code as it reads the edge count. A pair passes only if that sum
+moved by at most one, which allows for a reference edge that sits on a div2 edge at the retimer. An
+output that slips by four output cycles (two divide-by-2 cycles) or more in a pair can then neither
+enter nor keep LOCKED. A slower slip moves the divided edge by 125 ps at each half cycle, which the trim
+needs more than 64 samples to follow, so the detector hold catches it. The test adds no time, and the
+warm starts still enter LOCKED 2.27 us after ACQUIRE. In the logic bench run of this revision (model)
+both DR-4 cases pass. Their loops stay in ACQUIRE until it times out, search again and lock at the
+zero-error code 16.1 us after the first ACQUIRE. Hand runs of the free-error case from 1.01 to 2.0 times
+the lock range on either side (model, 33 starts) declared no lock, where the previous logic declared one
+in every start. Starts from about 0.8 of the range on either side still slip at the acquire gear's gates
+and lock only after that second search.
 
 Second review
 -------------

@@ -603,3 +603,40 @@ run of `make logic-bench`) gave the same two misses, because in both cases the c
 all in that window, so the condition was not what separates them. The change was taken out. Next: read
 why the acquire gear makes no step there (the gated decisions at a static phase near the edge of the lock
 range), and judge lock on the gated decisions themselves.
+
+Lock declared on a slipping output (fixed)
+------------------------------------------
+
+The lock detector judged a window pair by its count of reference edges alone, which cannot see an output
+that slips by less than 32 output cycles in a pair. In the logic bench (model, `make logic-bench` before
+the fix) a warm start at -1.49 of the lock range entered LOCKED 2.28 us after ACQUIRE and held it while
+the output wandered 9.0 ns. A warm start at 0.95 of the range entered LOCKED 3.29 us after ACQUIRE and
+dropped it 2.5 us later. There the two pulses that the acquire gear removes let the phase pass the
+unstable point of the correction curve, so the output slipped half a cycle at most gates, the trim could
+not stay on the moving edge and tracking moved the code only once. In LOCKED the trim then walked to its
+end, and the push and a detector hold ended the lock. The output did not slip in LOCKED itself. Fix: the
+reference side also sums each cycle's divider error, clipped to one either way, and sends the running
+sum across as a Gray code, and a pair passes only if that sum moved by at most one. Both cases now
+search again after the ACQUIRE timeout and lock at the zero-error code about 16.1 us after the first
+ACQUIRE, and the warm starts still lock 2.27 us after ACQUIRE. A hand run of the loop bench at tt
+(schematic) with the new logic printed logic_locked = 1 with LOCKED 2,274.9 ns after the first pulse,
+settle_ns = 2,311.1 and locked = 1. Hand runs of the free-error case (model) from 1.01 to 2.0 times the
+lock range on either side declared no lock in 33 starts, against 33 of 33 before. Starts from about 0.8
+of the range still slip at the acquire gear's gates and lock only after the second search. Next: let the
+drift of a slipping window step the code in ACQUIRE, since its sign gives the sign of the frequency
+error.
+
+Planted trim fault no longer caught by the odd-period cases (open)
+------------------------------------------------------------------
+
+The planted fault same_trim_removed compares each gated decision with a sample taken at another trim,
+which biases tracking, and the odd-period offset cases are meant to end off the zero-error code with it.
+Since the injection model took the measured correction curve, a run of those five cases alone
+(`+first=22 +last=26`, model) ends them all within 1.5 fine steps of zero error with the fault applied,
+the worst at fine 17, 0.80 MHz off against 0.85 MHz allowed. On the model revision before the curve the
+same run ended two of them off (1.36 and 0.90 MHz). In a run of all 27 cases the fault showed in
+offset_minus_2_period_9 (1.36 MHz) before the lock detector took the divider drift and in no case after
+it, because the earlier cases now last longer, so the odd-period cases start from other oscillator and
+reference phases. The check therefore rests on the phase at which each case starts. No check was
+changed. Next: a fault case whose outcome does not hang on the landing phase, for example tracking from
+several start phases with every step counted against the drift.

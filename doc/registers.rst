@@ -259,6 +259,8 @@ through synchronizers and can change at any time.
 
 The window counts are read from a Gray counter on the reference. In lock two successive windows sum to
 exactly 256, and the lock detector accepts 255 to 257 because a reference edge that sits on the sampling
-instant can resolve either way at each end of the pair. The windows restart when ACQUIRE begins and
-12 clk_log cycles after LOCKED raises the sync request, because the sync moves clk_log by up to two
-reference cycles.
+instant can resolve either way at each end of the pair. Over the same two windows the retimed divider
+phase must stay within one divide-by-2 cycle of where it started, because a pair count cannot see an
+output that slips by less than one reference cycle (32 output cycles) in a pair. This drift is kept
+inside the logic and has no field. The windows restart when ACQUIRE begins and 12 clk_log cycles after
+LOCKED raises the sync request, because the sync moves clk_log by up to two reference cycles.

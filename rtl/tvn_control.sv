@@ -108,6 +108,7 @@ module tvn_control
   logic               count_ack;
   logic signed [11:0] count_error;
   logic [8:0]         gray;
+  logic [8:0]         drift_gray;
   logic               activity;
 
   tvn_reference u_reference (
@@ -119,6 +120,7 @@ module tvn_control
     .count_ack,
     .count_error,
     .gray,
+    .drift_gray,
     .activity
   );
 
@@ -146,6 +148,7 @@ module tvn_control
     .rst_n        (log_rst_n),
     .restart,
     .gray,
+    .drift_gray,
     .activity,
     .end_push,
     .detector_hold,

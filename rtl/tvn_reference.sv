@@ -1,10 +1,12 @@
 // Reference-domain counters of the monitors and the search. A binary count
 // of reference edges is sent out as Gray code, so the logic clock can sample
-// it at any time and read either the old or the new value. A toggle flips
-// every fourth edge for the activity detector. For the search, each request
-// sums the change of the divider phase over a number of reference cycles,
-// which is the frequency error in divide-by-2 cycles, and answers with an
-// acknowledge toggle once the sum is held for reading.
+// it at any time and read either the old or the new value. A running sum of
+// the divider's cycle errors goes out the same way, so the lock detector can
+// see a slipping output. A toggle flips every fourth edge for the activity
+// detector. For the search, each request sums the change of the divider
+// phase over a number of reference cycles, which is the frequency error in
+// divide-by-2 cycles, and answers with an acknowledge toggle once the sum is
+// held for reading.
 
 module tvn_reference (
   input  logic               clk,
@@ -15,6 +17,7 @@ module tvn_reference (
   output logic               count_ack,
   output logic signed [11:0] count_error,
   output logic [8:0]         gray,
+  output logic [8:0]         drift_gray,
   output logic               activity
 );
 
@@ -107,6 +110,28 @@ module tvn_reference (
           count_ack   <= request_seen;
         end
       end
+    end
+  end
+
+  // Divider drift
+  //
+  // Each cycle's error is clipped to one either way before it is summed, so
+  // the Gray word changes in one bit per edge as the edge count does. A slip
+  // of several divide-by-2 cycles in one reference cycle then reads as one,
+  // which still shows the lock detector a drift.
+
+  logic [8:0] drift;
+  logic [8:0] drift_next;
+
+  assign drift_next = step == 3'd0 ? drift : step[2] ? drift - 9'd1 : drift + 9'd1;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      drift      <= '0;
+      drift_gray <= '0;
+    end else begin
+      drift      <= drift_next;
+      drift_gray <= drift_next ^ (drift_next >> 1);
     end
   end
 

@@ -302,6 +302,27 @@ module tvn_logic_tb;
     end
   end
 
+  // Divider phase without the behavioural oscillator
+  //
+  // It holds still, except that with slip_cycles set it falls by one more
+  // count every slip_cycles reference cycles, an output that slips two
+  // cycles at a time, and with phase_wobble it reads one count lower at
+  // random, as a reference edge that sits on a div2 edge does at the retimer.
+
+  int         slip_cycles  = 0;
+  int         slip_count   = 0;
+  bit         phase_wobble = 1'b0;
+  logic [2:0] still_phase  = 3'd0;
+
+  always @(posedge ref_clk) begin
+    if (!osc_model) begin
+      slip_count++;
+      if (slip_cycles == 0 || slip_count >= slip_cycles) slip_count = 0;
+      if (slip_cycles != 0 && slip_count == 0) still_phase = still_phase - 3'd1;
+      phase <= #500 (phase_wobble && $urandom_range(1) == 1) ? still_phase - 3'd1 : still_phase;
+    end
+  end
+
   // Code monitor
   //
   // Every step must move the code (39 * coarse + fine) by exactly one.
@@ -976,6 +997,41 @@ module tvn_logic_tb;
     check(taken >= 0 && !lock && !sync_req, "a window pair off 256 returns to SEARCH");
     repeat (4) @(posedge ref_clk);
     check(!inj_en, "SEARCH turns injection off");
+
+    // Divider drift: an output that slips four divide-by-2 cycles a pair
+    // while clk_log keeps the locked ratio, so every pair still counts 256.
+    // It must neither enter LOCKED nor stay there.
+
+    acquire_timeout = 8'd255;
+    slip_cycles     = 64;
+    lock_case('h60, 470, taken);
+    $display("divider drift from ACQUIRE: LOCKED after %0d clk_log cycles, pair %0d, drift %0d", taken,
+             window_latest + window_previous, dut.u_monitor.pair_drift);
+    check(taken < 0 && state == 3'd3 && window_latest + window_previous == 9'd256,
+          "a drifting divider keeps ACQUIRE with the pair at 256");
+    slip_cycles = 0;
+    wait_for_state(3'd4, 3 * WindowCycles, taken);
+    check(taken >= 0, "LOCKED once the drift stops");
+    hold_state(3'd4, 3 * WindowCycles, held);
+    slip_cycles = 64;
+    wait_for_state(3'd1, 3 * WindowCycles, taken);
+    $display("divider drift in LOCKED: SEARCH %0d clk_log cycles after it began, pair %0d", taken,
+             window_latest + window_previous);
+    check(held && taken >= 0 && window_latest + window_previous == 9'd256,
+          "a drifting divider in LOCKED returns to SEARCH with the pair at 256");
+    slip_cycles     = 0;
+    acquire_timeout = tvn_pkg::AcquireTimeout;
+
+    // A retimed edge on a div2 edge reads one count either way at random,
+    // which must not hold off lock.
+
+    phase_wobble = 1'b1;
+    lock_case('h60, 470, taken);
+    hold_state(3'd4, 4 * WindowCycles, held);
+    $display("wobbling divider phase: LOCKED %0d clk_log cycles after ACQUIRE", taken);
+    check(taken >= 2 * WindowCycles && taken <= 2 * WindowCycles + 16 && held,
+          "a phase that reads one count either way locks on time and holds");
+    phase_wobble = 1'b0;
 
     // Loss of lock by the trim: the detector keeps pushing it into the top
     // end while it still dithers

@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build logic logic-test logic-bench logic-bench-build model-test test pytest loop osc inj spur trim div bias layout pictures signoff clean
+.PHONY: build logic logic-test logic-bench logic-bench-build model-test test pytest loop osc inj spur trim div bias model layout pictures signoff clean
 
 build: logic layout
 
@@ -20,14 +20,18 @@ model-test:
 
 # The logic bench: every case of tb/tvn_logic_bench.sv on the block models, one after another.
 # Loops are unrolled only up to 8 passes, because the code-table sweeps took minutes to unroll.
-LOGIC_BENCH := build/logic_bench/Vtvn_logic_bench
+# The model bench builds its own copy in its run folder, with the corner's figures as -G overrides
+# in LOGIC_BENCH_FLAGS.
+LOGIC_BENCH_DIR ?= build/logic_bench
+LOGIC_BENCH_FLAGS ?=
+LOGIC_BENCH := $(LOGIC_BENCH_DIR)/Vtvn_logic_bench
 LOGIC_BENCH_SOURCES := $(shell cat rtl/files.f) $(filter-out %_tb.sv,$(shell cat model/files.f)) \
   tb/tvn_logic_bench_cases.sv tb/tvn_logic_bench.sv
 
 $(LOGIC_BENCH): $(LOGIC_BENCH_SOURCES) model/tvn_exit.cpp
 	verilator --binary --timing --unroll-count 8 -j 2 -Wall -Wno-DECLFILENAME -Wno-ZERODLY \
 	  -Wno-BLKSEQ -Wno-PROCASSINIT -Wno-SYNCASYNCNET --timescale 1ps/1fs --top-module tvn_logic_bench \
-	  --Mdir build/logic_bench -o Vtvn_logic_bench $(LOGIC_BENCH_SOURCES) model/tvn_exit.cpp
+	  --Mdir $(LOGIC_BENCH_DIR) -o Vtvn_logic_bench $(LOGIC_BENCH_FLAGS) $(LOGIC_BENCH_SOURCES) model/tvn_exit.cpp
 
 logic-bench-build: $(LOGIC_BENCH)
 
@@ -43,7 +47,7 @@ pytest:
 loop:
 	signoff sim signoff/turvane.toml loop --corner $(CORNER)
 
-osc inj spur trim div bias:
+osc inj spur trim div bias model:
 	signoff sim signoff/turvane.toml $@ --corner $(CORNER)
 
 # drawn banks, from the kit's device generators in Magic

@@ -124,12 +124,13 @@ def decisions(samp_rises, early_edges, early_levels, expected):
     return float(np.max((found - samp_rises)[settled]) * 1e12), wrong
 
 
-def analyse(wave):
+def cycles(wave):
+    """Supply (V), reference edges, the trim code and sample delay (s) of every cycle, and the cycles that end
+    a code."""
     time = wave["time"]
     vdd = float(np.median(wave["v(vdd)"]))
     ref_rises = crossings(time, wave["v(ref_buf)"], vdd / 2, "rise")
     samp_rises = crossings(time, wave["v(samp_clk)"], vdd / 2, "rise")
-    early_edges = crossings(time, wave["v(early)"], vdd / 2, "both")
     if ref_rises.size < 2:
         raise TrimError(f"{ref_rises.size} reference edges in the whole transient")
     spacing = np.diff(ref_rises)
@@ -138,18 +139,27 @@ def analyse(wave):
                         f"not one {PERIOD * 1e9:g} ns period")
 
     codes = applied_codes(time, [wave[f"v(trim{bit})"] for bit in range(BITS)], ref_rises, vdd)
-    kept = last_of_each(codes)
-    delays = edge_delays(ref_rises, samp_rises)
-    figures = trim_figures(codes[kept], delays[kept])
+    return vdd, ref_rises, codes, last_of_each(codes), edge_delays(ref_rises, samp_rises)
 
-    # The detector must follow the sign of its input at the reference edge, which the deck flips every cycle.
+
+def detector(wave, vdd, ref_rises, delays, kept):
+    """Worst decision time (ps) and wrong decisions over the kept cycles.
+
+    The detector must follow the sign of its input at the reference edge, which the deck flips every cycle."""
+    time = wave["time"]
+    early_edges = crossings(time, wave["v(early)"], vdd / 2, "both")
     samp_used = ref_rises + delays
     sense = np.interp(ref_rises, time, wave["v(div2_p)"] - wave["v(div2_n)"])
     expected = (sense > 0).astype(int)
     capture = np.append(ref_rises[1:], time[-1]) - CAPTURE
     levels = (np.interp(capture, time, wave["v(early)"]) > vdd / 2).astype(int)
-    figures["decide_ps"], figures["wrong_decisions"] = decisions(samp_used[kept], early_edges,
-                                                                 levels[kept], expected[kept])
+    return decisions(samp_used[kept], early_edges, levels[kept], expected[kept])
+
+
+def analyse(wave):
+    vdd, ref_rises, codes, kept, delays = cycles(wave)
+    figures = trim_figures(codes[kept], delays[kept])
+    figures["decide_ps"], figures["wrong_decisions"] = detector(wave, vdd, ref_rises, delays, kept)
     return figures
 
 

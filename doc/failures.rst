@@ -603,3 +603,50 @@ run of `make logic-bench`) gave the same two misses, because in both cases the c
 all in that window, so the condition was not what separates them. The change was taken out. Next: read
 why the acquire gear makes no step there (the gated decisions at a static phase near the edge of the lock
 range), and judge lock on the gated decisions themselves.
+
+Model bench over its CPU budget
+-------------------------------
+
+The first hand run of the model bench at tt (model on schematic block runs) took 559 CPU-seconds against
+the 500 allowed. The inj bench's own free run to 70 ns and its 16-pulse curve had taken 440 CPU-seconds
+alone in a hand run at tt, because the reference buffer's devices cost about three quarters of every time
+point's load. The trim deck with the reference buffer in it took 49 s for 9 reference cycles, and the divider
+deck 82 s when it waited five of the oscillator's time constants. Fix: the curve run waits five time
+constants plus a 2 ns window and takes six pulses (the first six of a 16-pulse curve at tt gave a lock range
+within 0.1 MHz of all 16), the oscillator runs take a 10 ps step with the trapezoidal correction (0.5 MHz
+above the 5 ps figure at the middle code at tt), a kit buffer drives the model's trim deck with the buffer
+delay read from the curve run, and the divider deck, whose tank is driven at full swing from the start,
+waits 8 ns for its own bias nodes. The runs at the three corners then took 361 to 404 CPU-seconds.
+
+Divider deck stopped at a reference edge
+----------------------------------------
+
+With the model bench's divider deck's reference at 34.5 tank cycles (8.625 ns), ngspice stopped with
+"timestep too small" on the third reference edge, with or without KLU and whatever the first edge's time.
+Periods of 8, 8.25 and 8.5 ns ran through. Fix: the period is a whole number of tank cycles (6, so the
+captured divider phase moves by three every cycle).
+
+Model retimer read the divider mid-ripple
+-----------------------------------------
+
+At ss_hot the measured TSPC delay is 168 ps, so the ripple through three stages (504 ps) outlasts a div2
+cycle at 4 GHz. The retimer model captured div4, div8 and div16 at the retimed div2 edge, found div16 still
+moving from the edge before, and every count of the band search read low: the search ended at coarse 0 and
+the cold starts at 125 and 127.5 MHz went to FAIL (model bench hand run at ss_hot). The circuit holds each
+output with a latch on its own stage's clock for this. Fix: the retimer model keeps the chain's count
+itself, which is what the hold latches give the capture. The logic bench's case lines with the default
+figures did not change.
+
+Cold start at ss_hot lands outside segment A's lock range
+---------------------------------------------------------
+
+With the figures of ss_hot, the model bench's cold starts at 125 and 127.5 MHz do not lock (hand run of
+`signoff sim signoff/turvane.toml model --corner ss_hot`, model on schematic block runs). PRESET moves the
+fine code by 1.5 fine codes a count (GEARS3 preset_factor at reset, set for a 0.65 MHz fine step), but near
+coarse 6 at ss_hot a fine code moves the tank by about 1 MHz, so PRESET lands six codes past the zero-error
+code (fine 50 for 44, about 6 MHz low). Segment A holds only 2.5 MHz below the tank at ss_hot, so ACQUIRE
+starts unlocked, the gated decisions carry no drift, and the lock detector declares LOCKED on a slipping
+output (as in DR-4). With the curve of tt in place of the ss_hot one, the same run locks at coarse 6 and
+fine 44 in 8.22 us. The harmonic and reference-loss flags are unaffected (1.29 and 0.154 us), but their
+relocks land five to seven codes off. Next: a PRESET factor from the measured fine step, a second PRESET
+window, or segment B in ACQUIRE once its bias on the gated samples is removed.

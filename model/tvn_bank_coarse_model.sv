@@ -1,8 +1,13 @@
 `timescale 1ps / 1fs
 
-// Coarse bank at t10: code c switches on 2c units
+// Coarse bank at t10: each bit switches on its own number of units (2c units for code c as drawn)
 module tvn_bank_coarse_model #(
-  parameter real UNIT_FF = 6.85
+  parameter real UNIT_FF    = 6.85,
+  parameter real BIT0_UNITS = 2.0,
+  parameter real BIT1_UNITS = 4.0,
+  parameter real BIT2_UNITS = 8.0,
+  parameter real BIT3_UNITS = 16.0,
+  parameter real BIT4_UNITS = 32.0
 ) (
   output real  tp,
   /* verilator lint_off UNUSEDSIGNAL */
@@ -19,6 +24,7 @@ module tvn_bank_coarse_model #(
   /* verilator lint_on UNUSEDSIGNAL */
 );
 
-  assign tp = 2.0 * UNIT_FF * real'({coarse4, coarse3, coarse2, coarse1, coarse0});
+  assign tp = UNIT_FF * (BIT4_UNITS * real'(coarse4) + BIT3_UNITS * real'(coarse3) + BIT2_UNITS * real'(coarse2)
+                       + BIT1_UNITS * real'(coarse1) + BIT0_UNITS * real'(coarse0));
 
 endmodule

@@ -1,8 +1,14 @@
 `timescale 1ps / 1fs
 
-// Fine bank at t2: code f switches on f units
+// Fine bank at t2: each bit switches on its own number of units (f units for code f as drawn)
 module tvn_bank_fine_model #(
-  parameter real UNIT_FF = 6.85
+  parameter real UNIT_FF    = 6.85,
+  parameter real BIT0_UNITS = 1.0,
+  parameter real BIT1_UNITS = 2.0,
+  parameter real BIT2_UNITS = 4.0,
+  parameter real BIT3_UNITS = 8.0,
+  parameter real BIT4_UNITS = 16.0,
+  parameter real BIT5_UNITS = 32.0
 ) (
   output real  tp,
   /* verilator lint_off UNUSEDSIGNAL */
@@ -20,6 +26,7 @@ module tvn_bank_fine_model #(
   /* verilator lint_on UNUSEDSIGNAL */
 );
 
-  assign tp = UNIT_FF * real'({fine5, fine4, fine3, fine2, fine1, fine0});
+  assign tp = UNIT_FF * (BIT5_UNITS * real'(fine5) + BIT4_UNITS * real'(fine4) + BIT3_UNITS * real'(fine3)
+                       + BIT2_UNITS * real'(fine2) + BIT1_UNITS * real'(fine1) + BIT0_UNITS * real'(fine0));
 
 endmodule

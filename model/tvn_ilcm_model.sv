@@ -2,27 +2,39 @@
 
 // Turvane analog top level from the block models, with the ports of tvn_ilcm
 module tvn_ilcm_model #(
-  parameter real F_MID_GHZ       = 3.944,
-  parameter real COARSE_STEP_MHZ = 23.74,
-  parameter real FINE_PER_COARSE = 43.9,
-  parameter real UNIT_FF         = 6.85,
-  parameter real CORR_OFFSET     = 0.028853,
-  parameter real CORR_SINE       = -0.044350,
-  parameter real CORR_COSINE     = -0.031206,
-  parameter real PHASE_START     = 0.0,
-  parameter real BIAS_START_PS   = 500000.0,
-  parameter real BUFFER_PS       = 80.0,
-  parameter real PULSE_DELAY_PS  = 360.0,
-  parameter real PULSE_WIDTH_PS  = 45.0,
-  parameter real TRIM_PS         = 60.0,
-  parameter real TRIM_COARSE_PS  = 62.5,
-  parameter real TRIM_FINE_PS    = 1.5,
-  parameter real DECIDE_PS       = 500.0,
-  parameter real DIV2_PS         = 35.0,
-  parameter real CONVERTER_PS    = 60.0,
-  parameter real TSPC_PS         = 70.0,
-  parameter real RETIME_PS       = 80.0,
-  parameter real OUTBUF_PS       = 40.0
+  parameter real F_MID_GHZ         = 3.944,
+  parameter real COARSE_STEP_MHZ   = 23.74,
+  parameter real FINE_PER_COARSE   = 43.9,
+  parameter real UNIT_FF           = 6.85,
+  parameter real COARSE_BIT0_UNITS = 2.0,
+  parameter real COARSE_BIT1_UNITS = 4.0,
+  parameter real COARSE_BIT2_UNITS = 8.0,
+  parameter real COARSE_BIT3_UNITS = 16.0,
+  parameter real COARSE_BIT4_UNITS = 32.0,
+  parameter real FINE_BIT0_UNITS   = 1.0,
+  parameter real FINE_BIT1_UNITS   = 2.0,
+  parameter real FINE_BIT2_UNITS   = 4.0,
+  parameter real FINE_BIT3_UNITS   = 8.0,
+  parameter real FINE_BIT4_UNITS   = 16.0,
+  parameter real FINE_BIT5_UNITS   = 32.0,
+  parameter real PUSHING_MHZ_PER_V = -184.0,
+  parameter real CORR_OFFSET       = 0.028853,
+  parameter real CORR_SINE         = -0.044350,
+  parameter real CORR_COSINE       = -0.031206,
+  parameter real PHASE_START       = 0.0,
+  parameter real BIAS_START_PS     = 500000.0,
+  parameter real BUFFER_PS         = 80.0,
+  parameter real PULSE_DELAY_PS    = 360.0,
+  parameter real PULSE_WIDTH_PS    = 45.0,
+  parameter real TRIM_PS           = 60.0,
+  parameter real TRIM_COARSE_PS    = 62.5,
+  parameter real TRIM_FINE_PS      = 1.5,
+  parameter real DECIDE_PS         = 500.0,
+  parameter real DIV2_PS           = 35.0,
+  parameter real CONVERTER_PS      = 60.0,
+  parameter real TSPC_PS           = 70.0,
+  parameter real RETIME_PS         = 80.0,
+  parameter real OUTBUF_PS         = 40.0
 ) (
   input  real  vdd,
   input  real  vss,
@@ -58,10 +70,12 @@ module tvn_ilcm_model #(
 );
 
   // One coarse code (two units at t10) moves the frequency by COARSE_STEP_MHZ at the mid
-  // codes, and FINE_PER_COARSE fine codes (one unit at t2 each) make one coarse code.
+  // codes, and FINE_PER_COARSE fine codes (one unit at t2 each) make one coarse code. The mid
+  // codes (coarse 16 and fine 32) each have their top bit alone set.
   localparam real TankFf   = F_MID_GHZ * 1.0e3 * UNIT_FF / COARSE_STEP_MHZ;
   localparam real T2Weight = 2.0 / FINE_PER_COARSE;
-  localparam real MidFf    = 32.0 * UNIT_FF;
+  localparam real MidT10Ff = UNIT_FF * COARSE_BIT4_UNITS;
+  localparam real MidT2Ff  = UNIT_FF * FINE_BIT5_UNITS;
 
   real  vbn_core;
   real  vbn_cml;
@@ -103,20 +117,37 @@ module tvn_ilcm_model #(
   );
 
   // resonator
-  tvn_bank_coarse_model #(.UNIT_FF(UNIT_FF)) xcoarse (
+  tvn_bank_coarse_model #(
+    .UNIT_FF   (UNIT_FF),
+    .BIT0_UNITS(COARSE_BIT0_UNITS),
+    .BIT1_UNITS(COARSE_BIT1_UNITS),
+    .BIT2_UNITS(COARSE_BIT2_UNITS),
+    .BIT3_UNITS(COARSE_BIT3_UNITS),
+    .BIT4_UNITS(COARSE_BIT4_UNITS)
+  ) xcoarse (
     cap_t10, 0.0, coarse4, coarse3, coarse2, coarse1, coarse0, vdd, vss
   );
-  tvn_bank_fine_model #(.UNIT_FF(UNIT_FF)) xfine (
+  tvn_bank_fine_model #(
+    .UNIT_FF   (UNIT_FF),
+    .BIT0_UNITS(FINE_BIT0_UNITS),
+    .BIT1_UNITS(FINE_BIT1_UNITS),
+    .BIT2_UNITS(FINE_BIT2_UNITS),
+    .BIT3_UNITS(FINE_BIT3_UNITS),
+    .BIT4_UNITS(FINE_BIT4_UNITS),
+    .BIT5_UNITS(FINE_BIT5_UNITS)
+  ) xfine (
     cap_t2, 0.0, fine5, fine4, fine3, fine2, fine1, fine0, vdd, vss
   );
   tvn_line_model #(
     .F_MID_GHZ(F_MID_GHZ),
-    .C_T10_MID(MidFf),
-    .C_T2_MID (MidFf),
+    .C_T10_MID(MidT10Ff),
+    .C_T2_MID (MidT2Ff),
     .C_TANK_FF(TankFf),
     .T2_WEIGHT(T2Weight)
   ) xline (line_frequency, cap_t10, 0.0, cap_t2);
-  tvn_core_model xcore (core_frequency, line_frequency, vdd, vss, vbn_core);
+  tvn_core_model #(.PUSHING_MHZ_PER_V(PUSHING_MHZ_PER_V)) xcore (
+    core_frequency, line_frequency, vdd, vss, vbn_core
+  );
   tvn_inj_model #(
     .CORR_OFFSET(CORR_OFFSET),
     .CORR_SINE  (CORR_SINE),

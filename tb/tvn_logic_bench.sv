@@ -3,14 +3,37 @@
 // Logic bench: the block models closed around tvn_logic, which is driven through its SPI pins.
 // The cases run one after another, each from a reset of the logic.
 module tvn_logic_bench #(
-  parameter real F_MID_GHZ       = 3.944,
-  parameter real COARSE_STEP_MHZ = 23.74,
-  parameter real FINE_PER_COARSE = 43.9,
-  parameter real UNIT_FF         = 6.85,
-  parameter real CORR_OFFSET     = 0.028853,
-  parameter real CORR_SINE       = -0.044350,
-  parameter real CORR_COSINE     = -0.031206,
-  parameter real TRIM_PS         = 60.0
+  parameter real F_MID_GHZ         = 3.944,
+  parameter real COARSE_STEP_MHZ   = 23.74,
+  parameter real FINE_PER_COARSE   = 43.9,
+  parameter real UNIT_FF           = 6.85,
+  parameter real COARSE_BIT0_UNITS = 2.0,
+  parameter real COARSE_BIT1_UNITS = 4.0,
+  parameter real COARSE_BIT2_UNITS = 8.0,
+  parameter real COARSE_BIT3_UNITS = 16.0,
+  parameter real COARSE_BIT4_UNITS = 32.0,
+  parameter real FINE_BIT0_UNITS   = 1.0,
+  parameter real FINE_BIT1_UNITS   = 2.0,
+  parameter real FINE_BIT2_UNITS   = 4.0,
+  parameter real FINE_BIT3_UNITS   = 8.0,
+  parameter real FINE_BIT4_UNITS   = 16.0,
+  parameter real FINE_BIT5_UNITS   = 32.0,
+  parameter real PUSHING_MHZ_PER_V = -184.0,
+  parameter real CORR_OFFSET       = 0.028853,
+  parameter real CORR_SINE         = -0.044350,
+  parameter real CORR_COSINE       = -0.031206,
+  parameter real BUFFER_PS         = 80.0,
+  parameter real PULSE_DELAY_PS    = 360.0,
+  parameter real PULSE_WIDTH_PS    = 45.0,
+  parameter real TRIM_PS           = 60.0,
+  parameter real TRIM_COARSE_PS    = 62.5,
+  parameter real TRIM_FINE_PS      = 1.5,
+  parameter real DECIDE_PS         = 500.0,
+  parameter real DIV2_PS           = 35.0,
+  parameter real CONVERTER_PS      = 60.0,
+  parameter real TSPC_PS           = 70.0,
+  parameter real RETIME_PS         = 80.0,
+  parameter real OUTBUF_PS         = 40.0
 );
 
   import tvn_logic_bench_cases::*;
@@ -19,8 +42,8 @@ module tvn_logic_bench #(
   import "DPI-C" function void tvn_exit(input int status);
 `endif
 
-  // Pulse centre after ref_in with the model's default delays (buffer, pulse delay, half width)
-  localparam real CentrePs = 80.0 + 360.0 + 45.0 / 2.0;
+  // Pulse centre after ref_in (buffer, pulse delay, half width)
+  localparam real CentrePs = BUFFER_PS + PULSE_DELAY_PS + PULSE_WIDTH_PS / 2.0;
 
   localparam real SpiHalfPs    = 80000.0;
   localparam int  WindowCycles = 64;
@@ -93,14 +116,37 @@ module tvn_logic_bench #(
     assign supply = variant == copy ? vdd : 0.0;
 
     tvn_ilcm_model #(
-      .F_MID_GHZ      (F_MID_GHZ),
-      .COARSE_STEP_MHZ(COARSE_STEP_MHZ),
-      .FINE_PER_COARSE(FINE_PER_COARSE),
-      .UNIT_FF        (UNIT_FF),
-      .CORR_OFFSET    (CORR_OFFSET),
-      .CORR_SINE      (CORR_SINE),
-      .CORR_COSINE    (CORR_COSINE),
-      .TRIM_PS        (TRIM_PS + variant_delay_ps(copy))
+      .F_MID_GHZ        (F_MID_GHZ),
+      .COARSE_STEP_MHZ  (COARSE_STEP_MHZ),
+      .FINE_PER_COARSE  (FINE_PER_COARSE),
+      .UNIT_FF          (UNIT_FF),
+      .COARSE_BIT0_UNITS(COARSE_BIT0_UNITS),
+      .COARSE_BIT1_UNITS(COARSE_BIT1_UNITS),
+      .COARSE_BIT2_UNITS(COARSE_BIT2_UNITS),
+      .COARSE_BIT3_UNITS(COARSE_BIT3_UNITS),
+      .COARSE_BIT4_UNITS(COARSE_BIT4_UNITS),
+      .FINE_BIT0_UNITS  (FINE_BIT0_UNITS),
+      .FINE_BIT1_UNITS  (FINE_BIT1_UNITS),
+      .FINE_BIT2_UNITS  (FINE_BIT2_UNITS),
+      .FINE_BIT3_UNITS  (FINE_BIT3_UNITS),
+      .FINE_BIT4_UNITS  (FINE_BIT4_UNITS),
+      .FINE_BIT5_UNITS  (FINE_BIT5_UNITS),
+      .PUSHING_MHZ_PER_V(PUSHING_MHZ_PER_V),
+      .CORR_OFFSET      (CORR_OFFSET),
+      .CORR_SINE        (CORR_SINE),
+      .CORR_COSINE      (CORR_COSINE),
+      .BUFFER_PS        (BUFFER_PS),
+      .PULSE_DELAY_PS   (PULSE_DELAY_PS),
+      .PULSE_WIDTH_PS   (PULSE_WIDTH_PS),
+      .TRIM_PS          (TRIM_PS + variant_delay_ps(copy)),
+      .TRIM_COARSE_PS   (TRIM_COARSE_PS),
+      .TRIM_FINE_PS     (TRIM_FINE_PS),
+      .DECIDE_PS        (DECIDE_PS),
+      .DIV2_PS          (DIV2_PS),
+      .CONVERTER_PS     (CONVERTER_PS),
+      .TSPC_PS          (TSPC_PS),
+      .RETIME_PS        (RETIME_PS),
+      .OUTBUF_PS        (OUTBUF_PS)
     ) xilcm (
       supply, vss, ref_in, clk_out_of[copy], clk_log_of[copy], ref_buf_of[copy], early_of[copy],
       phase_of[copy][2], phase_of[copy][1], phase_of[copy][0],
@@ -191,18 +237,33 @@ module tvn_logic_bench #(
   real        code_ghz [32][64];
   logic       table_ready = 1'b0;
 
-  tvn_bank_coarse_model #(.UNIT_FF(UNIT_FF)) xprobe_coarse (
+  tvn_bank_coarse_model #(
+    .UNIT_FF   (UNIT_FF),
+    .BIT0_UNITS(COARSE_BIT0_UNITS),
+    .BIT1_UNITS(COARSE_BIT1_UNITS),
+    .BIT2_UNITS(COARSE_BIT2_UNITS),
+    .BIT3_UNITS(COARSE_BIT3_UNITS),
+    .BIT4_UNITS(COARSE_BIT4_UNITS)
+  ) xprobe_coarse (
     probe_t10, 0.0, probe_coarse[4], probe_coarse[3], probe_coarse[2], probe_coarse[1],
     probe_coarse[0], vdd, vss
   );
-  tvn_bank_fine_model #(.UNIT_FF(UNIT_FF)) xprobe_fine (
+  tvn_bank_fine_model #(
+    .UNIT_FF   (UNIT_FF),
+    .BIT0_UNITS(FINE_BIT0_UNITS),
+    .BIT1_UNITS(FINE_BIT1_UNITS),
+    .BIT2_UNITS(FINE_BIT2_UNITS),
+    .BIT3_UNITS(FINE_BIT3_UNITS),
+    .BIT4_UNITS(FINE_BIT4_UNITS),
+    .BIT5_UNITS(FINE_BIT5_UNITS)
+  ) xprobe_fine (
     probe_t2, 0.0, probe_fine[5], probe_fine[4], probe_fine[3], probe_fine[2], probe_fine[1],
     probe_fine[0], vdd, vss
   );
   tvn_line_model #(
     .F_MID_GHZ(F_MID_GHZ),
-    .C_T10_MID(32.0 * UNIT_FF),
-    .C_T2_MID (32.0 * UNIT_FF),
+    .C_T10_MID(UNIT_FF * COARSE_BIT4_UNITS),
+    .C_T2_MID (UNIT_FF * FINE_BIT5_UNITS),
     .C_TANK_FF(F_MID_GHZ * 1.0e3 * UNIT_FF / COARSE_STEP_MHZ),
     .T2_WEIGHT(2.0 / FINE_PER_COARSE)
   ) xprobe_line (probe_frequency, probe_t10, 0.0, probe_t2);
@@ -472,7 +533,7 @@ module tvn_logic_bench #(
   logic [5:0] held_fine   = '0;
 
   function automatic real trim_delay_ps(input logic [7:0] value);
-    return 62.5 * real'(value[7:6]) + 1.5 * real'(value[5:0]);
+    return TRIM_COARSE_PS * real'(value[7:6]) + TRIM_FINE_PS * real'(value[5:0]);
   endfunction
 
   always @(trim) begin

@@ -258,3 +258,16 @@ def test_whole_run_gives_the_figures_of_its_delays():
 
     wave["v(early)"] = stepped(time, [(s + 300e-12, vdd * (not sign)) for s, sign in zip(samps, signs)], vdd)
     assert trim.analyse(wave)["wrong_decisions"] == len(codes) - 1
+
+
+@pytest.mark.parametrize("kind, name", [(generator.TRIM, "trim.spice"), (generator.MODEL, "model_trim.spice")])
+def test_the_committed_decks_are_the_generator_s(kind, name):
+    assert generator.deck(kind) == (_root / "benches" / name).read_text()
+
+
+def test_the_model_deck_s_codes_fit_the_trim_law():
+    from turvane import parameters
+    codes = generator.MODEL_CODES
+    fixed, coarse, fine, misfit = parameters.trim_law(codes, [ideal(code) for code in codes])
+    assert (fixed, coarse, fine) == pytest.approx((150e-12, 62.5e-12, 1.5e-12))
+    assert misfit == pytest.approx(0, abs=1e-18)

@@ -160,7 +160,7 @@ The tests (Python measurement tests, the logic's testbench, lint and reset test,
 
     make build && make test
 
-The logic bench, below, runs with `make logic-bench` (about 70 CPU-seconds to build and 85 to run), and `make logic-bench LOGIC_BENCH_ARGS='+first=5 +last=6 +trace'` runs part of its list with every state change printed. One bench at one corner while designing: `make osc CORNER=ss_hot` (also `inj`, `spur`, `trim`, `div`, `bias`). `make build` also draws the banks (`make layout`), and `make pictures` redraws their pictures in `doc/`. CI (`.ci/run`) installs what it needs, runs both commands above, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+The logic bench, below, runs with `make logic-bench` (about 70 CPU-seconds to build and 85 to run), and `make logic-bench LOGIC_BENCH_ARGS='+first=5 +last=6 +trace'` runs part of its list with every state change printed. One bench at one corner while designing: `make osc CORNER=ss_hot` (also `inj`, `spur`, `trim`, `div`, `bias`, `model`). `make build` also draws the banks (`make layout`), and `make pictures` redraws their pictures in `doc/`. CI (`.ci/run`) installs what it needs, runs both commands above, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Tools
 
@@ -180,6 +180,7 @@ Each bench is a plain ngspice deck in `benches/`. The div, bias and trim benches
 | bias | `bias.spice` | reference current and start-up on a supply ramp, at every corner and at -40 and 125 C with 1.71 and 1.89 V |
 | loop | `loop_fit.spice`, `loop_settle.spice`, `loop_transistor.spice` | the closed loop, below |
 | bank_coarse, bank_fine | `bank_coarse.spice`, `bank_fine.spice` (one bank alone, every code in one process) | lowest differential Q at 4 GHz and its code, and the capacitance at either end of the code range |
+| model | `osc.spice`, `inj.spice`, `model_trim.spice`, `model_divider.spice`, then the logic bench built with their figures | the cold-start, harmonic and reference-loss times of the model with the real logic, every model parameter, and the run's CPU seconds |
 | logic | `logic.sh` (the logic bench in Verilator and the reset test in Icarus, at no corner) | failed cases, cases run, outputs still unknown after reset |
 
 ## The loop bench and `loop.locked`
@@ -205,6 +206,30 @@ A whole transistor loop of about 1 us costs over an hour of CPU a corner (the me
 | transistor | at each gate the phase drifts the way the frequency offset says over the skipped pulses, and the next pulse moves it back |
 
 The bench also prints the settling time (from the first pulse to the start of the first window after which every window is locked), the time from the first pulse to LOCKED, the final codes, the fit figures, the transistor run's landing error, and the CPU seconds of the runs.
+
+## The model bench
+
+The model bench judges the rows that the specification gives to the model (cold_start, harmonic_flag and refloss_flag) with every figure of the model taken from the schematic at the same corner. It runs the oscillator at the middle code and with each bank bit flipped from there, the injection's curve run with segment A alone, a sample trim and detector deck and a divider deck, builds the logic bench in its run folder with those figures as -G overrides, and runs its three cold starts, both harmonic cases and the three reference-loss cases. The model's README lists which run gives each parameter.
+
+| Figure | Limit | What it is |
+|---|---|---|
+| model.coldstart_us | at most 20 | latest of the cold starts at 122.5, 125 and 127.5 MHz, enable to LOCKED |
+| model.harmonic_flag_us | at most 2.5 | later of the harmonic flags at 31 and 33, after ACQUIRE |
+| model.refloss_flag_us | at most 2.5 | latest reference-loss flag of the three window cycles, after the first missing edge |
+
+A cold start that misses any of its case's checks (a lock that slips, lands off the zero-error code or comes after a second search) and a flag that never comes count as 1000 us, so the row fails, and the bench says why on stderr. A crash, a missing figure or a log that does not parse stops the bench with an error. The whole bench, block runs, build and cases, stays under 500 CPU-seconds a corner (cpu_s).
+
+Hand runs of this revision (`signoff sim signoff/turvane.toml model --corner CORNER`, model on schematic block runs):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| model.coldstart_us | 8.37 | 1000 | 9.44 |
+| model.harmonic_flag_us | 1.29 | 1.29 | 1.29 |
+| model.refloss_flag_us | 0.139 | 0.154 | 0.137 |
+| model.lock_low_mhz (segment A, 125 MHz) | 3.17 | 2.50 | 3.38 |
+| model.cpu_s | 361 | 404 | 393 |
+
+At ss_hot the cold starts at 125 and 127.5 MHz do not lock. PRESET moves 1.5 fine codes a count, but near coarse 6 at ss_hot a fine code is about 1 MHz, so it lands six codes past the zero-error code, outside segment A's 2.5 MHz. The harmonic and loss flags still come in time there, and their relocks land five to seven codes off. The design failures log has the details.
 
 ## The logic bench
 

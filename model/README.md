@@ -31,9 +31,9 @@ The line turns the bank loads into a frequency,
 
     f = F_MID / sqrt(1 + dC / C_TANK),    dC = (C_t10 - C_t10,mid) + w * (C_t2 - C_t2,mid)
 
-where the mid loads are those of coarse 16 and fine 32. `tvn_ilcm_model` derives C_TANK and w from three figures of the code table that the osc bench writes (osc_codes.csv): the frequency at coarse 16 and fine 32, the coarse step f(16, 0) - f(17, 0), and that step divided by the mean fine step at coarse 16, which is the number of fine codes in a coarse code. Then C_TANK = F_MID * C_unit / coarse step and w = 2 / fine codes per coarse code, because a coarse code is two units.
+where the mid loads are those of coarse 16 and fine 32. Each bank bit switches in its own number of units (COARSE_BIT0_UNITS to COARSE_BIT4_UNITS, FINE_BIT0_UNITS to FINE_BIT5_UNITS), so a bit at the wrong weight moves the model's codes as it moves the circuit's. As drawn they are 2, 4, 8, 16 and 32 coarse and 1 to 32 fine, which are the defaults. C_TANK = F_MID * C_unit / coarse step and w = 2 / fine codes per coarse code, because a coarse code is two units. UNIT_FF only scales units into femtofarads, and no frequency depends on it.
 
-The core sustains that frequency once its tail is biased, moved by the supply at -1.84 MHz per 10 mV away from 1.8 V (the osc bench's pushing at tt, coarse 16 and fine 32), so a supply step can push a locked loop out of its lock range.
+The core sustains that frequency once its tail is biased, moved by the supply at PUSHING_MHZ_PER_V away from 1.8 V, so a supply step can push a locked loop out of its lock range. The model's 1.8 V stands for the corner's own supply, at which every figure of the model bench is measured.
 
 Each injection pulse shorts the tank, which pulls it towards a zero crossing of either polarity. The model moves the phase by the correction curve that the inj and loop benches measure on transistors, taken at the arrival phase a (the tank phase at the pulse centre, modulo a half cycle):
 
@@ -43,18 +43,58 @@ With the reference below the tank a pulse must take back the drift with the curv
 
 The delays are fixed numbers:
 
-| Block | Delay | Default |
-|---|---|---|
-| tvn_refbuf | ref_in to ref_buf | 80 ps |
-| tvn_refbuf | ref_buf to pulse start, and pulse width | 360 ps, 45 ps |
-| tvn_samptrim | ref_buf to samp_clk | 60 + 62.5 * trim[7:6] + 1.5 * trim[5:0] ps |
-| tvn_bbpd | samp_clk to early | 500 ps |
-| tvn_div2cml | tank crossing to div2_p/div2_n, then to div2 | 35 ps, 60 ps |
-| tvn_tspc2 | clk to q | 70 ps |
-| tvn_retime | div2 to rst and phase | 80 ps |
-| tvn_outbuf | tank crossing to clk_out | 40 ps |
+| Block | Delay | Parameter | Default |
+|---|---|---|---|
+| tvn_refbuf | ref_in to ref_buf | BUFFER_PS | 80 ps |
+| tvn_refbuf | ref_buf to pulse start, and pulse width | PULSE_DELAY_PS, PULSE_WIDTH_PS | 360 ps, 45 ps |
+| tvn_samptrim | ref_buf to samp_clk | TRIM_PS + TRIM_COARSE_PS * trim[7:6] + TRIM_FINE_PS * trim[5:0] | 60 + 62.5 * trim[7:6] + 1.5 * trim[5:0] ps |
+| tvn_bbpd | samp_clk to early | DECIDE_PS | 500 ps |
+| tvn_div2cml | rising tank crossing to div2_p/div2_n, then to div2 | DIV2_PS, CONVERTER_PS | 35 ps, 60 ps |
+| tvn_tspc2 | clk to q | TSPC_PS | 70 ps |
+| tvn_retime | retimed div2 edge to rst and phase | RETIME_PS | 80 ps |
+| tvn_outbuf | rising tank crossing to clk_out | OUTBUF_PS | 40 ps |
 
-With these, the pulse centre lies 40.5 ps after the latest sample edge (trim all ones). The delays are still the plan's figures. The frequency defaults (3.944 GHz at coarse 16 and fine 32, a coarse step of 23.74 MHz there and 43.9 fine codes to a coarse code) come from the osc bench at tt on the schematic, and the law above then matches that bench within 5 MHz at every code it sweeps. Every default is a parameter that can be set at build time.
+With these defaults the pulse centre lies 40.5 ps after the latest sample edge (trim all ones). The retimer keeps the divider chain's count itself, as the circuit's hold latches give it to the capture, so a TSPC ripple longer than a div2 cycle does not corrupt the phase.
+
+## Defaults and the model bench
+
+The defaults are the figures that the logic bench (`tb/tvn_logic_bench.sv`) runs on, and they stay fixed so that its cases keep their results. The delays are the plan's figures. The frequency defaults (3.944 GHz at coarse 16 and fine 32, a coarse step of 23.74 MHz there and 43.9 fine codes to a coarse code, binary bits) come from the osc bench at tt on the schematic of an earlier revision, and the pushing (-1.84 MHz per 10 mV) from the osc bench at tt, coarse 16 and fine 32. The correction defaults are the loop bench's curve named above. Every default is a parameter of `tvn_ilcm_model` and of the logic bench, and can be set at build time.
+
+The model bench (`benches/model.py`) measures every one of them on the schematic at the corner that signoff gives, builds the logic bench in its run folder with them as Verilator -G overrides, and runs the cold-start, harmonic and reference-loss cases. Each run that reads a free-running frequency first waits five of the corner's slowest settling time constants (4.9 ns at tt, 7.1 ns at ss_hot and 4.5 ns at ff_cold, bank plates and divider clock bias).
+
+| Parameters | Block run |
+|---|---|
+| F_MID_GHZ, COARSE_STEP_MHZ, FINE_PER_COARSE, the eleven bit weights | `osc.spice` at coarse 16 and fine 32, and with each bank bit flipped from there (12 runs, 10 ps step with the trapezoidal correction) |
+| PUSHING_MHZ_PER_V | `osc.spice` at coarse 16 and fine 32 with the supply 10 mV low |
+| CORR_OFFSET, CORR_SINE, CORR_COSINE | `inj.spice` through the inj bench's free run and curve run with segment B's boost low, six pulses with the reference 30 MHz above the tank |
+| BUFFER_PS, PULSE_DELAY_PS, PULSE_WIDTH_PS | the same curve run (reference source edge to ref_buf, ref_buf to the pulse centre, width at half swing) |
+| TRIM_PS, TRIM_COARSE_PS, TRIM_FINE_PS | `model_trim.spice`, both fine ends of every coarse trim code, fitted by least squares |
+| DECIDE_PS | `model_trim.spice`, the detector's slowest decision on 2 mV, as the trim bench reads it |
+| DIV2_PS, CONVERTER_PS, TSPC_PS, RETIME_PS, OUTBUF_PS | `model_divider.spice`, the divider chain, retimer and output buffer on a tank driven at 4 GHz with the middle code's swing and common mode |
+
+Each bit's run gives its load as a share x of the tank through f = F_MID / sqrt(1 + x). The unit is then set so that the coarse bank holds 62 units and the fine bank 63, which fixes the coarse step and the fine codes per coarse code, and the model gives back all twelve frequencies exactly. A bit that was drawn at half its weight reads about half its units. The law still leaves a shape error away from the middle code. Against the osc bench's code table at tt (clean-clone sign-off run of revision 15b9de5, schematic), the model bench's tt figures are within 4.7 MHz at every code once the common 6.4 MHz offset is taken out, the largest at coarse 10 to 15 with fine 0. That offset is the osc bench's own, which reads each code 2.5 ns after its kick, before the bank plates settle. The smallest bit (a fine step of 0.3 to 0.8 MHz) is read within about 0.2 units, because the windows are 1.5 ns long.
+
+The sample trim's law is linear, and the coarse trim steps of the circuit are not even, so the fit misses some codes by 19 to 47 ps (trim_misfit_ps). The detector's decision time is taken on 2 mV of input, the trim bench's worst case. The bias start-up (BIAS_START_PS, 500 ns) is not measured, because every case enables the logic long after it, and the tail and CML thresholds and levels only decide on and off.
+
+Figures of the three runs (`signoff sim signoff/turvane.toml model --corner CORNER` at this revision, model on schematic block runs):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| model.coldstart_us (at most 20) | 8.37 | 1000 (not locked) | 9.44 |
+| model.harmonic_flag_us (at most 2.5) | 1.29 | 1.29 | 1.29 |
+| model.refloss_flag_us (at most 2.5) | 0.139 | 0.154 | 0.137 |
+| f_mid_ghz | 3.8967 | 3.7568 | 3.9835 |
+| coarse_step_mhz / fine_per_coarse | 21.86 / 30.26 | 23.63 / 28.69 | 19.41 / 36.21 |
+| coarse bits 0 to 4 (units) | 1.98, 4.00, 8.04, 16.12, 31.86 | 1.96, 4.01, 8.08, 16.26, 31.69 | 1.92, 3.99, 7.99, 16.03, 32.07 |
+| fine bits 0 to 5 (units) | 1.11, 2.07, 3.97, 8.19, 16.53, 31.13 | 0.98, 2.00, 4.07, 8.14, 16.45, 31.36 | 0.79, 2.02, 4.35, 7.93, 15.83, 32.08 |
+| pushing_mhz_per_10mv | -1.82 | -1.26 | -2.11 |
+| corr_offset / corr_sine / corr_cosine (cycles) | 0.0272 / -0.0440 / -0.0288 | 0.0140 / -0.0301 / -0.0158 | 0.0391 / -0.0527 / -0.0398 |
+| lock_low_mhz / lock_high_mhz (segment A, 125 MHz) | 3.17 / 9.96 | 2.50 / 5.99 | 3.38 / 13.14 |
+| buffer_ps / pulse_delay_ps / pulse_width_ps | 121 / 805 / 49.0 | 153 / 1151 / 56.0 | 98 / 575 / 42.0 |
+| trim_ps / trim_coarse_ps / trim_fine_ps (trim_misfit_ps) | 272 / 98.8 / 2.54 (29) | 370 / 140.4 / 3.59 (47) | 208 / 70.3 / 1.85 (19) |
+| decide_ps | 321 | 418 | 248 |
+| div2_ps / converter_ps / tspc_ps / retime_ps / outbuf_ps | 164 / 139 / 127 / 324 / 116 | 175 / 185 / 168 / 427 / 144 | 157 / 100 / 98 / 250 / 90 |
+| cpu_s | 361 | 404 | 393 |
 
 ## Closed-loop testbench
 

@@ -220,8 +220,10 @@ them for this revision with the run that made them.
      - blocks
      - Counter as wide as the period; cases at the largest period and at 0, 1 and 2 codes either side.
      - Logic testbench (154 checks; the mutation fails 13 of them at gate period 9), and logic-bench
-       cases gear_period_511, offset_minus_2 to offset_plus_2, and the same at gate period 9, where
-       the planted fault same_trim_removed ends two of them off the zero-error code.
+       cases gear_period_511, offset_minus_2 to offset_plus_2, the same at gate period 9, and
+       sample_path_warming at gate periods 8 and 9. The planted fault same_trim_removed makes both
+       warming cases step away from the two codes around the zero error, 15 times at gate period 9
+       and 1 to 6 times at period 8 (hand runs of the logic bench, model).
    * - DR-18
      - A top current source alone leaves the common mode near 0.9 V, and 15 MHz of lock range costs the
        spur.

@@ -626,8 +626,8 @@ of the range still slip at the acquire gear's gates and lock only after the seco
 drift of a slipping window step the code in ACQUIRE, since its sign gives the sign of the frequency
 error.
 
-Planted trim fault no longer caught by the odd-period cases (open)
-------------------------------------------------------------------
+Planted trim fault no longer caught by the odd-period cases (fixed)
+-------------------------------------------------------------------
 
 The planted fault same_trim_removed compares each gated decision with a sample taken at another trim,
 which biases tracking, and the odd-period offset cases are meant to end off the zero-error code with it.
@@ -640,3 +640,33 @@ it, because the earlier cases now last longer, so the odd-period cases start fro
 reference phases. The check therefore rests on the phase at which each case starts. No check was
 changed. Next: a fault case whose outcome does not hang on the landing phase, for example tracking from
 several start phases with every step counted against the drift.
+
+Traces of the offset cases (hand runs of the logic bench with gate prints added in a copy, model) show
+why. With the fault the trim moved inside every gate in ACQUIRE (35 of 35 at gate period 8, 31 of 31 at
+period 9), and with the real logic inside none whose decision counted. Each toggle then follows the
+direction of that move rather than the drift. The moves come in runs of one direction, so the depth-2
+window sums to 2 or -2 and steps the code, and each code step shifts the edge by about two trim codes,
+which turns the moves around a few gates later. The code walks between fine 17 and 20 (0.80 and -0.90
+MHz), or stalls where both samples agree (no toggle in 30 gates of offset_plus_1_period_9). ACQUIRE ends
+after 2.27 us, about 15 windows, and the default track gear needs 256 gates for one window, so the case
+ends wherever that walk stood at lock entry. Only fine 20 lies outside the 0.85 MHz allowance.
+
+We tried cases with tracking in LOCKED, on a copy of the bench with the fault applied. None of these
+caught it repeatably:
+
+* The sample path warming 38 ps over 30 us with the default track gear. The code did not step in LOCKED.
+* The track gear at the acquire gear's figures (two removed pulses, depth 2, band 1) for 30 us without
+  drift. At period 9 both samples agreed at all but one of 417 gates, so the code stood still, and at
+  period 8 it stayed on fine 18 and 19.
+* A linear sample path drift over 10 us with that gear. The fault was caught at 3 to 6 ps/us at period 8
+  and at 1 to 3 ps/us at period 9, and missed at the other rates from 1 to 8 ps/us.
+* A supply ramp, which moves the frequency through the core's pushing. The bench's code table has no
+  supply term, so the real logic also failed the step checks (11 to 15 steps against the drift).
+* One removed pulse per gate, as the default track gear has, at period 8.
+
+Fix: the cases sample_path_warming and sample_path_warming_period_9 warm the sample path by 40 ps with
+a time constant of 10 us, so the drift rate falls from 4 ps/us through the rates at which each period
+catches the fault. In hand runs of `make logic-bench` (model) both pass with the real logic. With the
+fault applied, sample_path_warming_period_9 took 15 steps away from the two codes around the zero error
+alone (`+first=27 +last=28`) and after all other cases, and sample_path_warming 6 and 1. The fault's
+command now runs these two cases.

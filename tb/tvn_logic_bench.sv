@@ -482,6 +482,22 @@ module tvn_logic_bench #(
     trim_last_ps = trim_delay_ps(trim);
   end
 
+  // Sample path drift
+  //
+  // The model's sample path delay is a parameter, so while drifting is set the delay of model copy 0
+  // is forced to the model's law plus drift_ps. The force is issued again at every change, because
+  // in Verilator a forced expression of trim followed trim one change late.
+
+  real  drift_ps = 0.0;
+  logic drifting = 1'b0;
+  real  sample_delay_ps;
+
+  assign sample_delay_ps = TRIM_PS + trim_delay_ps(trim) + drift_ps;
+
+  always @(sample_delay_ps or drifting) begin
+    if (drifting) force models[0].xilcm.xsamptrim.delay_ps = sample_delay_ps;
+  end
+
   // SPI master, mode 0, SCK at 6.25 MHz (below one eighth of clk_log at every code)
 
   task automatic spi(input bit read, input logic [6:0] address, input logic [31:0] data,
@@ -884,6 +900,55 @@ module tvn_logic_bench #(
                     since_us(entered_ps[tvn_pkg::Acquire], locked_ps), steps, error_text());
   endtask
 
+  // Sample path warming in LOCKED by WarmingPs with a time constant of WarmingTauUs, and the track
+  // gear at the acquire gear's figures and the given period, so that tracking steps within the case
+  localparam real WarmingPs    = 40.0;
+  localparam real WarmingTauUs = 10.0;
+  localparam real WarmingUs    = 30.0;
+
+  task automatic warming_case(input logic [8:0] period);
+    logic [4:0] start_coarse;
+    logic [5:0] start_fine;
+    logic [7:0] start_trim;
+    realtime    locked_ps;
+    realtime    warm_ps;
+    logic       held;
+    start_case(125.0);
+    spi_write(Gears1Address, {3'd0, 2'd2, 9'd1, 9'd2, period});
+    nearest_code(32.0 * ref_mhz * 1.0e-3, start_coarse, start_fine);
+    land_cycles = 0.2;
+    warm_start(start_coarse, start_fine);
+    wait_state(tvn_pkg::Locked, 10.0, locked_ps);
+    check(locked_ps >= 0.0, "no LOCKED within 10 us of ACQUIRE");
+
+    // The forced law must be the model's own, checked at the locked trim.
+    drift_ps = 0.0;
+    check(magnitude(models[0].xilcm.xsamptrim.delay_ps - sample_delay_ps) < 0.001,
+          $sformatf("sample delay %.2f ps in the model, %.2f ps by the bench's law",
+                    models[0].xilcm.xsamptrim.delay_ps, sample_delay_ps));
+    start_trim = trim;
+    drifting   = 1'b1;
+    warm_ps    = $realtime;
+    held       = lock;
+    while ($realtime < warm_ps + WarmingUs * 1.0e6) begin
+      #1000;
+      drift_ps = WarmingPs * (1.0 - $exp(-($realtime - warm_ps) * 1.0e-6 / WarmingTauUs));
+      if (!lock) held = 1'b0;
+    end
+
+    check(held, "lock lost while the sample path warmed");
+    check(trim != 8'h00 && trim != 8'hff, $sformatf("trim at an end (0x%02h)", trim));
+    check(near_zero_error(), {"ends off the zero-error code, ", error_text()});
+    check(steps_against == 0, $sformatf("%0d steps against the drift", steps_against));
+    check(steps_astray == 0, $sformatf("%0d steps away from the codes around the zero error", steps_astray));
+    key = $sformatf("LOCKED %.2f us after ACQUIRE, sample path %.1f ps slower after %.0f us, trim 0x%02h to 0x%02h, %0d steps, %s",
+                    since_us(entered_ps[tvn_pkg::Acquire], locked_ps), drift_ps, WarmingUs, start_trim, trim,
+                    steps, error_text());
+    drifting = 1'b0;
+    release models[0].xilcm.xsamptrim.delay_ps;
+    drift_ps = 0.0;
+  endtask
+
   // Cases, each with a time limit, then the summary
 
   // +first=N and +last=M run part of the list
@@ -915,6 +980,8 @@ module tvn_logic_bench #(
         TrimHigh:     trim_case(1'b0);
         TrimBoundary: trim_case(1'b1);
         LongPeriod:   period_case();
+        Warming:      warming_case(tvn_pkg::AcquirePeriod);
+        WarmingPeriod9: warming_case(9'd9);
         default:      offset_case((index - OffsetMinus2) % 5 - 2, index < OffsetPeriodMinus2 ? 9'd8 : 9'd9);
       endcase
       check(outside_lock == 0, $sformatf("lock high for %0d clk_log cycles outside the lock range", outside_lock));

@@ -25,7 +25,9 @@ package tvn_logic_bench_cases;
   localparam int OffsetPlus1  = 20;
   localparam int OffsetPlus2  = 21;
   localparam int OffsetPeriodMinus2 = 22;
-  localparam int Cases        = 27;
+  localparam int Warming      = 27;
+  localparam int WarmingPeriod9 = 28;
+  localparam int Cases        = 29;
 
   function automatic string case_name(input int index);
     case (index)
@@ -56,6 +58,8 @@ package tvn_logic_bench_cases;
       24:           return "offset_0_period_9";
       25:           return "offset_plus_1_period_9";
       26:           return "offset_plus_2_period_9";
+      Warming:      return "sample_path_warming";
+      WarmingPeriod9: return "sample_path_warming_period_9";
       default:      return "unknown";
     endcase
   endfunction

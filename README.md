@@ -224,5 +224,8 @@ The results below are from the logic bench of the sign-off run of this revision 
 | edge_at_coarse_trim_boundary | the edge 0.5 ps below coarse trim 2, no trim move over 3 ps in lock (DR-15) | pass |
 | gear_period_511 | both gears at period 511, one removed pulse every 511 cycles in lock, tracking on (DR-17) | pass |
 | offset -2 to +2, at gate periods 8 and 9 | warm start a few codes off, end within a fine step and a half, no step against the drift or away from the two codes around the zero error (DR-17) | pass |
+| sample_path_warming, at gate periods 8 and 9 | in LOCKED the sample path slows by 38 ps over 30 us (4 ps/us at first) while the trim follows and the track gear runs at the acquire gear's figures, lock held, end within a fine step and a half, no step against the drift or away from the two codes around the zero error (DR-17) | pass in a hand run of `make logic-bench` (model), 90 and 74 steps, fine 18 at the end |
 
-The trim cases move the sample path's fixed delay of the model, so the bench holds four model copies and powers only the one that the case uses. The planted fault `same_trim_removed` (`tests/faults/`) lets the trim move between the reference and the gated sample, and the offset cases at gate period 9 then end two codes off.
+The trim cases move the sample path's fixed delay of the model, so the bench holds four model copies and powers only the one that the case uses. The warming cases need a delay that changes during the case, so they force the running copy's delay to the model's law plus the drift, after checking that law against the model at the locked trim. The default track gear takes about 0.5 ms for one window, so these cases set it to two removed pulses, a depth of 2 and a band of 1, at period 8 or 9.
+
+The planted fault `same_trim_removed` (`tests/faults/`) lets the trim move between the reference and the gated sample. Each gated decision then compares two trims, and tracking chases the trim's dither instead of the frequency error. In the offset cases that walk ends anywhere from fine 17 to 20 (0.80 to -0.90 MHz) when LOCKED is declared, so whether they catch the fault hangs on the start phase. The warming cases catch it. In hand runs of `make logic-bench` with the fault applied (model), sample_path_warming_period_9 took 15 steps away from the two codes around the zero error, both alone and after the other cases, and sample_path_warming took 6 alone and 1 after the other cases.

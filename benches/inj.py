@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Injection bench: the tank common mode, the switch, the pulse at its gates, the correction per pulse and the lock range."""
 
+import collections
+import resource
 import sys
 from pathlib import Path
 
@@ -33,16 +35,28 @@ SESSION_STOP = 1e-6
 
 # correction curve: pulses at sliding arrival phases, with the reference this far above the free-running tank
 CURVE_OFFSET = 30e6
-CURVE_PULSES = 16
+# A run makes one pulse more than its count. Fitted to the first 14 and 10 pulses of the 17 that each curve
+# of the last sign-off run held, no term moved by more than 0.6 (both segments) and 1.2 (segment A) of its
+# standard error at any corner.
+CURVE_PULSES = 13
+CURVE_PULSES_LOCKED = 9
+# A pulse's step is read from the tank's zero crossings up to LATE after it, so the run goes on half a period
+# past its last reference edge. At ss_hot the pulse centre comes 1.2 ns after that edge.
+LATE = (0.3e-9, 2.3e-9)
+CURVE_TAIL = 0.5
 
 # lock runs: the decision looks at the last WINDOW of CYCLES reference periods
 # Both segments pull the low side's lock phase back by only about 0.3 of an error a pulse at ss_hot (a time
-# constant of 2.8 periods), and the landing can be 0.07 cycles off, so the window starts 12 periods in.
+# constant of 2.8 periods), and the landing can be 0.07 cycles off, so the window starts 12 periods in. A run
+# that slips in the window has failed whatever follows, so it stops there.
 CYCLES = 22
 WINDOW = 10
 TAIL = 0.25
 MAX_PPM = 10.0
 CONFIRM = (0.9, 0.5)
+
+# CPU seconds of the forked runs, by part
+spent = collections.Counter()
 
 
 class LockError(ValueError):
@@ -79,6 +93,26 @@ def lock_decision(ref_edges, tank_edges, ratio=RATIO, cycles=WINDOW, max_ppm=MAX
     error_ppm = (ref_period / (ratio * tank_period) - 1) * 1e6
     locked = bool(np.all(counts == ratio) and abs(error_ppm) <= max_ppm)
     return locked, float(error_ppm)
+
+
+def slipped(ref_edges, tank_edges, first, ratio=RATIO):
+    """Whether a whole reference period from reference edge number first on holds other than ratio tank edges.
+
+    Such a period fails the lock decision of a window that starts at or before first, whatever follows."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    tank_edges = np.asarray(tank_edges, dtype=float)
+    if ref_edges.ndim != 1 or tank_edges.ndim != 1:
+        raise LockError("edge times must be 1-D")
+    if not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(tank_edges))):
+        raise LockError("edge times hold NaN or infinite values")
+    if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(tank_edges) <= 0):
+        raise LockError("edge times must rise strictly")
+    if ref_edges.size < first + 2:
+        return False
+    if tank_edges.size == 0 or tank_edges[0] > ref_edges[first]:
+        raise LockError("the tank edges start after the window")
+    counts = np.diff(np.searchsorted(tank_edges, ref_edges[first:]))
+    return bool(np.any(counts != ratio))
 
 
 def pulse_figures(time, ref_buf, pulse, vdd):
@@ -154,29 +188,35 @@ def switch(corner, folder, common):
     return 10e-3 / on, injection.threshold(gate, current)
 
 
-def curve(run, corner, folder, free, boost=1):
+def curve(run, corner, folder, free, boost=1, pulses=CURVE_PULSES):
     """Correction per pulse against arrival phase, from pulses that slide over the tank cycle; the delay from a
-    reference source edge to the pulse centre; and the path of the waveforms for the pulse figures."""
+    reference source edge to the pulse centre; and the path of the waveforms for the pulse figures.
+
+    The run makes pulses + 1 pulses, since the first comes within the first reference period."""
     f_ref = (free + CURVE_OFFSET) / RATIO
-    done = branch(run, folder, corner.vdd, f_ref, REF_START, REF_START + (CURVE_PULSES + 0.3) / f_ref, boost)
+    done = branch(run, folder, corner.vdd, f_ref, REF_START, REF_START + (pulses + CURVE_TAIL) / f_ref, boost)
     try:
         session.wait([done])
     finally:
         session.cancel([done])
+        spent["curve"] += done.cpu_s or 0.0
     time, tank, _, _, pulse = read(done.folder / "waves.txt")
     centres, _ = injection.pulses(time, pulse, corner.vdd)
-    arrivals, steps = injection.corrections(time, tank, centres, free)
+    if centres[-1] + LATE[1] > time[-1]:
+        raise LockError(f"{done.folder}: the curve run ends {(time[-1] - centres[-1]) * 1e9:.2f} ns after its last "
+                        f"pulse, inside the {LATE[1] * 1e9:.1f} ns that its step is read over")
+    arrivals, steps = injection.corrections(time, tank, centres, free, after=LATE)
     delay = float(np.median((centres - REF_START) % (1 / f_ref)))
     return injection.correction_terms(arrivals, steps), delay, done.folder / "waves.txt"
 
 
-def branch(run, folder, vdd, f_ref, begin, until, boost=1):
+def branch(run, folder, vdd, f_ref, begin, until, boost=1, checks=(), stop=None):
     """A fork of the paused free run whose reference rises first at begin, run on to until, with segment B's
-    boost high (ACQUIRE) or low (LOCKED)."""
+    boost high (ACQUIRE) or low (LOCKED). A stop test at the checks can end it early."""
     if begin - 0.5 / f_ref <= run.now():
         raise LockError(f"a reference starting at {begin:.4g} s falls before the pause at {run.now():.4g} s")
     commands = [reference(vdd, f_ref, begin), f"alter vinj_boost = {vdd * boost:.12g}"]
-    return run.branch(folder, commands, until, WAVES)
+    return run.branch(folder, commands, until, WAVES, checks=checks, stop=stop, step=STEP)
 
 
 def lock_plan(free, offset, landing):
@@ -196,13 +236,39 @@ def lock_plan(free, offset, landing):
 
 
 def held(path, vdd, cycles=CYCLES):
-    """Whether a lock run's waveforms hold lock over the last WINDOW of its cycles reference periods."""
+    """Whether a lock run's waveforms hold lock over the last WINDOW of its cycles reference periods.
+
+    A run that stopped early must show a slip inside that window."""
     time, tank, _, ref_buf, _ = read(path)
     references = measure.crossings(time, ref_buf, vdd / 2, "rise")
-    if references.size != cycles + 1:
-        raise LockError(f"{path}: {references.size} reference edges, the lock run makes {cycles + 1}")
-    locked, _ = lock_decision(references, measure.crossings(time, tank, 0.0, "rise"), cycles=WINDOW)
-    return locked
+    edges = measure.crossings(time, tank, 0.0, "rise")
+    if references.size == cycles + 1:
+        locked, _ = lock_decision(references, edges, cycles=WINDOW)
+        return locked
+    if references.size < cycles + 1 and slipped(references, edges, cycles - WINDOW):
+        return False
+    raise LockError(f"{path}: {references.size} reference edges and no slip in the window, the lock run makes "
+                    f"{cycles + 1}")
+
+
+def slip_stop(vdd, cycles=CYCLES):
+    """A branch stop test that is true once a whole period of a lock run's window has slipped."""
+
+    def stop(run):
+        wave = run.vectors(("time", "tank_p", "tank_n", "ref_buf"))
+        # ngspice can repeat a time point, and the last copy is kept as in a written table
+        keep = np.append(np.diff(wave["time"]) > 0, True)
+        time = wave["time"][keep]
+        references = measure.crossings(time, wave["ref_buf"][keep], vdd / 2, "rise")
+        edges = measure.crossings(time, (wave["tank_p"] - wave["tank_n"])[keep], 0.0, "rise")
+        return slipped(references, edges, cycles - WINDOW)
+
+    return stop
+
+
+def lock_checks(f_ref, begin, cycles=CYCLES):
+    """Pauses of a lock run, a quarter period after each reference edge that closes a period of the window."""
+    return [begin + (edge + TAIL) / f_ref for edge in range(cycles - WINDOW + 1, cycles)]
 
 
 def confirmed(run, corner, folder, free, ranges, landing, boost=1):
@@ -226,7 +292,8 @@ def confirmed(run, corner, folder, free, ranges, landing, boost=1):
                     continue
                 f_ref, begin = plan
                 name = f"lock_{'high' if sign > 0 else 'low'}_{size / 1e6:.2f}"
-                lock_run = branch(run, folder / name, corner.vdd, f_ref, begin, begin + (CYCLES + TAIL) / f_ref, boost)
+                lock_run = branch(run, folder / name, corner.vdd, f_ref, begin, begin + (CYCLES + TAIL) / f_ref, boost,
+                                  lock_checks(f_ref, begin), slip_stop(corner.vdd))
                 running[lock_run] = (sign, size)
                 break
 
@@ -234,6 +301,7 @@ def confirmed(run, corner, folder, free, ranges, landing, boost=1):
         launch()
         while running:
             done = session.wait(list(running))
+            spent["lock"] += done.cpu_s
             sign, size = running.pop(done)
             if held(done.folder / "waves.txt", corner.vdd):
                 found[sign] = size
@@ -242,14 +310,15 @@ def confirmed(run, corner, folder, free, ranges, landing, boost=1):
             launch()
     finally:
         session.cancel(list(running))
+        spent["lock"] += sum(lock_run.cpu_s or 0.0 for lock_run in running)
     return found[-1], found[1]
 
 
-def strength(run, corner, folder, free, crossings, boost, confirm=True):
+def strength(run, corner, folder, free, crossings, boost, confirm=True, pulses=CURVE_PULSES):
     """Correction terms, the curve run's waveforms, and the predicted and confirmed lock ranges (Hz, low side
     first) with segment B's boost high or low. Without confirm the lock runs are left out and the confirmed
     ranges are None."""
-    terms, source_delay, waves = curve(run, corner, folder / "curve", free, boost)
+    terms, source_delay, waves = curve(run, corner, folder / "curve", free, boost, pulses)
     low_predicted, high_predicted = injection.lock_ranges(terms, F_REF)
     if not confirm:
         return terms, waves, (low_predicted, high_predicted), (None, None)
@@ -259,10 +328,16 @@ def strength(run, corner, folder, free, crossings, boost, confirm=True):
     return terms, waves, (low_predicted, high_predicted), (low, high)
 
 
+def cpu_seconds(who=resource.RUSAGE_SELF):
+    usage = resource.getrusage(who)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     corner = spice.Corner()
     folder = corner.folder / "inj"
     run = free_run(corner, folder)
+    free_cpu = cpu_seconds()
     time, tank, common_mode, _, pulse = read(run.write(run.folder / "waves.txt", WAVES))
     free, drift, common, crossings = free_figures(time, tank, common_mode, pulse, corner.vdd)
     on_resistance, vth = switch(corner, folder, common)
@@ -281,7 +356,8 @@ def main():
     # LOCKED, segment A alone: its curve and predicted range only, since no row judges its lock range and
     # the lock runs at both strengths doubled the bench's cost
     terms_locked, waves_locked, (low_locked, high_locked), _ = strength(run, corner, folder / "locked", free,
-                                                                        crossings, 0, confirm=False)
+                                                                        crossings, 0, confirm=False,
+                                                                        pulses=CURVE_PULSES_LOCKED)
     if np.max(read(waves_locked, boost=True)[4]) > corner.vdd / 2:
         raise LockError("segment B pulsed with its boost low")
 
@@ -310,6 +386,10 @@ def main():
         "corr_amplitude_locked_deg": float(np.hypot(terms_locked[1], terms_locked[2])) * 360,
         "lock_low_locked_predicted_mhz": low_locked / 1e6,
         "lock_high_locked_predicted_mhz": high_locked / 1e6,
+        "free_cpu_s": free_cpu,
+        "curve_cpu_s": spent["curve"],
+        "lock_cpu_s": spent["lock"],
+        "cpu_s": cpu_seconds() + cpu_seconds(resource.RUSAGE_CHILDREN),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

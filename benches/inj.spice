@@ -55,6 +55,8 @@ Cref_buf ref_buf vss 30f
 * A current pulse rather than .ic, which would also force the tank's common mode.
 Ikick tank_n tank_p PULSE(0 30m 10p 20p 20p 80p 1)
 
+* KLU: the sparse solver spent a seventh of these runs factoring, with the same Newton steps
+.option klu
 .options method=trap
 .tran {step} {stop} 0 {step}
 .control

@@ -603,3 +603,55 @@ run of `make logic-bench`) gave the same two misses, because in both cases the c
 all in that window, so the condition was not what separates them. The change was taken out. Next: read
 why the acquire gear makes no step there (the gated decisions at a static phase near the edge of the lock
 range), and judge lock on the gated decisions themselves.
+
+Shortened curve runs read their last pulse early (fixed)
+--------------------------------------------------------
+
+The inj bench's curve runs ended 0.3 of a reference period after their last reference edge. At ss_hot
+the pulse centre comes 1.2 ns after its edge, so only 1.4 ns of the 2.3 ns over which a pulse's step is
+read was left after the last pulse. In the first hand run with 14 pulses of both segments at ss_hot
+(schematic) that step read 3.5 degrees low, which moved the offset term by 1.6 of its standard error and
+the predicted ranges by -0.4 and -0.8 MHz. The 17-pulse curves had the same short last pulse, diluted
+among the others. Fix: the curve runs go on half a period past their last edge, and the bench stops
+with an error if a pulse's window is still cut. The first 13 steps of the run matched the sign-off
+run's to 0.0001 degrees, so only the last pulse was wrong.
+
+Pauses at set times moved the lock runs' time points (fixed)
+------------------------------------------------------------
+
+The lock runs of the inj bench first paused for their slip check with ngspice's `stop when time > T`.
+ngspice places a breakpoint at T and restarts the step from a fraction of itself there, so every later
+time point moved, and an RC branch paused once gained three points. Fix: a pause counts accepted time
+points of the 5 ps step (`stop after`). A fork of the inj deck at tt paused twice that way wrote the same
+waveforms as an unpaused fork, digit for digit.
+
+inj bench CPU cut by a sixth to a fifth, not a third (open)
+-----------------------------------------------------------
+
+A hand run of the inj bench at tt on the previous revision (schematic, with the CPU figures added) used
+1,700 CPU-seconds: 153 in the free run, 583 in the two curve runs and 961 in the three lock runs. The
+bench now fits the curve with both segments to 14 pulses and segment A's to 10 (17 each before), solves
+with KLU (the sparse solver spent a seventh of the run factoring), and stops a lock run at a slip in its
+window. Hand runs of this revision used 1,423 CPU-seconds at tt, 800 at ss_hot against 1,020 before,
+and 1,127 at ff_cold, with every side confirmed at the share it had in the last sign-off run. The CPU
+figures move by a fifth from run to run on the shared machine (1,007 and 800 at ss_hot for nearly the
+same runs), so the simulated time points are the firmer measure: they fell by 9% at tt and ff_cold and
+by 11% at ss_hot, and KLU takes 11 to 20% off each point in runs side by side.
+
+The slip stop never fired. At tt and ff_cold the low side fails at 0.9 of its predicted range, but in
+the last sign-off run and in these hand runs that run slipped once in period 8 or 10, inside the settling
+part, and then held exactly 32 tank edges in every period of the window while it drifted 590 to 1,650 ppm.
+It fails on the mean frequency, which only the window's last edge gives. At ss_hot both sides hold at
+0.9, so no run fails there.
+
+The rest is set by the rows. The free run (70 ns, for the drift row) and the lock runs took 66% of the
+old cost at tt and 60% at ss_hot, and a lock run's length is set by its settling. In the last sign-off
+run and in these hand runs every decision stays the same with 20 or 18 periods in place of 22, but the
+low side at ss_hot then reads 4.1 and 6.4 ppm against 2.8 (the limit is 10), because its pulses take
+back only a third of an error each. The runs keep 22 periods.
+
+Fewer curve pulses moved the terms at ss_hot. There the 30 MHz offset slides the arrival by 0.254 cycles
+a period, about half the curve's period, so the pulses fall in two narrow groups of phase (0.20 to 0.22
+and 0.46 to 0.49 of a cycle) and the fit leans on their slow drift. Fits to the first 8 pulses of the
+sign-off run's curves moved the offset term by 2.3 of its standard error with both segments and by 1.5
+with segment A alone.

@@ -73,6 +73,72 @@ def test_short_or_garbled_edges_fail_clearly():
         inj.lock_decision(np.append(ref, np.nan), tank)
 
 
+def test_a_slip_in_the_window_is_seen_before_the_run_ends():
+    first = inj.CYCLES - inj.WINDOW
+    ref, tank = edges(cycles=first + 3, slip_at=(first + 1.5) * T_REF)
+    assert inj.slipped(ref, tank, first)
+    # an extra edge, halfway between two in the same period
+    ref, tank = edges(cycles=first + 3)
+    extra = tank[np.searchsorted(tank, (first + 1.5) * T_REF)] + T_REF / 64
+    assert inj.slipped(ref, np.sort(np.append(tank, extra)), first)
+    ref, tank = edges(cycles=first + 3)
+    assert not inj.slipped(ref, tank, first)
+    # a slip in the settling part is left to the window's decision
+    ref, tank = edges(cycles=first + 3, slip_at=(first - 2.5) * T_REF)
+    assert not inj.slipped(ref, tank, first)
+    # no whole period of the window yet
+    ref, tank = edges(cycles=first)
+    assert not inj.slipped(ref, tank, first)
+
+
+def test_slip_check_refuses_garbled_edges():
+    first = inj.CYCLES - inj.WINDOW
+    ref, tank = edges(cycles=first + 3)
+    with pytest.raises(inj.LockError, match="NaN"):
+        inj.slipped(np.append(ref, np.nan), tank, first)
+    with pytest.raises(inj.LockError, match="rise strictly"):
+        inj.slipped(ref, tank[::-1], first)
+    with pytest.raises(inj.LockError, match="start after"):
+        inj.slipped(ref, tank[tank > ref[first + 1]], first)
+
+
+def test_lock_checks_follow_each_edge_that_closes_a_window_period():
+    f_ref = 1 / T_REF
+    checks = np.array(inj.lock_checks(f_ref, 80e-9))
+    assert checks.size == inj.WINDOW - 1
+    edges_at = 80e-9 + np.arange(inj.CYCLES + 1) * T_REF
+    first = inj.CYCLES - inj.WINDOW
+    assert checks[0] == pytest.approx(edges_at[first + 1] + inj.TAIL * T_REF)
+    assert checks[-1] < edges_at[inj.CYCLES]
+    assert np.all(np.diff(checks) == pytest.approx(T_REF))
+
+
+class PausedRun:
+    """Stand-in for a paused session that hands out the vectors of a lock run so far."""
+
+    def __init__(self, path):
+        table = inj.spice.read_table(path)
+        time = table["time"]
+        # a repeated time point, as ngspice can write at a breakpoint
+        self.wave = {"time": np.insert(time, 100, time[100]), "ref_buf": np.insert(table["v(ref_buf)"], 100, 0.0)}
+        difference = np.insert(table["v(tank_p)-v(tank_n)"], 100, 0.0)
+        self.wave["tank_p"] = difference / 2
+        self.wave["tank_n"] = -difference / 2
+
+    def vectors(self, names):
+        return {name: self.wave[name] for name in names}
+
+
+def test_slip_stop_reads_the_paused_run(tmp_path):
+    first = inj.CYCLES - inj.WINDOW
+    stop = inj.slip_stop(1.8)
+    assert not stop(PausedRun(write_lock_waves(tmp_path / "locked.txt", first + 3)))
+    slipped = write_lock_waves(tmp_path / "slipped.txt", first + 3, slip_at=1e-9 + (first + 1.3) * T_REF)
+    assert stop(PausedRun(slipped))
+    early = write_lock_waves(tmp_path / "early.txt", first + 3, slip_at=1e-9 + (first - 3) * T_REF)
+    assert not stop(PausedRun(early))
+
+
 def test_pulse_width_and_delay():
     t = np.linspace(0, 20e-9, 400001)
     ref_buf = np.where((t % T_REF) < T_REF / 2, 1.8, 0.0)
@@ -154,6 +220,18 @@ def test_held_judges_the_window_and_counts_reference_edges(tmp_path):
     assert not inj.held(slipped, 1.8)
     with pytest.raises(inj.LockError, match="reference edges"):
         inj.held(write_lock_waves(tmp_path / "short.txt", inj.CYCLES - 1), 1.8)
+    with pytest.raises(inj.LockError, match="reference edges"):
+        inj.held(write_lock_waves(tmp_path / "long.txt", inj.CYCLES + 1), 1.8)
+
+
+def test_held_takes_a_run_stopped_by_a_slip_in_the_window(tmp_path):
+    first = inj.CYCLES - inj.WINDOW
+    stopped = write_lock_waves(tmp_path / "stopped.txt", first + 3, slip_at=1e-9 + (first + 1.3) * T_REF)
+    assert not inj.held(stopped, 1.8)
+    # stopped short with its only slip in the settling part: no decision can be read
+    early = write_lock_waves(tmp_path / "early.txt", first + 3, slip_at=1e-9 + (first - 3) * T_REF)
+    with pytest.raises(inj.LockError, match="no slip in the window"):
+        inj.held(early, 1.8)
 
 
 
@@ -161,6 +239,7 @@ class LockRun:
     def __init__(self, folder, offset):
         self.folder = folder
         self.offset = offset
+        self.cpu_s = 0.0
 
 
 class LockRuns:
@@ -172,8 +251,11 @@ class LockRuns:
         self.running = []
         self.most = 0
 
-    def branch(self, run, folder, vdd, f_ref, begin, until, boost=1):
+    def branch(self, run, folder, vdd, f_ref, begin, until, boost=1, checks=(), stop=None):
         offset = round(f_ref * inj.RATIO - 4e9)
+        # every lock run can stop at a slip in its window, and at no pause before the window or past its end
+        assert len(checks) == inj.WINDOW - 1 and callable(stop)
+        assert begin + (inj.CYCLES - inj.WINDOW + 1) / f_ref < checks[0] and checks[-1] < until
         self.started.append(offset)
         self.running.append(LockRun(folder, offset))
         self.most = max(self.most, len(self.running))
@@ -232,3 +314,47 @@ def test_read_picks_either_pulse_and_refuses_an_old_table(tmp_path):
     old.write_text(" time a b c d\n" + "\n".join(" ".join(f"{value:.9e}" for value in row[:5]) for row in rows) + "\n")
     with pytest.raises(inj.LockError, match="expected 6"):
         inj.read(old)
+
+
+class CurveRun:
+    """Stand-in curve run: a free-running tank whose phase steps at each pulse by a known curve of its arrival."""
+
+    free = 3.97e9
+    terms = (0.01, -0.08, 0.03)
+
+    def branch(self, run, folder, vdd, f_ref, begin, until, boost=1, checks=(), stop=None):
+        self.folder = folder
+        self.cpu_s = 1.0
+        folder.mkdir(parents=True, exist_ok=True)
+        t = np.arange(inj.FREE_STOP, until, 2e-12)
+        centres = begin + 0.8e-9 + np.arange(40) / f_ref
+        centres = centres[centres < until - 0.1e-9]
+        offset, sine, cosine = self.terms
+        phase = self.free * t + 0.1
+        for centre in centres:
+            arrival = np.interp(centre, t, phase) % 0.5
+            phase = phase + np.where(t > centre, offset + sine * np.sin(4 * np.pi * arrival)
+                                     + cosine * np.cos(4 * np.pi * arrival), 0.0)
+        pulse = np.where(np.min(np.abs(t[:, None] - centres[None, :]), axis=1) < 25e-12, vdd, 0.0)
+        rows = np.column_stack([t, np.sin(2 * np.pi * phase), np.full_like(t, 1.1), np.full_like(t, vdd), pulse,
+                                pulse])
+        header = " time v(tank_p)-v(tank_n) v(tank_p)+v(tank_n) v(ref_buf) v(inj_pulse) v(inj_pulse_boost)\n"
+        (folder / "waves.txt").write_text(header + "\n".join(" ".join(f"{value:.12e}" for value in row)
+                                                             for row in rows) + "\n")
+        return self
+
+
+def test_curve_reads_a_known_curve_from_every_pulse(monkeypatch, tmp_path):
+    monkeypatch.setattr(inj, "branch", CurveRun().branch)
+    monkeypatch.setattr(inj.session, "wait", lambda branches: branches[0])
+    monkeypatch.setattr(inj.session, "cancel", lambda branches: None)
+    corner = SimpleNamespace(vdd=1.8)
+    terms, delay, waves = inj.curve(None, corner, tmp_path / "curve", CurveRun.free)
+    assert terms == pytest.approx(CurveRun.terms, abs=1e-3)
+    assert delay == pytest.approx(0.8e-9, abs=1e-12)
+    time, _, _, _, pulse = inj.read(waves)
+    assert inj.injection.pulses(time, pulse, 1.8)[0].size == inj.CURVE_PULSES + 1
+    # a run that ends inside the last pulse's late window would read that pulse early
+    monkeypatch.setattr(inj, "CURVE_TAIL", 0.3)
+    with pytest.raises(inj.LockError, match="after its last pulse"):
+        inj.curve(None, corner, tmp_path / "short", CurveRun.free, pulses=inj.CURVE_PULSES_LOCKED)

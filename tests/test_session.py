@@ -1,5 +1,7 @@
 import math
 
+import numpy as np
+
 import pytest
 
 from turvane import session, spice
@@ -70,3 +72,49 @@ def test_init_commands_follow_the_user_folder(tmp_path):
     (tmp_path / ".spiceinit").write_text("* models\nset ngbehavior=hsa\n\nset num_threads=1\n")
     assert session.init_commands({"SPICE_USERINIT_DIR": str(tmp_path)}) == ["set ngbehavior=hsa", "set num_threads=1"]
     assert session.init_commands({"SPICE_USERINIT_DIR": str(tmp_path / "absent")}) == []
+
+
+def test_pauses_leave_a_branch_unchanged_until_the_stop_test_ends_it(tmp_path):
+    seen = []
+
+    def never(run):
+        seen.append(run.now())
+        return False
+
+    def below_half(run):
+        return run.vectors(["out"])["out"][-1] < 0.5
+
+    with session.Session(RC, tmp_path / "run") as run:
+        run.command("save out")
+        run.advance(1e-6)
+        whole = run.branch(tmp_path / "whole", ["alter vin dc = 0"], 4e-6, ["v(out)"])
+        paused = run.branch(tmp_path / "paused", ["alter vin dc = 0"], 4e-6, ["v(out)"],
+                            checks=[3e-6, 2e-6, 5e-6], stop=never, step=10e-9)
+        stopped = run.branch(tmp_path / "stopped", ["alter vin dc = 0"], 4e-6, ["v(out)"],
+                             checks=[1.2e-6, 2e-6, 3e-6], stop=below_half, step=10e-9)
+        with pytest.raises(spice.SimulationError, match="largest step"):
+            run.branch(tmp_path / "unstepped", [], 4e-6, ["v(out)"], checks=[2e-6], stop=never)
+        for branch in (whole, paused, stopped):
+            session.wait([branch])
+            assert branch.cpu_s is not None and branch.cpu_s >= 0
+    whole, paused, stopped = (spice.read_table(tmp_path / name / "waves.txt") for name in ("whole", "paused", "stopped"))
+    assert np.array_equal(whole["time"], paused["time"])
+    assert np.array_equal(whole["v(out)"], paused["v(out)"])
+    # from 1 V at 1 us, the output falls through 0.5 V at 1.69 us, so the second pause ends the run, which
+    # lands a little early because the step after the fork starts small
+    end = stopped["time"][-1]
+    assert 1.9e-6 < end <= 2e-6
+    assert stopped["v(out)"][-1] == pytest.approx(math.exp(-(end - 1e-6) / 1e-6), abs=2e-3)
+    assert "stopped at" in (tmp_path / "stopped" / "run.log").read_text()
+
+
+def test_vectors_copy_the_run_so_far_and_refuse_a_missing_name(tmp_path):
+    with session.Session(RC, tmp_path / "run") as run:
+        run.command("save out")
+        run.advance(1e-6)
+        wave = run.vectors(["time", "out"])
+        assert wave["time"][-1] == pytest.approx(run.now())
+        assert wave["out"].shape == wave["time"].shape
+        assert wave["out"][-1] == pytest.approx(1.0)
+        with pytest.raises(spice.SimulationError, match="no real vector nosuch"):
+            run.vectors(["nosuch"])

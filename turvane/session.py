@@ -7,6 +7,8 @@ import sys
 import time as clock
 from pathlib import Path
 
+import numpy as np
+
 from . import spice
 
 LIBRARY = "libngspice.so.0"
@@ -105,6 +107,7 @@ class Branch:
         self.folder = folder
         self.deadline = clock.monotonic() + timeout
         self.timeout = timeout
+        self.cpu_s = None
 
     def finish(self, status):
         if not os.WIFEXITED(status) or os.WEXITSTATUS(status) != 0:
@@ -195,6 +198,23 @@ class Session:
             self.save_log()
             raise spice.SimulationError(f"{self.folder}: the transient ended at {reached} s, before {until:.6g} s")
 
+    def approach(self, until, step):
+        """Run on by as many time points as the deck's largest step (s) needs to reach until (s), which stops
+        at or a little before it.
+
+        A pause at a set time places a breakpoint there and restarts the step from a fraction of itself, which
+        moves every later time point, so this pause counts points instead and the run goes on as if unpaused."""
+        time = self.vectors(["time"])["time"]
+        count = int(np.floor((until - time[-1]) / step))
+        if count < 1:
+            return
+        self.command(f"stop after {time.size + count}")
+        self.command("resume")
+        self.command("delete all")
+        if self.vectors(["time"])["time"].size != time.size + count:
+            self.save_log()
+            raise spice.SimulationError(f"{self.folder}: the transient ended at {self.now()} s, before {until:.6g} s")
+
     def write(self, path, expressions):
         """Write the expressions over the whole run so far into a wrdata table at path."""
         path = Path(path)
@@ -203,8 +223,24 @@ class Session:
             raise spice.SimulationError(f"ngspice wrote no {path}")
         return path
 
-    def branch(self, folder, commands, until, expressions, timeout=3600):
-        """Fork, give the copy commands, run it on to until and write expressions into folder/waves.txt."""
+    def vectors(self, names):
+        """Copies of the named vectors of the run so far, as arrays."""
+        found = {}
+        for name in names:
+            vector = self.library.handle.ngGet_Vec_Info(name.encode())
+            if not vector or not vector.contents.real or vector.contents.length < 1:
+                raise spice.SimulationError(f"{self.folder}: no real vector {name}")
+            found[name] = np.ctypeslib.as_array(vector.contents.real, shape=(vector.contents.length,)).copy()
+        return found
+
+    def branch(self, folder, commands, until, expressions, timeout=3600, checks=(), stop=None, step=None):
+        """Fork, give the copy commands, run it on to until and write expressions into folder/waves.txt.
+
+        With checks and stop, the copy pauses at or just before each of those times, found by counting time
+        points of the deck's largest step, and calls stop with itself. A true answer ends the run there, so
+        the waveforms then stop at that pause."""
+        if checks and stop and not step:
+            raise spice.SimulationError("pauses at checks need the deck's largest step")
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         sys.stdout.flush()
@@ -218,7 +254,14 @@ class Session:
             self.library.lines.clear()
             for command in commands:
                 self.command(command)
-            self.advance(until)
+            pauses = sorted(moment for moment in checks if moment < until) if stop else []
+            for moment in pauses:
+                self.approach(moment, step)
+                if stop(self):
+                    self.library.lines.append(f"stopped at {self.now():.6g} s")
+                    break
+            else:
+                self.advance(until)
             self.write(folder / "waves.txt", expressions)
             code = 0
         except BaseException as error:
@@ -234,9 +277,10 @@ def wait(branches):
     """Wait for any of branches and return it once it has finished well; a failed or late branch raises."""
     while True:
         for branch in branches:
-            pid, status = os.waitpid(branch.pid, os.WNOHANG)
+            pid, status, usage = os.wait4(branch.pid, os.WNOHANG)
             if pid:
                 branch.pid = None
+                branch.cpu_s = usage.ru_utime + usage.ru_stime
                 branch.finish(status)
                 return branch
             if clock.monotonic() > branch.deadline:
@@ -250,5 +294,6 @@ def cancel(branches):
     for branch in branches:
         if branch.pid:
             os.kill(branch.pid, signal.SIGKILL)
-            os.waitpid(branch.pid, 0)
+            _, _, usage = os.wait4(branch.pid, 0)
             branch.pid = None
+            branch.cpu_s = usage.ru_utime + usage.ru_stime

@@ -76,17 +76,16 @@ def injection_curve(corner, folder, settle):
     delay after ref_buf and ref_buf's delay after ref_in (s), from the inj bench's free run and curve run with
     the boost low.
 
-    The inj bench keeps its run lengths in module constants, so they are set here, in a process of its own:
-    the free run stops FREE_WINDOW after the settling and the curve takes CURVE_PULSES pulses."""
+    The inj bench keeps its free run's length in module constants, so they are set here, in a process of its
+    own: the free run stops FREE_WINDOW after the settling. The curve takes CURVE_PULSES pulses."""
     inj.FREE_STOP = settle + FREE_WINDOW
     inj.REF_START = inj.FREE_STOP + REFERENCE_LEAD
-    inj.CURVE_PULSES = CURVE_PULSES
     run = inj.free_run(corner, folder)
     try:
         time, difference, common_mode, _, pulse = inj.read(run.write(run.folder / "waves.txt", inj.WAVES))
         free, _, _, _ = inj.free_figures(time, difference, common_mode, pulse, corner.vdd, settle=settle,
                                          stop=inj.FREE_STOP)
-        terms, source_delay, waves = inj.curve(run, corner, folder / "curve", free, boost=0)
+        terms, source_delay, waves = inj.curve(run, corner, folder / "curve", free, boost=0, pulses=CURVE_PULSES)
     finally:
         run.close()
     time, _, _, ref_buf, pulse = inj.read(waves)

@@ -95,10 +95,10 @@ enter nor keep LOCKED. A slower slip moves the divided edge by 125 ps at each ha
 needs more than 64 samples to follow, so the detector hold catches it. The test adds no time, and the
 warm starts still enter LOCKED 2.27 us after ACQUIRE. In the logic bench run of this revision (model)
 both DR-4 cases pass. Their loops stay in ACQUIRE until it times out, search again and lock at the
-zero-error code 16.1 us after the first ACQUIRE. Hand runs of the free-error case from 1.01 to 2.0 times
-the lock range on either side (model, 33 starts) declared no lock, where the previous logic declared one
-in every start. Starts from about 0.8 of the range on either side still slip at the acquire gear's gates
-and lock only after that second search.
+zero-error code 20.7 us after the first ACQUIRE (16.1 us before PRESET took more than one count, DR-23).
+Hand runs of the free-error case from 1.01 to 2.0 times the lock range on either side (model, 33 starts)
+declared no lock, where the previous logic declared one in every start. Starts from about 0.8 of the
+range on either side still slip at the acquire gear's gates and lock only after that second search.
 
 Second review
 -------------
@@ -375,8 +375,8 @@ DR-17 is covered by the logic testbench and the logic bench, whose counts the RE
 Changes from the loop at every corner
 -------------------------------------
 
-The loop at every corner changed the plan in two places. Both were reviewed against the same cases as
-the rows above.
+The loop at every corner changed the plan in two places, and the model bench at ss_hot in a third
+(DR-23). The first two were reviewed against the same cases as the rows above.
 
 .. list-table::
    :header-rows: 1
@@ -405,4 +405,15 @@ the rows above.
        dithering, selects the track gear (one pulse in 256) and drops the second injection segment. The
        settling run lasts 2.6 us so that its judged cycles fall in LOCKED, and loop.locked needs it.
      - loop bench (logic_locked, logic_locked_ns) at every corner; logic testbench LOCKED cases.
-
+   * - DR-23
+     - Near coarse 6 at ss_hot a fine code is 1.09 MHz against the 0.65 MHz that preset_factor assumes,
+       so one PRESET move went 1.7 times too far and left the code six to nine codes past the zero
+       error (6.0 to 9.1 MHz slow), outside segment A's 2.5 MHz. The cold starts at 125 and 127.5 MHz
+       ended in FAIL and no harmonic or reference-loss case relocked (model bench hand run at ss_hot,
+       model on schematic block runs).
+     - blocks
+     - PRESET measures its factor from its first move and repeats the count and move until a count is
+       within one or a move within one fine code, with three moves at most. A move past the fine range
+       on preset_factor tries the end of the range first.
+     - model bench (row cold_start and the relocks of its harmonic and loss cases) at every corner;
+       logic testbench cold starts at fine steps of 1.107 and 0.39 MHz and with a dead fine bank.

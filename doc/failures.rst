@@ -674,8 +674,8 @@ output with a latch on its own stage's clock for this. Fix: the retimer model ke
 itself, which is what the hold latches give the capture. The logic bench's case lines with the default
 figures did not change.
 
-Cold start at ss_hot lands outside segment A's lock range
----------------------------------------------------------
+Cold start at ss_hot lands outside segment A's lock range (fixed)
+-----------------------------------------------------------------
 
 With the figures of ss_hot, the model bench's cold starts at 125 and 127.5 MHz do not lock (hand run of
 `signoff sim signoff/turvane.toml model --corner ss_hot`, model on schematic block runs). PRESET moves the
@@ -687,3 +687,64 @@ output (as in DR-4). With the curve of tt in place of the ss_hot one, the same r
 fine 44 in 8.22 us. The harmonic and reference-loss flags are unaffected (1.29 and 0.154 us), but their
 relocks land five to seven codes off. Next: a PRESET factor from the measured fine step, a second PRESET
 window, or segment B in ACQUIRE once its bias on the gated samples is removed.
+
+Once the lock detector read the divider drift, the same hand run no longer declared LOCKED on the
+slipping output, and the miss became a FAIL. The cold starts at 125 and 127.5 MHz timed out in ACQUIRE
+twice and ended in FAIL (states SPASPAF, counted as 1000 us), while the one at 122.5 MHz still locked in
+8.40 us. The harmonic and reference-loss flags still came in 1.29 and 0.154 us, but none of those five
+cases relocked, ending at coarse 6 and fine 50 to 53, 6.0 to 9.1 MHz slow. The cause is the same single
+move on a factor set for another fine step.
+
+Fix: PRESET measures its own factor. It counts at fine 32, moves by preset_factor and counts again,
+and the fine codes moved over the change in count give the factor for the next move. It repeats the
+count and move until a count is within one or a move is within one fine code, with three moves at most,
+so a wrong factor cannot keep it counting. The factor is divided out one bit a clk_log cycle, so the
+decision path still holds only the one multiply it had. At 125 MHz and ss_hot the counts read 13, -8 and
+-1 and the measured factor is 15 sixteenths against 24, so PRESET leaves fine 44 (logic bench built with
+the figures of that run, model). The model bench then met its three rows at every corner (hand runs of
+`signoff sim signoff/turvane.toml model`, model on schematic block runs):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - model.coldstart_us
+     - 13.05
+     - 13.09
+     - 10.73
+   * - model.harmonic_flag_us
+     - 1.29
+     - 1.29
+     - 1.29
+   * - model.refloss_flag_us
+     - 0.139
+     - 0.154
+     - 0.137
+   * - model.cpu_s
+     - 348
+     - 263
+     - 376
+
+Every cold start now locks within 0.55 MHz of the zero error, and every harmonic and loss case relocks.
+The price is one or two more counts of about 2.3 us each where the first move misses. The cold start at
+tt takes 13.05 us, against 8.37 us in the model bench's hand run before the change, and the out-of-range
+cases of the logic bench reach FAIL in 14.3 and 18.0 us, against 10.2 and 12.8 us (`make logic-bench`
+hand runs after and before the change, model). The logic testbench holds PRESET to one code at a fine
+step of 1.107 MHz and to one count at 0.39 MHz, and to four counts with a fine bank that does not move
+the frequency.
+
+PRESET moved the coarse code on an unmeasured factor
+----------------------------------------------------
+
+The first version of the repeated PRESET kept the old rule for a move past the fine range, which moves
+the coarse code by one and counts again at fine 32. With the ss_hot figures of the model bench the cold
+start at 127.5 MHz counted 24 at coarse 3, and preset_factor asked for 36 codes. The coarse move and
+the recount then took four counts and 14.7 us to lock, although 22 codes at the 1.09 MHz step would
+have stayed in range. In a `make logic-bench` hand run (model) the cold start at 125 MHz measured a move
+one code past fine 63, moved the coarse code and took 15.0 us. Fix: a move past the range on
+preset_factor goes to the end of the range and counts there first, and a code one past either end is
+taken as that end. The same runs then locked in 12.58 and 12.81 us, with three counts each.

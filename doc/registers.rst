@@ -227,7 +227,7 @@ Fields
      - 17:9
      - preset_cycles
      - 256
-     - Reference cycles counted by PRESET (0.98 MHz a count)
+     - Reference cycles in each PRESET count (0.98 MHz a count)
    * - GEARS2
      - 25:18
      - acquire_timeout
@@ -247,8 +247,8 @@ Fields
      - 21:16
      - preset_factor
      - 24
-     - Fine codes per PRESET count in sixteenths (24 is 1.5 fine codes for a 0.98 MHz count at a
-       0.65 MHz fine step)
+     - Fine codes per PRESET count in sixteenths for the first PRESET move (24 is 1.5 fine codes for
+       a 0.98 MHz count at a 0.65 MHz fine step). Later moves use the factor that PRESET measures.
 
 Use
 ---
@@ -264,3 +264,17 @@ phase must stay within one divide-by-2 cycle of where it started, because a pair
 output that slips by less than one reference cycle (32 output cycles) in a pair. This drift is kept
 inside the logic and has no field. The windows restart when ACQUIRE begins and 12 clk_log cycles after
 LOCKED raises the sync request, because the sync moves clk_log by up to two reference cycles.
+
+PRESET uses preset_factor only for its first move, because the fine step varies with the coarse code and
+the corner. It counts at fine 32, moves the fine code by the count times preset_factor and counts again.
+The fine codes moved over the change in count then give its own factor, in sixteenths, which the next
+move uses. A change of less than two counts, or of the wrong sign, keeps the factor it has. PRESET stops
+when a count is within one or a move is within one fine code, and after three moves at most, so it takes
+one to four counts of about 2.3 us each at 125 MHz and lands within about one count of the zero error.
+For example, with the ss_hot figures of the model bench a cold start at 125 MHz counts 13 at coarse 6 and
+fine 32 and moves 20 codes, where a fine code is 1.09 MHz. The next count reads -8, so the measured
+factor is 15 sixteenths, the second move of 7 codes reaches fine 45, and the third count of -1 sets fine
+44 (logic bench built with the figures of the model bench hand run at ss_hot, model). A move that would
+leave the fine range on preset_factor goes to the end of the range and counts there first, while a move
+past the range on the measured factor moves the coarse code by one and starts again at fine 32. The
+measured factor has no field and is reloaded from preset_factor at every PRESET.

@@ -1,8 +1,9 @@
 // Sequencer, tracking and monitors of the injection-locked multiplier, with
-// every register field as a port. A cold start searches the coarse code and
-// presets the fine code on counted divider cycles with injection off, and a
-// warm start loads the stored codes. ACQUIRE then tracks in the acquire gear
-// until a window pair, the trim and the detector show lock, and LOCKED
+// every register field as a port. A cold start searches the coarse code, then
+// PRESET counts divider cycles with injection off and moves the fine code
+// until a move is within one code, measuring the fine step from its own
+// moves. A warm start loads the stored codes. ACQUIRE tracks in the acquire
+// gear until a window pair, the trim and the detector show lock, and LOCKED
 // selects the track gear and raises the sync request.
 
 module tvn_control
@@ -74,9 +75,14 @@ module tvn_control
   // clk_log for one, so the windows restart well after that.
   localparam logic [3:0] SyncWait = 4'd12;
 
-  // PRESET gives up moving the coarse code after this many moves and takes
-  // the nearest fine code, so a wrong PRESET factor cannot make it loop.
+  // PRESET makes at most this many moves of either code and then takes the
+  // code that its last count gives, so that a wrong factor or a dead bank
+  // cannot keep it counting. That is four counts, about 9 us.
   localparam logic [1:0] PresetMoves = 2'd3;
+
+  // A measured factor needs the counts to differ by at least this much,
+  // because each count can be off by one.
+  localparam logic [11:0] MeasureSpread = 12'd2;
 
   logic log_rst_n;
   logic ref_rst_n;
@@ -189,21 +195,68 @@ module tvn_control
   // PRESET arithmetic
   //
   // The count is in divide-by-2 cycles over the preset window, and the
-  // factor gives fine codes per count in sixteenths, rounded to nearest.
+  // factor gives fine codes per count in sixteenths, rounded to nearest. The
+  // first move uses preset_factor, and later ones the measured factor once
+  // there is one. A code one past either end of the fine range is taken as
+  // that end, because a coarse move there costs two more counts for one code.
 
+  logic signed [11:0] preset_error;
+  logic [5:0]         preset_gain;
   logic signed [18:0] preset_product;
   logic signed [14:0] preset_delta;
   logic signed [15:0] preset_fine;
   logic [5:0]         preset_code;
   logic               preset_high;
   logic               preset_low;
+  logic               preset_close;
 
-  assign preset_product = 19'(count_error) * 19'(signed'({1'b0, preset_factor}));
+  assign preset_product = 19'(preset_error) * 19'(signed'({1'b0, preset_gain}));
   assign preset_delta   = 15'((preset_product + 19'sd8) >>> 4);
   assign preset_fine    = 16'(signed'({1'b0, fine})) + 16'(preset_delta);
-  assign preset_code    = preset_fine[5:0];
-  assign preset_high    = preset_fine > 16'sd63;
-  assign preset_low     = preset_fine < 16'sd0;
+  assign preset_code    = preset_fine > 16'sd63 ? 6'd63 : preset_fine < 16'sd0 ? 6'd0 : preset_fine[5:0];
+  assign preset_high    = preset_fine > 16'sd64;
+  assign preset_low     = preset_fine < -16'sd1;
+  assign preset_close   = (preset_error >= -12'sd1 && preset_error <= 12'sd1)
+                          || (preset_delta >= -15'sd1 && preset_delta <= 15'sd1);
+
+  // Measured factor
+  //
+  // The anchor is the first count at a coarse code. A later count gives the
+  // fine codes moved since the anchor over the change in count, in
+  // sixteenths and rounded to nearest. A change of the wrong sign or under
+  // MeasureSpread keeps the factor in use.
+
+  logic [5:0]         anchor_fine;
+  logic signed [11:0] anchor_error;
+  logic               preset_anchored;
+  logic               preset_measured;
+  logic signed [6:0]  moved;
+  logic signed [12:0] spread;
+  logic [5:0]         moved_size;
+  logic [11:0]        spread_size;
+  logic [11:0]        numerator;
+  logic               measurable;
+  logic               saturated;
+
+  assign moved       = 7'(signed'({1'b0, fine})) - 7'(signed'({1'b0, anchor_fine}));
+  assign spread      = 13'(anchor_error) - 13'(count_error);
+  assign moved_size  = moved[6] ? 6'(-moved) : 6'(moved);
+  assign spread_size = spread[12] ? 12'(-spread) : 12'(spread);
+  assign numerator   = {2'd0, moved_size, 4'd0} + (spread_size >> 1);
+  assign measurable  = moved != 7'sd0 && moved[6] == spread[12] && spread_size >= MeasureSpread;
+  assign saturated   = 18'(numerator) >= {spread_size, 6'd0};
+
+  // Division, one quotient bit a clk_log cycle
+
+  logic [11:0] divide_remainder;
+  logic [16:0] divide_divisor;
+  logic [4:0]  divide_quotient;
+  logic [2:0]  divide_steps;
+  logic        divide_fits;
+  logic [5:0]  quotient_next;
+
+  assign divide_fits   = 17'(divide_remainder) >= divide_divisor;
+  assign quotient_next = {divide_quotient, divide_fits};
 
   // Sequencer decisions
   //
@@ -218,7 +271,12 @@ module tvn_control
   logic search_step;
   logic search_done;
   logic search_keep;
+  logic preset_count;
+  logic preset_ready;
   logic preset_step;
+  logic preset_last;
+  logic preset_outside;
+  logic preset_clamp;
   logic preset_stuck;
   logic preset_ends;
   logic search_fails;
@@ -240,12 +298,20 @@ module tvn_control
   assign search_step = running && state == Search && count_done;
   assign search_done = search_step && search_bit == 3'd0;
   assign search_keep = !count_error[11];
-  assign preset_step = running && state == Preset && count_done;
+  assign preset_count = running && state == Preset && count_done;
+  assign preset_step  = running && state == Preset && preset_ready;
 
-  // A search has failed when PRESET would move the coarse code past its end,
-  // so the error stays outside what the fine code can reach.
-  assign preset_ends  = (preset_high && coarse == 5'd31) || (preset_low && coarse == 5'd0);
-  assign preset_stuck = (preset_high || preset_low) && preset_moves == PresetMoves;
+  // A move beyond the fine range on preset_factor goes to the end of the
+  // range first and counts there, because the factor can be 1.7 times too
+  // large (a 1.09 MHz fine step near coarse 6 at ss_hot) and the range may
+  // still reach. A search has failed when PRESET would then move the coarse
+  // code past its end, so the error stays outside what the fine code can
+  // reach.
+  assign preset_outside = preset_high || preset_low;
+  assign preset_clamp   = preset_outside && !preset_measured && fine != (preset_high ? 6'd63 : 6'd0);
+  assign preset_ends    = !preset_clamp && ((preset_high && coarse == 5'd31) || (preset_low && coarse == 5'd0));
+  assign preset_last    = preset_moves == PresetMoves;
+  assign preset_stuck   = preset_outside && preset_last;
   assign search_fails = preset_step && preset_ends;
 
   assign lock_check = running && check && (state == Acquire || state == Locked) && sync_wait == 4'd0;
@@ -257,7 +323,8 @@ module tvn_control
 
   assign reference_back = !freeze && frozen && !ref_lost;
 
-  assign enter_acquire = warm_entry || (preset_step && !preset_ends && (!(preset_high || preset_low) || preset_stuck));
+  assign enter_acquire = warm_entry || (preset_step && !preset_ends
+                                        && (preset_stuck || (!preset_outside && (preset_close || preset_last))));
   assign enter_fail    = (search_fails && search_failed) || (timeout && acquire_failed);
   assign enter_search  = (running && cold_entry) || (search_fails && !search_failed) || harmonic
                          || (timeout && !acquire_failed) || lock_loss || reference_back;
@@ -285,7 +352,7 @@ module tvn_control
       load_coarse = search_done ? kept_code : kept_code | (5'd1 << (search_bit - 3'd1));
       load_fine   = 6'd32;
     end else if (preset_step && !preset_ends) begin
-      if (preset_stuck) begin
+      if (preset_stuck || preset_clamp) begin
         load_fine = preset_high ? 6'd63 : 6'd0;
       end else if (preset_high) begin
         load_coarse = coarse + 5'd1;
@@ -398,8 +465,11 @@ module tvn_control
           end else begin
             search_bit <= search_bit - 3'd1;
           end
+        end else if (preset_count) begin
+          counting <= 1'b0;
         end else if (preset_step) begin
           count_request <= !count_request;
+          counting      <= 1'b1;
           preset_moves  <= preset_moves + 2'd1;
         end else if (lock_entry) begin
           state          <= Locked;
@@ -410,6 +480,68 @@ module tvn_control
           acquire_failed <= 1'b0;
         end
       end
+    end
+  end
+
+  // PRESET rounds
+  //
+  // Each count is held in preset_error, and the decision waits for
+  // preset_ready, which comes at once or after the division.
+
+  always_ff @(posedge clk_log or negedge log_rst_n) begin
+    if (!log_rst_n) begin
+      preset_error     <= '0;
+      preset_gain      <= '0;
+      preset_ready     <= 1'b0;
+      preset_anchored  <= 1'b0;
+      preset_measured  <= 1'b0;
+      anchor_fine      <= '0;
+      anchor_error     <= '0;
+      divide_remainder <= '0;
+      divide_divisor   <= '0;
+      divide_quotient  <= '0;
+      divide_steps     <= '0;
+    end else if (search_done) begin
+      preset_gain     <= preset_factor;
+      preset_ready    <= 1'b0;
+      preset_anchored <= 1'b0;
+      preset_measured <= 1'b0;
+      divide_steps    <= '0;
+    end else if (state != Preset) begin
+      preset_ready <= 1'b0;
+      divide_steps <= '0;
+    end else if (preset_count) begin
+      preset_error <= count_error;
+      if (!preset_anchored) begin
+        preset_anchored <= 1'b1;
+        anchor_fine     <= fine;
+        anchor_error    <= count_error;
+        preset_ready    <= 1'b1;
+      end else if (!measurable) begin
+        preset_ready <= 1'b1;
+      end else if (saturated) begin
+        preset_gain     <= 6'd63;
+        preset_measured <= 1'b1;
+        preset_ready    <= 1'b1;
+      end else begin
+        divide_remainder <= numerator;
+        divide_divisor   <= {spread_size, 5'd0};
+        divide_quotient  <= '0;
+        divide_steps     <= 3'd6;
+      end
+    end else if (divide_steps != 3'd0) begin
+      if (divide_fits) divide_remainder <= divide_remainder - divide_divisor[11:0];
+      divide_divisor  <= divide_divisor >> 1;
+      divide_quotient <= quotient_next[4:0];
+      divide_steps    <= divide_steps - 3'd1;
+      if (divide_steps == 3'd1) begin
+        preset_gain     <= quotient_next == 6'd0 ? 6'd1 : quotient_next;
+        preset_measured <= 1'b1;
+        preset_ready    <= 1'b1;
+      end
+    end else if (preset_step) begin
+      preset_ready <= 1'b0;
+      if (preset_outside && !preset_clamp) preset_anchored <= 1'b0;
     end
   end
 

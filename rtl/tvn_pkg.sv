@@ -23,9 +23,10 @@ package tvn_pkg;
   localparam logic [5:0] FinePerCoarse     = 6'd39;
   localparam logic [5:0] TrimFinePerCoarse = 6'd42;
 
-  // One count of a 256-cycle preset is 2 * 125 MHz / 256 = 0.98 MHz. With
-  // fine steps of 0.44 to 0.96 MHz that is about 1.5 fine codes, held here
-  // in sixteenths.
+  // One count of a 256-cycle preset is 2 * 125 MHz / 256 = 0.98 MHz, about
+  // 1.5 fine codes at a 0.65 MHz fine step, held here in sixteenths. Only
+  // the first PRESET move uses it, because the step runs up to 1.09 MHz at
+  // ss_hot and PRESET measures its own factor after that move.
   localparam logic [5:0] PresetFactor      = 6'd24;
 
   // Stored codes

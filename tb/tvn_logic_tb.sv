@@ -761,9 +761,10 @@ module tvn_logic_tb;
 
   // Cold start on the behavioural oscillator. It reports the coarse code
   // after SEARCH, the code when ACQUIRE begins, whether PRESET moved the
-  // coarse code and the clk_log cycles from enable to LOCKED.
+  // coarse code, the PRESET counts and the clk_log cycles from enable to
+  // LOCKED.
   task automatic cold_case(input real mid_mhz, input int half_ps, output int searched, output int preset_code,
-                           output bit moved, output int locked_after);
+                           output bit moved, output int counts, output int locked_after);
     int taken;
     int spent;
     osc_model   = 1'b1;
@@ -776,18 +777,39 @@ module tvn_logic_tb;
     searched    = -1;
     preset_code = -1;
     moved       = 1'b0;
+    landed_coarse = -1;
+    landed_fine   = -1;
     wait_for_state(3'd2, 2000, taken);
     spent = taken;
     if (taken >= 0) searched = int'(coarse);
+    preset_counts = 0;
     wait_for_state(3'd3, 600, taken);
     spent += taken;
+    counts = preset_counts;
     if (taken >= 0) begin
-      preset_code = code_of(coarse, fine);
-      moved       = int'(coarse) != searched;
+      preset_code   = code_of(coarse, fine);
+      moved         = int'(coarse) != searched;
+      landed_coarse = int'(coarse);
+      landed_fine   = int'(fine);
     end
     wait_for_state(3'd4, 1000, taken);
     locked_after = taken < 0 ? -1 : spent + taken;
   endtask
+
+  // One PRESET count at 125 MHz, in MHz
+  localparam real CountMhz = 2.0 * 125.0 / 256.0;
+
+  // PRESET decisions, one for each count, and the codes that PRESET leaves
+  int preset_counts = 0;
+  int landed_coarse = -1;
+  int landed_fine   = -1;
+
+  always @(negedge clk_log) if (dut.preset_step) preset_counts++;
+
+  // Fine code nearest the zero error at one coarse code
+  function automatic int nearest_fine(input int c);
+    return int'($floor(32.0 + (free_mhz(c, 32) - 32.0 * ref_mhz()) / fine_step_mhz + 0.5));
+  endfunction
 
   // Expected end of the search: the largest coarse code still fast at fine 32
   function automatic int expected_search();
@@ -806,6 +828,7 @@ module tvn_logic_tb;
   int searched;
   int preset_code;
   bit moved;
+  int counts;
   int locked_after;
   logic [31:0] value;
   real cold_mids [3] = '{4017.0, 4024.0, 3790.0};
@@ -1113,13 +1136,13 @@ module tvn_logic_tb;
       string name;
       name = $sformatf("cold start, %.1f MHz at coarse 16", cold_mids[index]);
       search_cycles = index == 1 ? 9'd511 : tvn_pkg::SearchCycles;
-      cold_case(cold_mids[index], RefPeriod / 2, searched, preset_code, moved, locked_after);
-      $display("%s: search ends at coarse %0d (expected %0d), code %0d after PRESET for %0d, %s, LOCKED after %0d clk_log cycles",
-               name, searched, expected_search(), preset_code, target_code, moved ? "coarse moved" : "no move",
+      cold_case(cold_mids[index], RefPeriod / 2, searched, preset_code, moved, counts, locked_after);
+      $display("%s: search ends at coarse %0d (expected %0d), code %0d after %0d PRESET counts for %0d, %s, LOCKED after %0d clk_log cycles",
+               name, searched, expected_search(), preset_code, counts, target_code, moved ? "coarse moved" : "no move",
                locked_after);
       check(searched == expected_search(), {name, ": search ends on the last fast coarse code"});
-      check(preset_code >= target_code - 3 && preset_code <= target_code + 3,
-            {name, ": PRESET ends within three codes of the zero-error code"});
+      check(preset_code >= target_code - 1 && preset_code <= target_code + 1,
+            {name, ": PRESET ends within one code of the zero-error code"});
       check(moved == (index == 1), {name, index == 1 ? ": PRESET moves the coarse code" : ": PRESET sets the fine code"});
       check(locked_after > 0, {name, ": LOCKED"});
       if (index != 1) check(locked_after * 16 <= 20000, {name, ": LOCKED within 20 us of enable"});
@@ -1127,6 +1150,51 @@ module tvn_logic_tb;
             {name, ": locked within one code"});
     end
     search_cycles = tvn_pkg::SearchCycles;
+
+    // PRESET on fine steps that preset_factor does not assume. It takes a
+    // 0.65 MHz step, so at 1.107 MHz (1.7 times) the first move overshoots by
+    // 0.7 of the error and at 0.39 MHz it stops 0.4 short. The factor that
+    // PRESET measures from that move must bring the frequency within one
+    // count (0.977 MHz) of the zero error in at most four counts, which at
+    // 1.107 MHz is also within one code. From 4024 MHz the first move would
+    // pass fine 63, where the 1.7 times step still reaches the zero error, so
+    // PRESET must try fine 63 before it moves the coarse code. The coarse step
+    // is kept at 39 fine steps, because the detector model counts codes as
+    // 39 * coarse + fine.
+
+    for (int index = 0; index < 3; index++) begin
+      string name;
+      real   mid;
+      int    landed;
+      mid             = index == 1 ? 4024.0 : index == 2 ? 4012.0 : 4017.0;
+      fine_step_mhz   = index == 2 ? 0.39 : 1.107;
+      coarse_step_mhz = 39.0 * fine_step_mhz;
+      name = $sformatf("cold start, %.1f MHz at coarse 16, %.3f MHz fine step", mid, fine_step_mhz);
+      cold_case(mid, RefPeriod / 2, searched, preset_code, moved, counts, locked_after);
+      landed = landed_coarse < 0 ? -100 : landed_fine - nearest_fine(landed_coarse);
+      $display("%s: search ends at coarse %0d, coarse %0d fine %0d after %0d PRESET counts (%0d from the zero error, %.2f MHz), measured factor %0d, LOCKED after %0d clk_log cycles",
+               name, searched, landed_coarse, landed_fine, counts, landed,
+               free_mhz(landed_coarse, landed_fine) - 32.0 * ref_mhz(), dut.preset_gain, locked_after);
+      if (index != 2) check(landed >= -1 && landed <= 1, {name, ": PRESET ends within one code of the zero-error code"});
+      check(landed_coarse >= 0 && magnitude(free_mhz(landed_coarse, landed_fine) - 32.0 * ref_mhz()) <= CountMhz,
+            {name, ": PRESET ends within one count of the zero error"});
+      check(counts >= 2 && counts <= 4, {name, ": PRESET measures its factor within four counts"});
+      if (index != 2) check(dut.preset_gain >= 6'd13 && dut.preset_gain <= 6'd15,
+                            {name, ": measured factor of 14 sixteenths"});
+      if (index == 1) check(!moved, {name, ": PRESET tries fine 63 before the coarse code"});
+      check(locked_after > 0 && locked_after * 16 <= 20000, {name, ": LOCKED within 20 us of enable"});
+    end
+    fine_step_mhz   = 0.6;
+    coarse_step_mhz = 25.0;
+
+    // A fine bank that does not move the frequency gives no factor, and
+    // PRESET must still end after four counts.
+
+    fine_step_mhz = 0.0;
+    cold_case(4017.0, RefPeriod / 2, searched, preset_code, moved, counts, locked_after);
+    $display("dead fine bank: coarse %0d fine %0d after %0d PRESET counts", landed_coarse, landed_fine, counts);
+    check(landed_coarse >= 0 && counts == 4, "dead fine bank: PRESET ends after four counts");
+    fine_step_mhz = 0.6;
 
     // FAIL for a reference out of range: 140 MHz needs 4.48 GHz, above the
     // oscillator at coarse 0 and fine 0, and 110 MHz needs 3.52 GHz, below

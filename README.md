@@ -223,28 +223,28 @@ Hand runs of this revision (`signoff sim signoff/turvane.toml model --corner COR
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| model.coldstart_us | 8.37 | 1000 | 9.44 |
+| model.coldstart_us | 13.05 | 13.09 | 10.73 |
 | model.harmonic_flag_us | 1.29 | 1.29 | 1.29 |
 | model.refloss_flag_us | 0.139 | 0.154 | 0.137 |
 | model.lock_low_mhz (segment A, 125 MHz) | 3.17 | 2.50 | 3.38 |
-| model.cpu_s | 361 | 404 | 393 |
+| model.cpu_s | 348 | 263 | 376 |
 
-At ss_hot the cold starts at 125 and 127.5 MHz do not lock. PRESET moves 1.5 fine codes a count, but near coarse 6 at ss_hot a fine code is about 1 MHz, so it lands six codes past the zero-error code, outside segment A's 2.5 MHz. The harmonic and loss flags still come in time there, and their relocks land five to seven codes off. The design failures log has the details.
+Every cold start locks within 0.55 MHz of the zero error at every corner, and every harmonic and reference-loss case relocks. PRESET measures the fine step from its own first move, because near coarse 6 at ss_hot a fine code is 1.09 MHz against the 0.65 MHz that preset_factor assumes, and one move on that factor landed six codes past the zero-error code, outside segment A's 2.5 MHz. Registers (section Use) describes PRESET, and the design failures log has the miss. Each PRESET count takes about 2.3 us. The cold starts whose PRESET took three counts (all three at ss_hot, 122.5 MHz at tt) locked in 12.6 to 13.1 us, those with two counts in 10.3 to 10.7 us, and the one with a single count (127.5 MHz at tt) in 8.06 us.
 
 ## The logic bench
 
 The logic bench (`tb/tvn_logic_bench.sv`) closes the real logic, `tvn_logic` with its SPI register block, around the block models of `model/` at their typical figures. It configures the logic through SPI as a chip would (CODES and CTRL for a warm start, GEARS where a case needs other gears) and reads STATUS and FAILCODE back. The cases run one after another, each from a reset, and each prints its name, `pass` or `MISS`, its key times, and every failed check below it. The last lines are `logic.cases` and `logic.failures`, the number of cases that missed. Every case also checks that the lock pin is never high while the free-running error lies outside the model's lock range (17.5 MHz at 125 MHz) and that the output does not slip by a quarter period while locked. The supply pushing of the core model (-1.84 MHz per 10 mV, from the osc bench at tt) drives the push case.
 
-The results below are from the logic bench of the sign-off run of this revision (model, with the real logic), whose case lines match a `make logic-bench` hand run of the same revision.
+The results below are from a `make logic-bench` hand run of this revision (model, with the real logic).
 
 | Case | What it checks | Result |
 |---|---|---|
-| cold_start at 122.5, 125 and 127.5 MHz | SEARCH, PRESET, ACQUIRE and LOCKED in order within 20 us, lock held, code within a fine step and a half of the zero error, STATUS | pass, lock 8.36, 8.22 and 8.06 us after enable |
-| out_of_range at 140 and 110 MHz | FAIL after a second search, FAILCODE 2 and 1, no pulse in FAIL | pass, FAIL 10.2 and 12.8 us after enable |
-| free_error 0.9 and 1.5 times the lock range | warm start off by that much, lock held, never declared outside the lock range (DR-4) | MISS both (design review, DR-4) |
-| harmonic_31 and harmonic_33 | stale codes lock injection on the wrong harmonic, the flag within 2.5 us, relock at 32 (DR-6) | pass, flags 1.29 and 1.21 us after ACQUIRE, relock 7.7 us later |
-| ref_lost at window cycles 4, 40 and 62 | flag within 0.2 us, codes and state held, no harmonic flag, SEARCH and relock on return (DR-7) | pass, flag 0.138 us after the first missing edge |
-| pushed_out_of_lock | a supply step of 1.25 times the lock range drops lock within 2.5 us, then relock (DR-8) | pass, lock dropped 2.34 us after the push |
+| cold_start at 122.5, 125 and 127.5 MHz | SEARCH, PRESET, ACQUIRE and LOCKED in order within 20 us, lock held, code within a fine step and a half of the zero error, STATUS | pass, lock 8.38, 12.81 and 10.32 us after enable |
+| out_of_range at 140 and 110 MHz | FAIL after a second search, FAILCODE 2 and 1, no pulse in FAIL | pass, FAIL 14.3 and 18.0 us after enable |
+| free_error 0.9 and 1.5 times the lock range | warm start off by that much, lock held, never declared outside the lock range (DR-4) | pass both, LOCKED 20.7 us after the first ACQUIRE, after its timeout and a second search |
+| harmonic_31 and harmonic_33 | stale codes lock injection on the wrong harmonic, the flag within 2.5 us, relock at 32 (DR-6) | pass, flags 1.29 and 1.21 us after ACQUIRE, relock 12.3 us later |
+| ref_lost at window cycles 4, 40 and 62 | flag within 0.2 us, codes and state held, no harmonic flag, SEARCH and relock on return (DR-7) | pass, flag 0.137 to 0.138 us after the first missing edge |
+| pushed_out_of_lock | a supply step of 1.25 times the lock range drops lock within 2.5 us, then relock (DR-8) | pass, lock dropped 1.33 us after the push |
 | edge_at_trim_0 and edge_at_trim_255 | the divided edge 1 ps inside each end of the trim, lock with the trim off its ends (DR-2) | pass |
 | edge_at_coarse_trim_boundary | the edge 0.5 ps below coarse trim 2, no trim move over 3 ps in lock (DR-15) | pass |
 | gear_period_511 | both gears at period 511, one removed pulse every 511 cycles in lock, tracking on (DR-17) | pass |

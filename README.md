@@ -235,7 +235,7 @@ Every cold start locks within 0.55 MHz of the zero error at every corner, and ev
 
 ## The logic bench
 
-The logic bench (`tb/tvn_logic_bench.sv`) closes the real logic, `tvn_logic` with its SPI register block, around the block models of `model/` at their typical figures. It configures the logic through SPI as a chip would (CODES and CTRL for a warm start, GEARS where a case needs other gears) and reads STATUS and FAILCODE back. The cases run one after another, each from a reset, and each prints its name, `pass` or `MISS`, its key times, and every failed check below it. The last lines are `logic.cases` and `logic.failures`, the number of cases that missed. Every case also checks that the lock pin is never high while the free-running error lies outside the model's lock range (17.5 MHz at 125 MHz) and that the output does not slip by a quarter period while locked. The supply pushing of the core model (-1.84 MHz per 10 mV, from the osc bench at tt) drives the push case.
+The logic bench (`tb/tvn_logic_bench.sv`) closes the real logic, `tvn_logic` with its SPI register block, around the block models of `model/` at their typical figures. It configures the logic through SPI as a chip would (CODES and CTRL for a warm start, GEARS where a case needs other gears) and reads STATUS and FAILCODE back. The cases run one after another, each from a reset, and each prints its name, `pass` or `MISS`, its key times, and every failed check below it. The last lines are `logic.cases` and `logic.failures`, the number of cases that missed. Every case also checks that the lock pin is never high while the free-running error lies outside the model's lock range on that side (3.2 MHz with the tank above 32 times the reference and 10.4 MHz below it, from segment A's curve at tt) and that the output does not slip by a quarter period while locked. The supply pushing of the core model (-1.84 MHz per 10 mV, from the osc bench at tt) drives the push case.
 
 The results below are from a `make logic-bench` hand run of this revision (model, with the real logic).
 

@@ -3,11 +3,12 @@
 
 The zero-error code comes from raw frequencies of the osc bench's deck at the loop's step. A transistor fit run
 at that code shows whether the injection holds one phase and gives the frequency, lock phase and pulse
-figures, and a run with the reference 30 MHz off gives the correction per pulse against arrival phase. The
-settling run puts an oscillator and dividers fitted to those runs around the transistor reference path,
-detector and logic, from two fine codes off and a 90 degree phase error. The transistor run then starts the
-whole transistor deck in lock at the settled codes, two fine codes slower, and checks the count, the held
-phase and the sign of the correction at a skipped pulse.
+figures, and a run with the reference 30 MHz off, forked from it, gives the correction per pulse against
+arrival phase. The fit run then takes a reference phase step, which the injection model repeats with the
+same figures. The settling run puts an oscillator and dividers fitted to those runs around the transistor
+reference path, detector and logic, from two fine codes off and a 90 degree phase error. The transistor run
+then starts the whole transistor deck in lock at the settled codes, two fine codes slower, and checks the
+count, the held phase and the sign of the correction at a skipped pulse.
 """
 
 import concurrent.futures
@@ -21,7 +22,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from turvane import injection, lock, measure, session, spice, tank, vcd  # noqa: E402
+from turvane import injection, lock, measure, phase_step, session, spice, tank, vcd  # noqa: E402
 
 F_REF = 125e6
 T_REF = 1 / F_REF
@@ -48,10 +49,28 @@ SETTLE_STEP = 20e-12
 FREE_START = 20e-9
 FREE_STOP = 30e-9
 FIRST_EDGE = 31e-9
+SEARCH_ROUNDS = 6
 FIT_PULSES = 9
+SESSION_STOP = 1e-6
+FIT_NODES = ("ref_src", "inj_pulse", "tank_p", "tank_n", "div2_p", "div2_n", "samp_clk")
+FIT_WAVES = ("v(ref_src)", "v(inj_pulse)", "v(tank_p)-v(tank_n)", "v(tank_p)+v(tank_n)", "v(div2_p)", "v(div2_n)",
+             "v(samp_clk)")
+# The reference moves 12.5 ps earlier (0.05 of an output cycle), so the pulses arrive early and the strong side
+# of segment A's curve takes the step back, about half of it at the first pulse. The step stands far clear of
+# the locked pulses' scatter of well under a degree. Segment A's weak side takes back only about 0.02 cycles a
+# pulse beyond the drift (its lock range of about 3 MHz), so a step the other way would be held to that rate
+# for several pulses. Five pulses bring the phase back to within an eighth of the step at ss_hot, the slowest.
+STEP_CYCLES = -0.05
+STEP_PULSES = 5
+# The fit run pauses a quarter period after the reference edge of its last pulse, where the source is high
+# both before and after the step, and stops shortly after the last stepped pulse.
+STEP_PAUSE = FIRST_EDGE + (FIT_PULSES - 0.75) * T_REF
+STEP_STOP = FIRST_EDGE + (FIT_PULSES + STEP_PULSES - 1) * T_REF + 1.6e-9
 # correction curve: pulses at sliding arrival phases, the reference this far above the zero code's frequency
 CURVE_OFFSET = 30e6
 CURVE_PULSES = 12
+# the curve runs fork off the fit run this long before their reference's first fall
+CURVE_LEAD = 0.5e-9
 FIT_SPREAD = 0.02
 SETTLE_STOP = float(os.environ.get("TURVANE_SETTLE_STOP", "2.602e-6"))
 SETTLE_PRE = 121e-9
@@ -87,34 +106,55 @@ def zero_code(corner, folder):
             found.update(free_run(corner, folder, new))
         return [found[code] for code in codes]
 
+    return nearest_code(frequency)
+
+
+def nearest_code(frequency, target=TARGET):
+    """The code nearest target, from frequency(*codes), which returns one frequency (Hz) a code.
+
+    A coarse sweep at fine 32 picks the coarse code. The fine search then runs the pair of fine codes around
+    each estimate, side by side, until one pair brackets the target, so the nearer of that pair is the nearest
+    code of the coarse code. The first estimate comes from the coarse sweep, and later ones from the last
+    pair's slope. The fine slope is fitted over the chosen code and its two neighbours."""
     coarse_codes = (8, 16, 24)
     sweep = frequency(*[(code, 32) for code in coarse_codes])
     fit_coarse = np.polyfit(coarse_codes, sweep, 2)
-    roots = [root.real for root in np.roots(fit_coarse - np.array([0, 0, TARGET])) if abs(root.imag) < 1e-9 and -4 <= root.real <= 35]
+    roots = [root.real for root in np.roots(fit_coarse - np.array([0, 0, target])) if abs(root.imag) < 1e-9 and -4 <= root.real <= 35]
     if not roots:
-        raise spice.SimulationError(f"no coarse code reaches {TARGET / 1e9:.3f} GHz: {[f / 1e9 for f in sweep]}")
+        raise spice.SimulationError(f"no coarse code reaches {target / 1e9:.3f} GHz: {[f / 1e9 for f in sweep]}")
     coarse = min(max(int(round(min(roots, key=lambda root: abs(root - 16)))), 1), 30)
-    for _ in range(3):
-        top, middle, bottom = frequency((coarse, 0), (coarse, 32), (coarse, 63))
-        if top < TARGET:
-            coarse -= 1
-        elif bottom > TARGET:
-            coarse += 1
-        else:
-            break
-    else:
-        raise spice.SimulationError(f"no coarse code near {coarse} spans {TARGET / 1e9:.3f} GHz")
-    fines = [0, 32, 63]
-    curve = np.polyfit(fines, [top, middle, bottom], 2)
-    roots = [root.real for root in np.roots(curve - np.array([0, 0, TARGET])) if abs(root.imag) < 1e-9 and -1 <= root.real <= 64]
-    guess = min(max(int(round(min(roots, key=lambda root: abs(root - 32)))), 1), 62)
-    near = [guess - 1, guess, guess + 1]
-    values = frequency(*[(coarse, code) for code in near])
-    fine = near[int(np.argmin(np.abs(np.array(values) - TARGET)))]
-    slope = float(np.polyfit(near, values, 1)[0])
     coarse_slope = float(np.polyfit(coarse_codes, sweep, 1)[0])
-    return {"coarse_zero": coarse, "fine_zero": fine, "f_search": found[(coarse, fine)], "fine_slope": slope,
-            "coarse_slope": coarse_slope}
+
+    # one coarse code spans about FINE_PER_COARSE fine codes
+    local = float(np.polyval(np.polyder(fit_coarse), coarse))
+    if local >= 0:
+        raise spice.SimulationError(f"the coarse sweep does not fall at coarse {coarse}: {[f / 1e9 for f in sweep]}")
+    estimate = 32 + (target - float(np.polyval(fit_coarse, coarse))) * FINE_PER_COARSE / local
+    moves = 0
+    for _ in range(SEARCH_ROUNDS):
+        low = min(max(int(np.floor(estimate)), 0), 62)
+        upper, lower = frequency((coarse, low), (coarse, low + 1))
+        if lower >= upper:
+            raise spice.SimulationError(f"fine code {low + 1} does not lower the frequency at coarse {coarse}")
+        if upper >= target >= lower:
+            fine = low if upper - target <= target - lower else low + 1
+            # the slope over the codes either side of the chosen one, as the settling run's oscillator takes it
+            near = [min(max(fine - 1, 0), 61) + index for index in range(3)]
+            values = frequency(*[(coarse, code) for code in near])
+            return {"coarse_zero": coarse, "fine_zero": fine, "f_search": values[near.index(fine)],
+                    "fine_slope": float(np.polyfit(near, values, 1)[0]), "coarse_slope": coarse_slope}
+        if (low == 0 and upper < target) or (low == 62 and lower > target):
+            # the fine span of this coarse code misses the target
+            step = -1 if upper < target else 1
+            coarse += step
+            moves += 1
+            if not 1 <= coarse <= 30 or moves > 2:
+                raise spice.SimulationError(f"no coarse code near {coarse - step} spans {target / 1e9:.3f} GHz")
+            estimate = low - step * FINE_PER_COARSE
+            continue
+        estimate = low + (target - upper) / (lower - upper)
+    raise spice.SimulationError(f"the fine search at coarse {coarse} did not bracket {target / 1e9:.3f} GHz "
+                                f"in {SEARCH_ROUNDS} rounds")
 
 
 def enabled_from(folder):
@@ -145,19 +185,17 @@ def margin_of(table, centres, vdd):
     return float(np.min(margin))
 
 
-def fit(corner, folder, zero):
-    """Free-running frequency, pull, lock phase, pulse and divider figures from a transistor run at the zero-error code.
+def fit(table, vdd):
+    """Free-running frequency, pull, lock phase, pulse and divider figures from the fit run at the zero-error code.
 
     The tank runs free until FREE_STOP, which gives the frequency that the settling run's oscillator takes,
     and then takes FIT_PULSES pulses from wherever its phase happens to be."""
-    values = {"coarse": zero["coarse_zero"], "fine": zero["fine_zero"], "trim": 255, "inj_on": 1, "boost": ACQUIRE_BOOST,
-              "ref_delay": FIRST_EDGE, "stop": FIRST_EDGE + FIT_PULSES * T_REF + 1.5e-9, "step": STEP}
-    run = spice.run_deck(FIT_DECK, corner, values, folder / "fit")
-    table = spice.read_table(run / "waves.txt")
     t = table["time"]
-    centres, widths = injection.pulses(t, table[column(table, "inj_pulse")], corner.vdd)
+    centres, widths = injection.pulses(t, table[column(table, "inj_pulse")], vdd)
     zero_crossings = measure.crossings(t, table[column(table, "tank_p)-v")], 0.0, "both")
     centres = centres[centres < zero_crossings[-2]]
+    if centres.size != FIT_PULSES:
+        raise measure.MeasureError(f"the fit run holds {centres.size} whole pulses, not {FIT_PULSES}")
     phases = injection.tank_phase(centres, zero_crossings)
     settled = float(np.angle(np.mean(np.exp(4j * np.pi * phases[-3:]))) / (4 * np.pi)) % 0.5
     # locked when the last four pulses find the tank at one phase, within 0.02 cycles
@@ -169,17 +207,16 @@ def fit(corner, folder, zero):
     window = (t >= FREE_START) & (t <= FREE_STOP)
     figures = {"locked": spread <= FIT_SPREAD, "spread": spread, "phases": phases,
                "f_zero": 1 / measure.period(rising[free]),
-               "free_crossings": zero_crossings[(zero_crossings >= FREE_START) & (zero_crossings <= FREE_STOP)],
                "drift": 1 / measure.period(rising[free & (rising > middle)]) - 1 / measure.period(rising[free & (rising <= middle)]),
                "tank_cm": float(np.mean(table[column(table, "tank_p)+v")][window]) / 2),
-               "sample_margin": margin_of(table, centres, corner.vdd), "width": float(np.median(widths))}
+               "sample_margin": margin_of(table, centres, vdd), "width": float(np.median(widths))}
     if not figures["locked"]:
         return figures
     div2 = measure.crossings(t, table[column(table, "div2_p")] - table[column(table, "div2_n")], 0.0, "both")
     late = rising[rising > centres[-3]]
     window = t > centres[-3]
     swing = table[column(table, "div2_p")][window] - table[column(table, "div2_n")][window]
-    ref_edges = measure.crossings(t, table["v(ref_src)"], corner.vdd / 2, "rise")
+    ref_edges = measure.crossings(t, table["v(ref_src)"], vdd / 2, "rise")
     figures.update({
         "lock_phase": settled,
         "pulse_delay": float(np.median([centre - ref_edges[ref_edges < centre][-1] for centre in centres])),
@@ -190,20 +227,74 @@ def fit(corner, folder, zero):
     return figures
 
 
-def curve(corner, folder, zero, f_zero, boost):
-    """Offset, sine and cosine terms (cycles) of the correction per pulse at the zero-error code, from pulses that
-    slide over the tank cycle, with both injection segments (boost 1) or the first alone (boost 0).
+def curve(path, vdd, f_zero):
+    """Offset, sine and cosine terms (cycles) of the correction per pulse at the zero-error code, from a curve run's
+    pulses that slide over the tank cycle.
 
-    It runs beside the fit run, so it takes the search's frequency of the code; over the two nanoseconds either
-    side of a pulse that it extrapolates, the difference is far below a degree."""
-    f_ref = (f_zero + CURVE_OFFSET) / RATIO
-    values = {"coarse": zero["coarse_zero"], "fine": zero["fine_zero"], "trim": 255, "inj_on": 1, "boost": boost,
-              "ref_delay": FREE_START, "f_ref": f_ref, "stop": FREE_START + (CURVE_PULSES + 0.3) / f_ref, "step": STEP}
-    run = spice.run_deck(FIT_DECK, corner, values, folder / ("curve" if boost else "curve_locked"))
-    table = spice.read_table(run / "waves.txt")
-    centres, _ = injection.pulses(table["time"], table[column(table, "inj_pulse")], corner.vdd)
+    It takes the search's frequency of the code, as the curve run's reference does; over the two nanoseconds
+    either side of a pulse that it extrapolates, the difference from the fit's frequency is far below a degree."""
+    table = spice.read_table(path)
+    centres, _ = injection.pulses(table["time"], table[column(table, "inj_pulse")], vdd)
     arrivals, steps = injection.corrections(table["time"], table[column(table, "tank_p)-v")], centres, f_zero)
     return injection.correction_terms(arrivals, steps)
+
+
+def step_response(table, vdd, f_zero, pause):
+    """Arrival phases (cycles) of the last pulse before the reference step at pause and of the STEP_PULSES after it."""
+    t = table["time"]
+    centres, _ = injection.pulses(t, table[column(table, "inj_pulse")], vdd)
+    before, after = centres[centres < pause], centres[centres > pause]
+    if before.size == 0 or after.size != STEP_PULSES:
+        raise measure.MeasureError(f"the step run holds {before.size} pulses before the step and {after.size} after "
+                                   f"it, expected some and {STEP_PULSES}")
+    phases = phase_step.arrivals(t, table[column(table, "tank_p)-v")], np.append(before[-1], after), f_zero)
+    return float(phases[0]), phases[1:]
+
+
+def fit_runs(corner, folder, zero):
+    """Fit figures, correction terms and the reference step at the zero-error code, from one paused transient.
+
+    The tank runs free with the reference held high. The curve runs fork off before their reference starts
+    (30 MHz above the search's frequency of the code, with both injection segments or the first alone), and
+    the fit run goes on at 125 MHz. Once its pulses have settled, its reference moves by STEP_CYCLES of an
+    output cycle and it takes STEP_PULSES more pulses. Returns the fit figures, the terms at the ACQUIRE
+    strength and those of the first segment, and the step run's table (None when the fit did not lock)."""
+    values = {"coarse": zero["coarse_zero"], "fine": zero["fine_zero"], "trim": 255, "inj_on": 1, "boost": ACQUIRE_BOOST,
+              "ref_delay": 1.0, "stop": SESSION_STOP, "step": STEP}
+    f_curve = (zero["f_search"] + CURVE_OFFSET) / RATIO
+    strengths = (1, 0) if ACQUIRE_BOOST else (0,)
+    branches = {}
+    with session.Session(spice.compose(FIT_DECK, corner, values), folder / "fit") as run:
+        run.command(f"save {' '.join(FIT_NODES)}")
+        run.advance(FREE_START - 0.5 / f_curve - CURVE_LEAD)
+        try:
+            for boost in strengths:
+                commands = [session.reference_alter(corner.vdd, f_curve, FREE_START),
+                            f"alter vinj_boost = {corner.vdd * boost:.12g}"]
+                branches[boost] = run.branch(folder / ("curve" if boost else "curve_locked"), commands,
+                                             FREE_START + (CURVE_PULSES + 0.3) / f_curve, FIT_WAVES)
+
+            # fit pulses, paused between the last one and the next reference edge
+            run.command(session.reference_alter(corner.vdd, F_REF, FIRST_EDGE))
+            run.advance(STEP_PAUSE)
+            figures = fit(spice.read_table(run.write(folder / "fit" / "waves.txt", FIT_WAVES)), corner.vdd)
+            if not figures["locked"]:
+                return figures, None, None, None
+
+            # reference step
+            run.command(session.reference_alter(corner.vdd, F_REF, FIRST_EDGE + STEP_CYCLES / TARGET))
+            run.advance(STEP_STOP)
+            stepped = spice.read_table(run.write(folder / "fit" / "step.txt", FIT_WAVES))
+            run.save_log()
+
+            running = list(branches.values())
+            while running:
+                running.remove(session.wait(running))
+        finally:
+            session.cancel(list(branches.values()))
+    terms = {boost: curve(branch.folder / "waves.txt", corner.vdd, zero["f_search"])
+             for boost, branch in branches.items()}
+    return figures, terms[ACQUIRE_BOOST], terms[0], stepped
 
 
 def settle_values(fit_figures, coarse, fine, trim, theta_start, stop):
@@ -331,6 +422,21 @@ def transistor(corner, folder, coarse, fine, trim, fit_figures, arrival):
             "start_error": float(injection.wrap(pulse_phases[0] - wanted)), "first": centres[0], "end": t[-1]}
 
 
+def step_model_figures(fit_figures, terms, lock_arrival):
+    """The step testbench's parameters: this corner's curve at the fit's strength, free-running frequency, pulse
+    timing, the transistors' phase at the last pulse before the step, and the step."""
+    return {"CORR_OFFSET": terms[0], "CORR_SINE": terms[1], "CORR_COSINE": terms[2],
+            "F_ZERO_GHZ": fit_figures["f_zero"] / 1e9, "PERIOD_PS": T_REF * 1e12, "WIDTH_PS": fit_figures["width"] * 1e12,
+            "PHASE_LOCK": lock_arrival, "STEP_PS": STEP_CYCLES / TARGET * 1e12, "PULSES": STEP_PULSES}
+
+
+def write_step(path, lock_arrival, transistor, model):
+    lines = ["pulse,transistor_deg,model_deg", f"0,{lock_arrival * 360:.4f},{lock_arrival * 360:.4f}"]
+    lines += [f"{index},{ours * 360:.4f},{theirs * 360:.4f}"
+              for index, (ours, theirs) in enumerate(zip(transistor, model), 1)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def cpu_seconds():
     """CPU seconds of this process, which runs the transistor deck in ngspice's library, and of its ngspice runs."""
     return resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -373,12 +479,7 @@ def main():
     print(f"coarse_zero = {zero['coarse_zero']}")
     print(f"fine_zero = {zero['fine_zero']}")
     print(f"fine_slope_mhz = {zero['fine_slope'] / 1e6:.4f}")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        fitted = pool.submit(fit, corner, folder, zero)
-        curved_locked = pool.submit(curve, corner, folder, zero, zero["f_search"], 0)
-        # the curve with both segments only when ACQUIRE uses them
-        curved = pool.submit(curve, corner, folder, zero, zero["f_search"], 1) if ACQUIRE_BOOST else curved_locked
-        fit_figures, terms, terms_locked = fitted.result(), curved.result(), curved_locked.result()
+    fit_figures, terms, terms_locked, stepped = fit_runs(corner, folder, zero)
     fit_figures.update(zero)
     print(f"f_zero_ghz = {fit_figures['f_zero'] / 1e9:.6f}")
     print(f"search_error_mhz = {(fit_figures['f_zero'] - zero['f_search']) / 1e6:.4f}")
@@ -407,6 +508,21 @@ def main():
     pull = -4 * np.pi * (terms[1] * np.cos(4 * np.pi * fit_figures["lock_phase"])
                          - terms[2] * np.sin(4 * np.pi * fit_figures["lock_phase"]))
     print(f"pull_at_lock = {pull:.4f}")
+
+    # reference step, transistors against the model
+    lock_arrival, transistor_phases = step_response(stepped, corner.vdd, fit_figures["f_zero"], STEP_PAUSE)
+    printed = phase_step.run_model(step_model_figures(fit_figures, terms, lock_arrival), folder / "step_model")
+    model_lock, model_phases = phase_step.read_model(printed, STEP_PULSES)
+    # The testbench's pulse edges fall on whole femtoseconds, so its start can be a few millionths of a cycle off.
+    if abs(injection.wrap(model_lock - lock_arrival)) > 1e-5:
+        raise measure.MeasureError(f"the step model started at {model_lock:.6f} cycles, not at {lock_arrival:.6f}")
+    model_error, worst = phase_step.model_error(model_phases, transistor_phases, STEP_CYCLES)
+    write_step(folder / "step.csv", lock_arrival, transistor_phases, model_phases)
+    print(f"step_deg = {STEP_CYCLES * 360:.1f}")
+    print(f"step_pulses = {STEP_PULSES}")
+    print(f"step_lock_arrival_deg = {lock_arrival * 360:.2f}")
+    print(f"model_error_pct = {model_error:.1f}")
+    print(f"model_error_pulse = {worst}")
 
     # settling run
     coarse, fine_zero = zero["coarse_zero"], zero["fine_zero"]

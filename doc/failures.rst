@@ -603,3 +603,57 @@ run of `make logic-bench`) gave the same two misses, because in both cases the c
 all in that window, so the condition was not what separates them. The change was taken out. Next: read
 why the acquire gear makes no step there (the gated decisions at a static phase near the edge of the lock
 range), and judge lock on the gated decisions themselves.
+
+Phase after a reference step read across the pulse
+--------------------------------------------------
+
+The first phase-step comparison read the transistor phase at each pulse as the fit run reads its lock
+phase, from the time since the last tank crossing over the half period that holds the pulse. The crossing
+after the pulse already carries the pulse's own correction, so at tt a pulse that arrived 18 degrees early
+read as 12 degrees early, and the model error came out at 24 to 45% for steps of plus and minus 0.05 and
+minus 0.1 of an output cycle (hand runs of the fit deck, schematic). Fix: the bench reads each pulse's
+phase from the crossings in the 2 ns before it, carried on at the free-running frequency, which is how the
+curve run reads its arrival phases and what the model's arrival phase means. The same runs then gave 15%,
+6% and 4%.
+
+Model pulls back too fast on the weak side of segment A's curve
+---------------------------------------------------------------
+
+With the reference stepped 12.5 ps later, the pulses arrive late, and only the low side of segment A's
+curve can take the step back. In hand runs of the fit deck (schematic) the model then disagreed with the
+transistors by 15% at tt and 36% at ss_hot, against 6% and 12% for the same step the other way, and 8%
+and 7% both ways at ff_cold. At ss_hot the transistors took back 5.8 degrees a pulse there, while the
+fitted sine gives 6.6, so the model ran ahead by about a degree a pulse. The three-term fit leaves
+residuals of about a degree, which also put the model's lock phase up to 2 degrees from the transistors'.
+The bench steps the reference earlier, where the curve pulls hard, and the low side stays open. A
+second-harmonic term in the model's curve is the next thing to try.
+
+Fine slope from one code step
+-----------------------------
+
+The first version of the shorter code search took the fine slope from the two codes that bracket
+4.000 GHz, -0.864 MHz a code at tt and -1.139 at ss_hot against -0.827 and -1.09 fitted over three codes,
+and it took the curve's terms at the fit run's own frequency, which moved the offset term by 0.19 and 0.31
+degrees. In hand runs of the loop bench (schematic) the settling runs then went another way. At tt the
+fine code dithered between 39 and 40 in ACQUIRE and ended on the zero-error code 39. The transistor run
+two codes slower (41) then ran 0.18 MHz above the reference at the gates, because at tt the whole
+transistor deck runs about 1.3 MHz faster than the fit deck at the same code, so the skipped pulses
+drifted earlier and transistor_correction_sign read 0. At ss_hot the code walked from 45 to 43, where the
+fitted tank runs 0.86 MHz fast and only the weak side of segment A's curve holds it, the phase slipped at
+the gates and the logic never entered LOCKED. Both runs gave loop.locked 0. Fix: the slope is fitted over
+the chosen code and its two neighbours again, at the cost of one more oscillator run, and the terms are
+taken at the search's frequency again. The settling runs at tt and ss_hot then followed the sign-off
+run's path code for code. Which of the two changes moved them is not known. Open: the lock verdict
+depends on which code next to the zero-error code the settling run ends on. Ending on the zero-error code
+itself leaves the transistor run's tank faster than the reference at tt, so the transistor run's offset
+of two codes has no margin there.
+
+Longer time step in the settling run
+------------------------------------
+
+The settling run spends about half of the loop bench's CPU at its 20 ps step. With 40 ps it took 102,070
+time points against 154,756, and the pre-run and the settling run together took 1,110 s against 1,490 s
+for the same runs at 20 ps beside it (hand runs at tt, schematic, same fit figures). The fine code then
+dithered between 39 and 40 and ended on another code than at 20 ps, and the phase over the last 16
+cycles moved 0.256 ps against 0.162, so the two runs can't be compared figure by figure. The step stays
+at 20 ps.

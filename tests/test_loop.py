@@ -162,3 +162,78 @@ def test_acquire_boost_follows_the_logic_reset_value():
     match = re.search(r"AcquireBoost\s*=\s*1'b([01])", package)
     assert match, "tvn_pkg.sv defines no AcquireBoost"
     assert loop.ACQUIRE_BOOST == int(match.group(1))
+
+
+def linear_tank(fine_step):
+    """Frequency of a code: 4.4 GHz at coarse 0, 25 MHz a coarse code and fine_step (Hz) a fine code."""
+    return lambda code: 4.4e9 - 25e6 * code[0] - fine_step * code[1]
+
+
+def counted(frequency_of):
+    calls = []
+
+    def frequency(*codes):
+        calls.extend(codes)
+        return [frequency_of(code) for code in codes]
+
+    return frequency, calls
+
+
+@pytest.mark.parametrize("fine_step, fine", [(0.6e6, 42), (0.61e6, 41)])
+def test_nearest_code_takes_the_nearer_of_the_bracketing_pair(fine_step, fine):
+    # 4.000 GHz lies at coarse 15 and fine 41.67 (nearer 42) or 40.98 (nearer 41)
+    frequency, calls = counted(linear_tank(fine_step))
+    zero = loop.nearest_code(frequency)
+    assert (zero["coarse_zero"], zero["fine_zero"]) == (15, fine)
+    assert zero["fine_slope"] == pytest.approx(-fine_step, rel=1e-6)
+    assert zero["coarse_slope"] == pytest.approx(-25e6, rel=1e-6)
+    assert len(set(calls)) <= 7
+
+
+def test_nearest_code_moves_the_coarse_code_past_a_fine_end():
+    # a 25 MHz jump from coarse 16 on bends the sweep, so the search starts at coarse 14, whose last fine code
+    # is still 18.5 MHz above 4.000 GHz, and finds it at coarse 15, fine 50
+    frequency, calls = counted(lambda code: 4.4e9 - 25e6 * code[0] - 0.5e6 * code[1] - 25e6 * (code[0] >= 16))
+    zero = loop.nearest_code(frequency)
+    assert (zero["coarse_zero"], zero["fine_zero"]) == (15, 50)
+    assert {code[0] for code in calls if code[1] != 32} == {14, 15}
+
+
+def test_nearest_code_refuses_a_fine_code_that_raises_the_frequency():
+    frequency, _ = counted(lambda code: 4.4e9 - 25e6 * code[0] + 0.6e6 * code[1])
+    with pytest.raises(loop.spice.SimulationError, match="does not lower"):
+        loop.nearest_code(frequency)
+
+
+def test_nearest_code_refuses_a_band_that_misses_the_target():
+    frequency, _ = counted(lambda code: 3.0e9 - 25e6 * code[0] - 0.6e6 * code[1])
+    with pytest.raises(loop.spice.SimulationError, match="reaches"):
+        loop.nearest_code(frequency)
+    # fine spans of 19 MHz leave a gap at 4.000 GHz between coarse 14 and 15
+    frequency, _ = counted(lambda code: 4.4e9 - 25e6 * code[0] - 0.3e6 * code[1] - 30e6 * (code[0] >= 15))
+    with pytest.raises(loop.spice.SimulationError, match="spans"):
+        loop.nearest_code(frequency)
+
+
+def stepped_table(frequency, centres, jumps):
+    """Time, tank and 45 ps injection pulses at centres, with the tank's phase jumping just after each pulse."""
+    t = np.arange(0, 60e-9, 1e-12)
+    phase = frequency * t + 0.1
+    pulse = np.zeros_like(t)
+    for centre, jump in zip(centres, jumps):
+        phase = phase + np.where(t > centre + 20e-12, jump, 0.0)
+        pulse[np.abs(t - centre) < 22.5e-12] = 1.8
+    return {"time": t, "v(inj_pulse)": pulse, "v(tank_p)-v(tank_n)": np.sin(2 * np.pi * phase)}
+
+
+def test_step_response_reads_the_lock_pulse_and_the_pulses_after_the_step(monkeypatch):
+    monkeypatch.setattr(loop, "STEP_PULSES", 3)
+    centres = np.array([3e-9, 11e-9, 18.988e-9, 26.988e-9, 34.988e-9])
+    jumps = [0.0, 0.01, 0.03, 0.02, 0.01]
+    table = stepped_table(4e9, centres, jumps)
+    lock, after = loop.step_response(table, 1.8, 4e9, 13e-9)
+    expected = (4e9 * centres + 0.1 + np.concatenate([[0], np.cumsum(jumps)[:-1]])) % 0.5
+    assert lock == pytest.approx(expected[1], abs=1e-4)
+    assert after == pytest.approx(expected[2:], abs=1e-4)
+    with pytest.raises(MeasureError, match="after it"):
+        loop.step_response(table, 1.8, 4e9, 20e-9)

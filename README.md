@@ -186,7 +186,7 @@ Each bench is a plain ngspice deck in `benches/`. The div, bias and trim benches
 
 A whole transistor loop of about 1 us costs over an hour of CPU a corner (the measured cost is in the design failures log), so the loop bench uses the two-run form of the specification's sign-off rules. Both runs have the tracking logic acting through ngspice's d_cosim, with its outputs behind kit buffer cells (sky130_fd_sc_hd__buf_2), and the reference fed through 50 ohm with 100 ps edges. Every run that compares the tank with the reference uses one 5 ps step and raw frequencies, so the trapezoidal rule's lag of about 5 MHz is common to all of them.
 
-1. Fit runs on transistors at the corner. The code nearest 4.000 GHz comes from the osc bench's deck run long at the loop's step. At that code a run of the oscillator, injection pair, reference buffer, sample trim, detector and divider runs free for 30 ns (its frequency and drift over the last 10 ns), then takes nine pulses at the ACQUIRE strength: the last four must find the tank within 0.02 cycles of one phase (`fit_locked`). Beside it, a run with the reference 30 MHz off gives the correction per pulse against arrival phase of segment A as an offset, a sine and a cosine term, and a second run gives it with both segments when the logic's acquire_boost is set (`ACQUIRE_BOOST` in the bench follows its reset value, and a test ties the two).
+1. Fit runs on transistors at the corner. The code nearest 4.000 GHz comes from the osc bench's deck run long at the loop's step. A sweep of three coarse codes at fine 32 picks the coarse code, and pairs of neighbouring fine codes are run, each pair placed by the slope of the last, until one pair brackets 4.000 GHz, and the fine slope is fitted over the chosen code and its two neighbours (seven runs in a hand run at tt). At that code one transient of the oscillator, injection pair, reference buffer, sample trim, detector and divider runs free for 30 ns (its frequency and drift over the last 10 ns), then takes nine pulses at the ACQUIRE strength: the last four must find the tank within 0.02 cycles of one phase (`fit_locked`). The same transient then takes the reference phase step of the model comparison below. The curve runs fork off it at 15.5 ns, before their reference starts 30 MHz above the tank. One gives the correction per pulse against arrival phase of segment A as an offset, a sine and a cosine term, and a second gives it with both segments when the logic's acquire_boost is set (`ACQUIRE_BOOST` in the bench follows its reset value, and a test ties the two).
 2. Settling run: the transistor reference buffer, sample trim, detector and injection gates around an oscillator and dividers fitted to step 1 (`benches/osc_fit.spice`, which applies the measured correction curve of whichever segments pulse). The fitted oscillator takes the code bits straight from the logic, since there is no transistor bank to buffer them into. It starts in ACQUIRE from codes two fine codes off the zero-error code, with the first pulse 90 degrees (a quarter of a 4 GHz cycle) from the lock phase, and runs 2.6 us, so that the logic can enter LOCKED after its two monitor windows (about 2.3 us) and the last 16 cycles run in the track gear.
 3. Transistor run: the whole transistor deck (`cells/tvn_ilcm.spice`) at the settled codes and trim, with the fine code two codes slower so that a skipped pulse shows a drift. The logic runs on its reset codes until its warm start loads the settled ones, so the tank's phase at the first enabled pulse is unknown beforehand. The run is one transient in ngspice's shared library that pauses 0.2 ns before the reference edge of that pulse, whose time the settling run gives (both runs share the reference path, its timing and the logic). The tank's phase there sets a shift of every later reference edge, so that the pulse lands where the correction curve puts the lock for that code, and the paused run goes on for twelve reference cycles after the first pulse, of which the last ten are judged. The logic stays in ACQUIRE, so each gate removes two pulses in a row.
 
@@ -205,6 +205,23 @@ A whole transistor loop of about 1 us costs over an hour of CPU a corner (the me
 | transistor | at each gate the phase drifts the way the frequency offset says over the skipped pulses, and the next pulse moves it back |
 
 The bench also prints the settling time (from the first pulse to the start of the first window after which every window is locked), the time from the first pulse to LOCKED, the final codes, the fit figures, the transistor run's landing error, and the CPU seconds of the runs.
+
+### Model agreement
+
+The fit run compares the injection model with the transistors on a reference phase step. After its ninth pulse the reference moves 12.5 ps earlier, a step of -0.05 of an output cycle (-18 degrees), and the run takes five more pulses. The bench reads the tank's phase at each pulse from the tank crossings in the 2 ns before it, carried on at the free-running frequency, so the phase is taken against the stepped reference that the pulse follows and the pulse's own correction does not enter. The model testbench `model/tvn_step_tb.sv` runs `tvn_inj_model` with the correction curve, free-running frequency and pulse timing of the same runs, starts from the transistors' phase at the last pulse before the step and takes the same step (the model's README has its parameters). The figure is
+
+    loop.model_error_pct = 100 * max |model phase - transistor phase| / |step|
+
+over the five pulses after the step, with both phases taken modulo a half cycle at the same pulse. The bench prints it with the step (`step_deg`), the pulse count (`step_pulses`) and the pulse where the largest gap falls (`model_error_pulse`), and writes both phases at every pulse to `step.csv` in its folder.
+
+The step moves the reference earlier so that the pulses arrive early, where segment A's curve pulls hard (in hand runs the first pulse took back 40 to 70% of the step). Pulses that arrive late are pulled back by the curve's low side, which takes back only about 0.02 cycles a pulse beyond the drift (the segment's lock range of about 3 MHz on that side), and there the model pulls back faster than the transistors (design failures log).
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| loop.model_error_pct (pulse of the largest gap) | 4.3 (1) | 7.7 (5) |
+| loop.step_lock_arrival_deg (transistor phase before the step) | 2.26 | 7.01 |
+
+These come from hand runs of the loop bench of this revision (`signoff sim signoff/turvane.toml loop`, schematic, model against transistors). At tt the largest gap falls at the first pulse, where the model's correction at the transistors' lock phase differs from theirs by about 0.8 degrees. At ss_hot it falls at the last, because the model's own lock phase (5.9 degrees from its curve) sits below the transistors' (7.0 degrees at the last pulse before the step, and still rising), and the gap grows as the step dies away. The curve's terms extrapolate the tank at the search's frequency of the code, 0.2 to 0.4 MHz from the fit run's own. Taken at the fit run's frequency the offset term moves by 0.2 to 0.3 degrees and the figure reads 5.0 and 10.9% (hand runs of the bench with that change, schematic).
 
 ## The logic bench
 

@@ -69,6 +69,20 @@ The testbench first sweeps a spare bank and line pair through every code and tak
 
 The settling time is measured from the first injection pulse. Note that 90 degrees lies exactly halfway between two lock points, so rounding decides which way the first pulse pulls, and Verilator and Icarus can pull opposite ways and lock on different divided edges. The testbench prints its figures as `name = value`, one PASS or FAIL line per check and the count of passed and failed checks last, and it exits non-zero on any failure.
 
+## Phase-step testbench
+
+`tvn_step_tb` holds one `tvn_inj_model` at a fixed frequency and gives it the pulses of the loop bench's fit run after a reference phase step. The first pulse finds the tank at the phase that the transistors held at the last pulse before the step, and each later pulse comes one reference period on, moved by the step. Every parameter is a figure that the loop bench measured at its corner:
+
+| Parameter | Figure |
+|---|---|
+| CORR_OFFSET, CORR_SINE, CORR_COSINE | correction curve at the fit run's strength (cycles) |
+| F_ZERO_GHZ | free-running frequency of the fit run |
+| PERIOD_PS, WIDTH_PS | reference period and pulse width of the fit run |
+| PHASE_LOCK | transistor phase at the last pulse before the step (cycles, modulo a half) |
+| STEP_PS, PULSES | reference step and the pulses after it |
+
+The defaults are placeholders, not figures. The testbench stops with an error on a zero frequency, period, width, step or curve, or a negative phase, and the loop bench sets every parameter. It prints the phase at each pulse, modulo a half cycle, as `lock_phase = 0.006543210` and `step_phase 1 = 0.456789012` and so on. The loop bench builds it with Icarus (`iverilog -P`) into its own folder at each corner, which takes well under a second.
+
 ## Running
 
     make -C model            # build into build/model and run

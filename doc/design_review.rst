@@ -250,7 +250,7 @@ them for this revision with the run that made them.
        1.89 V; tests of the decay and current checks in tests/test_tank.py.
 
 The figures behind DR-10 to DR-20 are below, as printed by the named bench in the clean-clone sign-off
-run of revision 15b9de5 (schematic). The bias figures are the extremes over -40 and 125 C and 1.71 and
+run of revision c68fe06 (schematic). The bias figures are the extremes over -40 and 125 C and 1.71 and
 1.89 V at each corner.
 
 .. list-table::
@@ -284,20 +284,20 @@ run of revision 15b9de5 (schematic). The bias figures are the extremes over -40 
    * - DR-10
      - inj
      - corr_offset_deg, corr_sin_deg, corr_cos_deg (both segments)
-     - 8.1, -39.2, -20.0
-     - 1.9, -18.8, -13.0
-     - 19.4, -53.3, -24.7
+     - 7.0, -38.2, -19.5
+     - 1.7, -18.8, -12.9
+     - 21.3, -54.3, -22.5
    * - DR-10
      - inj
      - lock_low_mhz, lock_high_mhz (both segments)
-     - 6.22, 16.29
-     - 6.55, 7.73
-     - 6.82, 24.41
+     - 6.23, 15.57
+     - 6.60, 7.68
+     - 6.51, 25.03
    * - DR-11
      - inj
      - gate_peak_share, conduct_ps, pulse_ps
-     - 0.995, 38.4, 49.0
-     - 0.972, 41.6, 56.1
+     - 0.995, 38.4, 48.9
+     - 0.972, 41.5, 56.1
      - 1.003, 33.8, 41.8
    * - DR-12
      - osc
@@ -314,21 +314,21 @@ run of revision 15b9de5 (schematic). The bias figures are the extremes over -40 
    * - DR-12
      - loop
      - free_drift_mhz (fit run, 10 ns windows)
-     - 0.048
-     - 0.126
-     - -0.024
+     - 0.044
+     - 0.094
+     - -0.023
    * - DR-13
      - loop
      - search_error_mhz
-     - 0.186
-     - 0.378
-     - 0.077
+     - 0.196
+     - 0.372
+     - 0.084
    * - DR-14
      - loop
      - transistor_start_error_deg, transistor_phase_hold_deg, transistor_correction_sign
-     - 8.9, 2.53, 1
-     - 10.8, 2.60, 1
-     - 7.5, 2.72, 1
+     - 9.1, 2.54, 1
+     - 10.9, 2.62, 1
+     - 7.5, 2.22, 1
    * - DR-15
      - trim
      - coarse_step_min_ps, coarse_step_max_ps, overlap_min_ps
@@ -344,9 +344,9 @@ run of revision 15b9de5 (schematic). The bias figures are the extremes over -40 
    * - DR-18
      - inj
      - corr_offset_locked_deg, corr_amplitude_locked_deg (segment A)
-     - 9.7, 19.1
-     - 5.0, 12.5
-     - 14.1, 24.1
+     - 9.9, 19.1
+     - 4.9, 12.3
+     - 14.4, 24.4
    * - DR-18
      - spur
      - ref_spur_dbc (segment A)

@@ -30,7 +30,7 @@ has its own copy of the pulse path so that its pulse matches segment A's. The di
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/turvane.toml` of this revision, the run that `.ci/run` made on a clean clone, and names the bench that printed it (BENCH.FIGURE). All are schematic: transistor netlists with junction areas and estimated wire loads, with the banks' generated schematics (the drawn banks' own figures are in the next section). That run of `.ci/run` took 56 minutes on 8 cores, of which the sign-off of turvane took 47; the loop bench used 2,060 to 2,440 CPU-seconds a corner (loop.cpu_s) and the spur bench 320 to 360, with every bench of the three corners sharing the machine, and three hand runs of the loop bench sharing it for the first 25 minutes. The logic bench runs at no corner.
+Every figure below comes from one `signoff run signoff/turvane.toml` of revision c68fe06, the run that `.ci/run` made on a clean clone, and names the bench that printed it (BENCH.FIGURE). The osc, inj, spur, trim, div, bias and loop figures are schematic: transistor netlists with junction areas and estimated wire loads, except the banks, whose generated schematics carry no wire estimate at present (the drawn banks' own figures are in the next section, and the pending list says why). The model figures come from the real-number model with the real logic, its parameters measured on the same schematics at the same corner. That run of `.ci/run` took CI_MINUTES minutes on 8 cores with nothing else running, and CI_CPU CPU-minutes in all (user and system time of the whole run, on this machine). The logic bench runs at no corner.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -43,21 +43,25 @@ Every figure below comes from one `signoff run signoff/turvane.toml` of this rev
 | osc.drift_fine_steps (project) | at most 0.1 | 0.007 | 0.033 | 0.001 | met |
 | osc.terminal_max_v (project) | at most 1.95 | 1.813 | 1.722 | 1.910 | met |
 | spur.ref_spur_dbc (segment A, half a fine step off) | at most -40 | -44.9 | -45.1 | -46.7 | met |
-| inj.pulse_ps (project) | 35 to 60 | 49.0 | 56.1 | 41.8 | met |
+| inj.pulse_ps (project) | 35 to 60 | 48.9 | 56.1 | 41.8 | met |
 | inj.gate_peak_share (project) | at least 0.95 | 0.995 | 0.972 | 1.003 | met |
-| inj.conduct_ps (project) | at least 30 | 38.4 | 41.6 | 33.8 | met |
+| inj.conduct_ps (project) | at least 30 | 38.4 | 41.5 | 33.8 | met |
 | inj.free_drift_mhz (project) | at most 0.03 | 0.0045 | 0.0260 | 0.0005 | met |
-| inj.lock_range_mhz, both segments (project) | at least 15 | 6.22 | 6.55 | 6.82 | open |
+| inj.lock_range_mhz, both segments (project) | at least 15 | 6.23 | 6.60 | 6.51 | open |
 | trim.range_ps (project) | at least 255 | 448 | 635 | 322 | met |
 | trim.overlap_min_ps (project) | at least 0 | 23.3 | 25.2 | 21.3 | met |
 | div.cml_max_ghz (project) | at least 6.0 | 8.50 | 7.00 | 8.50 | met |
 | div.tspc_max_ghz (project) | at least 3.0 | 5.62 | 4.50 | 6.38 | met |
 | bias.bias_ua at -40 and 125 C, 1.71 and 1.89 V (project) | 15 to 35 | 21.3 to 25.2 | 19.5 to 23.1 | 24.1 to 28.4 | met |
 | bias.bias_start_ns, same conditions (project) | at most 1000 | 613 to 810 | 641 to 862 | 585 to 764 | met |
-| loop.sample_margin_ps (project) | at least 30 | 89.1 | 142.6 | 53.4 | met |
+| loop.sample_margin_ps (project) | at least 30 | 89.1 | 142.6 | 53.5 | met |
 | loop.locked | 1 | 1 | 1 | 1 | met |
-| logic.cases (no corner) | at least 6 | 27 | | | met |
-| logic.failures (no corner) | at most 0 | 2 | | | open |
+| logic.cases (no corner) | at least 6 | 29 | | | met |
+| loop.model_error_pct (reference step 18 degrees early) | at most 20 | 4.3 | 7.7 | 7.9 | met |
+| model.coldstart_us (worst of 122.5, 125, 127.5 MHz) | at most 20 | 13.05 | 13.09 | 10.73 | met |
+| model.harmonic_flag_us | at most 2.5 | 1.29 | 1.29 | 1.29 | met |
+| model.refloss_flag_us | at most 2.5 | 0.139 | 0.154 | 0.137 | met |
+| logic.failures (no corner) | at most 0 | 0 | | | met |
 | logic.reset_unknown (no corner) | at most 0 | 0 | | | met |
 
 Other figures of the same runs:
@@ -66,16 +70,20 @@ Other figures of the same runs:
 |---|---|---|---|
 | inj.tank_cm_v | 0.562 | 0.551 | 0.603 |
 | inj.switch_ohm (both segments, gate at vdd, at that common mode) | 8.2 | 14.1 | 5.4 |
-| inj.corr_offset_deg / corr_sin_deg / corr_cos_deg (a pulse, both segments) | 8.1 / -39.2 / -20.0 | 1.9 / -18.8 / -13.0 | 19.4 / -53.3 / -24.7 |
-| inj.lock_low_mhz / lock_high_mhz (both segments, held from a landed start) | 6.22 / 16.29 | 6.55 / 7.73 | 6.82 / 24.41 |
-| inj.lock_low_locked_predicted_mhz / high (segment A, from its curve) | 3.26 / 9.97 | 2.62 / 6.08 | 3.44 / 13.26 |
-| inj.pulse_boost_ps / gate_peak_boost_share (segment B) | 48.7 / 0.991 | 55.7 / 0.968 | 40.3 / 1 |
+| inj.corr_offset_deg / corr_sin_deg / corr_cos_deg (a pulse, both segments) | 7.0 / -38.2 / -19.5 | 1.7 / -18.8 / -12.9 | 21.3 / -54.3 / -22.5 |
+| inj.lock_low_mhz / lock_high_mhz (both segments, held from a landed start) | 6.23 / 15.57 | 6.60 / 7.68 | 6.51 / 25.03 |
+| inj.lock_low_locked_predicted_mhz / high (segment A, from its curve) | 3.21 / 10.06 | 2.58 / 5.96 | 3.47 / 13.46 |
+| inj.pulse_boost_ps / gate_peak_boost_share (segment B) | 48.6 / 0.991 | 55.7 / 0.97 | 40.3 / 1 |
 | inj.pulse_delay_ps (ref_buf to pulse centre) | 830 | 1179 | 596 |
 | osc.coarse_step_min_mhz / max | 17.4 / 29.4 | 18.6 / 32.7 | 15.6 / 24.9 |
 | osc.swing_v (differential peak, coarse 16, fine 32) | 1.09 | 0.85 | 1.27 |
 | osc.core_ma | 2.55 | 2.20 | 3.05 |
 | osc.pushing_mhz_per_10mv | -1.78 | -1.26 | -2.32 |
-| spur.cpu_s | 352 | 318 | 364 |
+| spur.cpu_s | 368 | 350 | 395 |
+| inj.cpu_s (free / curve / lock runs) | 100 / 255 / 703 | 93 / 250 / 457 | 106 / 268 / 728 |
+| model.lock_low_mhz / lock_high_mhz (segment A) | 3.08 / 9.94 | 2.38 / 5.88 | 3.36 / 13.15 |
+| model.f_mid_ghz / coarse_step_mhz / fine_per_coarse | 3.897 / 21.86 / 30.26 | 3.757 / 23.63 / 28.69 | 3.983 / 19.41 / 36.21 |
+| model.cpu_s | 389 | 440 | 395 |
 | trim.fine_carry_step_min_ps / max | 1.45 / 3.38 | 1.78 / 4.95 | 1.09 / 2.65 |
 | trim.fine_mean_step_min_ps / max | 1.85 / 2.97 | 2.47 / 4.31 | 1.40 / 2.14 |
 | trim.coarse_step_min_ps / max | 80.0 / 135.3 | 111.8 / 197.7 | 57.4 / 94.3 |
@@ -86,16 +94,17 @@ Other figures of the same runs:
 | loop.pull_at_lock (segment A) | 0.48 | 0.32 | 0.57 |
 | loop.start_error_deg (settling run) | -89.1 | -87.1 | 89.7 |
 | loop.logic_locked / logic_locked_ns (from the first pulse) | 1 / 2275 | 1 / 2276 | 1 / 2274 |
-| loop.phase_pp_ps (settling run, last 16 cycles) | 0.036 | 0.166 | 0.033 |
-| loop.period_error_ppm | -0.05 | -1.04 | 0.11 |
+| loop.phase_pp_ps (settling run, last 16 cycles) | 0.033 | 0.169 | 0.028 |
+| loop.period_error_ppm | -0.04 | -1.05 | 0.10 |
 | loop.fine_from_zero | 1 | 1 | 1 |
-| loop.transistor_start_error_deg | 8.9 | 10.8 | 7.5 |
-| loop.transistor_phase_hold_deg (lock needs 7.2) | 2.53 | 2.60 | 2.72 |
+| loop.transistor_start_error_deg | 9.1 | 10.9 | 7.5 |
+| loop.transistor_phase_hold_deg (lock needs 7.2) | 2.54 | 2.62 | 2.22 |
 | loop.transistor_count_min / max | 32 / 32 | 32 / 32 | 32 / 32 |
 | loop.transistor_correction_sign | 1 | 1 | 1 |
-| loop.transistor_cpu_s / cpu_s | 768 / 2278 | 626 / 2060 | 982 / 2439 |
+| loop.step_lock_arrival_deg / model_error_pulse | 2.26 / 1 | 7.01 / 5 | 1.03 / 2 |
+| loop.transistor_cpu_s / cpu_s | 901 / 2530 | 782 / 2283 | 1232 / 2922 |
 
-The loop locks at every corner. From two fine codes off and a 90 degree start, the settling run tracks to one code from the zero-error code in the acquire gear, whose gates remove two pulses in a row, and the logic enters LOCKED about 2.27 us after the first pulse. In the track gear no pulse is skipped in the last 16 cycles, which then hold their phase within 0.04 to 0.17 ps. The transistor runs, landed at the lock phase by their paused transient, hold 32 clk_out cycles in every reference cycle with the right correction sign. The injection's lock range with both segments is 6.2 to 6.8 MHz on its smaller side, short of the 15 MHz row, and ACQUIRE uses segment A alone by default (the GEARS0 bit acquire_boost). Two logic-bench cases miss (DR-4). The design failures log has the details, and `signoff/pending` lists every open row with its reason.
+The loop locks at every corner. From two fine codes off and a 90 degree start, the settling run tracks to one code from the zero-error code in the acquire gear, whose gates remove two pulses in a row, and the logic enters LOCKED about 2.27 us after the first pulse. In the track gear no pulse is skipped in the last 16 cycles. The transistor runs, landed at the lock phase by their paused transient, hold 32 clk_out cycles in every reference cycle with the right correction sign. On a reference step 18 degrees early the model follows the transistors within 4.3 to 7.9% of the step. The model with the real logic starts cold in 10.7 to 13.1 us, because PRESET now measures the fine step from its own first move and takes two or three counts. The injection's lock range with both segments is 6.2 to 6.6 MHz on its smaller side, short of the 15 MHz row, and ACQUIRE uses segment A alone by default (the GEARS0 bit acquire_boost). The design failures log has the details, and `signoff/pending` lists every open row with its reason.
 
 ## Drawn banks
 
@@ -219,12 +228,12 @@ over the five pulses after the step, with both phases taken modulo a half cycle 
 
 The step moves the reference earlier so that the pulses arrive early, where segment A's curve pulls hard (in hand runs the first pulse took back 40 to 70% of the step). Pulses that arrive late are pulled back by the curve's low side, which takes back only about 0.02 cycles a pulse beyond the drift (the segment's lock range of about 3 MHz on that side), and there the model pulls back faster than the transistors (design failures log). A late step of the same size gave 15% at tt and 36% at ss_hot in hand runs, over the 20% of the row. The bench takes only the early step, so the row is judged on that step alone, and the late step stays on the pending list until the model's weak side is mended.
 
-| Figure | tt | ss_hot |
-|---|---|---|
-| loop.model_error_pct (pulse of the largest gap) | 4.3 (1) | 7.7 (5) |
-| loop.step_lock_arrival_deg (transistor phase before the step) | 2.26 | 7.01 |
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop.model_error_pct (pulse of the largest gap) | 4.3 (1) | 7.7 (5) | 7.9 (2) |
+| loop.step_lock_arrival_deg (transistor phase before the step) | 2.26 | 7.01 | 1.03 |
 
-These come from hand runs of the loop bench of this revision (`signoff sim signoff/turvane.toml loop`, schematic, model against transistors). At tt the largest gap falls at the first pulse, where the model's correction at the transistors' lock phase differs from theirs by about 0.8 degrees. At ss_hot it falls at the last, because the model's own lock phase (5.9 degrees from its curve) sits below the transistors' (7.0 degrees at the last pulse before the step, and still rising), and the gap grows as the step dies away. The curve's terms extrapolate the tank at the search's frequency of the code, 0.2 to 0.4 MHz from the fit run's own. Taken at the fit run's frequency the offset term moves by 0.2 to 0.3 degrees and the figure reads 5.0 and 10.9% (hand runs of the bench with that change, schematic).
+These come from the clean-clone sign-off run of revision c68fe06 (schematic, model against transistors). At tt the largest gap falls at the first pulse, where the model's correction at the transistors' lock phase differs from theirs by about 0.8 degrees. At ss_hot it falls at the last, because the model's own lock phase (5.9 degrees from its curve) sits below the transistors' (7.0 degrees at the last pulse before the step, and still rising), and the gap grows as the step dies away. The curve's terms extrapolate the tank at the search's frequency of the code, 0.2 to 0.4 MHz from the fit run's own. Taken at the fit run's frequency the offset term moves by 0.2 to 0.3 degrees and the figure reads 5.0 and 10.9% (hand runs of the bench with that change, schematic).
 
 ## The model bench
 
@@ -238,17 +247,17 @@ The model bench judges the rows that the specification gives to the model (cold_
 
 A cold start that misses any of its case's checks (a lock that slips, lands off the zero-error code or comes after a second search) and a flag that never comes count as 1000 us, so the row fails, and the bench says why on stderr. A crash, a missing figure or a log that does not parse stops the bench with an error. The whole bench, block runs, build and cases, stays under 500 CPU-seconds a corner (cpu_s).
 
-Hand runs of this revision (`signoff sim signoff/turvane.toml model --corner CORNER`, model on schematic block runs):
+The clean-clone sign-off run of revision c68fe06 (model on schematic block runs) gave:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | model.coldstart_us | 13.05 | 13.09 | 10.73 |
 | model.harmonic_flag_us | 1.29 | 1.29 | 1.29 |
 | model.refloss_flag_us | 0.139 | 0.154 | 0.137 |
-| model.lock_low_mhz (segment A, 125 MHz) | 3.17 | 2.50 | 3.38 |
-| model.cpu_s | 348 | 263 | 376 |
+| model.lock_low_mhz (segment A, 125 MHz) | 3.08 | 2.38 | 3.36 |
+| model.cpu_s | 389 | 440 | 395 |
 
-Every cold start locks within 0.55 MHz of the zero error at every corner, and every harmonic and reference-loss case relocks. PRESET measures the fine step from its own first move, because near coarse 6 at ss_hot a fine code is 1.09 MHz against the 0.65 MHz that preset_factor assumes, and one move on that factor landed six codes past the zero-error code, outside segment A's 2.5 MHz. Registers (section Use) describes PRESET, and the design failures log has the miss. Each PRESET count takes about 2.3 us. The cold starts whose PRESET took three counts (all three at ss_hot, 122.5 MHz at tt) locked in 12.6 to 13.1 us, those with two counts in 10.3 to 10.7 us, and the one with a single count (127.5 MHz at tt) in 8.06 us.
+Every cold start locks within 0.55 MHz of the zero error at every corner, and every harmonic and reference-loss case relocks. PRESET measures the fine step from its own first move, because near coarse 6 at ss_hot a fine code is 1.09 MHz against the 0.65 MHz that preset_factor assumes, and one move on that factor landed six codes past the zero-error code, outside segment A's lock range of about 2.4 MHz on that side. Registers (section Use) describes PRESET, and the design failures log has the miss. Each PRESET count takes about 2.3 us. In hand runs of the same bench, the cold starts whose PRESET took three counts (all three at ss_hot, 122.5 MHz at tt) locked in 12.6 to 13.1 us, those with two counts in 10.3 to 10.7 us, and the one with a single count (127.5 MHz at tt) in 8.06 us.
 
 ## The logic bench
 

@@ -76,25 +76,25 @@ Each bit's run gives its load as a share x of the tank through f = F_MID / sqrt(
 
 The sample trim's law is linear, and the coarse trim steps of the circuit are not even, so the fit misses some codes by 19 to 47 ps (trim_misfit_ps). The detector's decision time is taken on 2 mV of input, the trim bench's worst case. The bias start-up (BIAS_START_PS, 500 ns) is not measured, because every case enables the logic long after it, and the tail and CML thresholds and levels only decide on and off.
 
-Figures of the three runs (`signoff sim signoff/turvane.toml model --corner CORNER` at this revision, model on schematic block runs):
+Figures of the model bench in the clean-clone sign-off run of revision c68fe06 (model on schematic block runs):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| model.coldstart_us (at most 20) | 8.37 | 1000 (not locked) | 9.44 |
+| model.coldstart_us (at most 20) | 13.05 | 13.09 | 10.73 |
 | model.harmonic_flag_us (at most 2.5) | 1.29 | 1.29 | 1.29 |
 | model.refloss_flag_us (at most 2.5) | 0.139 | 0.154 | 0.137 |
-| f_mid_ghz | 3.8967 | 3.7568 | 3.9835 |
+| f_mid_ghz | 3.8967 | 3.7568 | 3.9834 |
 | coarse_step_mhz / fine_per_coarse | 21.86 / 30.26 | 23.63 / 28.69 | 19.41 / 36.21 |
 | coarse bits 0 to 4 (units) | 1.98, 4.00, 8.04, 16.12, 31.86 | 1.96, 4.01, 8.08, 16.26, 31.69 | 1.92, 3.99, 7.99, 16.03, 32.07 |
 | fine bits 0 to 5 (units) | 1.11, 2.07, 3.97, 8.19, 16.53, 31.13 | 0.98, 2.00, 4.07, 8.14, 16.45, 31.36 | 0.79, 2.02, 4.35, 7.93, 15.83, 32.08 |
 | pushing_mhz_per_10mv | -1.82 | -1.26 | -2.11 |
-| corr_offset / corr_sine / corr_cosine (cycles) | 0.0272 / -0.0440 / -0.0288 | 0.0140 / -0.0301 / -0.0158 | 0.0391 / -0.0527 / -0.0398 |
-| lock_low_mhz / lock_high_mhz (segment A, 125 MHz) | 3.17 / 9.96 | 2.50 / 5.99 | 3.38 / 13.14 |
-| buffer_ps / pulse_delay_ps / pulse_width_ps | 121 / 805 / 49.0 | 153 / 1151 / 56.0 | 98 / 575 / 42.0 |
+| corr_offset / corr_sine / corr_cosine (cycles) | 0.0274 / -0.0436 / -0.0285 | 0.0140 / -0.0289 / -0.0159 | 0.0391 / -0.0528 / -0.0397 |
+| lock_low_mhz / lock_high_mhz (segment A, 125 MHz) | 3.08 / 9.94 | 2.38 / 5.88 | 3.36 / 13.15 |
+| buffer_ps / pulse_delay_ps / pulse_width_ps | 121.5 / 805.1 / 49.0 | 153.4 / 1150.7 / 56.0 | 97.8 / 575.1 / 42.0 |
 | trim_ps / trim_coarse_ps / trim_fine_ps (trim_misfit_ps) | 272 / 98.8 / 2.54 (29) | 370 / 140.4 / 3.59 (47) | 208 / 70.3 / 1.85 (19) |
 | decide_ps | 321 | 418 | 248 |
 | div2_ps / converter_ps / tspc_ps / retime_ps / outbuf_ps | 164 / 139 / 127 / 324 / 116 | 175 / 185 / 168 / 427 / 144 | 157 / 100 / 98 / 250 / 90 |
-| cpu_s | 361 | 404 | 393 |
+| cpu_s | 389 | 440 | 395 |
 
 ## Closed-loop testbench
 

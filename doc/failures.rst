@@ -884,3 +884,17 @@ for the same runs at 20 ps beside it (hand runs at tt, schematic, same fit figur
 dithered between 39 and 40 and ended on another code than at 20 ps, and the phase over the last 16
 cycles moved 0.256 ps against 0.162, so the two runs can't be compared figure by figure. The step stays
 at 20 ps.
+
+CI over its CPU budget (open)
+-----------------------------
+
+The clean-clone run of .ci/run for revision c68fe06 exited 0 in 70 minutes on 8 cores with nothing else
+running, and used 17,654 CPU-seconds (294 CPU-minutes, user and system time of the whole run, measured
+by /usr/bin/time), against the 150 CPU-minutes that a 2-core CI machine allows. The loop bench printed
+2,530, 2,283 and 2,922 CPU-seconds at tt, ss_hot and ff_cold (129 CPU-minutes, 901 to 1,232 of each in
+the whole-deck transistor run), the inj bench 1,059, 800 and 1,104, the model bench 389, 440 and 395, the
+spur bench 395, 350 and 368. The fault check runs the model bench at tt twice (with and without the
+planted fault), and the logic testbench took about 9 CPU-minutes with its builds. Cuts tried this
+revision took a sixth off the inj bench and kept the loop bench level while it gained the phase step.
+Next: the settling run's kit buffers and reference path (over a third of the loop bench), the transistor
+run's length, and the oscillator runs that the osc, loop and model benches each repeat at the corner.

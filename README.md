@@ -30,7 +30,7 @@ has its own copy of the pulse path so that its pulse matches segment A's. The di
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/turvane.toml` of revision c68fe06, the run that `.ci/run` made on a clean clone, and names the bench that printed it (BENCH.FIGURE). The osc, inj, spur, trim, div, bias and loop figures are schematic: transistor netlists with junction areas and estimated wire loads, except the banks, whose generated schematics carry no wire estimate at present (the drawn banks' own figures are in the next section, and the pending list says why). The model figures come from the real-number model with the real logic, its parameters measured on the same schematics at the same corner. That run of `.ci/run` took CI_MINUTES minutes on 8 cores with nothing else running, and CI_CPU CPU-minutes in all (user and system time of the whole run, on this machine). The logic bench runs at no corner.
+Every figure below comes from one `signoff run signoff/turvane.toml` of revision c68fe06, the run that `.ci/run` made on a clean clone, and names the bench that printed it (BENCH.FIGURE). The osc, inj, spur, trim, div, bias and loop figures are schematic: transistor netlists with junction areas and estimated wire loads, except the banks, whose generated schematics carry no wire estimate at present (the drawn banks' own figures are in the next section, and the pending list says why). The model figures come from the real-number model with the real logic, its parameters measured on the same schematics at the same corner. That run of `.ci/run` took 70 minutes on 8 cores with nothing else running, and 294 CPU-minutes in all (user and system time of the whole run), which is over the 150 CPU-minutes that CI aims at (design failures log). The logic bench runs at no corner.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|

@@ -276,7 +276,7 @@ output PMOS, and the late step is squared by two inverters. Hand runs (schematic
 or more everywhere. Three nodes of the driver still reach 1.955 to 1.958 V at ff_cold against 1.95 V.
 
 Frequency still creeping through the divider and bank bias (fixed)
------------------------------------------------------------------
+------------------------------------------------------------------
 
 With the tail filter at 3 ns the oscillator still drifted 0.10 to 0.23 MHz between two late windows
 in hand runs at tt, ss_hot and the ss cold crossing. A node dump showed the divider's clock bias (a

@@ -28,6 +28,17 @@ gated samples read the tank's recovery from the stronger pulse and tracking walk
 zero-error code at tt (design failures log). Both enables are retimed on the falling reference edge, so every pulse is whole or absent, and segment B
 has its own copy of the pulse path so that its pulse matches segment A's. The divider's clock pair and the output buffer take the tank through MIM capacitors and bias their own inputs.
 
+## Bias
+
+The specification names a constant-gm bias. We built one first, and it did not serve: with a standard PMOS diode the loop had no headroom at ss, 1.71 V, -40 C and stayed in its zero-current state, and the same loop on low-threshold devices started everywhere but ran from 17 to 42 uA over the corners and crossings. That spread pushed the core to 3.9 mA and the tank's common mode to 0.67 V at ff, 1.71 V, 125 C, over the 0.65 V that the injection switch needs (design failures log). The bias is therefore a VGS-over-R reference on low-threshold devices (`cells/tvn_bias.spice`). The unit current is one device's VGS across a high-resistance poly resistor, and both fall with temperature and move the same way with process, so the current holds far better than a constant-gm loop's 1/(mu R^2). Its start-up copies the loop's own current against a weak pull-down, so the kick lets go once the loop carries current at any corner.
+
+The bias bench ramps the supply over 1 us at every corner and at -40 and 125 C with 1.71 and 1.89 V (schematic, clean-clone sign-off run of c68fe06):
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| bias.bias_ua, over the temperatures and supplies | 15 to 35 | 21.3 to 25.2 | 19.5 to 23.1 | 24.1 to 28.4 |
+| bias.bias_start_ns, same conditions | at most 1000 | 613 to 810 | 641 to 862 | 585 to 764 |
+
 ## Results
 
 Every figure below comes from one `signoff run signoff/turvane.toml` of revision c68fe06, the run that `.ci/run` made on a clean clone, and names the bench that printed it (BENCH.FIGURE). The osc, inj, spur, trim, div, bias and loop figures are schematic: transistor netlists with junction areas and estimated wire loads, except the banks, whose generated schematics carry no wire estimate at present (the drawn banks' own figures are in the next section, and the pending list says why). The model figures come from the real-number model with the real logic, its parameters measured on the same schematics at the same corner. That run of `.ci/run` took 70 minutes on 8 cores with nothing else running, and 294 CPU-minutes in all (user and system time of the whole run), which is over the 150 CPU-minutes that CI aims at (design failures log). The logic bench runs at no corner.

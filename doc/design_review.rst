@@ -419,3 +419,106 @@ The loop at every corner changed the plan in two places, and the model bench at 
        on preset_factor tries the end of the range first.
      - model bench (row cold_start and the relocks of its harmonic and loss cases) at every corner;
        logic testbench cold starts at fine steps of 1.107 and 0.39 MHz and with a dead fine bank.
+
+Review of the loop at every corner
+----------------------------------
+
+The loop locked at tt, ss_hot and ff_cold on schematic when this review read the netlists and ran cases
+that the benches never ran: the loop at 122.5 and 127.5 MHz and from the other divider polarity, the
+injection's correction curve by a second method, every block at the crossings, and the operating point of
+every device at ss_hot and ff_cold. Rows marked *not built yet* name a part on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-24
+     - The phase after a pulse was read 0.3 to 2.3 ns after it, while the tank still runs fast from the
+       lost swing, so segment A's curve predicted 3.21 MHz below the tank at tt where a lock run at
+       2.92 MHz slips.
+     - degrades
+     - FIXDR24
+     - COVDR24
+   * - DR-25
+     - With the pulses running at ff_cold the retimer reached 2.27 V across a device, the TSPC stage
+       2.17 V, the StrongARM's input pair drains 2.16 V, the CML divider's outputs 2.03 to 2.06 V, the
+       output buffer 2.06 V and the pulse driver 1.952 V.
+     - degrades
+     - FIXDR25
+     - COVDR25
+   * - DR-26
+     - The retimer's request and delayed flops had no reset and were clocked only by the retimed
+       reference, so with no reference the TSPC chain and clk_log could power up stopped.
+     - blocks
+     - FIXDR26
+     - COVDR26
+   * - DR-27
+     - The core tail ran at 41 to 44 times the bias diode against its comment's ratio, and the CML latch
+       tail was in triode at ss_hot.
+     - degrades
+     - FIXDR27
+     - COVDR27
+   * - DR-28
+     - The settling and transistor decks held an 8 ns reference period whatever the bench's reference,
+       and a start 90 degrees from the lock phase tests one side only.
+     - degrades
+     - FIXDR28
+     - COVDR28
+   * - DR-29
+     - Wire estimates were missing on vbp, vbn_cml, the code and trim buses, inj_en, inj_boost and
+       sync_req, and counted twice on samp_clk and early.
+     - degrades
+     - FIXDR29
+     - The netlists, read.
+   * - DR-30
+     - The specification's constant-gm bias did not start at ss, 1.71 V, -40 C on standard devices and
+       spread 17 to 42 uA on low-threshold ones.
+     - documented
+     - The VGS-over-R reference stays, and the README states the departure and its reason.
+     - bias bench rows bias_current and bias_start at every corner and at -40 and 125 C with 1.71 and
+       1.89 V.
+   * - DR-31
+     - The extracted banks add about 180 fF (coarse) and 250 fF (fine), which took coarse 1 below
+       4.08 GHz at ss_hot, and their unmerged switches made a tank run 4.6 times slower.
+     - blocks
+     - Recentre the tank on the extracted banks and simulate a merged extraction.
+     - osc bench on the extracted banks (*not built yet*, pending banks_in_loop).
+   * - DR-32
+     - The same revision's CI took 294 CPU-minutes on one host and 164 on another.
+     - degrades
+     - FIXDR32
+     - COVDR32
+   * - DR-33
+     - At ff, 1.71 V, 125 C the switch is 11.35 ohm and the both-segment lock range 4.09 MHz, the
+       weakest capture anywhere.
+     - degrades
+     - None yet. The crossing runs include the model bench's cold start there.
+     - crossing make target (*not built yet*, pending crossing_runs).
+   * - DR-34
+     - The drawn banks' small bits carry more plate bus per unit than the large ones, so the extracted
+       fine steps ran 0.25 to 3.0 MHz.
+     - blocks
+     - The same plate and bus capacitance per unit in every bit.
+     - osc bench fine-step rows on the extracted banks (*not built yet*, pending banks_in_loop).
+   * - DR-35
+     - One fine code moves the lock phase by df * T_ref / beta, 2.0 to 6.8 ps, far more than the jitter
+       budget assumed.
+     - degrades
+     - The jitter budget takes the phase per code and the step rate from the model's code sequence.
+     - noise bench (*not built yet*, pending noise_budget).
+   * - DR-36
+     - Every settling run ended one code from the zero-error code, where the spur is about 4 dB worse
+       than the spur row's premise at ss_hot.
+     - degrades
+     - FIXDR36
+     - COVDR36
+   * - DR-37
+     - A reference lost within 8 ns of the edge that captures sync_req left rst high and clk_log stopped.
+     - degrades
+     - FIXDR37
+     - COVDR37

@@ -52,6 +52,9 @@ set wr_vecnames
 option numdgt=7
 let settle_s = 4e-9
 
+* latch tails' saturation voltage
+save all @m.xdiv2.xmaster.xmtail.msky130_fd_pr__nfet_01v8[vdsat] @m.xdiv2.xslave.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
+
 * Each step runs the CML input at f GHz and the lone TSPC clock at 0.75 f.
 foreach f 3.00 3.50 4.00 4.50 5.00 5.25 5.50 5.75 6.00 6.25 6.50 6.75 7.00 7.50 8.00 8.50
   let fin_hz = $f * 1e9
@@ -63,7 +66,7 @@ foreach f 3.00 3.50 4.00 4.50 5.00 5.25 5.50 5.75 6.00 6.25 6.50 6.75 7.00 7.50 
   let stop = settle_s + 32/fclk_hz
   tran $&step $&stop 0 $&step
   set name = sweep_$f
-  wrdata $name v(tank_p) v(tank_n) v(xdiv2.ck_p) v(xdiv2.ck_n) v(div2_p) v(div2_n) v(div2) v(div4) v(clock) v(tspc_q) i(vdd_cml) v(vdd)
+  wrdata $name v(tank_p) v(tank_n) v(xdiv2.ck_p) v(xdiv2.ck_n) v(div2_p) v(div2_n) v(div2) v(div4) v(clock) v(tspc_q) i(vdd_cml) v(vdd) v(xdiv2.xmaster.tail) v(xdiv2.xslave.tail) @m.xdiv2.xmaster.xmtail.msky130_fd_pr__nfet_01v8[vdsat] @m.xdiv2.xslave.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
   destroy all
 end
 .endc

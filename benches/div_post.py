@@ -16,12 +16,17 @@ SETTLE = 4e-9
 NOMINAL_GHZ = 4.0
 COLUMNS = ("v(tank_p)", "v(tank_n)", "v(xdiv2.ck_p)", "v(xdiv2.ck_n)", "v(div2_p)", "v(div2_n)",
            "v(div2)", "v(div4)", "v(clock)", "v(tspc_q)", "i(vdd_cml)", "v(vdd)")
+TAIL = "@m.xdiv2.x{latch}.xmtail.msky130_fd_pr__nfet_01v8[vdsat]"
+LATCHES = ("master", "slave")
+TAIL_COLUMNS = tuple(name for latch in LATCHES for name in (f"v(xdiv2.x{latch}.tail)", TAIL.format(latch=latch)))
+# The tank runs from 3.44 to 4.33 GHz over the corners, so these steps hold it.
+BAND_GHZ = (3.0, 4.5)
 
 
 def read_sweep(path):
     """One wrdata file as a dict of columns, with time under 'time'."""
     try:
-        return read_columns(path, COLUMNS)
+        return read_columns(path, COLUMNS + TAIL_COLUMNS)
     except SimulationError as error:
         raise MeasureError(f"can't read the sweep file: {error}") from error
 
@@ -51,6 +56,23 @@ def divides(t, clock, out, clock_level, out_level, start=SETTLE, tolerance=0.1, 
     return inside == 2 * periods.size
 
 
+def tail_margin(t, wave, start=SETTLE):
+    """Smallest VDS - VDSAT of either latch tail after start, and the larger of the two tails' mean margins.
+
+    The tail's source is on vss, so its drain voltage is its VDS."""
+    late = t >= start
+    if np.count_nonzero(late) < 10:
+        raise MeasureError("the run is too short to read the latch tails")
+    smallest, means = [], []
+    for latch in LATCHES:
+        margin = wave[f"v(xdiv2.x{latch}.tail)"][late] - wave[TAIL.format(latch=latch)][late]
+        if not np.all(np.isfinite(margin)):
+            raise MeasureError(f"the {latch} latch's tail margin is not a number")
+        smallest.append(float(np.min(margin)))
+        means.append(float(np.mean(margin)))
+    return min(smallest), min(means)
+
+
 def band_top(results):
     """Highest frequency of the passing run that starts at the lowest frequency; 0 if that fails."""
     top = 0.0
@@ -66,7 +88,7 @@ def analyse(folder):
     files = sorted(folder.glob("sweep_*"))
     if not files:
         raise MeasureError(f"{folder}: no sweep_* files, so the deck did not run its sweep")
-    cml, tspc, nominal = [], [], None
+    cml, tspc, nominal, margins = [], [], None, []
     for path in files:
         try:
             frequency = float(path.name.split("_", 1)[1]) * 1e9
@@ -85,6 +107,8 @@ def analyse(folder):
         cml.append((frequency, ok))
         tspc_ok = divides(t, wave["v(clock)"], wave["v(tspc_q)"], vdd / 2, vdd / 2, rails=rails)
         tspc.append((0.75 * frequency, tspc_ok))
+        if BAND_GHZ[0] * 1e9 - 1e6 < frequency < BAND_GHZ[1] * 1e9 + 1e6:
+            margins.append(tail_margin(t, wave))
         if abs(frequency - NOMINAL_GHZ * 1e9) < 1e6:
             nominal = (t, wave, ok)
     if nominal is None:
@@ -108,6 +132,8 @@ def analyse(folder):
         "div2_cm_v": float(np.mean((div2_p + div2_n) / 2)),
         "div2_swing_v": float((np.max(div2_p - div2_n) - np.min(div2_p - div2_n)) / 2),
         "div_idd_ma": float(-np.mean(wave["i(vdd_cml)"][late]) * 1e3),
+        "latch_margin_mv": min(low for low, _ in margins) * 1e3,
+        "latch_mean_margin_mv": min(mean for _, mean in margins) * 1e3,
     }
     return figures, cml, tspc
 

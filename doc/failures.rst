@@ -898,3 +898,27 @@ planted fault), and the logic testbench took about 9 CPU-minutes with its builds
 revision took a sixth off the inj bench and kept the loop bench level while it gained the phase step.
 Next: the settling run's kit buffers and reference path (over a third of the loop bench), the transistor
 run's length, and the oscillator runs that the osc, loop and model benches each repeat at the corner.
+
+CML latch tail left in triode by a higher clock bias
+----------------------------------------------------
+
+The loads of both CML latches were moved 0.13 V below vdd at ss_hot to keep the detector's kick within
+1.95 V, and the clock bias was raised from 0.56 to 0.64 of vdd to give the tail its headroom back. In a
+hand run of the div bench at ss_hot (schematic) the tail's smallest VDS - VDSAT over the 3.0 to 4.5 GHz
+steps was then 3.8 mV, with a mean of 50 mV. Cause: at the clock's peak the clock transistor is in triode,
+so the tail sits just under the tracking pair's source, which the lower loads had pulled down. The clock's
+common mode lifts only the dip at the clock crossing. Low-threshold tracking and regenerative pairs gave
+14.5 mV (mean 80 mV). Fix: the clock pair is low-threshold too, which gave 85 mV (mean 139 mV) and a
+highest toggle rate of 7.5 GHz in the same bench.
+
+Slower edges did not stop the output buffer's overshoot
+-------------------------------------------------------
+
+A hand run of the output buffer alone at ff_cold (schematic, 0.6 V a side of sine at 3.7 GHz through
+20 Ohm, 35 fF on clk_out) reproduced 1.984 V on clk_out and 2.054 V on the dummy's unloaded output. With
+15 fF on each second-stage output clk_out still reached 1.967 V, and with a second stage of half the width
+1.957 V. Cause: each stage's gate-drain capacitance lifts its output while the input is still under the
+NMOS threshold, so the overshoot follows that capacitance's share of the output node more than the edge
+rate. A local supply through 50 Ohm gave 1.939 V on clk_out and 1.952 V on the dummy. Fix: the buffer
+runs from a local supply through about 100 Ohm with 1 pF, its wells included, and the dummy drives 32 fF
+like clk_out. The same run gave 1.890 V and 1.904 V, and a duty cycle of 48.9% against 49.5% at ss_hot.

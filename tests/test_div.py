@@ -16,13 +16,24 @@ def square(t, frequency, delay=30e-12):
     return VDD * (0.5 + 0.5 * np.tanh(8 * np.sin(2 * np.pi * frequency * (t - delay))))
 
 
-def sweep_columns(fin, ratio=2.0):
-    """Columns of one sweep file: tank at fin, div2 at fin/ratio, div4 at half of div2, the lone TSPC halving."""
+MASTER_TAIL = "v(xdiv2.xmaster.tail)"
+SLAVE_TAIL = "v(xdiv2.xslave.tail)"
+MASTER_VDSAT = "@m.xdiv2.xmaster.xmtail.msky130_fd_pr__nfet_01v8[vdsat]"
+SLAVE_VDSAT = "@m.xdiv2.xslave.xmtail.msky130_fd_pr__nfet_01v8[vdsat]"
+
+
+def sweep_columns(fin, ratio=2.0, master_tail=0.35, slave_tail=0.35):
+    """Columns of one sweep file: tank at fin, div2 at fin/ratio, div4 at half of div2, the lone TSPC halving.
+
+    Each latch tail ripples by 50 mV at twice fin about its given mean, over a VDSAT of 0.2 V."""
     t = np.arange(0, 4e-9 + 32 / (0.75 * fin), 1 / (64 * fin))
     tank = 0.4 * np.sin(2 * np.pi * fin * t)
     div2 = np.sin(2 * np.pi * fin / ratio * t)
     clock = 0.75 * fin
+    ripple = 0.05 * np.cos(4 * np.pi * fin * t)
     return t, {
+        MASTER_TAIL: master_tail + ripple, SLAVE_TAIL: slave_tail + ripple,
+        MASTER_VDSAT: np.full(t.shape, 0.2), SLAVE_VDSAT: np.full(t.shape, 0.2),
         "v(tank_p)": 0.6 + tank, "v(tank_n)": 0.6 - tank,
         "v(xdiv2.ck_p)": 1.0 + 0.9 * tank, "v(xdiv2.ck_n)": 1.0 - 0.9 * tank,
         "v(div2_p)": 1.56 + 0.23 * div2, "v(div2_n)": 1.56 - 0.23 * div2,
@@ -125,3 +136,52 @@ def test_main_without_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert div.main() == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_tail_margin_known_answer():
+    t, columns = sweep_columns(4e9, master_tail=0.35, slave_tail=0.45)
+    smallest, mean = div.tail_margin(t, columns)
+    # 0.35 V less 50 mV of ripple, over 0.2 V of VDSAT
+    assert smallest == pytest.approx(0.10, abs=2e-3)
+    assert mean == pytest.approx(0.15, abs=2e-3)
+
+
+@pytest.mark.parametrize("master, slave", [(0.30, 0.40), (0.40, 0.30)])
+def test_tail_margin_takes_the_worse_latch(master, slave):
+    t, columns = sweep_columns(4e9, master_tail=master, slave_tail=slave)
+    smallest, mean = div.tail_margin(t, columns)
+    assert smallest == pytest.approx(0.05, abs=2e-3)
+    assert mean == pytest.approx(0.10, abs=2e-3)
+
+
+def test_tail_in_triode_reads_negative():
+    t, columns = sweep_columns(4e9, master_tail=0.18, slave_tail=0.18)
+    smallest, _ = div.tail_margin(t, columns)
+    assert smallest == pytest.approx(-0.07, abs=2e-3)
+
+
+def test_latch_margin_is_the_worst_step_inside_the_band(tmp_path):
+    tails = {3.0: 0.40, 4.0: 0.32, 4.5: 0.36, 6.0: 0.20}
+    for fin, tail in tails.items():
+        t, columns = sweep_columns(fin * 1e9, master_tail=tail, slave_tail=tail + 0.05)
+        write_sweep(tmp_path, f"{fin:.2f}", t, columns)
+    figures, _, _ = div.analyse(tmp_path)
+    # 6 GHz lies above the tank's band, so its worse tail is left out
+    assert figures["latch_margin_mv"] == pytest.approx(70, abs=2)
+    assert figures["latch_mean_margin_mv"] == pytest.approx(120, abs=2)
+
+
+def test_missing_tail_column_fails_clearly(tmp_path):
+    t, columns = sweep_columns(4e9)
+    del columns[SLAVE_VDSAT]
+    write_sweep(tmp_path, "4.00", t, columns)
+    with pytest.raises(div.MeasureError, match="vdsat"):
+        div.analyse(tmp_path)
+
+
+def test_unreadable_tail_margin_fails():
+    t, columns = sweep_columns(4e9)
+    columns[MASTER_VDSAT][-5] = np.nan
+    with pytest.raises(div.MeasureError, match="master"):
+        div.tail_margin(t, columns)
+

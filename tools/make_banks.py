@@ -87,8 +87,12 @@ def bias_driver(group, count):
     share = max(count, BLEED_FLOOR)
     width = max(MIN_WIDTH, FOLLOWER_WIDTH * share)
     fingers = 2 if width > 7 else 1
+    if count < BLEED_FLOOR:
+        label = f"* bias driver at the floor of {BLEED_FLOOR} units, {width:g} um and about {2 * share} uA"
+    else:
+        label = f"* bias driver, about {FOLLOWER_WIDTH:g} um and 2 uA a unit for {count} units"
     return [
-        f"* bias driver, about {FOLLOWER_WIDTH:g} um and 2 uA a unit for {share} unit{'s' if share > 1 else ''}",
+        label,
         nfet(f"XM{group}_follower", "vdd", f"{group}_b", f"{group}_bias", width, 0.15, fingers),
         nfet(f"XM{group}_pulldown", f"{group}_bias", group, "vss", width, 0.15, fingers),
         f"XR{group}_bleed {group}_bias vss vss {RESISTOR} l={length_for(BLEED_OHMS / share):.4g}",

@@ -898,3 +898,27 @@ planted fault), and the logic testbench took about 9 CPU-minutes with its builds
 revision took a sixth off the inj bench and kept the loop bench level while it gained the phase step.
 Next: the settling run's kit buffers and reference path (over a third of the loop bench), the transistor
 run's length, and the oscillator runs that the osc, loop and model benches each repeat at the corner.
+
+Sync reset held by a stopped reference
+--------------------------------------
+
+The retimer ended its sync reset on the next retimed reference edge, and its request and delayed
+flip-flops had no reset and were clocked only by that edge. In a hand run of the retime bench at tt with
+those cells (schematic), rst rose on the reference edge that took the request and never fell once the
+reference stopped, so clk_log ran 0 cycles in the 300 ns after that edge. The same cells passed the
+supply ramp at tt (19 cycles), while the design review saw rst stuck high at ff_cold until the first
+reference edge. Fix: rst ends after 16 div2 cycles, counted by four small TSPC stages that run only
+while rst is high, and sync_req low clears the request flip-flop and the done latch at once, so every
+state element of the sync path starts cleared without a reference.
+
+Clocked keepers pumped past the supply
+--------------------------------------
+
+The retimer's latches and flip-flops held their nodes with clocked keepers, two devices in series on
+each side. The node between them floats whenever both are off, and each clock edge pushed it past the
+rail. In a hand run of the retime bench's phase case at ff_cold with those cells (schematic, 60 ns, two
+sync resets), the keepers' inner nodes reached 2.24 V and -0.27 V, and the largest voltage across two
+terminals of a retimer or TSPC device was 2.30 V. Between the two resets 173 of 229 devices saw more than
+1.95 V. Fix: every keeper is a weak inverter (0.42/1) with no series device, and the request flip-flop's
+clear is a single device beside it. The static parts of the retimer then stayed within 2.04 V at ff_cold
+in the same case.

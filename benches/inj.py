@@ -40,10 +40,11 @@ CURVE_OFFSET = 30e6
 # standard error at any corner.
 CURVE_PULSES = 13
 CURVE_PULSES_LOCKED = 9
-# A pulse's step is read from the tank's zero crossings up to LATE after it, so the run goes on half a period
-# past its last reference edge. At ss_hot the pulse centre comes 1.2 ns after that edge.
-LATE = (0.3e-9, 2.3e-9)
-CURVE_TAIL = 0.5
+# A pulse leaves the tank running fast for 3 to 6 ns while its swing recovers, so its step is read in the 2 ns
+# before the next reference edge, and the run stops just before the edge that follows its last pulse. At
+# ss_hot the pulse centre comes 1.2 ns after its edge.
+LATE = (2.1e-9, 0.1e-9)
+CURVE_END = 0.05e-9
 
 # lock runs: the decision looks at the last WINDOW of CYCLES reference periods
 # Both segments pull the low side's lock phase back by only about 0.3 of an error a pulse at ss_hot (a time
@@ -53,7 +54,12 @@ CYCLES = 22
 WINDOW = 10
 TAIL = 0.25
 MAX_PPM = 10.0
-CONFIRM = (0.9, 0.5)
+# Each side of the lock range starts at the curve's prediction, then goes up by a quarter until a run slips or
+# down by half until one holds, and then halves the gap between them. With both segments the curve predicts
+# up to twice the range that holds, so the first move down is large.
+SEARCH_RUNS = 4
+SEARCH_UP = 1.25
+SEARCH_DOWN = 0.5
 
 # CPU seconds of the forked runs, by part
 spent = collections.Counter()
@@ -194,7 +200,8 @@ def curve(run, corner, folder, free, boost=1, pulses=CURVE_PULSES):
 
     The run makes pulses + 1 pulses, since the first comes within the first reference period."""
     f_ref = (free + CURVE_OFFSET) / RATIO
-    done = branch(run, folder, corner.vdd, f_ref, REF_START, REF_START + (pulses + CURVE_TAIL) / f_ref, boost)
+    references = REF_START + np.arange(pulses + 2) / f_ref
+    done = branch(run, folder, corner.vdd, f_ref, REF_START, references[-1] - CURVE_END, boost)
     try:
         session.wait([done])
     finally:
@@ -202,10 +209,12 @@ def curve(run, corner, folder, free, boost=1, pulses=CURVE_PULSES):
         spent["curve"] += done.cpu_s or 0.0
     time, tank, _, _, pulse = read(done.folder / "waves.txt")
     centres, _ = injection.pulses(time, pulse, corner.vdd)
-    if centres[-1] + LATE[1] > time[-1]:
-        raise LockError(f"{done.folder}: the curve run ends {(time[-1] - centres[-1]) * 1e9:.2f} ns after its last "
-                        f"pulse, inside the {LATE[1] * 1e9:.1f} ns that its step is read over")
-    arrivals, steps = injection.corrections(time, tank, centres, free, after=LATE)
+    if time[-1] < references[-1] - LATE[1]:
+        raise LockError(f"{done.folder}: the curve run ends {(references[-1] - time[-1]) * 1e9:.2f} ns before the "
+                        f"reference edge after its last pulse, inside the window that its step is read over")
+    if centres.size != pulses + 1:
+        raise LockError(f"{done.folder}: the curve run made {centres.size} pulses, not {pulses + 1}")
+    arrivals, steps = injection.corrections(time, tank, centres, references, free, late=LATE)
     delay = float(np.median((centres - REF_START) % (1 / f_ref)))
     return injection.correction_terms(arrivals, steps), delay, done.folder / "waves.txt"
 
@@ -221,16 +230,14 @@ def branch(run, folder, vdd, f_ref, begin, until, boost=1, checks=(), stop=None)
 
 def lock_plan(free, offset, landing):
     """Reference frequency and start (Hz, s) of a lock run with the reference offset (Hz, signed, at the tank)
-    from the free-running frequency, with the first pulse landed where the correction curve says the lock sits;
-    None where the curve never holds that offset.
+    from the free-running frequency, with the first pulse landed where the correction curve says the lock sits,
+    or at the curve's extreme where it never holds that offset.
 
     landing holds the free run's zero crossings, the correction terms and the pulse delay. Every lock run is a
     fork of the free run, so the tank's phase at the first pulse is the free run's phase carried on."""
     crossings, terms, delay = landing
     f_ref = (free + offset) / RATIO
-    wanted = injection.stable_phase(terms, -offset / f_ref)
-    if wanted is None:
-        return None
+    wanted = injection.stable_phase(terms, -offset / f_ref, nearest=True)
     found = injection.phase_at(REF_START + delay, crossings, free)
     return f_ref, REF_START + (wanted - found) % 0.5 / free
 
@@ -271,31 +278,37 @@ def lock_checks(f_ref, begin, cycles=CYCLES):
     return [begin + (edge + TAIL) / f_ref for edge in range(cycles - WINDOW + 1, cycles)]
 
 
-def confirmed(run, corner, folder, free, ranges, landing, boost=1):
-    """For the low and the high side, the largest share in CONFIRM of the predicted range (Hz) at which a
-    transistor run holds lock, or 0.
+def next_offset(predicted, held_offset, slipping):
+    """The next offset (Hz, a size) of one side's search from its prediction, the largest that held (0 for
+    none) and the smallest that slipped (None for none)."""
+    if slipping is None:
+        return held_offset * SEARCH_UP if held_offset else predicted
+    if not held_offset:
+        return slipping * SEARCH_DOWN
+    return (held_offset + slipping) / 2
 
-    Each side tries its shares in turn until one holds, and the sides run side by side when spice.jobs()
-    allows two runs."""
-    found = {sign: 0.0 for sign, _ in ranges}
-    waiting = {sign: [predicted * share for share in CONFIRM if predicted * share > 0] for sign, predicted in ranges}
-    ready = [sign for sign, _ in ranges]
+
+def search(run, corner, folder, free, ranges, landing, boost=1):
+    """{sign: (largest offset that held, smallest that slipped or None)} in Hz for the low (-1) and high (1)
+    side, from SEARCH_RUNS lock runs a side that start at the predicted range.
+
+    The sides run side by side when spice.jobs() allows two runs."""
+    predicted = dict(ranges)
+    found = {sign: [0.0, None] for sign in predicted}
+    left = {sign: SEARCH_RUNS for sign in predicted}
+    ready = [sign for sign in predicted if predicted[sign] > 0]
     running = {}
 
     def launch():
         while ready and len(running) < spice.jobs():
             sign = ready.pop(0)
-            while waiting[sign]:
-                size = waiting[sign].pop(0)
-                plan = lock_plan(free, sign * size, landing)
-                if plan is None:
-                    continue
-                f_ref, begin = plan
-                name = f"lock_{'high' if sign > 0 else 'low'}_{size / 1e6:.2f}"
-                lock_run = branch(run, folder / name, corner.vdd, f_ref, begin, begin + (CYCLES + TAIL) / f_ref, boost,
-                                  lock_checks(f_ref, begin), slip_stop(corner.vdd))
-                running[lock_run] = (sign, size)
-                break
+            size = next_offset(predicted[sign], *found[sign])
+            f_ref, begin = lock_plan(free, sign * size, landing)
+            name = f"lock_{'high' if sign > 0 else 'low'}_{size / 1e6:.3f}"
+            lock_run = branch(run, folder / name, corner.vdd, f_ref, begin, begin + (CYCLES + TAIL) / f_ref, boost,
+                              lock_checks(f_ref, begin), slip_stop(corner.vdd))
+            left[sign] -= 1
+            running[lock_run] = (sign, size)
 
     try:
         launch()
@@ -304,28 +317,28 @@ def confirmed(run, corner, folder, free, ranges, landing, boost=1):
             spent["lock"] += done.cpu_s
             sign, size = running.pop(done)
             if held(done.folder / "waves.txt", corner.vdd):
-                found[sign] = size
+                found[sign][0] = max(found[sign][0], size)
             else:
+                found[sign][1] = size if found[sign][1] is None else min(found[sign][1], size)
+            if left[sign]:
                 ready.append(sign)
             launch()
     finally:
         session.cancel(list(running))
         spent["lock"] += sum(lock_run.cpu_s or 0.0 for lock_run in running)
-    return found[-1], found[1]
+    return {sign: tuple(value) for sign, value in found.items()}
 
 
-def strength(run, corner, folder, free, crossings, boost, confirm=True, pulses=CURVE_PULSES):
-    """Correction terms, the curve run's waveforms, and the predicted and confirmed lock ranges (Hz, low side
-    first) with segment B's boost high or low. Without confirm the lock runs are left out and the confirmed
-    ranges are None."""
+def strength(run, corner, folder, free, crossings, boost, lock_runs=True, pulses=CURVE_PULSES):
+    """Correction terms, the curve run's waveforms, the predicted lock ranges (Hz, low side first) and the
+    search's result with segment B's boost high or low. Without lock_runs the search is left out and None."""
     terms, source_delay, waves = curve(run, corner, folder / "curve", free, boost, pulses)
-    low_predicted, high_predicted = injection.lock_ranges(terms, F_REF)
-    if not confirm:
-        return terms, waves, (low_predicted, high_predicted), (None, None)
+    predicted = injection.lock_ranges(terms, free / RATIO)
+    if not lock_runs:
+        return terms, waves, predicted, None
     landing = (crossings, terms, source_delay)
-    ranges = ((-1, low_predicted), (1, high_predicted))
-    low, high = confirmed(run, corner, folder, free, ranges, landing, boost)
-    return terms, waves, (low_predicted, high_predicted), (low, high)
+    found = search(run, corner, folder, free, ((-1, predicted[0]), (1, predicted[1])), landing, boost)
+    return terms, waves, predicted, found
 
 
 def cpu_seconds(who=resource.RUSAGE_SELF):
@@ -343,8 +356,8 @@ def main():
     on_resistance, vth = switch(corner, folder, common)
 
     # ACQUIRE, both segments: the figures that the rows judge
-    terms, waves, (low_predicted, high_predicted), (low, high) = strength(run, corner, folder / "acquire", free,
-                                                                         crossings, 1)
+    terms, waves, (low_predicted, high_predicted), found = strength(run, corner, folder / "acquire", free, crossings, 1)
+    (low, low_slip), (high, high_slip) = found[-1], found[1]
     time, _, _, ref_buf, pulse = read(waves)
     width, delay = pulse_figures(time, ref_buf, pulse, corner.vdd)
     # the switch conducts while its gate is above the threshold, which the sweep gives from ground
@@ -356,7 +369,7 @@ def main():
     # LOCKED, segment A alone: its curve and predicted range only, since no row judges its lock range and
     # the lock runs at both strengths doubled the bench's cost
     terms_locked, waves_locked, (low_locked, high_locked), _ = strength(run, corner, folder / "locked", free,
-                                                                        crossings, 0, confirm=False,
+                                                                        crossings, 0, lock_runs=False,
                                                                         pulses=CURVE_PULSES_LOCKED)
     if np.max(read(waves_locked, boost=True)[4]) > corner.vdd / 2:
         raise LockError("segment B pulsed with its boost low")
@@ -380,9 +393,13 @@ def main():
         "lock_low_mhz": low / 1e6,
         "lock_high_mhz": high / 1e6,
         "lock_range_mhz": min(low, high) / 1e6,
+        **{f"lock_{side}_slip_mhz": size / 1e6 for side, size in (("low", low_slip), ("high", high_slip))
+           if size is not None},
         "pulse_boost_ps": width_boost * 1e12,
         "gate_peak_boost_share": peak_boost / corner.vdd,
         "corr_offset_locked_deg": terms_locked[0] * 360,
+        "corr_sin_locked_deg": terms_locked[1] * 360,
+        "corr_cos_locked_deg": terms_locked[2] * 360,
         "corr_amplitude_locked_deg": float(np.hypot(terms_locked[1], terms_locked[2])) * 360,
         "lock_low_locked_predicted_mhz": low_locked / 1e6,
         "lock_high_locked_predicted_mhz": high_locked / 1e6,
@@ -393,6 +410,10 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for side, size in (("low", low_slip), ("high", high_slip)):
+        if size is None:
+            print(f"inj bench: none of the {SEARCH_RUNS} {side} lock runs slipped, so lock_{side}_mhz is only a "
+                  "lower bound", file=sys.stderr)
 
 
 if __name__ == "__main__":

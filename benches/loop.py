@@ -55,12 +55,11 @@ SESSION_STOP = 1e-6
 FIT_NODES = ("ref_src", "inj_pulse", "tank_p", "tank_n", "div2_p", "div2_n", "samp_clk")
 FIT_WAVES = ("v(ref_src)", "v(inj_pulse)", "v(tank_p)-v(tank_n)", "v(tank_p)+v(tank_n)", "v(div2_p)", "v(div2_n)",
              "v(samp_clk)")
-# The reference moves 12.5 ps earlier (0.05 of an output cycle), so the pulses arrive early and the strong side
-# of segment A's curve takes the step back, about half of it at the first pulse. The step stands far clear of
-# the locked pulses' scatter of well under a degree. Segment A's weak side takes back only about 0.02 cycles a
-# pulse beyond the drift (its lock range of about 3 MHz), so a step the other way would be held to that rate
-# for several pulses. Five pulses bring the phase back to within an eighth of the step at ss_hot, the slowest.
-STEP_CYCLES = -0.05
+# The reference moves 12.5 ps (0.05 of an output cycle) either way, far clear of the locked pulses' scatter of
+# well under a degree. Early pulses meet the strong side of segment A's curve, which takes back about half the
+# step at the first pulse. Late ones meet the weak side, which takes back only about 0.02 cycles a pulse beyond
+# the drift (its lock range of about 3 MHz), so the late step tests the curve where the lock range is set.
+STEPS = {"early": -0.05, "late": 0.05}
 STEP_PULSES = 5
 # The fit run pauses a quarter period after the reference edge of its last pulse, where the source is high
 # both before and after the step, and stops shortly after the last stepped pulse.
@@ -231,11 +230,13 @@ def curve(path, vdd, f_zero):
     """Offset, sine and cosine terms (cycles) of the correction per pulse at the zero-error code, from a curve run's
     pulses that slide over the tank cycle.
 
-    It takes the search's frequency of the code, as the curve run's reference does; over the two nanoseconds
-    either side of a pulse that it extrapolates, the difference from the fit's frequency is far below a degree."""
+    Each step is read in the 2 ns before the next reference edge, after the swing has recovered, and carried
+    back to the pulse at f_zero, the fit run's free-running frequency of the same transient."""
     table = spice.read_table(path)
     centres, _ = injection.pulses(table["time"], table[column(table, "inj_pulse")], vdd)
-    arrivals, steps = injection.corrections(table["time"], table[column(table, "tank_p)-v")], centres, f_zero)
+    references = measure.crossings(table["time"], table["v(ref_src)"], vdd / 2, "rise")
+    arrivals, steps = injection.corrections(table["time"], table[column(table, "tank_p)-v")], centres, references,
+                                            f_zero)
     return injection.correction_terms(arrivals, steps)
 
 
@@ -256,9 +257,10 @@ def fit_runs(corner, folder, zero):
 
     The tank runs free with the reference held high. The curve runs fork off before their reference starts
     (30 MHz above the search's frequency of the code, with both injection segments or the first alone), and
-    the fit run goes on at 125 MHz. Once its pulses have settled, its reference moves by STEP_CYCLES of an
-    output cycle and it takes STEP_PULSES more pulses. Returns the fit figures, the terms at the ACQUIRE
-    strength and those of the first segment, and the step run's table (None when the fit did not lock)."""
+    the fit run goes on at 125 MHz. Once its pulses have settled, its reference moves by each of STEPS (cycles
+    of the output, the late one in a fork) and it takes STEP_PULSES more pulses. Returns the fit figures, the
+    terms at the ACQUIRE strength and those of the first segment, and the step runs' tables by name (None when
+    the fit did not lock)."""
     values = {"coarse": zero["coarse_zero"], "fine": zero["fine_zero"], "trim": 255, "inj_on": 1, "boost": ACQUIRE_BOOST,
               "ref_delay": 1.0, "stop": SESSION_STOP, "step": STEP}
     f_curve = (zero["f_search"] + CURVE_OFFSET) / RATIO
@@ -281,19 +283,24 @@ def fit_runs(corner, folder, zero):
             if not figures["locked"]:
                 return figures, None, None, None
 
-            # reference step
-            run.command(session.reference_alter(corner.vdd, F_REF, FIRST_EDGE + STEP_CYCLES / TARGET))
-            run.advance(STEP_STOP)
-            stepped = spice.read_table(run.write(folder / "fit" / "step.txt", FIT_WAVES))
-            run.save_log()
-
+            # reference steps, the early one in this run and the late one in a fork of it
             running = list(branches.values())
             while running:
                 running.remove(session.wait(running))
+            late = run.branch(folder / "step_late",
+                              [session.reference_alter(corner.vdd, F_REF, FIRST_EDGE + STEPS["late"] / TARGET)],
+                              STEP_STOP, FIT_WAVES)
+            branches["late"] = late
+            run.command(session.reference_alter(corner.vdd, F_REF, FIRST_EDGE + STEPS["early"] / TARGET))
+            run.advance(STEP_STOP)
+            stepped = {"early": spice.read_table(run.write(folder / "fit" / "step.txt", FIT_WAVES))}
+            run.save_log()
+            session.wait([late])
+            stepped["late"] = spice.read_table(late.folder / "waves.txt")
         finally:
             session.cancel(list(branches.values()))
-    terms = {boost: curve(branch.folder / "waves.txt", corner.vdd, zero["f_search"])
-             for boost, branch in branches.items()}
+    terms = {boost: curve(folder / ("curve" if boost else "curve_locked") / "waves.txt", corner.vdd, figures["f_zero"])
+             for boost in strengths}
     return figures, terms[ACQUIRE_BOOST], terms[0], stepped
 
 
@@ -422,18 +429,22 @@ def transistor(corner, folder, coarse, fine, trim, fit_figures, arrival):
             "start_error": float(injection.wrap(pulse_phases[0] - wanted)), "first": centres[0], "end": t[-1]}
 
 
-def step_model_figures(fit_figures, terms, lock_arrival):
+def step_model_figures(fit_figures, terms, lock_arrival, step):
     """The step testbench's parameters: this corner's curve at the fit's strength, free-running frequency, pulse
-    timing, the transistors' phase at the last pulse before the step, and the step."""
+    timing, the transistors' phase at the last pulse before the step, and the step (cycles)."""
     return {"CORR_OFFSET": terms[0], "CORR_SINE": terms[1], "CORR_COSINE": terms[2],
             "F_ZERO_GHZ": fit_figures["f_zero"] / 1e9, "PERIOD_PS": T_REF * 1e12, "WIDTH_PS": fit_figures["width"] * 1e12,
-            "PHASE_LOCK": lock_arrival, "STEP_PS": STEP_CYCLES / TARGET * 1e12, "PULSES": STEP_PULSES}
+            "PHASE_LOCK": lock_arrival, "STEP_PS": step / TARGET * 1e12, "PULSES": STEP_PULSES}
 
 
-def write_step(path, lock_arrival, transistor, model):
-    lines = ["pulse,transistor_deg,model_deg", f"0,{lock_arrival * 360:.4f},{lock_arrival * 360:.4f}"]
-    lines += [f"{index},{ours * 360:.4f},{theirs * 360:.4f}"
-              for index, (ours, theirs) in enumerate(zip(transistor, model), 1)]
+def write_step(path, lock_arrival, phases):
+    """Transistor and model phases (degrees) at each pulse of every step, from phases {name: (transistor, model)}."""
+    names = list(phases)
+    lines = ["pulse," + ",".join(f"{name}_transistor_deg,{name}_model_deg" for name in names),
+             "0," + ",".join(f"{lock_arrival * 360:.4f},{lock_arrival * 360:.4f}" for _ in names)]
+    for index in range(STEP_PULSES):
+        lines.append(f"{index + 1}," + ",".join(f"{phases[name][0][index] * 360:.4f},{phases[name][1][index] * 360:.4f}"
+                                                for name in names))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -510,19 +521,28 @@ def main():
     print(f"pull_at_lock = {pull:.4f}")
 
     # reference step, transistors against the model
-    lock_arrival, transistor_phases = step_response(stepped, corner.vdd, fit_figures["f_zero"], STEP_PAUSE)
-    printed = phase_step.run_model(step_model_figures(fit_figures, terms, lock_arrival), folder / "step_model")
-    model_lock, model_phases = phase_step.read_model(printed, STEP_PULSES)
-    # The testbench's pulse edges fall on whole femtoseconds, so its start can be a few millionths of a cycle off.
-    if abs(injection.wrap(model_lock - lock_arrival)) > 1e-5:
-        raise measure.MeasureError(f"the step model started at {model_lock:.6f} cycles, not at {lock_arrival:.6f}")
-    model_error, worst = phase_step.model_error(model_phases, transistor_phases, STEP_CYCLES)
-    write_step(folder / "step.csv", lock_arrival, transistor_phases, model_phases)
-    print(f"step_deg = {STEP_CYCLES * 360:.1f}")
+    errors, phases = {}, {}
+    for name, step in STEPS.items():
+        lock_arrival, transistor_phases = step_response(stepped[name], corner.vdd, fit_figures["f_zero"], STEP_PAUSE)
+        printed = phase_step.run_model(step_model_figures(fit_figures, terms, lock_arrival, step),
+                                       folder / f"step_model_{name}")
+        model_lock, model_phases = phase_step.read_model(printed, STEP_PULSES)
+        # The testbench's pulse edges fall on whole femtoseconds, so its start can be a few millionths of a cycle off.
+        if abs(injection.wrap(model_lock - lock_arrival)) > 1e-5:
+            raise measure.MeasureError(f"the {name} step model started at {model_lock:.6f} cycles, not at "
+                                       f"{lock_arrival:.6f}")
+        errors[name] = phase_step.model_error(model_phases, transistor_phases, step)
+        phases[name] = (transistor_phases, model_phases)
+    write_step(folder / "step.csv", lock_arrival, phases)
+    print(f"step_deg = {STEPS['late'] * 360:.1f}")
     print(f"step_pulses = {STEP_PULSES}")
     print(f"step_lock_arrival_deg = {lock_arrival * 360:.2f}")
-    print(f"model_error_pct = {model_error:.1f}")
-    print(f"model_error_pulse = {worst}")
+    for name, (error, pulse) in errors.items():
+        print(f"model_error_{name}_pct = {error:.1f}")
+        print(f"model_error_{name}_pulse = {pulse}")
+    worst, worst_pulse = max(errors.values())
+    print(f"model_error_pct = {worst:.1f}")
+    print(f"model_error_pulse = {worst_pulse}")
 
     # settling run
     coarse, fine_zero = zero["coarse_zero"], zero["fine_zero"]

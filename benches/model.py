@@ -243,7 +243,7 @@ def main():
     for note in cold_notes + harmonic_notes + loss_notes:
         print(f"model bench: {note}", file=sys.stderr)
 
-    low, high = injection.lock_ranges(blocks["curve"]["terms"], 125e6)
+    low, high = injection.lock_ranges(blocks["curve"]["terms"], blocks["curve"]["free"] / inj.RATIO)
     figures = {
         "coldstart_us": coldstart,
         "harmonic_flag_us": harmonic,

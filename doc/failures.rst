@@ -898,3 +898,31 @@ planted fault), and the logic testbench took about 9 CPU-minutes with its builds
 revision took a sixth off the inj bench and kept the loop bench level while it gained the phase step.
 Next: the settling run's kit buffers and reference path (over a third of the loop bench), the transistor
 run's length, and the oscillator runs that the osc, loop and model benches each repeat at the corner.
+
+Correction curve read before the swing recovered
+------------------------------------------------
+
+A pulse takes 1 to 3.5% of the swing, and the tank runs fast for 3 to 6 ns while it recovers. Every curve
+read a pulse's step from the crossings 0.3 to 2.3 ns after it, so it missed the end of that recovery and
+read each step 1 to 3 degrees short. At tt segment A's curve then predicted 3.21 MHz below the tank, where a
+lock run at 2.92 MHz slips, and the model and the logic bench carried the same excess. On the loop bench's
+reference step 18 degrees late the model then pulled back faster than the transistors (15% at tt and 36% at
+ss_hot). Fix: the inj, loop and model benches read each step in the 2 ns before the next reference edge,
+and the loop bench carries it back to the pulse at the fit run's own frequency instead of the search's,
+because the read now lies about 6 ns from the pulse. With the same fit runs the early and late steps gave
+3.9 and 8.6% at tt and 4.0 and 17.0% at ss_hot (hand runs of the loop bench's fit and step part,
+schematic). The curve at tt moved from 10.7 to 11.9 degrees of offset, and segment A's low side from 3.2
+to 2.85 MHz.
+
+Second harmonic in the model's curve (not taken)
+------------------------------------------------
+
+After the corrected read, the model still pulls back faster than the transistors on the late step at
+ss_hot (14.0 against 17.1 degrees at the fifth pulse), and the three-term fit leaves residuals of up to
+1 degree at ss_hot and 2 degrees at tt. We fitted two more terms, sin(8 pi a) and cos(8 pi a), to the same
+curve runs and stepped the model's phase pulse by pulse in Python with each fit (an emulation of the step
+testbench, not a run of it). The residuals fell to 0.3 degrees, and the late step at ss_hot went from 16.3
+to 0.4%, but the early step at tt went from 3.9 to 12.8%. At tt the curve run's twelve pulses come in pairs
+and leave a gap of 47 degrees around the lock phase, because 30 MHz of offset moves the arrival by almost a
+quarter cycle a pulse, so the extra terms are free to bend the curve where the lock sits. The model keeps
+three terms. A curve run whose offset spreads the arrivals evenly is needed before more terms can help.

@@ -9,9 +9,9 @@ module tvn_ilcm_model_tb;
   parameter real COARSE_STEP_MHZ = 23.74;
   parameter real FINE_PER_COARSE = 43.9;
   parameter real UNIT_FF         = 6.85;
-  parameter real CORR_OFFSET     = 0.028853;
-  parameter real CORR_SINE       = -0.044350;
-  parameter real CORR_COSINE     = -0.031206;
+  parameter real CORR_OFFSET     = 0.033092;
+  parameter real CORR_SINE       = -0.043331;
+  parameter real CORR_COSINE     = -0.035264;
 
   // block delays
   parameter real BUFFER_PS       = 80.0;

@@ -4,12 +4,12 @@
 // A pulse moves the phase by the measured correction curve at its arrival phase a (the tank
 // phase at the pulse centre, modulo a half cycle):
 //   step = CORR_OFFSET + CORR_SINE * sin(4 pi a) + CORR_COSINE * cos(4 pi a)   (cycles)
-// The defaults are segment A's curve from the loop bench at tt (the clean-clone sign-off run
-// of revision 15b9de5, schematic).
+// The defaults are segment A's curve from the loop bench's fit and curve runs at tt (hand run,
+// schematic), each step read in the 2 ns before the next reference edge.
 module tvn_inj_model #(
-  parameter real CORR_OFFSET = 0.028853,
-  parameter real CORR_SINE   = -0.044350,
-  parameter real CORR_COSINE = -0.031206,
+  parameter real CORR_OFFSET = 0.033092,
+  parameter real CORR_SINE   = -0.043331,
+  parameter real CORR_COSINE = -0.035264,
   parameter real PHASE_START = 0.0
 ) (
   output real  tank_p,

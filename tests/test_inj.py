@@ -243,10 +243,10 @@ class LockRun:
 
 
 class LockRuns:
-    """Stand-in lock runs, finished in the order they start, that hold at the given offsets (Hz)."""
+    """Stand-in lock runs, finished in the order they start, that hold up to a limit (Hz) on each side."""
 
-    def __init__(self, holding):
-        self.holding = holding
+    def __init__(self, limits):
+        self.limits = limits
         self.started = []
         self.running = []
         self.most = 0
@@ -267,37 +267,55 @@ class LockRuns:
         return self.finished
 
     def held(self, path, vdd):
-        return self.finished.offset in self.holding
+        offset = self.finished.offset
+        return abs(offset) <= self.limits[1 if offset > 0 else -1]
 
 
-def test_confirmed_keeps_the_largest_share_that_holds(monkeypatch, tmp_path):
-    corner = SimpleNamespace(vdd=1.8)
+def searched(monkeypatch, tmp_path, limits, ranges, jobs=2):
+    runs = LockRuns(limits)
+    monkeypatch.setattr(inj, "SEARCH_RUNS", 4)
+    monkeypatch.setattr(inj, "SEARCH_UP", 1.25)
+    monkeypatch.setattr(inj, "SEARCH_DOWN", 0.75)
+    monkeypatch.setenv("TURVANE_JOBS", str(jobs))
     monkeypatch.setattr(inj, "lock_plan", lambda free, offset, landing: ((free + offset) / inj.RATIO, 80e-9))
-    monkeypatch.setattr(inj.session, "cancel", lambda branches: None)
-    for jobs in (1, 2):
-        # the low side holds only at half its range, the high side at 0.9 of it
-        runs = LockRuns({-2_000_000, 9_000_000})
-        monkeypatch.setenv("TURVANE_JOBS", str(jobs))
-        monkeypatch.setattr(inj, "branch", runs.branch)
-        monkeypatch.setattr(inj, "held", runs.held)
-        monkeypatch.setattr(inj.session, "wait", runs.wait)
-        ranges = ((-1, 4e6), (1, 10e6))
-        assert inj.confirmed(None, corner, tmp_path, 4e9, ranges, None) == pytest.approx((2e6, 9e6))
-        assert sorted(runs.started) == [-3_600_000, -2_000_000, 9_000_000]
-        assert runs.most == jobs
-
-
-def test_confirmed_reads_zero_when_no_share_holds_or_the_curve_never_reaches(monkeypatch, tmp_path):
-    corner = SimpleNamespace(vdd=1.8)
-    runs = LockRuns({-3_600_000})
-    monkeypatch.setattr(inj, "lock_plan", lambda free, offset, landing:
-                        None if offset == 9e6 else ((free + offset) / inj.RATIO, 80e-9))
     monkeypatch.setattr(inj, "branch", runs.branch)
     monkeypatch.setattr(inj, "held", runs.held)
     monkeypatch.setattr(inj.session, "wait", runs.wait)
     monkeypatch.setattr(inj.session, "cancel", lambda branches: None)
-    assert inj.confirmed(None, corner, tmp_path, 4e9, ((-1, 4e6), (1, 10e6)), None) == pytest.approx((3.6e6, 0.0))
-    assert sorted(runs.started) == [-3_600_000, 5_000_000]
+    found = inj.search(None, SimpleNamespace(vdd=1.8), tmp_path, 4e9, ranges, None)
+    return found, runs
+
+
+@pytest.mark.parametrize("jobs", [1, 2])
+def test_search_brackets_each_side_between_a_held_and_a_slipping_run(monkeypatch, tmp_path, jobs):
+    # the low side slips at its prediction, the high side holds past it
+    found, runs = searched(monkeypatch, tmp_path, {-1: 3.0e6, 1: 12.0e6}, ((-1, 4e6), (1, 10e6)), jobs)
+    assert found[-1] == pytest.approx((3.0e6, 3.25e6))
+    assert found[1] == pytest.approx((11.875e6, 12.5e6))
+    assert sorted(offset for offset in runs.started if offset < 0) == [-4_000_000, -3_500_000, -3_250_000, -3_000_000]
+    assert sorted(offset for offset in runs.started if offset > 0) == [10_000_000, 11_250_000, 11_875_000, 12_500_000]
+    assert runs.most == jobs
+
+
+def test_search_reports_a_side_that_never_held_or_never_slipped(monkeypatch, tmp_path):
+    found, runs = searched(monkeypatch, tmp_path, {-1: 0.5e6, 1: 100e6}, ((-1, 4e6), (1, 10e6)))
+    assert found[-1][0] == 0.0
+    assert found[-1][1] == pytest.approx(4e6 * 0.75 ** 3)
+    assert found[1][0] == pytest.approx(10e6 * 1.25 ** 3)
+    assert found[1][1] is None
+    # a side that the curve can't hold is not run at all
+    found, runs = searched(monkeypatch, tmp_path, {-1: 3e6, 1: 3e6}, ((-1, 0.0), (1, 4e6)))
+    assert found[-1] == (0.0, None)
+    assert all(offset > 0 for offset in runs.started)
+
+
+def test_next_offset_widens_narrows_and_halves(monkeypatch):
+    monkeypatch.setattr(inj, "SEARCH_UP", 1.25)
+    monkeypatch.setattr(inj, "SEARCH_DOWN", 0.75)
+    assert inj.next_offset(4e6, 0.0, None) == pytest.approx(4e6)
+    assert inj.next_offset(4e6, 4e6, None) == pytest.approx(5e6)
+    assert inj.next_offset(4e6, 0.0, 4e6) == pytest.approx(3e6)
+    assert inj.next_offset(4e6, 3e6, 4e6) == pytest.approx(3.5e6)
 
 
 def test_read_picks_either_pulse_and_refuses_an_old_table(tmp_path):
@@ -354,7 +372,7 @@ def test_curve_reads_a_known_curve_from_every_pulse(monkeypatch, tmp_path):
     assert delay == pytest.approx(0.8e-9, abs=1e-12)
     time, _, _, _, pulse = inj.read(waves)
     assert inj.injection.pulses(time, pulse, 1.8)[0].size == inj.CURVE_PULSES + 1
-    # a run that ends inside the last pulse's late window would read that pulse early
-    monkeypatch.setattr(inj, "CURVE_TAIL", 0.3)
-    with pytest.raises(inj.LockError, match="after its last pulse"):
+    # a run that ends inside the last pulse's window would read that pulse early
+    monkeypatch.setattr(inj, "CURVE_END", 1e-9)
+    with pytest.raises(inj.LockError, match="before the reference edge"):
         inj.curve(None, corner, tmp_path / "short", CurveRun.free, pulses=inj.CURVE_PULSES_LOCKED)

@@ -35,31 +35,57 @@ def test_edges_from_phase():
         injection.edges_from_phase(t, -4e9 * t * 2, 4e9)
 
 
-def ring_with_steps(frequency, centres, steps, stop=40e-9, points=400001):
-    """A free-running tank whose edges move earlier by steps (cycles) at each centre."""
+def ring_with_steps(frequency, centres, steps, stop=40e-9, points=400001, recovery=0.0):
+    """A free-running tank whose edges move earlier by steps (cycles) at each centre, and by recovery more over the
+    next few nanoseconds, as the swing comes back."""
     t = np.linspace(0, stop, points)
     phase = frequency * t + 0.1
     for centre, step in zip(centres, steps):
-        phase = phase + np.where(t > centre, step, 0.0)
+        since = np.clip(t - centre, 0.0, None)
+        phase = phase + np.where(t > centre, step + recovery * (1 - np.exp(-since / 1e-9)), 0.0)
     return t, np.sin(2 * np.pi * phase)
 
 
-def test_corrections_read_known_steps_with_their_sign():
+PERIOD = 8e-9
+REFERENCES = 2e-9 + np.arange(5) * PERIOD
+CENTRES = REFERENCES[:4] + 1.1e-9
+
+
+def test_corrections_read_known_steps_after_the_recovery():
     frequency = 4.0e9
-    centres = 3e-9 + np.arange(8) * 4.1e-9
-    steps = np.array([0.02, -0.03, 0.05, -0.01, 0.04, -0.06, 0.0, 0.03])
-    t, v = ring_with_steps(frequency, centres, steps)
-    arrivals, found = injection.corrections(t, v, centres, frequency)
-    assert found == pytest.approx(steps, abs=1e-4)
+    steps = np.array([0.02, -0.03, 0.05, -0.01])
+    t, v = ring_with_steps(frequency, CENTRES, steps, recovery=0.01)
+    arrivals, found = injection.corrections(t, v, CENTRES, REFERENCES, frequency, least=4)
+    assert found == pytest.approx(steps + 0.01, abs=2e-4)
     # the arrival phase counts from the last zero crossing, modulo a half cycle
-    expected = (frequency * centres + 0.1 + np.concatenate([[0], np.cumsum(steps)[:-1]])) % 0.5
-    assert arrivals == pytest.approx(expected, abs=1e-4)
+    expected = frequency * CENTRES + 0.1 + np.concatenate([[0], np.cumsum(steps + 0.01)[:-1]])
+    assert injection.wrap(arrivals - expected) == pytest.approx(np.zeros(4), abs=2e-4)
+
+
+def test_corrections_read_in_the_last_window_before_the_next_edge():
+    frequency = 4.0e9
+    steps = np.array([0.02, -0.03, 0.05, -0.01])
+    t, v = ring_with_steps(frequency, CENTRES, steps, recovery=0.01)
+    # a window 0.3 to 2.3 ns after the pulse misses part of the recovery
+    _, early = injection.corrections(t, v, CENTRES, CENTRES + 2.6e-9, frequency, least=4)
+    assert np.all(early < steps + 0.008)
+    assert np.all(early > steps)
+
+
+def test_corrections_leave_out_a_pulse_with_no_edge_after_it():
+    frequency = 4.0e9
+    steps = np.array([0.02, -0.03, 0.05, -0.01])
+    t, v = ring_with_steps(frequency, CENTRES, steps)
+    _, found = injection.corrections(t, v, CENTRES, REFERENCES[:4], frequency, least=3)
+    assert found == pytest.approx(steps[:3], abs=2e-4)
 
 
 def test_corrections_need_free_cycles_around_pulses():
     t, v = ring_with_steps(4.0e9, [], [])
     with pytest.raises(MeasureError, match="free tank cycles"):
-        injection.corrections(t, v, [1e-9, 39.5e-9], 4.0e9)
+        injection.corrections(t, v, [1e-9, 39.5e-9], [8e-9, 42e-9], 4.0e9)
+    with pytest.raises(MeasureError, match="free tank cycles"):
+        injection.corrections(t, v, CENTRES, REFERENCES, 4.0e9)
 
 
 def test_correction_terms_recover_a_known_curve():
@@ -120,3 +146,10 @@ def test_stable_phase_cancels_the_drift_on_the_falling_side(terms, drift):
 def test_stable_phase_beyond_the_curve_is_none():
     assert injection.stable_phase((0.0, 0.05, 0.0), 0.06) is None
     assert injection.stable_phase((0.0, 0.0, 0.0), 0.0) is None
+
+
+def test_stable_phase_nearest_takes_the_curve_extreme_on_each_side():
+    terms = (0.0, 0.05, 0.0)
+    assert injection.stable_phase(terms, 0.06, nearest=True) == pytest.approx(0.375)
+    assert injection.stable_phase(terms, -0.06, nearest=True) == pytest.approx(0.125)
+    assert injection.stable_phase(terms, 0.02, nearest=True) == pytest.approx(injection.stable_phase(terms, 0.02))

@@ -42,8 +42,6 @@ def tank_phase(marks, zero_crossings):
     return 0.5 * (marks - zero_crossings[index]) / half
 
 
-
-
 def edges_from_phase(t, theta, frequency):
     """Times where the phase frequency*t + theta (cycles) crosses a whole number: the fitted oscillator's rising edges."""
     t = np.asarray(t, dtype=float)
@@ -65,22 +63,30 @@ def phase_at(mark, zero_crossings, frequency):
     return float(np.angle(np.mean(np.exp(4j * np.pi * estimates))) / (4 * np.pi)) % 0.5
 
 
-def corrections(t, v, centres, frequency, before=(2.0e-9, 0.15e-9), after=(0.3e-9, 2.3e-9)):
-    """(arrival phase, phase step) of each pulse, in cycles, from the tank's zero crossings either side of it.
+def corrections(t, v, centres, references, frequency, before=(2.0e-9, 0.15e-9), late=(2.1e-9, 0.1e-9), least=6):
+    """(arrival phase, phase step) of each pulse, in cycles, from the tank's zero crossings before it and in the
+    window late[0] to late[1] before the first reference edge after it.
 
-    The arrival phase is taken modulo a half cycle, and a positive step moves the tank's edges earlier."""
+    The arrival phase is taken modulo a half cycle, and a positive step moves the tank's edges earlier. A pulse
+    leaves the tank running fast for 3 to 6 ns while its swing recovers, so the step is read just before the next
+    reference edge, and a pulse with no reference edge after it is left out. Fewer than least pulses fail."""
     zero = crossings(t, v, 0.0, "both")
+    references = np.sort(np.asarray(references, dtype=float))
     arrivals, steps = [], []
     for centre in np.asarray(centres, dtype=float):
+        following = references[references > centre]
+        if following.size == 0:
+            continue
         early = zero[(zero >= centre - before[0]) & (zero <= centre - before[1])]
-        late = zero[(zero >= centre + after[0]) & (zero <= centre + after[1])]
-        if early.size < 3 or late.size < 3:
+        recovered = zero[(zero >= following[0] - late[0]) & (zero <= following[0] - late[1])]
+        if early.size < 3 or recovered.size < 3 or following[0] - late[0] <= centre:
             continue
         arrival = phase_at(centre, early, frequency)
         arrivals.append(arrival)
-        steps.append(float(wrap(phase_at(centre, late, frequency) - arrival)))
-    if len(arrivals) < 6:
-        raise MeasureError(f"only {len(arrivals)} pulses had free tank cycles either side of them")
+        steps.append(float(wrap(phase_at(centre, recovered, frequency) - arrival)))
+    if len(arrivals) < least:
+        raise MeasureError(f"only {len(arrivals)} pulses had free tank cycles before them and before the next "
+                           "reference edge")
     return np.array(arrivals), np.array(steps)
 
 
@@ -98,14 +104,15 @@ def correction_terms(arrivals, steps):
     return tuple(float(term) for term in terms)
 
 
-def lock_ranges(terms, f_ref):
-    """Lock ranges (Hz) below and above the free-running frequency that a correction curve allows.
+def lock_ranges(terms, rate):
+    """Lock ranges (Hz) below and above the free-running frequency that a correction curve allows, with a pulse
+    rate (Hz) of the free-running frequency over 32.
 
-    With the reference low, the tank gains Δf/f_ref cycles a period and a pulse must take them back, so
-    that side reaches the curve's most negative step; with the reference high, its most positive."""
+    With the reference low, the tank gains about Δf/rate cycles a period and a pulse must take them back, so
+    that side reaches the curve's most negative step. With the reference high it reaches the most positive."""
     offset, sine, cosine = terms
     amplitude = float(np.hypot(sine, cosine))
-    return max(0.0, (amplitude - offset) * f_ref), max(0.0, (amplitude + offset) * f_ref)
+    return max(0.0, (amplitude - offset) * rate), max(0.0, (amplitude + offset) * rate)
 
 
 def threshold(gate, current):
@@ -142,18 +149,20 @@ def gate_figures(t, v, level, vdd):
     return float(np.median(peaks)), float(np.median(above))
 
 
-def stable_phase(terms, drift):
+def stable_phase(terms, drift, nearest=False):
     """Arrival phase (cycles, modulo a half) at which a pulse's correction cancels a drift of drift cycles a period.
 
-    The correction must equal -drift there and fall with the phase, so that the lock is stable. Returns
-    None when the curve never reaches -drift."""
+    The correction must equal -drift there and fall with the phase, so that the lock is stable. Where the
+    curve never reaches -drift this returns None, or with nearest the phase of the curve's extreme on that side."""
     offset, sine, cosine = terms
     amplitude = float(np.hypot(sine, cosine))
     if amplitude == 0:
         return None
     level = (-drift - offset) / amplitude
     if abs(level) > 1:
-        return None
+        if not nearest:
+            return None
+        level = float(np.clip(level, -1.0, 1.0))
     # step = offset + amplitude*sin(4 pi phase + shift); the falling side is where the cosine is negative
     shift = float(np.arctan2(cosine, sine))
     return float((np.pi - np.arcsin(level) - shift) / (4 * np.pi)) % 0.5

@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build logic logic-test logic-bench logic-bench-build model-test test pytest loop osc inj spur trim div bias model layout pictures signoff clean
+.PHONY: build logic logic-test logic-bench logic-bench-build model-test test pytest loop loop-cases osc inj spur trim div bias model layout pictures signoff clean
 
 build: logic layout
 
@@ -50,6 +50,36 @@ loop:
 
 osc inj spur trim div bias model:
 	signoff sim signoff/turvane.toml $@ --corner $(CORNER)
+
+# Both settling starts at every corner, and the loop at 122.5 and 127.5 MHz at tt
+# Each case is a whole loop bench of 30 to 40 minutes with up to TURVANE_JOBS ngspice runs, so make -j2
+# with TURVANE_JOBS=3 keeps within 8 cores. A failed case is recorded as well.
+LOOP_CASES_DIR := build/loop_cases
+LOOP_CASES := tt_early tt_late ss_hot_early ss_hot_late ff_cold_early ff_cold_late tt_early_122.5MHz tt_early_127.5MHz
+
+define loop_case
+$(LOOP_CASES_DIR)/$(1).txt:
+	mkdir -p $(LOOP_CASES_DIR)
+	TURVANE_LOOP_START=$(3) TURVANE_F_REF=$(4) signoff sim signoff/turvane.toml loop --corner $(2) \
+	  --out $(LOOP_CASES_DIR)/$(1) > $(LOOP_CASES_DIR)/$(1).log 2>&1; \
+	  status=$$$$?; { echo "$(1): corner $(2), start $(3), reference $(4) Hz, signoff sim exit $$$$status"; \
+	  grep -h ' = ' $(LOOP_CASES_DIR)/$(1)/spec/loop/$(2)/command.log; \
+	  grep -h 'loop bench failed\|largest terminal voltage' $(LOOP_CASES_DIR)/$(1)/spec/loop/$(2)/command.log \
+	  $(LOOP_CASES_DIR)/$(1).log; echo; } > $$@
+endef
+
+$(eval $(call loop_case,tt_early,tt,early,125e6))
+$(eval $(call loop_case,tt_late,tt,late,125e6))
+$(eval $(call loop_case,ss_hot_early,ss_hot,early,125e6))
+$(eval $(call loop_case,ss_hot_late,ss_hot,late,125e6))
+$(eval $(call loop_case,ff_cold_early,ff_cold,early,125e6))
+$(eval $(call loop_case,ff_cold_late,ff_cold,late,125e6))
+$(eval $(call loop_case,tt_early_122.5MHz,tt,early,122.5e6))
+$(eval $(call loop_case,tt_early_127.5MHz,tt,early,127.5e6))
+
+loop-cases: $(LOOP_CASES:%=$(LOOP_CASES_DIR)/%.txt)
+	cat $^ > doc/loop_cases.txt
+	grep -H '^locked = ' $^
 
 # drawn banks, from the kit's device generators in Magic
 PDK_ROOT ?= /opt/pdk

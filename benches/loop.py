@@ -6,9 +6,10 @@ at that code shows whether the injection holds one phase and gives the frequency
 figures, and a run with the reference 30 MHz off, forked from it, gives the correction per pulse against
 arrival phase. The fit run then takes a reference phase step, which the injection model repeats with the
 same figures. The settling run puts an oscillator and dividers fitted to those runs around the transistor
-reference path, detector and logic, from two fine codes off and a 90 degree phase error. The transistor run
-then starts the whole transistor deck in lock at the settled codes, two fine codes slower, and checks the
-count, the held phase and the sign of the correction at a skipped pulse.
+reference path, detector and logic, 45 degrees early from two fine codes above the zero-error code or 45
+degrees late from two below. Beside it, the transistor run starts the whole transistor deck in lock at the
+zero-error code, two fine codes slower, and checks the count, the held phase, the sign of the correction at
+a skipped pulse and the largest voltage across any device.
 """
 
 import concurrent.futures
@@ -22,9 +23,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from turvane import injection, lock, measure, phase_step, session, spice, tank, vcd  # noqa: E402
+from turvane import injection, lock, measure, phase_step, session, spice, stress, tank, vcd  # noqa: E402
 
-F_REF = 125e6
+F_REF = float(os.environ.get("TURVANE_F_REF", "125e6"))
 T_REF = 1 / F_REF
 RATIO = 32
 TARGET = RATIO * F_REF
@@ -72,10 +73,14 @@ CURVE_PULSES = 12
 # the curve runs fork off the fit run this long before their reference's first fall
 CURVE_LEAD = 0.5e-9
 FIT_SPREAD = 0.02
-SETTLE_STOP = float(os.environ.get("TURVANE_SETTLE_STOP", "2.602e-6"))
-SETTLE_PRE = 121e-9
 SETTLE_REF_DELAY = 6e-9
 SETTLE_RELEASE = 2e-9
+# Stops fall a quarter period after a rising reference edge, clear of both edges at any reference.
+SETTLE_STOP = SETTLE_REF_DELAY + 324.25 * T_REF
+SETTLE_PRE = SETTLE_REF_DELAY + 15.25 * T_REF
+# settling starts, as fine codes from the zero-error code and arrival phase from the lock phase (cycles)
+STARTS = {"early": (START_OFFSET, -0.125), "late": (-START_OFFSET, 0.125)}
+LATE_CORNERS = ("ss_hot",)
 TRANSISTOR_CYCLES = 12
 # The transistor run pauses this long before the reference edge of its first enabled pulse, where the
 # reference source is low whether it is shifted or not.
@@ -260,7 +265,7 @@ def fit_runs(corner, folder, zero):
     output cycle and it takes STEP_PULSES more pulses. Returns the fit figures, the terms at the ACQUIRE
     strength and those of the first segment, and the step run's table (None when the fit did not lock)."""
     values = {"coarse": zero["coarse_zero"], "fine": zero["fine_zero"], "trim": 255, "inj_on": 1, "boost": ACQUIRE_BOOST,
-              "ref_delay": 1.0, "stop": SESSION_STOP, "step": STEP}
+              "ref_delay": 1.0, "f_ref": F_REF, "stop": SESSION_STOP, "step": STEP}
     f_curve = (zero["f_search"] + CURVE_OFFSET) / RATIO
     strengths = (1, 0) if ACQUIRE_BOOST else (0,)
     branches = {}
@@ -297,34 +302,54 @@ def fit_runs(corner, folder, zero):
     return figures, terms[ACQUIRE_BOOST], terms[0], stepped
 
 
+def start_side(corner_name, environ=None):
+    """The settling run's start: 45 degrees late from two codes below at ss_hot, 45 degrees early from two codes
+    above elsewhere, unless TURVANE_LOOP_START names one."""
+    environ = os.environ if environ is None else environ
+    side = environ.get("TURVANE_LOOP_START") or ("late" if corner_name in LATE_CORNERS else "early")
+    if side not in STARTS:
+        raise spice.SimulationError(f"TURVANE_LOOP_START is {side}, not one of {', '.join(STARTS)}")
+    return side
+
+
 def settle_values(fit_figures, coarse, fine, trim, theta_start, stop):
     keys = ("f_zero", "coarse_zero", "fine_zero", "fine_slope", "coarse_slope", "c_offset", "c_sin", "c_cos",
             "c_offset_boost", "c_sin_boost", "c_cos_boost", "width", "div2_delay", "div2_cm", "div2_amp", "tank_cm")
     values = {key: fit_figures[key] for key in keys}
-    values.update(f_target=TARGET, coarse=coarse, fine=fine, trim=trim, theta_start=theta_start,
+    values.update(f_target=TARGET, f_ref=F_REF, coarse=coarse, fine=fine, trim=trim, theta_start=theta_start,
                   stop=stop, step=SETTLE_STEP, ref_delay=SETTLE_REF_DELAY, rst_release=SETTLE_RELEASE)
     return values
 
 
-def settle(corner, folder, fit_figures, coarse, fine, trim):
-    """Fitted-oscillator run from a 90 degree phase error; lock figures from the fitted phase."""
+def settle_start(corner, folder, fit_figures, coarse, fine, trim, error):
+    """Time of the first enabled pulse and the fitted phase that puts it error cycles from the lock phase, from
+    a short run of the settling deck.
+
+    The fitted phase runs free until the first enabled pulse, so one run from zero gives the start."""
     pre = spice.run_deck(SETTLE_DECK, corner, settle_values(fit_figures, coarse, fine, trim, 0.0, SETTLE_PRE),
                          folder / "settle_pre")
     enabled = enabled_from(pre)
     table = spice.read_table(pre / "waves.txt")
     centres, _ = injection.pulses(table["time"], table[column(table, "inj_pulse")], corner.vdd)
     centres = centres[centres > enabled]
+    if not centres.size:
+        raise spice.SimulationError(f"no enabled pulse before {SETTLE_PRE * 1e9:.1f} ns in {pre}")
     theta_lock = float(injection.wrap(fit_figures["lock_phase"] - TARGET * centres[0]))
-
-    # The fitted phase runs free until the first enabled pulse, so one run from zero gives the start. The
-    # settling run prints the start error that it actually had.
     theta_first = float(np.interp(centres[0] - 60e-12, table["time"], table[column(table, "theta")]))
-    theta_start = float(injection.wrap(theta_lock + 0.25 - theta_first))
-    run = spice.run_deck(SETTLE_DECK, corner, settle_values(fit_figures, coarse, fine, trim, theta_start, SETTLE_STOP), folder / "settle")
+    return {"first_pulse": float(centres[0]), "theta_lock": theta_lock,
+            "theta_start": float(injection.wrap(theta_lock + error - theta_first))}
+
+
+def settle(corner, folder, fit_figures, coarse, fine, trim, start):
+    """Fitted-oscillator run from the start that settle_start gives; lock figures from the fitted phase. The
+    run prints the start error that it actually had."""
+    theta_lock = start["theta_lock"]
+    run = spice.run_deck(SETTLE_DECK, corner, settle_values(fit_figures, coarse, fine, trim, start["theta_start"],
+                                                            SETTLE_STOP), folder / "settle")
     table = spice.read_table(run / "waves.txt")
     t = table["time"]
     theta = table[column(table, "theta")]
-    start_error = float(injection.wrap(np.interp(centres[0] - 60e-12, t, theta) - theta_lock))
+    start_error = float(injection.wrap(np.interp(start["first_pulse"] - 60e-12, t, theta) - theta_lock))
     out_edges = injection.edges_from_phase(t, theta, TARGET)
     ref_edges = measure.crossings(t, table["v(ref_src)"], corner.vdd / 2, "rise")
     changes = vcd.read((run / "logic.vcd").read_text())
@@ -334,9 +359,9 @@ def settle(corner, folder, fit_figures, coarse, fine, trim):
     _, coarse_values = vcd.bus(changes, [f"coarse{bit}" for bit in range(4, -1, -1)])
     _, trim_values = vcd.bus(changes, [f"trim{bit}" for bit in range(7, -1, -1)])
     state_times, state_values = vcd.bus(changes, ["state2", "state1", "state0"])
-    ref_edges = ref_edges[ref_edges > centres[0]]
+    ref_edges = ref_edges[ref_edges > start["first_pulse"]]
     last, settled = lock.settling(ref_edges, out_edges, fine_times)
-    return {"last": last, "settled": settled, "first_pulse": centres[0], "start_error": start_error,
+    return {"last": last, "settled": settled, "first_pulse": start["first_pulse"], "start_error": start_error,
             "coarse": coarse_values[-1], "fine": fine_values[-1], "trim": trim_values[-1], "end": t[-1],
             "locked_at": locked_from(state_times, state_values), "window_start": last.start}
 
@@ -371,19 +396,33 @@ def landing(fit_figures, coarse, fine, crossings, arrival):
     return (wanted - found) % 0.5 / frequency, wanted
 
 
+def deck_devices(deck, corner):
+    """Every kit device of a composed deck with the node names that its terminals need."""
+    found = stress.whole_deck(stress.expand(deck, skip=[corner.header]))
+    return found, stress.nodes(found)
+
+
 def transistor(corner, folder, coarse, fine, trim, fit_figures, arrival):
     """The whole transistor deck, started in lock at the given codes and trim, run for TRANSISTOR_CYCLES reference
     cycles after the first pulse.
 
-    One transient pauses just before the first enabled pulse, whose time the settling run gives, since both
+    One transient pauses just before the first enabled pulse, whose time the settling deck gives, since both
     decks share the reference path, its timing and the logic. The tank's phase there sets a shift of every
     later reference edge, which the paused run takes before it goes on. The logic has loaded the warm codes on
-    the earlier edges, so the shift leaves a few degrees of start error."""
-    values = {"coarse": coarse, "fine": fine, "trim": trim, "rst_release": SETTLE_RELEASE,
-              "ref_delay": SETTLE_REF_DELAY, "stop": arrival + T_REF / RATIO + TRANSISTOR_CYCLES * T_REF + 2e-9,
-              "step": STEP}
-    with session.Session(spice.compose(TRANSISTOR_DECK, corner, values), folder / "transistor") as run:
-        run.command("save ref_src clk_out xtop.tank_p xtop.tank_n xtop.inj_pulse")
+    the earlier edges, so the shift leaves a few degrees of start error. The run also gives the largest voltage
+    across two terminals of any kit device of the deck from that pause on, with the pulses running."""
+    started = time.thread_time()
+    end = TRANSISTOR_CYCLES + 0.125
+    values = {"coarse": coarse, "fine": fine, "trim": trim, "rst_release": SETTLE_RELEASE, "f_ref": F_REF,
+              "ref_delay": SETTLE_REF_DELAY, "stop": arrival + (end + 0.25) * T_REF, "step": STEP}
+    deck = spice.compose(TRANSISTOR_DECK, corner, values)
+    found, stress_nodes = deck_devices(deck, corner)
+    with session.Session(deck, folder / "transistor") as run:
+        waves = {"ref_src", "clk_out", "xtop.tank_p", "xtop.tank_n", "xtop.inj_pulse"}
+        # ngspice cuts a long command line short, so the names go in a few at a time
+        names = sorted(waves | set(stress_nodes))
+        for first in range(0, len(names), 20):
+            run.command(f"save {' '.join(names[first:first + 20])}")
         pause = SETTLE_REF_DELAY + np.floor((arrival - SETTLE_REF_DELAY) / T_REF) * T_REF - LANDING_LEAD
         run.advance(pause)
         landing_table = spice.read_table(run.write(folder / "transistor" / "landing.txt", ["v(xtop.tank_p)-v(xtop.tank_n)"]))
@@ -392,11 +431,16 @@ def transistor(corner, folder, coarse, fine, trim, fit_figures, arrival):
         shift, wanted = landing(fit_figures, coarse, fine, recent, arrival)
         # the deck's source rises first at ref_delay, with 100 ps edges
         run.command(session.reference_alter(corner.vdd, F_REF, SETTLE_REF_DELAY + shift))
-        run.advance(arrival + shift + TRANSISTOR_CYCLES * T_REF + 1e-9)
+        run.advance(arrival + shift + end * T_REF)
         run.write(folder / "transistor" / "waves.txt", ["v(ref_src)", "v(clk_out)", "v(xtop.tank_p)-v(xtop.tank_n)",
                                                         "v(xtop.inj_pulse)"])
         run.command(f"eprvcd {' '.join(LOGIC_NODES)} > {folder / 'transistor' / 'logic.vcd'}")
         run.save_log()
+
+        # device stress
+        nodes = run.vectors(["time", *stress_nodes])
+        running = nodes.pop("time") >= pause
+        terminal_max, device = stress.largest({node: wave[running] for node, wave in nodes.items()}, found)
     run_folder = folder / "transistor"
     table = spice.read_table(run_folder / "waves.txt")
     t = table["time"]
@@ -407,7 +451,7 @@ def transistor(corner, folder, coarse, fine, trim, fit_figures, arrival):
         raise spice.SimulationError(f"only {centres.size} enabled pulses in the transistor run")
     if abs(centres[0] - arrival - shift) > T_REF / 4:
         raise spice.SimulationError(f"the first enabled pulse came at {centres[0] * 1e9:.3f} ns, not at "
-                                    f"{(arrival + shift) * 1e9:.3f} ns as the settling run had it (enabled at "
+                                    f"{(arrival + shift) * 1e9:.3f} ns as the settling deck had it (enabled at "
                                     f"{enabled * 1e9:.3f} ns)")
     zero = measure.crossings(t, table[column(table, "tank_p)-v")], 0.0, "both")
     pulse_phases = injection.tank_phase(centres[:-1], zero)
@@ -419,7 +463,9 @@ def transistor(corner, folder, coarse, fine, trim, fit_figures, arrival):
     skipped = [edge for edge in check[:-2] if not np.any((centres > edge) & (centres < edge + T_REF / 2))]
     held = pulse_phases[centres[:-1] >= check[0]]
     return {"counts": counts, "phase": phase, "check": check, "skipped": skipped, "held": held,
-            "start_error": float(injection.wrap(pulse_phases[0] - wanted)), "first": centres[0], "end": t[-1]}
+            "start_error": float(injection.wrap(pulse_phases[0] - wanted)), "first": centres[0], "end": t[-1],
+            "terminal_max": terminal_max, "device": device, "devices": len(found),
+            "cpu_s": time.thread_time() - started}
 
 
 def step_model_figures(fit_figures, terms, lock_arrival):
@@ -526,11 +572,26 @@ def main():
 
     # settling run
     coarse, fine_zero = zero["coarse_zero"], zero["fine_zero"]
-    fine_start = fine_zero + START_OFFSET if fine_zero + START_OFFSET <= 63 else fine_zero - START_OFFSET
+    side = start_side(corner.name)
+    fine_offset, start_error = STARTS[side]
+    fine_start = fine_zero + fine_offset
+    if not 0 <= fine_start <= 63:
+        raise spice.SimulationError(f"the {side} start needs fine code {fine_start}, outside the bank")
     trim_start = int(os.environ.get("TURVANE_LOOP_TRIM", "96"))
-    settling = settle(corner, folder, fit_figures, coarse, fine_start, trim_start)
+    start = settle_start(corner, folder, fit_figures, coarse, fine_start, trim_start, start_error)
+
+    # transistor run beside it, from the fit run's lock
+    # two fine codes slower than the zero-error code, so a skipped pulse lets the phase drift later by a few ps
+    offset = START_OFFSET if fine_zero + START_OFFSET <= 63 else -START_OFFSET
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        transistor_job = pool.submit(transistor, corner, folder, coarse, fine_zero + offset, trim_start, fit_figures,
+                                     start["first_pulse"])
+        settling = settle(corner, folder, fit_figures, coarse, fine_start, trim_start, start)
+        run = transistor_job.result()
     last = settling["last"]
     settle_ok = settling["settled"] is not None
+    print(f"f_ref_mhz = {F_REF / 1e6:.3f}")
+    print(f"start_late = {int(side == 'late')}")
     print(f"fine_start = {fine_start}")
     print(f"start_error_deg = {settling['start_error'] * 360:.1f}")
     print(f"settle_locked = {int(settle_ok)}")
@@ -550,12 +611,6 @@ def main():
     print(f"fine_from_zero = {from_zero}")
 
     # transistor run
-    # two fine codes slower than the settled code, so a skipped pulse lets the phase drift later by a few ps
-    offset = START_OFFSET if settling["fine"] + START_OFFSET <= 63 else -START_OFFSET
-    before = cpu_seconds()
-    run = transistor(corner, folder, settling["coarse"], settling["fine"] + offset, settling["trim"], fit_figures,
-                     settling["first_pulse"])
-    transistor_cpu = cpu_seconds() - before
     count_ok = all(count == RATIO for count in run["counts"])
     hold = float(np.max(np.abs(injection.wrap(run["held"] - np.median(run["held"])))))
     hold_ok = hold <= FIT_SPREAD
@@ -568,7 +623,10 @@ def main():
     print(f"transistor_correction_sign = {sign}")
     print(f"transistor_phase_pp_ps = {(run['phase'].max() - run['phase'].min()) * 1e12:.3f}")
     print(f"locked = {int(settle_ok and logic_locked and abs(from_zero) <= 1 and count_ok and hold_ok and sign == 1)}")
-    print(f"transistor_cpu_s = {transistor_cpu:.1f}")
+    print(f"terminal_max_v = {run['terminal_max']:.4f}")
+    print(f"terminal_devices = {run['devices']}")
+    print(f"largest terminal voltage on {run['device']}", file=sys.stderr)
+    print(f"transistor_cpu_s = {run['cpu_s']:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
 

@@ -64,6 +64,8 @@ Cwire_div4 div4 vss 5f
 Cwire_early early vss 6f
 Cwire_tank_p tank_p vss 15f
 Cwire_tank_n tank_n vss 15f
+Cwire_vbp vbp vss 10f
+Cwire_vbn_cml vbn_cml vss 8f
 
 * start-up: a small differential step about the core's common mode
 .ic v(tank_p)={tank_cm+0.05} v(tank_n)={tank_cm-0.05}

@@ -1,7 +1,7 @@
 Turvane loop settling run: fitted oscillator and dividers around the transistor reference path and logic
 
 .param coarse=16 fine=34 trim=96 rst_release=2n
-.param ref_delay=20n stop=1.3u step=20p theta_start=0
+.param ref_delay=20n f_ref=125e6 stop=1.3u step=20p theta_start=0
 .param f_target=4e9 f_zero=4e9 coarse_zero=16 fine_zero=32 fine_slope=-0.6e6 coarse_slope=-25e6
 .param c_offset=0 c_sin=-0.05 c_cos=0 c_offset_boost=0 c_sin_boost=-0.1 c_cos_boost=0 width=40p div2_delay=30p div2_cm=1.5 div2_amp=0.25 tank_cm=0.6
 
@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * reference through 50 ohm with 100 ps edges, high until its first rising edge
-Vref ref_src vss PULSE({vdd} 0 {ref_delay-4n} 100p 100p 3.9n 8n)
+Vref ref_src vss PULSE({vdd} 0 {ref_delay-0.5/f_ref} 100p 100p {0.5/f_ref-100p} {1/f_ref})
 Rref ref_src ref_in 50
 
 * transistor reference path and detector
@@ -44,7 +44,17 @@ Cwire_inj_pulse inj_pulse vss 4f
 Cwire_inj_pulse_boost inj_pulse_boost vss 4f
 Cwire_samp_clk samp_clk vss 3f
 Cwire_clk_log clk_log vss 10f
-Cwire_early early vss 3f
+Cwire_early early vss 6f
+Cwire_a_inj_en a_inj_en vss 6f
+Cwire_a_inj_boost a_inj_boost vss 6f
+Cwire_a_trim7 a_trim7 vss 6f
+Cwire_a_trim6 a_trim6 vss 6f
+Cwire_a_trim5 a_trim5 vss 6f
+Cwire_a_trim4 a_trim4 vss 6f
+Cwire_a_trim3 a_trim3 vss 6f
+Cwire_a_trim2 a_trim2 vss 6f
+Cwire_a_trim1 a_trim1 vss 6f
+Cwire_a_trim0 a_trim0 vss 6f
 
 .ic v(theta)={theta_start}
 * KLU: the sparse solver spent a fifth to a quarter of these runs factoring

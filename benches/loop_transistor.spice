@@ -1,13 +1,13 @@
 Turvane closed loop on transistors with the tracking logic
 
 .param coarse=16 fine=34 trim=96 rst_release=40n
-.param ref_delay=60n stop=200n step=5p tank_cm=0.6
+.param ref_delay=60n f_ref=125e6 stop=200n step=5p tank_cm=0.6
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * reference through 50 ohm with 100 ps edges, high until its first rising edge
-Vref ref_src vss PULSE({vdd} 0 {ref_delay-4n} 100p 100p 3.9n 8n)
+Vref ref_src vss PULSE({vdd} 0 {ref_delay-0.5/f_ref} 100p 100p {0.5/f_ref-100p} {1/f_ref})
 Rref ref_src ref_in 50
 
 Xtop vdd vss ref_in clk_out clk_log ref_buf early phase2 phase1 phase0

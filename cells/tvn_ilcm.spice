@@ -53,4 +53,33 @@ Cwire_clk_out clk_out vss 5f
 * the open-end tap runs past core, injection, banks, divider and buffer
 Cwire_tank_p tank_p vss 15f
 Cwire_tank_n tank_n vss 15f
+
+* bias lines
+Cwire_vbp vbp vss 10f
+Cwire_vbn_cml vbn_cml vss 8f
+
+* logic outputs
+Cwire_inj_en inj_en vss 6f
+Cwire_inj_boost inj_boost vss 6f
+Cwire_sync_req sync_req vss 6f
+Cwire_trim7 trim7 vss 6f
+Cwire_trim6 trim6 vss 6f
+Cwire_trim5 trim5 vss 6f
+Cwire_trim4 trim4 vss 6f
+Cwire_trim3 trim3 vss 6f
+Cwire_trim2 trim2 vss 6f
+Cwire_trim1 trim1 vss 6f
+Cwire_trim0 trim0 vss 6f
+* The code bits cross to the far side of each bank, so they carry the longest logic wires.
+Cwire_coarse4 coarse4 vss 12f
+Cwire_coarse3 coarse3 vss 12f
+Cwire_coarse2 coarse2 vss 12f
+Cwire_coarse1 coarse1 vss 12f
+Cwire_coarse0 coarse0 vss 12f
+Cwire_fine5 fine5 vss 12f
+Cwire_fine4 fine4 vss 12f
+Cwire_fine3 fine3 vss 12f
+Cwire_fine2 fine2 vss 12f
+Cwire_fine1 fine1 vss 12f
+Cwire_fine0 fine0 vss 12f
 .ends tvn_ilcm

@@ -898,3 +898,13 @@ planted fault), and the logic testbench took about 9 CPU-minutes with its builds
 revision took a sixth off the inj bench and kept the loop bench level while it gained the phase step.
 Next: the settling run's kit buffers and reference path (over a third of the loop bench), the transistor
 run's length, and the oscillator runs that the osc, loop and model benches each repeat at the corner.
+
+Whole-deck stress save list cut short
+-------------------------------------
+
+The loop bench's transistor run first named the 358 nodes that the stress reader needs in one save
+command. ngspice's shared library kept only the first 84 names, so a 2 ns run of the transistor deck at
+ss_hot (outside the bench, schematic) found no vector for xtop.inj_pulse_boost, and the first ss_hot hand
+run of the bench with that change was stopped before its transistor run. The names now go in twenty to a
+save command, and the same short run read every node (1,027 kit devices, 1.949 V on a retimer device in
+the first 2 ns of start-up, which the bench does not read).

@@ -1,3 +1,4 @@
+import importlib
 import re
 import sys
 from pathlib import Path
@@ -237,3 +238,65 @@ def test_step_response_reads_the_lock_pulse_and_the_pulses_after_the_step(monkey
     assert after == pytest.approx(expected[2:], abs=1e-4)
     with pytest.raises(MeasureError, match="after it"):
         loop.step_response(table, 1.8, 4e9, 20e-9)
+
+
+@pytest.mark.parametrize("corner, side", [("tt", "early"), ("ff_cold", "early"), ("ss_hot", "late")])
+def test_start_side_follows_the_corner(corner, side):
+    assert loop.start_side(corner, {}) == side
+
+
+def test_start_side_takes_either_side_by_name_and_refuses_others():
+    assert loop.start_side("ss_hot", {"TURVANE_LOOP_START": "early"}) == "early"
+    assert loop.start_side("tt", {"TURVANE_LOOP_START": "late"}) == "late"
+    with pytest.raises(loop.spice.SimulationError, match="not one of"):
+        loop.start_side("tt", {"TURVANE_LOOP_START": "sideways"})
+
+
+def test_early_start_is_above_and_ahead_of_the_lock_and_late_the_opposite():
+    # a higher fine code is a slower tank, and an early pulse finds the tank at a smaller phase
+    assert loop.STARTS["early"] == (2, -0.125)
+    assert loop.STARTS["late"] == (-2, 0.125)
+
+
+@pytest.mark.parametrize("f_ref", ["122.5e6", "125e6", "127.5e6"])
+def test_stops_follow_the_reference_and_miss_its_edges(monkeypatch, f_ref):
+    monkeypatch.setenv("TURVANE_F_REF", f_ref)
+    module = importlib.reload(loop)
+    try:
+        assert module.T_REF == pytest.approx(1 / float(f_ref))
+        for stop in (module.SETTLE_STOP, module.SETTLE_PRE):
+            # the deck's source rises at ref_delay and falls half a period later, each edge 100 ps long
+            place = (stop - module.SETTLE_REF_DELAY) % (module.T_REF / 2)
+            assert 0.2e-9 < place < module.T_REF / 2 - 0.2e-9
+        assert module.SETTLE_STOP - module.SETTLE_REF_DELAY == pytest.approx(324.25 * module.T_REF)
+    finally:
+        monkeypatch.delenv("TURVANE_F_REF")
+        importlib.reload(loop)
+
+
+def test_settle_and_transistor_decks_take_the_reference_frequency():
+    for deck in (loop.SETTLE_DECK, loop.TRANSISTOR_DECK):
+        text = loop.spice.compose(deck, FakeCorner(), {"f_ref": 1.225e8})
+        assert "f_ref=122500000 " in text
+        assert "PULSE({vdd} 0 {ref_delay-0.5/f_ref} 100p 100p {0.5/f_ref-100p} {1/f_ref})" in text
+
+
+class DeckCorner:
+    def __init__(self, folder):
+        self.header = folder / "header.spice"
+        self.header.write_text(".lib models tt\n")
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text("\n".join(path.read_text() for path in sorted((loop.spice.ROOT / "cells").glob("*.spice"))))
+
+    def includes(self, *more):
+        return f'.include "{self.header}"\n.include "{self.netlist}"'
+
+
+def test_transistor_deck_devices_cover_every_block_and_the_logic_buffers(tmp_path):
+    deck = loop.spice.compose(loop.TRANSISTOR_DECK, DeckCorner(tmp_path), {})
+    found, nodes = loop.deck_devices(deck, DeckCorner(tmp_path))
+    blocks = {path.split(".")[1] for path, _ in found if path.startswith("xtop.")}
+    assert blocks == {"xbias", "xrefbuf", "xsamptrim", "xinj", "xcore", "xcoarse", "xfine", "xdiv2", "xdiv4", "xdiv8",
+                      "xdiv16", "xdiv32", "xdiv64", "xretime", "xbbpd", "xoutbuf"}
+    assert {"xbuf_fine5.x0", "xbuf_trim0.x5", "xbuf_inj_en.x3"} <= {path for path, _ in found}
+    assert "xtop.tank_p" in nodes and "xbuf_fine5.a_27_47#" in nodes and "0" not in nodes

@@ -46,9 +46,60 @@ def test_missing_node_or_device_fails():
     found = stress.devices(cells, "Xb t_p t_n vdd vss bank")
     with pytest.raises(MeasureError, match="no saved voltage"):
         stress.largest({"t_p": np.zeros(3)}, found)
-    with pytest.raises(MeasureError, match="no MOS"):
+    with pytest.raises(MeasureError, match="no device"):
         stress.largest({}, [])
     with pytest.raises(MeasureError, match="ports"):
         stress.devices(cells, "Xb t_p t_n vdd bank")
     with pytest.raises(MeasureError, match="no .ends"):
         stress.library(".subckt open a b\nR1 a b 1k\n")
+
+
+DECK = """Deck with a kit cell at the top and a cell of the project
+.include "{cells}"
+.include "{header}"
+Vdd vdd 0 1.8
+Xb t_p t_n vdd vss bank
+Xr t_p vss vss sky130_fd_pr__res_high_po_0p35 l=4
+.control
+save all
+.endc
+.end
+"""
+
+
+def write_deck(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    (tmp_path / "header.spice").write_text(".subckt sky130_fd_pr__nfet_01v8 d g s b\nX1 d g s b hidden\n.ends\n")
+    return DECK.format(cells=tmp_path / "cells.spice", header=tmp_path / "header.spice")
+
+
+def test_whole_deck_takes_every_kit_device_through_its_includes(tmp_path):
+    text = stress.expand(write_deck(tmp_path), skip=[tmp_path / "header.spice"])
+    found = dict(stress.whole_deck(text))
+    assert set(found) == {"xb.xhalf.xm1", "xb.xhalf.xm2", "xb.xhalf.xc1", "xb.xm3", "xr"}
+    assert found["xb.xhalf.xc1"] == ["t_p", "t_n"]
+    assert found["xr"] == ["t_p", "vss", "vss"]
+    assert stress.nodes(found.items()) == ["t_n", "t_p", "vdd", "vss", "xb.xhalf.mid"]
+
+
+def test_whole_deck_reads_a_two_terminal_device_in_either_order(tmp_path):
+    deck = write_deck(tmp_path).replace("Xr t_p", "Xc t_p t_q sky130_fd_pr__cap_mim_m3_1 w=2 l=2\nXr t_p")
+    found = stress.whole_deck(stress.expand(deck, skip=[tmp_path / "header.spice"]))
+    ramp = np.linspace(0, 1, 5)
+    table = {"t_p": np.full(5, 0.6), "t_n": np.full(5, 0.6), "vdd": np.full(5, 1.8), "vss": np.zeros(5),
+             "xb.xhalf.mid": np.full(5, 0.9), "t_q": 0.6 - 2.1 * ramp}
+    assert stress.largest(table, found) == (pytest.approx(2.1), "xc")
+    table["t_q"] = 0.6 + 1.9 * ramp[::-1]
+    assert stress.largest(table, found) == (pytest.approx(1.9), "xc")
+    table["t_q"] = np.full(5, 0.6)
+    assert stress.largest(table, found) == (pytest.approx(1.2), "xb.xhalf.xm2")
+
+
+def test_whole_deck_fails_without_a_device_or_an_include(tmp_path):
+    with pytest.raises(MeasureError, match="no kit device"):
+        stress.whole_deck("Deck\nR1 a 0 1k\n.end\n")
+    with pytest.raises(MeasureError, match="does not exist"):
+        stress.expand(f'Deck\n.include "{tmp_path / "missing.spice"}"\n')
+    with pytest.raises(MeasureError, match="no saved voltage"):
+        found = stress.whole_deck(stress.expand(write_deck(tmp_path), skip=[tmp_path / "header.spice"]))
+        stress.largest({"t_p": np.zeros(3)}, found)

@@ -974,3 +974,13 @@ to 0.4%, but the early step at tt went from 3.9 to 12.8%. At tt the curve run's 
 and leave a gap of 47 degrees around the lock phase, because 30 MHz of offset moves the arrival by almost a
 quarter cycle a pulse, so the extra terms are free to bend the curve where the lock sits. The model keeps
 three terms. A curve run whose offset spreads the arrivals evenly is needed before more terms can help.
+
+Whole-deck stress save list cut short
+-------------------------------------
+
+The loop bench's transistor run first named the 358 nodes that the stress reader needs in one save
+command. ngspice's shared library kept only the first 84 names, so a 2 ns run of the transistor deck at
+ss_hot (outside the bench, schematic) found no vector for xtop.inj_pulse_boost, and the first ss_hot hand
+run of the bench with that change was stopped before its transistor run. The names now go in twenty to a
+save command, and the same short run read every node (1,027 kit devices, 1.949 V on a retimer device in
+the first 2 ns of start-up, which the bench does not read).

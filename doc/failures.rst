@@ -902,7 +902,7 @@ run's length, and the oscillator runs that the osc, loop and model benches each 
 CML latch tail left in triode by a higher clock bias
 ----------------------------------------------------
 
-The loads of both CML latches were moved 0.13 V below vdd at ss_hot to keep the detector's kick within
+The loads of both CML latches were moved 0.16 V below vdd at ss_hot to keep the detector's kick within
 1.95 V, and the clock bias was raised from 0.56 to 0.64 of vdd to give the tail its headroom back. In a
 hand run of the div bench at ss_hot (schematic) the tail's smallest VDS - VDSAT over the 3.0 to 4.5 GHz
 steps was then 3.8 mV, with a mean of 50 mV. Cause: at the clock's peak the clock transistor is in triode,

@@ -442,8 +442,10 @@ every device at ss_hot and ff_cold. Rows marked *not built yet* name a part on t
        lost swing, so segment A's curve predicted 3.21 MHz below the tank at tt where a lock run at
        2.92 MHz slips.
      - degrades
-     - FIXDR24
-     - COVDR24
+     - The inj, loop and model benches read each step in the 2 ns before the next reference edge, and
+       the inj bench finds each side of the lock range between a held and a slipping lock run.
+     - inj bench lock_range and inj rows; loop bench model_agreement on the worse of a step 18
+       degrees early and 18 degrees late; tests of the curve reader.
    * - DR-25
      - With the pulses running at ff_cold the retimer reached 2.27 V across a device, the TSPC stage
        2.17 V, the StrongARM's input pair drains 2.16 V, the CML divider's outputs 2.03 to 2.06 V, the
@@ -455,20 +457,25 @@ every device at ss_hot and ff_cold. Rows marked *not built yet* name a part on t
      - The retimer's request and delayed flops had no reset and were clocked only by the retimed
        reference, so with no reference the TSPC chain and clk_log could power up stopped.
      - blocks
-     - FIXDR26
-     - COVDR26
+     - Every state element of the retimer is reset at power-up, and the sync reset ends after 16
+       divide-by-2 cycles.
+     - retime bench row start_without_reference (supply ramp with the reference held low) at every
+       corner.
    * - DR-27
      - The core tail ran at 41 to 44 times the bias diode against its comment's ratio, and the CML latch
        tail was in triode at ss_hot.
      - degrades
-     - FIXDR27
-     - COVDR27
+     - The core tail's comment gives its measured ratio, and the CML latch's clock pair is
+       low-threshold, so its tail keeps its headroom at ss_hot.
+     - div bench row latch_tail_margin at every corner.
    * - DR-28
      - The settling and transistor decks held an 8 ns reference period whatever the bench's reference,
        and a start 90 degrees from the lock phase tests one side only.
      - degrades
-     - FIXDR28
-     - COVDR28
+     - Both decks take the reference frequency as a parameter with every stop derived from its period,
+       and the settling run starts 45 degrees early from two codes above or late from two codes below.
+     - make loop-cases (both starts at every corner, 122.5 and 127.5 MHz at tt), results in
+       doc/loop_cases.txt.
    * - DR-29
      - Wire estimates were missing on vbp, vbn_cml, the code and trim buses, inj_en, inj_boost and
        sync_req, and counted twice on samp_clk and early.
@@ -520,5 +527,5 @@ every device at ss_hot and ff_cold. Rows marked *not built yet* name a part on t
    * - DR-37
      - A reference lost within 8 ns of the edge that captures sync_req left rst high and clk_log stopped.
      - degrades
-     - FIXDR37
-     - COVDR37
+     - The sync reset ends after 16 divide-by-2 cycles, which run without a reference.
+     - retime bench rows reference_lost_in_sync and sync_cycle at every corner.

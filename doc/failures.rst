@@ -984,3 +984,47 @@ ss_hot (outside the bench, schematic) found no vector for xtop.inj_pulse_boost, 
 run of the bench with that change was stopped before its transistor run. The names now go in twenty to a
 save command, and the same short run read every node (1,027 kit devices, 1.949 V on a retimer device in
 the first 2 ns of start-up, which the bench does not read).
+
+Detector drains and hold latch pumped past the rail
+---------------------------------------------------
+
+The design review's whole-deck run at ff_cold put 2.16 V across the StrongARM's input pair (1.958 V at
+ss_hot) and kicked the CML divider's outputs to 2.03 to 2.06 V. A PMOS reset held the pair's drains at
+vdd between decisions, so the rising samp_clk edge coupled them past the rail, and their fast rise
+through the pair's channel at the end of each decision kicked div2_p and div2_n. The NOR hold latch had a
+floating middle node in each PMOS stack, which the edges of its inputs pumped past the rail as well. With
+the old detector in today's trim bench at ff_cold (schematic, every node saved, outside signoff) the
+drains reached 2.14 V at the first sample edge and 2.11 V later, the latch's middle node 2.15 V, and
+div2_p 1.47 V. Fix: the drain resets are removed, so the drains charge to a threshold below vdd through
+the latch NMOS, the output resets are minimum size, and the hold latch is a pair of cross-coupled
+inverters that NMOS devices set and clear. In the same bench the drains now peak at 1.62 V and div2_p and
+div2_n at 1.375 V (1.36 V at ss_hot).
+
+Sample trim and detector still over 1.95 V at ff_cold (open)
+-------------------------------------------------------------
+
+The trim bench at ff_cold (schematic, the signoff deck rerun with every node saved) still puts more than
+1.95 V across 34 devices of the sample trim, 16 of the reference buffer and 11 of the detector. At ss_hot
+the largest figure is 1.941 V, in the fine bank. The causes at ff_cold are these:
+
+- With few fine bits on, fine rises in about 100 ps when ref_buf falls, and each unit capacitor lifts its
+  switch node above vdd faster than its switch can pull it back (2.16 V across XMswitch0, falling to
+  2.02 V at bit 4, where the larger load slows fine down).
+- A code change that turns several fine bits on at once raises the ties' gates together, and their
+  channel charge lifts fine to 2.09 V against XMfine_p (1.995 V across XMtie5, whose bit stays off).
+- The bit inverters' outputs overshoot the rail on the fast edges of the trim bits (up to 1.99 V), and the
+  kit buffers that stand in for the logic dip to -0.07 V before a rising edge (1.962 V across XMtie0).
+- In the detector's reset, the rising output couples into the output that is already high through the
+  latch devices (1.977 V on out_b), and samp_clk overshoots to 1.971 V.
+- In the reference buffer, the master keepers' nodes reach 2.04 V at the first reference edge after
+  power-up, and the pulse path's largest figure after that is 1.966 V (late_1).
+
+We tried four changes, each in one trim bench run at ff_cold (schematic, outside signoff), and kept none.
+A PMOS that equalizes the StrongARM outputs during reset raised the outputs to 2.007 V, because the
+samp_clk edge couples in through its gate. Latch PMOS of 1 um instead of 2 um gave 1.981 V, and 1.981 V
+again with the hold latch's NMOS at 1 um. An input stage pull-up of 1.7 um with fine switches three times
+wider took every switch node below 1.95 V, but fine still reached 2.08 V on a code change, and the
+junctions of the wider switches shrank the fine span until overlap_min_ps fell from 21.4 to -3.1 ps. A
+pull-up of 0.85 um alone brought XMswitch0 down to 1.98 V, but a code change then lifted fine to 2.15 V
+and kicked b6 to 2.43 V. A fix needs slower code edges at the ties and a switch node that the fine edge
+cannot lift, and it changes the trim's steps, so the trim bench must then be rerun at every corner.

@@ -28,6 +28,7 @@ CODES = [0, *TOP_CARRIES, 64, 127, 128, 191, *(192 + code for code in BOTTOM_CAR
 # cost four times the rest of the run, and the inj run gives its delay.
 MODEL_CODES = [0, 63, 64, 127, 128, 191, 192, 255]
 
+TRIM_WIRES = "\n".join(f"Cwire_trim{bit} trim{bit} 0 6f" for bit in range(7, -1, -1))
 REFERENCE_BUFFER = """\
 Xbuf_en vdd vss vss vdd vdd inj_en sky130_fd_sc_hd__buf_2
 Xbuf_boost vdd vss vss vdd vdd inj_boost sky130_fd_sc_hd__buf_2"""
@@ -36,19 +37,39 @@ Xrefbuf vdd vss ref_in inj_en inj_boost inj_pulse inj_pulse_boost ref_buf tvn_re
 Xsamptrim vdd vss ref_buf trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 samp_clk tvn_samptrim
 Xbbpd div2_p div2_n samp_clk early vdd vss tvn_bbpd
 
+* wire estimates, as in the top netlist
+Cwire_ref_buf ref_buf 0 8f
+Cwire_inj_pulse inj_pulse 0 4f
+Cwire_inj_pulse_boost inj_pulse_boost 0 4f
+Cwire_samp_clk samp_clk 0 3f
+Cwire_div2_p div2_p 0 4f
+Cwire_div2_n div2_n 0 4f
+Cwire_early early 0 6f
+Cwire_inj_en inj_en 0 6f
+Cwire_inj_boost inj_boost 0 6f
+{trim_wires}
+
 * loads of the blocks left out: injection pair gates, retimer and logic on ref_buf, capture flop
 Cinj inj_pulse 0 20f
 Cinj_boost inj_pulse_boost 0 40f
 Cref ref_buf 0 15f
-Cearly early 0 3f"""
+Cearly early 0 3f""".format(trim_wires=TRIM_WIRES)
 MODEL_BLOCKS = """\
 Xbuf_ref ref_in vss vss vdd vdd ref_buf sky130_fd_sc_hd__buf_6
 Xsamptrim vdd vss ref_buf trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 samp_clk tvn_samptrim
 Xbbpd div2_p div2_n samp_clk early vdd vss tvn_bbpd
 
+* wire estimates, as in the top netlist
+Cwire_ref_buf ref_buf 0 8f
+Cwire_samp_clk samp_clk 0 3f
+Cwire_div2_p div2_p 0 4f
+Cwire_div2_n div2_n 0 4f
+Cwire_early early 0 6f
+{trim_wires}
+
 * loads of the blocks left out: retimer and logic on ref_buf, capture flop
 Cref ref_buf 0 15f
-Cearly early 0 3f"""
+Cearly early 0 3f""".format(trim_wires=TRIM_WIRES)
 
 TRIM = {
     "title": "Sample trim bench: reference buffer, sample trim and detector through the coarse ends and fine carries",
@@ -94,11 +115,11 @@ Vdiv_p div_p_source 0 PULSE({{common+differential/2}} {{common-differential/2}} 
 Vdiv_n div_n_source 0 PULSE({{common-differential/2}} {{common+differential/2}} {{first_edge+period-lead}}
 + {{edge}} {{edge}} {{period-edge}} {{2*period}})
 
-* CML output resistance and the wire to the detector
+* CML output resistance and the divider's own load
 Rdiv_p div_p_source div2_p 1k
 Rdiv_n div_n_source div2_n 1k
-Cdiv_p div2_p 0 8f
-Cdiv_n div2_n 0 8f
+Cdiv_p div2_p 0 4f
+Cdiv_n div2_n 0 4f
 
 * blocks
 {blocks}

@@ -1004,8 +1004,9 @@ Sample trim and detector still over 1.95 V at ff_cold (open)
 -------------------------------------------------------------
 
 The trim bench at ff_cold (schematic, the signoff deck rerun with every node saved) still puts more than
-1.95 V across 34 devices of the sample trim, 16 of the reference buffer and 11 of the detector. At ss_hot
-the largest figure is 1.941 V, in the fine bank. The causes at ff_cold are these:
+1.95 V across 34 devices of the sample trim, 16 of the reference buffer and 11 of the detector. At tt the
+first two causes below still put 2.05 V across XMswitch0 (8 devices of the sample trim over 1.95 V), and
+at ss_hot the largest figure is 1.941 V, in the fine bank. The causes at ff_cold are these:
 
 - With few fine bits on, fine rises in about 100 ps when ref_buf falls, and each unit capacitor lifts its
   switch node above vdd faster than its switch can pull it back (2.16 V across XMswitch0, falling to

@@ -1020,12 +1020,14 @@ at ss_hot the largest figure is 1.941 V, in the fine bank. The causes at ff_cold
 - In the reference buffer, the master keepers' nodes reach 2.04 V at the first reference edge after
   power-up, and the pulse path's largest figure after that is 1.966 V (late_1).
 
-We tried four changes, each in one trim bench run at ff_cold (schematic, outside signoff), and kept none.
+We tried five changes, each in one trim bench run at ff_cold (schematic, outside signoff), and kept none.
 A PMOS that equalizes the StrongARM outputs during reset raised the outputs to 2.007 V, because the
 samp_clk edge couples in through its gate. Latch PMOS of 1 um instead of 2 um gave 1.981 V, and 1.981 V
 again with the hold latch's NMOS at 1 um. An input stage pull-up of 1.7 um with fine switches three times
 wider took every switch node below 1.95 V, but fine still reached 2.08 V on a code change, and the
 junctions of the wider switches shrank the fine span until overlap_min_ps fell from 21.4 to -3.1 ps. A
 pull-up of 0.85 um alone brought XMswitch0 down to 1.98 V, but a code change then lifted fine to 2.15 V
-and kicked b6 to 2.43 V. A fix needs slower code edges at the ties and a switch node that the fine edge
+and kicked b6 to 2.43 V. Driving each fine tie's gate from a weak local inverter (0.42/1 um), to slow
+the code edges at the ties, held those gates so weakly that the edges of fine coupled them to 2.67 V,
+with the pull-up at 3.4 or at 0.85 um. A fix needs slower code edges at the ties and a switch node that the fine edge
 cannot lift, and it changes the trim's steps, so the trim bench must then be rerun at every corner.

@@ -993,15 +993,15 @@ ss_hot) and kicked the CML divider's outputs to 2.03 to 2.06 V. A PMOS reset hel
 vdd between decisions, so the rising samp_clk edge coupled them past the rail, and their fast rise
 through the pair's channel at the end of each decision kicked div2_p and div2_n. The NOR hold latch had a
 floating middle node in each PMOS stack, which the edges of its inputs pumped past the rail as well. With
-the old detector in today's trim bench at ff_cold (schematic, every node saved, outside signoff) the
+the old detector in the present trim bench at ff_cold (schematic, every node saved, outside signoff) the
 drains reached 2.14 V at the first sample edge and 2.11 V later, the latch's middle node 2.15 V, and
 div2_p 1.47 V. Fix: the drain resets are removed, so the drains charge to a threshold below vdd through
 the latch NMOS, the output resets are minimum size, and the hold latch is a pair of cross-coupled
 inverters that NMOS devices set and clear. In the same bench the drains now peak at 1.62 V and div2_p and
 div2_n at 1.375 V (1.36 V at ss_hot).
 
-Sample trim and detector still over 1.95 V at ff_cold (open)
--------------------------------------------------------------
+Trim bench devices still over 1.95 V at ff_cold (open)
+-------------------------------------------------------
 
 The trim bench at ff_cold (schematic, the signoff deck rerun with every node saved) still puts more than
 1.95 V across 34 devices of the sample trim, 16 of the reference buffer and 11 of the detector. At tt the
@@ -1025,9 +1025,10 @@ A PMOS that equalizes the StrongARM outputs during reset raised the outputs to 2
 samp_clk edge couples in through its gate. Latch PMOS of 1 um instead of 2 um gave 1.981 V, and 1.981 V
 again with the hold latch's NMOS at 1 um. An input stage pull-up of 1.7 um with fine switches three times
 wider took every switch node below 1.95 V, but fine still reached 2.08 V on a code change, and the
-junctions of the wider switches shrank the fine span until overlap_min_ps fell from 21.4 to -3.1 ps. A
+junctions of the wider switches shrank the fine span until overlap_min_ps fell to -3.1 ps (20.0 without the change). A
 pull-up of 0.85 um alone brought XMswitch0 down to 1.98 V, but a code change then lifted fine to 2.15 V
 and kicked b6 to 2.43 V. Driving each fine tie's gate from a weak local inverter (0.42/1 um), to slow
 the code edges at the ties, held those gates so weakly that the edges of fine coupled them to 2.67 V,
-with the pull-up at 3.4 or at 0.85 um. A fix needs slower code edges at the ties and a switch node that the fine edge
-cannot lift, and it changes the trim's steps, so the trim bench must then be rerun at every corner.
+with the pull-up at 3.4 or at 0.85 um. A fix needs slower code edges at the ties and a switch node that
+the fine edge cannot lift, and it changes the trim's steps, so the trim bench must then be rerun at every
+corner.

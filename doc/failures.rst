@@ -1025,8 +1025,8 @@ A PMOS that equalizes the StrongARM outputs during reset raised the outputs to 2
 samp_clk edge couples in through its gate. Latch PMOS of 1 um instead of 2 um gave 1.981 V, and 1.981 V
 again with the hold latch's NMOS at 1 um. An input stage pull-up of 1.7 um with fine switches three times
 wider took every switch node below 1.95 V, but fine still reached 2.08 V on a code change, and the
-junctions of the wider switches shrank the fine span until overlap_min_ps fell to -3.1 ps (20.0 without the change). A
-pull-up of 0.85 um alone brought XMswitch0 down to 1.98 V, but a code change then lifted fine to 2.15 V
+junctions of the wider switches shrank the fine span until overlap_min_ps fell to -3.1 ps (20.0 without
+the change). A pull-up of 0.85 um alone brought XMswitch0 down to 1.98 V, but a code change then lifted fine to 2.15 V
 and kicked b6 to 2.43 V. Driving each fine tie's gate from a weak local inverter (0.42/1 um), to slow
 the code edges at the ties, held those gates so weakly that the edges of fine coupled them to 2.67 V,
 with the pull-up at 3.4 or at 0.85 um. A fix needs slower code edges at the ties and a switch node that

@@ -55,11 +55,14 @@ WINDOW = 10
 TAIL = 0.25
 MAX_PPM = 10.0
 # Each side of the lock range starts at the curve's prediction, then goes up by a quarter until a run slips or
-# down by half until one holds, and then halves the gap between them. With both segments the curve predicts
-# up to twice the range that holds, so the first move down is large.
+# down by a quarter until one holds, and then halves the gap between them. A side stops once its last held
+# run and first failed run lie within an eighth of the prediction, because a run near the edge usually drifts
+# past the window's 10 ppm without a whole slip and so costs as much as a held one. In runs at tt and ss_hot
+# each edge lay between 0.75 and 1.41 of its prediction.
 SEARCH_RUNS = 4
 SEARCH_UP = 1.25
-SEARCH_DOWN = 0.5
+SEARCH_DOWN = 0.75
+SEARCH_GAP = 0.125
 
 # CPU seconds of the forked runs, by part
 spent = collections.Counter()
@@ -290,7 +293,7 @@ def next_offset(predicted, held_offset, slipping):
 
 def search(run, corner, folder, free, ranges, landing, boost=1):
     """{sign: (largest offset that held, smallest that slipped or None)} in Hz for the low (-1) and high (1)
-    side, from SEARCH_RUNS lock runs a side that start at the predicted range.
+    side, from at most SEARCH_RUNS lock runs a side that start at the predicted range.
 
     The sides run side by side when spice.jobs() allows two runs."""
     predicted = dict(ranges)
@@ -320,6 +323,9 @@ def search(run, corner, folder, free, ranges, landing, boost=1):
                 found[sign][0] = max(found[sign][0], size)
             else:
                 found[sign][1] = size if found[sign][1] is None else min(found[sign][1], size)
+            held_offset, slipping = found[sign]
+            if slipping is not None and slipping - held_offset <= SEARCH_GAP * predicted[sign] * (1 + 1e-9):
+                left[sign] = 0
             if left[sign]:
                 ready.append(sign)
             launch()

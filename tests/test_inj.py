@@ -271,11 +271,12 @@ class LockRuns:
         return abs(offset) <= self.limits[1 if offset > 0 else -1]
 
 
-def searched(monkeypatch, tmp_path, limits, ranges, jobs=2):
+def searched(monkeypatch, tmp_path, limits, ranges, jobs=2, gap=0.0):
     runs = LockRuns(limits)
     monkeypatch.setattr(inj, "SEARCH_RUNS", 4)
     monkeypatch.setattr(inj, "SEARCH_UP", 1.25)
     monkeypatch.setattr(inj, "SEARCH_DOWN", 0.75)
+    monkeypatch.setattr(inj, "SEARCH_GAP", gap)
     monkeypatch.setenv("TURVANE_JOBS", str(jobs))
     monkeypatch.setattr(inj, "lock_plan", lambda free, offset, landing: ((free + offset) / inj.RATIO, 80e-9))
     monkeypatch.setattr(inj, "branch", runs.branch)
@@ -295,6 +296,18 @@ def test_search_brackets_each_side_between_a_held_and_a_slipping_run(monkeypatch
     assert sorted(offset for offset in runs.started if offset < 0) == [-4_000_000, -3_500_000, -3_250_000, -3_000_000]
     assert sorted(offset for offset in runs.started if offset > 0) == [10_000_000, 11_250_000, 11_875_000, 12_500_000]
     assert runs.most == jobs
+
+
+def test_search_stops_a_side_once_its_bracket_is_narrow(monkeypatch, tmp_path):
+    found, runs = searched(monkeypatch, tmp_path, {-1: 3.0e6, 1: 12.0e6}, ((-1, 4e6), (1, 10e6)), gap=0.125)
+    assert found[-1] == pytest.approx((3.0e6, 3.5e6))
+    assert found[1] == pytest.approx((11.25e6, 12.5e6))
+    assert sorted(offset for offset in runs.started if offset < 0) == [-4_000_000, -3_500_000, -3_000_000]
+    assert sorted(offset for offset in runs.started if offset > 0) == [10_000_000, 11_250_000, 12_500_000]
+    # a wide bracket takes every run
+    found, runs = searched(monkeypatch, tmp_path, {-1: 2.5e6, 1: 12.0e6}, ((-1, 4e6), (1, 10e6)), gap=0.125)
+    assert found[-1] == pytest.approx((2.25e6, 2.625e6))
+    assert len([offset for offset in runs.started if offset < 0]) == 4
 
 
 def test_search_reports_a_side_that_never_held_or_never_slipped(monkeypatch, tmp_path):

@@ -39,7 +39,7 @@ Each injection pulse shorts the tank, which pulls it towards a zero crossing of 
 
     step = c0 + c1 * sin(4 pi a) + c2 * cos(4 pi a)    (cycles, positive moves the edges earlier)
 
-With the reference below the tank a pulse must take back the drift with the curve's most negative step, so the lock range is (sqrt(c1^2 + c2^2) - c0) * f_ref on that side and (sqrt(c1^2 + c2^2) + c0) * f_ref on the other. The defaults (CORR_OFFSET 0.0331, CORR_SINE -0.0433, CORR_COSINE -0.0353 cycles) are segment A's curve from a hand run of the loop bench's fit and curve runs at tt (schematic), which gives 2.85 MHz below and 11.12 MHz above at 125 MHz. A pulse leaves the tank running fast for 3 to 6 ns while its swing recovers, so every curve reads a pulse's step from the tank's crossings in the 2 ns before the next reference edge. The earlier window, 0.3 to 2.3 ns after the pulse, read the step 1 to 3 degrees short and put the low side at 3.2 MHz, where a transistor lock run slips. Segment B is not modelled, because GEARS0 acquire_boost is clear at reset and no model run sets it.
+With the reference below the tank a pulse must take back the drift with the curve's most negative step, so the lock range is (sqrt(c1^2 + c2^2) - c0) * f_ref on that side and (sqrt(c1^2 + c2^2) + c0) * f_ref on the other. The defaults (CORR_OFFSET 0.0331, CORR_SINE -0.0433, CORR_COSINE -0.0353 cycles) are segment A's curve from a hand run of the loop bench's fit and curve runs at tt (schematic), which gives 2.85 MHz below and 11.12 MHz above at 125 MHz. The inj and model benches print the range at the measured free-running frequency over 32 in place of f_ref, which moves it by less than 0.4% at its edge. A pulse leaves the tank running fast for 3 to 6 ns while its swing recovers, so every curve reads a pulse's step from the tank's crossings in the 2 ns before the next reference edge. The earlier window, 0.3 to 2.3 ns after the pulse, read the step 1 to 3 degrees short and put the low side at 3.2 MHz, where a transistor lock run slips. Segment B is not modelled, because GEARS0 acquire_boost is clear at reset and no model run sets it.
 
 The delays are fixed numbers:
 
@@ -66,7 +66,7 @@ The model bench (`benches/model.py`) measures every one of them on the schematic
 |---|---|
 | F_MID_GHZ, COARSE_STEP_MHZ, FINE_PER_COARSE, the eleven bit weights | `osc.spice` at coarse 16 and fine 32, and with each bank bit flipped from there (12 runs, 10 ps step with the trapezoidal correction) |
 | PUSHING_MHZ_PER_V | `osc.spice` at coarse 16 and fine 32 with the supply 10 mV low |
-| CORR_OFFSET, CORR_SINE, CORR_COSINE | `inj.spice` through the inj bench's free run and curve run with segment B's boost low, six pulses with the reference 30 MHz above the tank, each step read in the 2 ns before the next reference edge |
+| CORR_OFFSET, CORR_SINE, CORR_COSINE | `inj.spice` through the inj bench's free run and curve run with segment B's boost low, seven pulses with the reference 30 MHz above the tank, each step read in the 2 ns before the next reference edge |
 | BUFFER_PS, PULSE_DELAY_PS, PULSE_WIDTH_PS | the same curve run (reference source edge to ref_buf, ref_buf to the pulse centre, width at half swing) |
 | TRIM_PS, TRIM_COARSE_PS, TRIM_FINE_PS | `model_trim.spice`, both fine ends of every coarse trim code, fitted by least squares |
 | DECIDE_PS | `model_trim.spice`, the detector's slowest decision on 2 mV, as the trim bench reads it |

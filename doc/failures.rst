@@ -988,17 +988,19 @@ the first 2 ns of start-up, which the bench does not read).
 Lock-range search too costly once the curve was read late
 ---------------------------------------------------------
 
-With each step read in the 2 ns before the next reference edge, the both-segment curve at tt predicted
-10.75 MHz below the tank and 19.87 MHz above it, close to the edges that the lock runs found. The search
-still moved down by half from a failed prediction and always took four runs a side. In a run of the inj
-bench at tt (schematic, TURVANE_JOBS=2, other benches sharing the machine) five of the eight lock runs held,
-the low side ended at 9.40 MHz held against 10.75 failed, and the lock runs took 1,923 of the bench's
-2,348 CPU-seconds, against 1,423 for the previous revision. Cause: a run near the edge rarely loses a whole cycle in the
-window. It drifts past the window's 10 ppm instead (the run at 10.75 MHz below kept 32 tank edges in every
-period and ended 1,371 ppm off), so it runs to its end like a held run and the stop at a slip saves
-little. Fix: the search moves by a quarter from the prediction, and a side ends once its last held and
-first failed runs lie within an eighth of the prediction, which is the bracket that four runs reached
-before. At tt this takes three runs a side and gives the same low side. At ss_hot (schematic, same
-conditions) the low side took three runs (6.80 MHz held, 7.94 failed) and the high side four (12.76 held,
-14.36 failed), and the bench used 1,451 CPU-seconds, 1,136 of them in lock runs. The lock_range row stays
-open at 9.40 MHz (tt) and 6.80 MHz (ss_hot) against 15.
+With each step read in the 2 ns before the next reference edge, the both-segment curve at tt predicted 10.75
+MHz below the tank and 19.87 MHz above it, close to the edges that the lock runs found. The search still
+moved down by half from a failed prediction and always took four runs a side. In a run of the inj bench at
+tt (schematic, TURVANE_JOBS=2, other benches sharing the machine) four of the eight lock runs held and three
+of the other four ran to their end, the low side ended at 9.40 MHz held against 10.75 failed, and the lock
+runs took 1,923 of the bench's 2,348 CPU-seconds, against 1,423 for the previous revision. Cause: a run near
+the edge rarely loses a whole cycle in the window. It drifts past the window's 10 ppm instead (the run at
+10.75 MHz below kept 32 tank edges in every period and ended 1,371 ppm off), so it runs to its end like a
+held run and the stop at a slip saves little. Fix: the search moves by a quarter from the prediction, and a
+side ends once its last held and first failed runs lie within an eighth of the prediction, which is the
+bracket that four runs reached before. A second run at tt with this search took three runs a side, gave the
+same low side and 19.87 MHz held against 22.35 failed above, and used 1,241 CPU-seconds (988 in lock runs).
+The machine was less loaded then, and its free run took 55 CPU-seconds against 105 in the first run, so part
+of that drop is the load. At ss_hot (schematic, same conditions) the low side took three runs (6.80 MHz
+held, 7.94 failed) and the high side four (12.76 held, 14.36 failed), and the bench used 1,451 CPU-seconds,
+1,136 of them in lock runs. The lock_range row stays open at 9.40 MHz (tt) and 6.80 MHz (ss_hot) against 15.

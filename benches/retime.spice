@@ -63,8 +63,8 @@ set wr_vecnames
 option numdgt=7
 
 * power-up with the reference held low
-* The two counting runs take 25 ps steps, which keep every edge of div2 and cost half the time of
-* the 10 ps that the phase runs take for the terminal voltages.
+* The counting runs take 25 ps steps, which keep every edge of div2 and cost half the time of
+* the 10 ps that the terminal voltages need.
 alterparam supply_start = 0
 reset
 tran 25p 400n 0 25p
@@ -85,6 +85,7 @@ destroy all
 
 * A first request aligns the chain, and a second one lands near a clk_log rise at eight phases
 * of div2. The gap sets where the second reset starts against clk_log.
+* Only the first phase saves every node for the terminal voltages, so only it takes 10 ps steps.
 alterparam ref_stop = 1
 alterparam sync_first = 0.5n
 alterparam sync_end = 12n
@@ -93,11 +94,13 @@ foreach phase 0 1 2 3 4 5 6 7
   let gap = 1.0e-9 + $phase * 62.5e-12
   alterparam ref_gap = $&gap
   reset
-  tran 10p 60n 0 10p
-  wrdata phase_$phase v(vdd) v(div2) v(ref_buf) v(sync_req) v(rst) v(clk_log)
   if $phase = 0
+    tran 10p 60n 0 10p
     wrdata nodes.txt all
+  else
+    tran 25p 60n 0 25p
   end
+  wrdata phase_$phase v(vdd) v(div2) v(ref_buf) v(sync_req) v(rst) v(clk_log)
   destroy all
 end
 quit

@@ -2,9 +2,8 @@
 * Junction areas and perimeters: 0.29 um diffusion beyond the gate, inner diffusions shared between fingers.
 
 * positive-edge TSPC flip-flop (q = d), clocked by div2 alone, so its dynamic nodes refresh every cycle
-* The clocked devices sit at the rails, so no stacked node floats between a clock and a data gate.
 .subckt tvn_retime_tspc d clk q vdd vss
-XMp1 stack1 clk vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; input latch, charges x within a quarter of a 2.3 GHz cycle at ss_hot
+XMp1 stack1 clk vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; input latch, sized like the chain's first stage
 XMp2 x d stack1 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; input latch, same as the clocked device
 XMn1 x d vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; input latch, minimum load on d
 XMp3 y clk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; precharge of y and the next stage's gates
@@ -13,17 +12,19 @@ XMn3 stack2 clk vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 
 XMp4 z y vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; output latch pull-up, drives the buffer
 XMn5 z y stack3 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; output latch pull-down
 XMn4 stack3 clk vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; output latch, clocked foot
-XMqn q z vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; buffer, fans out to five flip-flop clocks
+XMqn q z vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; buffer, drives the capture delay and a flip-flop clock
 XMqp q z vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; buffer, twice the NMOS for equal edges
+XCstack2 stack2 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 ; about 18 fF, damps the falling clock's kick
 .ends tvn_retime_tspc
 
 * TSPC divide-by-2 of the reset counter, q low while rst is high, then set by the first rising clk
+* As in the chain's stage, the reset device sits at the rail so stack2 floats only in a reset.
 .subckt tvn_retime_stage clk rst q vdd vss
-XMp1 stack1 clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input latch, half the chain's stage since the count needs no margin over 2.3 GHz
+XMp1 stack1 clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input latch, about half the chain's stage, enough for div2 at the top code
 XMp2 x z stack1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input latch
 XMn1 x z vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; input latch, minimum
-XMp3 stack2 clk vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; precharge
-XMpr y rst stack2 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; reset opens the precharge path
+XMpr stack2 rst vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; reset opens the precharge path
+XMp3 y clk stack2 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; precharge
 XMn2 y x stack3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; evaluate
 XMn3 stack3 clk vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; evaluate
 XMnr y rst vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset holds y low
@@ -32,6 +33,8 @@ XMn5 z y stack4 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMn4 stack4 clk vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; output latch, clocked foot
 XMqn q z vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; buffer, one stage clock and a decoder gate
 XMqp q z vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; buffer
+XCstack2 stack2 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 ; about 18 fF, damps the kick of a rising rst
+XCstack3 stack3 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 ; about 18 fF, damps the falling clock's kick
 .ends tvn_retime_stage
 
 * TSPC flip-flop with reset and inverted output (qb = not d), qb high while rst is high
@@ -39,14 +42,17 @@ XMqp q z vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=
 XMp1 stack1 clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input latch, clocked at 1 GHz
 XMp2 x d stack1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input latch
 XMn1 x d vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; input latch, minimum
-XMp3 stack2 clk vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; precharge
-XMpr y rst stack2 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; reset opens the precharge path
+XMpr stack2 rst vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; reset opens the precharge path
+XMp3 y clk stack2 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; precharge
 XMn2 y x stack3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; evaluate
 XMn3 stack3 clk vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; evaluate
 XMnr y rst vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset holds y low
 XMp4 qb y vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; output latch pull-up, held on by the reset
 XMn5 qb y stack4 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; output latch pull-down
 XMn4 stack4 clk vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; output latch, clocked foot
+XCstack2 stack2 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 ; about 18 fF, damps the kick of a rising rst
+XCstack3 stack3 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 ; about 18 fF, damps the falling clock's kick
+XCqb qb vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 ; about 8 fF, damps the clock's kick on the floating output
 .ends tvn_retime_decide
 
 * static latch with inverted output, transparent while clk is low (clock_b is clk inverted)
@@ -68,6 +74,7 @@ XMclock_n clock_b clk vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.18
 XMclock_p clock_b clk vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; local clock
 XMclear_n clear clear_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clear for the leader, minimum
 XMclear_p clear clear_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 ; clear for the leader
+XCclock_b clock_b vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 ; about 8 fF, slows clock_b to cut its overshoot
 
 * leader latch, transparent while clk is low
 XMleader_pass_n leader clock_b d vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; pass gate
@@ -77,6 +84,7 @@ XMleader_store_p leader_b leader vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf
 XMleader_keep_n leader leader_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeper, long so the pass gate overrides it
 XMleader_keep_p leader leader_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeper
 XMleader_clear leader clear vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; clear, overrides the keeper
+XCleader leader vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 ; about 8 fF, damps the pass gate's clock kick
 
 * follower latch, transparent while clk is high
 XMfollower_pass_n follower clk leader_b vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; pass gate
@@ -86,6 +94,7 @@ XMfollower_store_p follower_b follower vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0
 XMfollower_keep_n follower follower_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeper, long so the pass gate overrides it
 XMfollower_keep_p follower follower_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeper
 XMfollower_clear follower clear_b vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; clear, overrides the keeper
+XCfollower follower vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 ; about 8 fF, damps the pass gate's clock kick
 
 * output
 XMout_n qb follower_b vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; output, one gate and a short wire
@@ -140,6 +149,8 @@ XMarm_n3 arm set vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as
 XMarm_p1 arm_stack1 set vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; arm NOR, three in series at three times the pull-down
 XMarm_p2 arm_stack2 done arm_stack1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; arm NOR
 XMarm_p3 arm request_b arm_stack2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; arm NOR
+XCarm arm vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 ; about 8 fF, slows arm to cut its overshoot
+XCarm_stack2 arm_stack2 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 ; about 8 fF, stack node that floats while done and request_b are high
 
 * sync reset
 * rst rises on the div2 edge after the retimed edge that sets request, and falls exactly 16 div2
@@ -173,6 +184,9 @@ XMend_n3 count_end count8 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=
 XMend_p1 end_stack1 count2_b vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; decoder NOR, three in series
 XMend_p2 end_stack2 count4 end_stack1 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; decoder NOR
 XMend_p3 count_end count8 end_stack2 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; decoder NOR
+XCcount_end count_end vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 ; about 8 fF, slows count_end to cut its overshoot
+XCend_stack1 end_stack1 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 ; about 8 fF, stack node that floats while count2_b and count4 are high
+XCend_stack2 end_stack2 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 ; about 8 fF, stack node that floats while count4 and count8 are high
 Xdecide count_end count1_b rst_b decided_b vdd vss tvn_retime_decide
 
 * The decision is retimed on div2 before it ends arm, so arm falls well before the edge that
@@ -185,6 +199,7 @@ XMdone_n done done_b vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.188
 XMdone_p done done_b vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; done
 XMdone_keep_n done_b done vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeper, long so set and clear override it
 XMdone_keep_p done_b done vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeper
+XCdone_b done_b vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 ; about 8 fF, damps the kick of set and request
 
 * wire estimates
 Cwire_ref_retimed ref_retimed vss 2f

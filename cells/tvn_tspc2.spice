@@ -3,7 +3,9 @@
 
 * rst high forces q low at once, whether clk runs or not, because it holds the precharge node y low.
 * After rst falls, the first rising edge of clk sets q high.
-* Every clocked device sits at its rail, next to the supply and not next to a dynamic node.
+* The reset device sits at the rail above the precharge device, so stack2 is tied to vdd except in a
+* reset. The capacitors on stack2 and stack3 damp the clock's kick on those nodes. stack1 and stack4
+* get none, because they share charge with x and z and a capacitor there flips the stage.
 .subckt tvn_tspc2 vdd vss clk rst q
 
 * input latch, transparent while clk is low
@@ -12,8 +14,8 @@ XMp2 x z stack1 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 
 XMn1 x z vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; pull-down, minimum to keep the load on z small
 
 * precharged stage, evaluates while clk is high
-XMp3 stack2 clk vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; precharge, wider than the evaluate pair because a PMOS is slower
-XMpr y rst stack2 vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; reset opens the precharge path, as wide as the precharge
+XMpr stack2 rst vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; reset cuts the precharge path, as wide as the precharge
+XMp3 y clk stack2 vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; precharge, wider than the evaluate pair because a PMOS is slower
 XMn2 y x stack3 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; evaluate, discharges y within half a cycle
 XMn3 stack3 clk vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; clocked foot, as wide as the evaluate device
 XMnr y rst vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset holds y low, minimum width because y is then not precharged
@@ -22,6 +24,10 @@ XMnr y rst vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.121
 XMp4 z y vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; pull-up, drives the buffer's 5 um of gate
 XMn5 z y stack4 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; data pull-down
 XMn4 stack4 clk vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; clocked foot, same as the data device
+
+* stack node loads
+XCstack2 stack2 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 ; about 18 fF, holds the kick of a rising rst to about 80 mV at ff_cold
+XCstack3 stack3 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 ; about 18 fF, holds the falling clock's kick to about 70 mV at ff_cold
 
 * buffer
 XMqn q z vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the next stage's clock and a retimer input

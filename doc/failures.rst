@@ -944,8 +944,8 @@ rail. In a hand run of the retime bench's phase case at ff_cold with those cells
 sync resets), the keepers' inner nodes reached 2.24 V and -0.27 V, and the largest voltage across two
 terminals of a retimer or TSPC device was 2.30 V. Between the two resets 173 of 229 devices saw more than
 1.95 V. Fix: every keeper is a weak inverter (0.42/1) with no series device, and the request flip-flop's
-clear is a single device beside it. The static parts of the retimer then stayed within 2.04 V at ff_cold
-in the same case.
+clear is a single device beside it. The static parts of the retimer then reached 2.04 V at ff_cold in the
+same case, which is the overshoot of fast edges on a 1.89 V supply and still over 1.95 V.
 
 Correction curve read before the swing recovered
 ------------------------------------------------
@@ -984,3 +984,54 @@ ss_hot (outside the bench, schematic) found no vector for xtop.inj_pulse_boost, 
 run of the bench with that change was stopped before its transistor run. The names now go in twenty to a
 save command, and the same short run read every node (1,027 kit devices, 1.949 V on a retimer device in
 the first 2 ns of start-up, which the bench does not read).
+
+Series order in the TSPC stages (open)
+--------------------------------------
+
+We moved every clocked device of the TSPC stages, in the chain and in the retimer, to its rail. In hand
+runs of the retime bench's phase case at ff_cold (schematic, div2 through a kit buf_4), the largest
+voltage across two terminals of a chain device between the two sync resets fell only from 2.16 V to
+2.13 V. The node between a data NMOS and its clocked foot is pushed to -0.24 V when the clock falls with
+the data device off. Putting the clocked NMOS next to y and z instead raised the figure to 2.31 V,
+because the clock then pushes the dynamic node itself. Cause: a node between two off devices takes
+about an eighth of the clock swing through the overlap capacitance of the device beside it, and the
+order of a series pair only chooses which node floats. The TSPC stages still miss 1.95 V at ff_cold.
+Next: static flip-flops for div8 to div64, whose rate allows them, and added capacitance on the stack
+nodes of div4, costed against the tspc_speed row.
+
+Stack capacitors and charge sharing in the TSPC stages (open)
+-------------------------------------------------------------
+
+We put MIM capacitors on the stack nodes of the TSPC stages to damp the clock's kick, and moved the reset
+PMOS of the chain's stage and of the retimer's counter stages to the rail, above the precharge device, so
+that stack2 is tied to vdd outside a reset. The runs were hand runs of the retime bench's first phase case
+at ff_cold and the div bench at ss_hot, all schematic. With the cells left by the previous session, the
+largest voltage across two terminals was 2.21 V in the retimer and 2.16 V in the chain, and 242 of the
+299 retimer and chain devices were over 1.95 V.
+
+With 18 fF on every stack node and 8 to 18 fF on x, y and z, every stack node of the chain stayed within
+70 mV of its rail, but the div bench found no clock from 2.25 to 6.38 GHz that the lone stage halved, and
+the shortest clk_log cycle around a sync reset fell to 3.99 ns. With the capacitors on stack2, stack3 and
+stack4 only, the stage failed at 2.25 GHz and clk_log stopped after the second reset. Cause: stack1 and
+stack4 share charge with floating nodes. stack4 is still low when y rises at the start of the precharge,
+so z, floating high, spreads its charge over the capacitor and the stage flips (stack1 does the same to
+x). Minimum devices that hold stack1 low while z is high and stack4 high while y is low made it worse
+(2.42 V), because the clock then pushes the held node past the other rail. A narrow clocked device beside
+a wide data device (1 against 3 um) left the chain at 2.15 V, because the data gate's own edge kicks the
+stack node as well.
+
+We kept the capacitors on stack2 and stack3, which never share charge with a floating node, and put 8 fF
+on the retimer's static nodes that overshot (the flip-flops' leader, follower and clock_b, arm, count_end,
+done_b and the NOR stacks). The div bench at ss_hot gives tspc_max_ghz = 5.06 and cml_max_ghz = 6.75.
+The retime bench at ff_cold gives ramp_cycles = 19, stopped_cycles = 20 and sync_cycle_min_ns = 8.96, and
+terminal_max_v = 2.17 V on the decoder NOR's stack node end_stack2, which had no capacitor in that run.
+The chain's worst device reaches 2.12 V (stack4 at -0.23 V under z), and 207 of 299 devices are still
+over 1.95 V. The retimer's static nodes came within 1.91 to 1.96 V, and its TSPC cells stay at 2.07 to
+2.13 V, the same kicks as in the chain.
+
+In a hand run of the same case with div8 to div64 replaced by static flip-flops (the retimer's flip-flop
+with its output fed back, cleared by rst), the largest voltage on those stages was 1.98 V against 2.12 V
+for the TSPC stages. Static nodes in these cells overshoot by 40 to 100 mV at ff_cold in a schematic run,
+and at 1.89 V that is most of the 60 mV that the limit leaves. The TSPC stages still miss 1.95 V at
+ff_cold. Next: static flip-flops for div8 to div64 in the top netlist, with slower edges on their
+internal nodes, and a TSPC stage for div4 alone whose stack1 and stack4 are not left floating.

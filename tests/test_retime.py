@@ -34,7 +34,7 @@ def write_case(folder, name, t, columns):
 
 
 def ramp_case(period=16e-9):
-    t = np.arange(0, 400e-9, 10e-12)
+    t = np.arange(0, 400e-9, 20e-12)
     _, clk_log = clock(t, 105e-9, period)
     zero = np.zeros(t.shape)
     return t, {"v(vdd)": np.interp(t, [0, 100e-9], [0, VDD]), "v(div2)": zero, "v(ref_buf)": zero,
@@ -42,7 +42,7 @@ def ramp_case(period=16e-9):
 
 
 def stopped_case(sync_high=True):
-    t = np.arange(0, 340e-9, 10e-12)
+    t = np.arange(0, 340e-9, 20e-12)
     references = [2e-9, 10e-9, 18e-9, 26e-9]
     _, clk_log = clock(t, 40e-9, 16e-9)
     sync = pulses(t, [20e-9], [1.0]) if sync_high else np.zeros(t.shape)

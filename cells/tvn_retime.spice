@@ -23,7 +23,7 @@ XCstack2 stack2 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 ; about 18 fF, damps the 
 XMp1 stack1 clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input latch, about half the chain's stage, enough for div2 at the top code
 XMp2 x z stack1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input latch
 XMn1 x z vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; input latch, minimum
-XMpr stack2 rst vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; reset opens the precharge path
+XMpr stack2 rst vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; reset cuts the precharge path
 XMp3 y clk stack2 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; precharge
 XMn2 y x stack3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; evaluate
 XMn3 stack3 clk vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; evaluate
@@ -42,7 +42,7 @@ XCstack3 stack3 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 ; about 18 fF, damps the 
 XMp1 stack1 clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input latch, clocked at 1 GHz
 XMp2 x d stack1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input latch
 XMn1 x d vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; input latch, minimum
-XMpr stack2 rst vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; reset opens the precharge path
+XMpr stack2 rst vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; reset cuts the precharge path
 XMp3 y clk stack2 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; precharge
 XMn2 y x stack3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; evaluate
 XMn3 stack3 clk vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; evaluate
@@ -184,9 +184,6 @@ XMend_n3 count_end count8 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=
 XMend_p1 end_stack1 count2_b vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; decoder NOR, three in series
 XMend_p2 end_stack2 count4 end_stack1 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; decoder NOR
 XMend_p3 count_end count8 end_stack2 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; decoder NOR
-XCcount_end count_end vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 ; about 8 fF, slows count_end to cut its overshoot
-XCend_stack1 end_stack1 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 ; about 8 fF, stack node that floats while count2_b and count4 are high
-XCend_stack2 end_stack2 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 ; about 8 fF, stack node that floats while count4 and count8 are high
 Xdecide count_end count1_b rst_b decided_b vdd vss tvn_retime_decide
 
 * The decision is retimed on div2 before it ends arm, so arm falls well before the edge that

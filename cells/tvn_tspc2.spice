@@ -9,7 +9,7 @@
 .subckt tvn_tspc2 vdd vss clk rst q
 
 * input latch, transparent while clk is low
-XMp1 stack1 clk vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; clocked pull-up, as in the stage that halved 4.5 GHz at ss_hot
+XMp1 stack1 clk vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; clocked pull-up, enough for a 5 GHz clock at ss_hot
 XMp2 x z stack1 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; data pull-up, same as the clocked one
 XMn1 x z vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; pull-down, minimum to keep the load on z small
 

@@ -1021,13 +1021,29 @@ a wide data device (1 against 3 um) left the chain at 2.15 V, because the data g
 stack node as well.
 
 We kept the capacitors on stack2 and stack3, which never share charge with a floating node, and put 8 fF
-on the retimer's static nodes that overshot (the flip-flops' leader, follower and clock_b, arm, count_end,
-done_b and the NOR stacks). The div bench at ss_hot gives tspc_max_ghz = 5.06 and cml_max_ghz = 6.75.
-The retime bench at ff_cold gives ramp_cycles = 19, stopped_cycles = 20 and sync_cycle_min_ns = 8.96, and
-terminal_max_v = 2.17 V on the decoder NOR's stack node end_stack2, which had no capacitor in that run.
-The chain's worst device reaches 2.12 V (stack4 at -0.23 V under z), and 207 of 299 devices are still
-over 1.95 V. The retimer's static nodes came within 1.91 to 1.96 V, and its TSPC cells stay at 2.07 to
-2.13 V, the same kicks as in the chain.
+on the retimer's static nodes that overshot (the flip-flops' leader, follower and clock_b, arm, done_b and
+arm's stack node). 8 fF on count_end and on the decoder NOR's two stack nodes also kept them under 2.0 V,
+but in the retime bench at ss_hot count_end then rose 0.54 ns after count2, after the fall of count1 on
+which decide samples it. The count never ended a sync reset, so the second reset of every phase case
+never ended and stopped_cycles was 0. Those three capacitors were taken out, and a hand run of the first
+phase case at ss_hot then gave a 15.97 ns shortest cycle.
+
+The cells as committed give these figures (schematic). The tt run still had the three decoder
+capacitors, which only slow count_end.
+
+=================  ===========  ==============  =================  ==================  ===================
+Bench and corner   ramp_cycles  stopped_cycles  sync_cycle_min_ns  terminal_max_v (V)  devices over 1.95 V
+=================  ===========  ==============  =================  ==================  ===================
+retime, ff_cold    19           20              8.96               2.18                211 of 299
+retime, tt         19           19              8.96               2.06                41 of 299
+retime, ss_hot     19           19              15.97              1.947               0 of 299
+=================  ===========  ==============  =================  ==================  ===================
+
+The div bench at ss_hot gives tspc_max_ghz = 5.06 (4.50 before, because the precharge now hangs from a
+node tied to vdd) and cml_max_ghz = 6.75. At ff_cold the chain's worst device reaches 2.12 V (stack4 at
+-0.23 V under z) and the retimer's 2.18 V (count_end against the decoder NOR's stack node end_stack2).
+The retimer's other static nodes reach 1.90 to 2.0 V there, and its TSPC cells 2.07 to 2.13 V, the same
+kicks as in the chain. At tt the chain reaches 1.99 V.
 
 In a hand run of the same case with div8 to div64 replaced by static flip-flops (the retimer's flip-flop
 with its output fed back, cleared by rst), the largest voltage on those stages was 1.98 V against 2.12 V

@@ -46,7 +46,9 @@ TRANSISTOR_DECK = BENCHES / "loop_transistor.spice"
 # Every run that compares the tank with the reference uses STEP, so the trapezoidal rule's lag in the tank
 # frequency is the same in the code choice, the fit and the transistor run.
 STEP = 5e-12
-SETTLE_STEP = 20e-12
+# The settling run's phase is a fitted integrator, not a tank, so it takes a longer step. The transistor
+# reference path still forces short steps at every pulse edge.
+SETTLE_STEP = 40e-12
 FREE_START = 20e-9
 FREE_STOP = 30e-9
 FIRST_EDGE = 31e-9
@@ -65,7 +67,7 @@ STEP_PULSES = 5
 # The fit run pauses a quarter period after the reference edge of its last pulse, where the source is high
 # both before and after the step, and stops shortly after the last stepped pulse.
 STEP_PAUSE = FIRST_EDGE + (FIT_PULSES - 0.75) * T_REF
-STEP_STOP = FIRST_EDGE + (FIT_PULSES + STEP_PULSES - 1) * T_REF + 1.6e-9
+STEP_STOP = FIRST_EDGE + (FIT_PULSES + STEP_PULSES - 0.8) * T_REF
 # correction curve: pulses at sliding arrival phases, the reference this far above the zero code's frequency
 CURVE_OFFSET = 30e6
 CURVE_PULSES = 12
@@ -83,7 +85,7 @@ LATE_CORNERS = ("ss_hot",)
 TRANSISTOR_CYCLES = 12
 # The transistor run pauses this long before the reference edge of its first enabled pulse, where the
 # reference source is low whether it is shifted or not.
-LANDING_LEAD = 0.2e-9
+LANDING_LEAD = T_REF / 40
 CHECK_CYCLES = 10
 LOGIC_NODES = ["inj_boost", "sync_req", "inj_en", *(f"trim{bit}" for bit in range(7, -1, -1)), *(f"fine{bit}" for bit in range(5, -1, -1)),
                *(f"coarse{bit}" for bit in range(4, -1, -1)), "state2", "state1", "state0"]
@@ -536,7 +538,9 @@ def main():
     print(f"coarse_zero = {zero['coarse_zero']}")
     print(f"fine_zero = {zero['fine_zero']}")
     print(f"fine_slope_mhz = {zero['fine_slope'] / 1e6:.4f}")
+    searched = time.time()
     fit_figures, terms, terms_locked, stepped = fit_runs(corner, folder, zero)
+    fitted = time.time()
     fit_figures.update(zero)
     print(f"f_zero_ghz = {fit_figures['f_zero'] / 1e9:.6f}")
     print(f"search_error_mhz = {(fit_figures['f_zero'] - zero['f_search']) / 1e6:.4f}")
@@ -599,6 +603,7 @@ def main():
         raise spice.SimulationError(f"the {side} start needs fine code {fine_start}, outside the bank")
     trim_start = int(os.environ.get("TURVANE_LOOP_TRIM", "96"))
     start = settle_start(corner, folder, fit_figures, coarse, fine_start, trim_start, start_error)
+    started_settling = time.time()
 
     # transistor run beside it, from the fit run's lock
     # two fine codes slower than the zero-error code, so a skipped pulse lets the phase drift later by a few ps
@@ -608,6 +613,10 @@ def main():
                                      start["first_pulse"])
         settling = settle(corner, folder, fit_figures, coarse, fine_start, trim_start, start)
         run = transistor_job.result()
+    # wall time of each stage, to find the bench's longest chain
+    print(f"wall times: search {searched - started:.0f} s, fit and step runs {fitted - searched:.0f} s, settling start "
+          f"{started_settling - fitted:.0f} s, settling and transistor runs {time.time() - started_settling:.0f} s",
+          file=sys.stderr)
     last = settling["last"]
     settle_ok = settling["settled"] is not None
     print(f"f_ref_mhz = {F_REF / 1e6:.3f}")

@@ -87,6 +87,9 @@ TRANSISTOR_CYCLES = 12
 # reference source is low whether it is shifted or not.
 LANDING_LEAD = T_REF / 40
 CHECK_CYCLES = 10
+# the transistor deck's fallback operating point, a short transient
+TRANSIENT_OP_STEP = 10e-12
+TRANSIENT_OP_STOP = 2e-9
 LOGIC_NODES = ["inj_boost", "sync_req", "inj_en", *(f"trim{bit}" for bit in range(7, -1, -1)), *(f"fine{bit}" for bit in range(5, -1, -1)),
                *(f"coarse{bit}" for bit in range(4, -1, -1)), "state2", "state1", "state0"]
 
@@ -427,6 +430,10 @@ def transistor(corner, folder, coarse, fine, trim, fit_figures, arrival):
     deck = spice.compose(TRANSISTOR_DECK, corner, values)
     found, stress_nodes = deck_devices(deck, corner)
     with session.Session(deck, folder / "transistor") as run:
+        # At ff_cold the whole deck's operating point fails gmin and source stepping, and ngspice's default
+        # fallback, 10 us of transient with the core oscillating, ran for over 45 minutes. Two nanoseconds
+        # of it give a start point, and the run lands the tank later anyway.
+        run.command(f"optran 1 1 1 {TRANSIENT_OP_STEP:.12g} {TRANSIENT_OP_STOP:.12g} 0")
         waves = {"ref_src", "clk_out", "xtop.tank_p", "xtop.tank_n", "xtop.inj_pulse"}
         # ngspice cuts a long command line short, so the names go in a few at a time
         names = sorted(waves | set(stress_nodes))

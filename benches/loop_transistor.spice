@@ -44,6 +44,8 @@ Xbuf_coarse0 l_coarse0 vss vss vdd vdd a_coarse0 sky130_fd_sc_hd__buf_2
 .tran {step} {stop} 0 {step}
 .control
 set num_threads=1
+* a short transient as the fallback operating point, since gmin and source stepping fail at ff_cold
+optran 1 1 1 10p 2n 0
 set wr_singlescale
 set wr_vecnames
 save ref_src clk_out xtop.tank_p xtop.tank_n xtop.inj_pulse

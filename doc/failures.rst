@@ -984,3 +984,33 @@ ss_hot (outside the bench, schematic) found no vector for xtop.inj_pulse_boost, 
 run of the bench with that change was stopped before its transistor run. The names now go in twenty to a
 save command, and the same short run read every node (1,027 kit devices, 1.949 V on a retimer device in
 the first 2 ns of start-up, which the bench does not read).
+
+Settling run at a 40 ps step
+----------------------------
+
+The settling run now takes a 40 ps step, since the longest chain of CI is the loop bench and the settling
+run was most of it. Its oscillator is the fitted phase integrator, so the step sets no tank frequency, and
+the transistor reference path still forces short steps at every pulse edge. In the loop bench at ff_cold
+(schematic, this branch) the settling run took 112,532 time points and about 18 minutes of wall time on
+a shared machine. From a start 42 degrees early and two fine codes above the zero-error code (15 / 24)
+it ended on fine 24 itself, with the fine code dithering between 24 and 25 before the logic entered
+LOCKED 2,274 ns after the first pulse. The last 16 cycles held 0.220 ps of phase and 0.79 ppm of period
+error, against the 1 ps and 10 ppm of the settling condition, so the lock figures hold at ff_cold. They
+were read from the run's waves with the bench's own code after the bench was stopped (next entry).
+The tt hand run of the earlier entry ended on another code than at 20 ps, so tt and ss_hot still need
+their sign-off runs at this step.
+
+Transistor deck's operating point at ff_cold (open)
+---------------------------------------------------
+
+The same loop bench at ff_cold ran its search, fit, step and settling runs, and then its whole-deck
+transistor run did not reach its first pause (about 72 ns) in 48 minutes, so the bench was stopped.
+A 0.3 ns run of the same composed deck in plain ngspice showed why. The operating point failed dynamic
+gmin stepping, true gmin stepping and source stepping, with or without the .ic on the tank and with 50
+gmin and source steps, and ngspice fell back to its transient operating point. Its default is 10 us of
+transient, in which the core oscillates at 5 ps steps. A loop bench run of the same cells at ss_hot
+found its operating point by dynamic gmin stepping. The CI run of c68fe06 at ff_cold, before the
+retimer's reset counter and the CML bias changes, also finished. Which block has no operating point at
+ff_cold is not known. Fix, not yet run through the whole bench: the transistor run sets the fallback
+to 2 ns of transient at 10 ps steps (ngspice's optran command), which the bias and the tank's start
+follow long before the run lands its first pulse. With it the 0.3 ns run finished in about two minutes.

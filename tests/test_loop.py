@@ -269,6 +269,11 @@ def test_stops_follow_the_reference_and_miss_its_edges(monkeypatch, f_ref):
             place = (stop - module.SETTLE_REF_DELAY) % (module.T_REF / 2)
             assert 0.2e-9 < place < module.T_REF / 2 - 0.2e-9
         assert module.SETTLE_STOP - module.SETTLE_REF_DELAY == pytest.approx(324.25 * module.T_REF)
+        # the fit run's source rises at FIRST_EDGE, and the steps move it by 12.5 ps at most
+        for stop in (module.STEP_PAUSE, module.STEP_STOP):
+            place = (stop - module.FIRST_EDGE) % (module.T_REF / 2)
+            assert 0.2e-9 < place < module.T_REF / 2 - 0.2e-9
+        assert module.LANDING_LEAD == pytest.approx(module.T_REF / 40)
     finally:
         monkeypatch.delenv("TURVANE_F_REF")
         importlib.reload(loop)
@@ -300,3 +305,10 @@ def test_transistor_deck_devices_cover_every_block_and_the_logic_buffers(tmp_pat
                       "xdiv16", "xdiv32", "xdiv64", "xretime", "xbbpd", "xoutbuf"}
     assert {"xbuf_fine5.x0", "xbuf_trim0.x5", "xbuf_inj_en.x3"} <= {path for path, _ in found}
     assert "xtop.tank_p" in nodes and "xbuf_fine5.a_27_47#" in nodes and "0" not in nodes
+
+
+def test_transistor_deck_and_session_take_the_same_fallback_operating_point():
+    text = loop.TRANSISTOR_DECK.read_text()
+    found = re.findall(r"^optran 1 1 1 (\S+) (\S+) 0$", text, re.M)
+    assert found == [("10p", "2n")]
+    assert (loop.TRANSIENT_OP_STEP, loop.TRANSIENT_OP_STOP) == (10e-12, 2e-9)

@@ -1014,3 +1014,14 @@ retimer's reset counter and the CML bias changes, also finished. Which block has
 ff_cold is not known. Fix, not yet run through the whole bench: the transistor run sets the fallback
 to 2 ns of transient at 10 ps steps (ngspice's optran command), which the bias and the tank's start
 follow long before the run lands its first pulse. With it the 0.3 ns run finished in about two minutes.
+The transistor run alone at ff_cold with that fallback (started from the stopped bench's printed fit
+figures and settling start, through the bench's own function) reached its end at 175.8 ns in 17 minutes
+of wall time, and the bench's check then stopped it. The logic raised inj_en at 62.9 ns, a reference
+cycle before the settling deck's 70.9 ns, so the first enabled pulse came at 70.7 ns against the 78.8 ns
+that the run was landed for. Read from the run's waves, the last 10 reference cycles still held 32
+clk_out cycles each, the phase at the pulses held within 2.85 degrees, and the correction sign was
+right, but loop.locked, loop.terminal_max_v and the rest of the loop figures at ff_cold are still not
+printed. The earlier enable is probably the logic's reset path starting from the transient operating
+point, since the same deck found its own operating point at ss_hot and passed this check. Next: find
+the block without an operating point at ff_cold, or land the run on the transistor deck's own first
+enabled pulse.

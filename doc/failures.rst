@@ -1119,3 +1119,44 @@ for the TSPC stages. Static nodes in these cells overshoot by 40 to 100 mV at ff
 and at 1.89 V that is most of the 60 mV that the limit leaves. The TSPC stages still miss 1.95 V at
 ff_cold. Next: static flip-flops for div8 to div64 in the top netlist, with slower edges on their
 internal nodes, and a TSPC stage for div4 alone whose stack1 and stack4 are not left floating.
+
+Settling run at a 40 ps step
+----------------------------
+
+The settling run now takes a 40 ps step, since the longest chain of CI is the loop bench and the settling
+run was most of it. Its oscillator is the fitted phase integrator, so the step sets no tank frequency, and
+the transistor reference path still forces short steps at every pulse edge. In the loop bench at ff_cold
+(schematic, this branch) the settling run took 112,532 time points and about 18 minutes of wall time on
+a shared machine. From a start 42 degrees early and two fine codes above the zero-error code (15 / 24)
+it ended on fine 24 itself, with the fine code dithering between 24 and 25 before the logic entered
+LOCKED 2,274 ns after the first pulse. The last 16 cycles held 0.220 ps of phase and 0.79 ppm of period
+error, against the 1 ps and 10 ppm of the settling condition, so the lock figures hold at ff_cold. They
+were read from the run's waves with the bench's own code after the bench was stopped (next entry).
+The tt hand run of the earlier entry ended on another code than at 20 ps, so tt and ss_hot still need
+their sign-off runs at this step.
+
+Transistor deck's operating point at ff_cold (open)
+---------------------------------------------------
+
+The same loop bench at ff_cold ran its search, fit, step and settling runs, and then its whole-deck
+transistor run did not reach its first pause (about 72 ns) in 48 minutes, so the bench was stopped.
+A 0.3 ns run of the same composed deck in plain ngspice showed why. The operating point failed dynamic
+gmin stepping, true gmin stepping and source stepping, with or without the .ic on the tank and with 50
+gmin and source steps, and ngspice fell back to its transient operating point. Its default is 10 us of
+transient, in which the core oscillates at 5 ps steps. A loop bench run of the same cells at ss_hot
+found its operating point by dynamic gmin stepping. The CI run of c68fe06 at ff_cold, before the
+retimer's reset counter and the CML bias changes, also finished. Which block has no operating point at
+ff_cold is not known. Fix, not yet run through the whole bench: the transistor run sets the fallback
+to 2 ns of transient at 10 ps steps (ngspice's optran command), which the bias and the tank's start
+follow long before the run lands its first pulse. With it the 0.3 ns run finished in about two minutes.
+The transistor run alone at ff_cold with that fallback (started from the stopped bench's printed fit
+figures and settling start, through the bench's own function) reached its end at 175.8 ns in 17 minutes
+of wall time, and the bench's check then stopped it. The logic raised inj_en at 62.9 ns, a reference
+cycle before the settling deck's 70.9 ns, so the first enabled pulse came at 70.7 ns against the 78.8 ns
+that the run was landed for. Read from the run's waves, the last 10 reference cycles still held 32
+clk_out cycles each, the phase at the pulses held within 2.85 degrees, and the correction sign was
+right, but loop.locked, loop.terminal_max_v and the rest of the loop figures at ff_cold are still not
+printed. The earlier enable is probably the logic's reset path starting from the transient operating
+point, since the same deck found its own operating point at ss_hot and passed this check. Next: find
+the block without an operating point at ff_cold, or land the run on the transistor deck's own first
+enabled pulse.

@@ -373,6 +373,17 @@ def settle(corner, folder, fit_figures, coarse, fine, trim, start):
             "locked_at": locked_from(state_times, state_values), "window_start": last.start}
 
 
+def final_distance(figures, coarse, fine):
+    """Distance of a final code from 32 times the reference, in fine steps, on the settling run's fitted oscillator."""
+    keys = ("f_zero", "fine_slope", "coarse_slope", "fine_zero", "coarse_zero")
+    values = [figures[key] for key in keys]
+    if not all(np.isfinite(value) for value in values) or figures["fine_slope"] == 0:
+        raise measure.MeasureError(f"the fitted oscillator {dict(zip(keys, values))} gives no distance")
+    error = figures["f_zero"] - TARGET + figures["fine_slope"] * (fine - figures["fine_zero"]) \
+        + figures["coarse_slope"] * (coarse - figures["coarse_zero"])
+    return abs(error / figures["fine_slope"])
+
+
 def locked_from(times, states):
     """Time at which the logic last entered LOCKED and stayed there to the end, or None."""
     if not len(states) or states[-1] != LOCKED:
@@ -629,6 +640,7 @@ def main():
     print(f"trim_final = {settling['trim']}")
     from_zero = settling['fine'] - fine_zero + FINE_PER_COARSE * (settling['coarse'] - coarse)
     print(f"fine_from_zero = {from_zero}")
+    print(f"final_distance_steps = {final_distance(fit_figures, settling['coarse'], settling['fine']):.3f}")
 
     # transistor run
     count_ok = all(count == RATIO for count in run["counts"])

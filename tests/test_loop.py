@@ -300,3 +300,38 @@ def test_transistor_deck_devices_cover_every_block_and_the_logic_buffers(tmp_pat
                       "xdiv16", "xdiv32", "xdiv64", "xretime", "xbbpd", "xoutbuf"}
     assert {"xbuf_fine5.x0", "xbuf_trim0.x5", "xbuf_inj_en.x3"} <= {path for path, _ in found}
     assert "xtop.tank_p" in nodes and "xbuf_fine5.a_27_47#" in nodes and "0" not in nodes
+
+
+def oscillator(**changes):
+    """Fitted oscillator 0.3 of a 0.8 MHz fine step above 32 times the reference at its zero code."""
+    figures = {"f_zero": loop.TARGET + 0.24e6, "fine_slope": -0.8e6, "coarse_slope": -20e6, "fine_zero": 30,
+               "coarse_zero": 14}
+    figures.update(changes)
+    return figures
+
+
+def test_final_distance_of_the_zero_code_and_its_neighbours():
+    assert loop.final_distance(oscillator(), 14, 30) == pytest.approx(0.3, abs=1e-9)
+    # one code up lowers the frequency past the target, one code down moves it further above
+    assert loop.final_distance(oscillator(), 14, 31) == pytest.approx(0.7, abs=1e-9)
+    assert loop.final_distance(oscillator(), 14, 29) == pytest.approx(1.3, abs=1e-9)
+
+
+def test_final_distance_takes_the_coarse_code_at_its_own_slope():
+    # a coarse code up is 25 fine codes at these slopes
+    assert loop.final_distance(oscillator(), 15, 5) == pytest.approx(0.3, abs=1e-9)
+    assert loop.final_distance(oscillator(), 13, 30) == pytest.approx(25.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("changes", [{"fine_slope": 0.0}, {"fine_slope": float("nan")}, {"f_zero": float("nan")},
+                                     {"coarse_slope": float("inf")}])
+def test_final_distance_refuses_a_garbled_fit(changes):
+    with pytest.raises(MeasureError):
+        loop.final_distance(oscillator(**changes), 14, 30)
+
+
+def test_final_distance_needs_every_figure():
+    figures = oscillator()
+    del figures["coarse_slope"]
+    with pytest.raises(KeyError):
+        loop.final_distance(figures, 14, 30)

@@ -984,3 +984,41 @@ ss_hot (outside the bench, schematic) found no vector for xtop.inj_pulse_boost, 
 run of the bench with that change was stopped before its transistor run. The names now go in twenty to a
 save command, and the same short run read every node (1,027 kit devices, 1.949 V on a retimer device in
 the first 2 ns of start-up, which the bench does not read).
+
+Second removed pulse in the track gear (not taken)
+--------------------------------------------------
+
+The first fix tried for the loop resting a code away from the zero-error code was the GEARS1 track_skip
+reset value at 2, so that each gate of the track gear removes two pulses in a row as the acquire gear
+does. The logic testbench passed (262 checks, with its GEARS1 reset value and track gear gap checks
+moved to the new default) and the logic bench passed all 29 cases. The loop bench at ss_hot (schematic)
+then gave a final distance of 2.964 fine steps. The settling run started at fine 40, two codes faster
+than the zero-error code 42 (3.999962 GHz, -1.073 MHz a code), stepped to fine 39 at 1666 ns in ACQUIRE,
+away from the zero error, and slipped (period error -1291 ppm, 176 ps peak to peak). The transistor run
+of the same bench, which stays in ACQUIRE and never reaches the track gear, missed as well (phase hold
+89.8 degrees, correction sign 0), so the slip does not come from this change.
+
+The change cannot move the figure in any case. The settling run stops about 30 reference cycles after
+LOCKED (entered 2274 ns after the first pulse), and the track gear gates once every 256 cycles and needs
+more than 64 gated toggles for a step, which takes at least 133 us. The final code is therefore the one
+that ACQUIRE left, and the acquire gear already removes two pulses. Two pulses are not enough on their
+own either, because the gated decisions come at a fixed phase of the trim's dither. A gated sample then
+differs from the one before it only where the drift exceeds the distance from the edge to the trim point
+on that side, anywhere up to a whole trim step, and that tells the sign of the error but not whether the
+neighbouring code is nearer. The logic bench shows the same thing at its typical figures, where the cases
+end on either code of the pair around the zero error (0.41 or 0.59 of a fine step). In LOCKED the second
+pulse would also double the edge's excursion at each gate (4.4 against 2.2 ps at ss_hot for a code of
+error), which adds to the sidebands at 125 MHz / 256 and to the gates' jitter term. The RTL stays as it
+was.
+
+Drift measurement in the acquire gear (dropped)
+-----------------------------------------------
+
+An earlier session left an unfinished nearest-code check in the RTL. On request the alignment removes
+ten pulses in a row and counts its trim moves while it follows the drifting edge, and tvn_track measures
+the code and its neighbour towards the zero error and keeps the one with fewer moves. The change lints
+clean in Verilator but was never simulated, and by its own estimate the ten removed pulses let the edge
+drift 31 degrees at ss_hot for a code of error, against 41 degrees to the unstable side of segment A's
+curve. A loop bench run takes about 31 minutes of wall time at one corner, so the check could not be
+tested and judged at every corner in the time left, and it was dropped. A measurement that compares
+the two codes, like this one, is still what the nearest code needs.

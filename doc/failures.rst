@@ -1009,7 +1009,9 @@ neighbouring code is nearer. The logic bench shows the same thing at its typical
 end on either code of the pair around the zero error (0.41 or 0.59 of a fine step). In LOCKED the second
 pulse would also double the edge's excursion at each gate (4.4 against 2.2 ps at ss_hot for a code of
 error), which adds to the sidebands at 125 MHz / 256 and to the gates' jitter term. The RTL stays as it
-was.
+was, and with it the loop bench at tt (schematic) settled at fine 38. That is one code from the search's
+zero-error code 37 but 0.359 of a fine step from 32 times the reference on the fitted oscillator
+(4.000517 GHz at code 37, -0.806 MHz a code), which meets the row.
 
 Drift measurement in the acquire gear (dropped)
 -----------------------------------------------

@@ -1011,7 +1011,9 @@ pulse would also double the edge's excursion at each gate (4.4 against 2.2 ps at
 error), which adds to the sidebands at 125 MHz / 256 and to the gates' jitter term. The RTL stays as it
 was, and with it the loop bench at tt (schematic) settled at fine 38. That is one code from the search's
 zero-error code 37 but 0.359 of a fine step from 32 times the reference on the fitted oscillator
-(4.000517 GHz at code 37, -0.806 MHz a code), which meets the row.
+(4.000517 GHz at code 37, -0.806 MHz a code), which meets the row. At ff_cold the settling run ended on
+the zero-error code 24, about 0.21 of a fine step from 32 times the reference (3.999883 GHz, -0.547 MHz a
+code), read from the run's logic dump because the bench was stopped in its transistor run at the deadline.
 
 Drift measurement in the acquire gear (dropped)
 -----------------------------------------------

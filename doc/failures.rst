@@ -1013,7 +1013,8 @@ was, and with it the loop bench at tt (schematic) settled at fine 38. That is on
 zero-error code 37 but 0.359 of a fine step from 32 times the reference on the fitted oscillator
 (4.000517 GHz at code 37, -0.806 MHz a code), which meets the row. At ff_cold the settling run ended on
 the zero-error code 24, about 0.21 of a fine step from 32 times the reference (3.999883 GHz, -0.547 MHz a
-code), read from the run's logic dump because the bench was stopped in its transistor run at the deadline.
+code), read from the run's logic dump because the bench's process ended in its transistor run without
+printing its figures.
 
 Drift measurement in the acquire gear (dropped)
 -----------------------------------------------

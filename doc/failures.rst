@@ -252,7 +252,7 @@ bench at tt (schematic) the fit run's tank phase at successive pulses went 0.259
 bench's figures are in the README.
 
 Bias stuck at zero current at ss, 1.71 V, -40 C (fixed)
---------------------------------------------------------
+-------------------------------------------------------
 
 The constant-gm reference with a standard PMOS diode had no headroom there and stayed in its
 zero-current state (DR-20). A first replacement, the same loop on low-threshold devices, started
@@ -1001,7 +1001,7 @@ inverters that NMOS devices set and clear. In the same bench the drains now peak
 div2_n at 1.375 V (1.36 V at ss_hot).
 
 Trim bench devices still over 1.95 V at ff_cold (open)
--------------------------------------------------------
+------------------------------------------------------
 
 The trim bench at ff_cold (schematic, the signoff deck rerun with every node saved) still puts more than
 1.95 V across 34 devices of the sample trim, 16 of the reference buffer and 11 of the detector. At tt the

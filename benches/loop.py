@@ -30,6 +30,8 @@ T_REF = 1 / F_REF
 RATIO = 32
 TARGET = RATIO * F_REF
 START_OFFSET = 2
+# The whole transistor deck ran about two codes faster than the fit at tt, so two codes left no drift to read.
+TRANSISTOR_OFFSET = 3
 LOCKED = 4
 # GEARS0 acquire_boost at reset (rtl/tvn_pkg.sv): whether the second injection segment pulses in ACQUIRE,
 # where the transistor run stays
@@ -624,8 +626,8 @@ def main():
     started_settling = time.time()
 
     # transistor run beside it, from the fit run's lock
-    # two fine codes slower than the zero-error code, so a skipped pulse lets the phase drift later by a few ps
-    offset = START_OFFSET if fine_zero + START_OFFSET <= 63 else -START_OFFSET
+    # three fine codes slower than the zero-error code, so a skipped pulse lets the phase drift later by a few ps
+    offset = TRANSISTOR_OFFSET if fine_zero + TRANSISTOR_OFFSET <= 63 else -TRANSISTOR_OFFSET
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         transistor_job = pool.submit(transistor, corner, folder, coarse, fine_zero + offset, trim_start, fit_figures,
                                      start["first_pulse"])

@@ -451,8 +451,11 @@ every device at ss_hot and ff_cold. Rows marked *not built yet* name a part on t
        2.17 V, the StrongARM's input pair drains 2.16 V, the CML divider's outputs 2.03 to 2.06 V, the
        output buffer 2.06 V and the pulse driver 1.952 V.
      - degrades
-     - FIXDR25
-     - COVDR25
+     - Clocked devices at the rail and capacitors on the stack nodes of the TSPC stages, weak-inverter
+       keepers in the retimer, no drain reset in the StrongARM, the CML loads 0.16 V under vdd, and the output
+       buffer on a local supply through 100 Ohm. Still open at tt and ff_cold (design failures log).
+     - loop bench row loop_device_voltage over every device of the transistor run at every corner
+       (pending where missed).
    * - DR-26
      - The retimer's request and delayed flops had no reset and were clocked only by the retimed
        reference, so with no reference the TSPC chain and clk_log could power up stopped.
@@ -480,7 +483,8 @@ every device at ss_hot and ff_cold. Rows marked *not built yet* name a part on t
      - Wire estimates were missing on vbp, vbn_cml, the code and trim buses, inj_en, inj_boost and
        sync_req, and counted twice on samp_clk and early.
      - degrades
-     - FIXDR29
+     - One estimate on every net between blocks in the top netlist and in the benches that stand in
+       for it, and estimates inside the cells on the fine node, the pulse lines and the divider outputs.
      - The netlists, read.
    * - DR-30
      - The specification's constant-gm bias did not start at ss, 1.71 V, -40 C on standard devices and
@@ -522,8 +526,9 @@ every device at ss_hot and ff_cold. Rows marked *not built yet* name a part on t
      - Every settling run ended one code from the zero-error code, where the spur is about 4 dB worse
        than the spur row's premise at ss_hot.
      - degrades
-     - FIXDR36
-     - COVDR36
+     - None holds yet. A second removed pulse in the track gear cannot move the settled code, and a
+       drift measurement in the acquire gear was dropped untested (design failures log).
+     - loop bench row nearest_code at every corner (pending where missed).
    * - DR-37
      - A reference lost within 8 ns of the edge that captures sync_req left rst high and clk_log stopped.
      - degrades

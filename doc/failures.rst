@@ -1203,3 +1203,16 @@ drift 31 degrees at ss_hot for a code of error, against 41 degrees to the unstab
 curve. A loop bench run takes about 31 minutes of wall time at one corner, so the check could not be
 tested and judged at every corner in the time left, and it was dropped. A measurement that compares
 the two codes, like this one, is still what the nearest code needs.
+
+No drift in the transistor run at tt
+------------------------------------
+
+The transistor run now starts beside the settling run from the fit run's lock, two fine codes slower than
+the zero-error code (fine 39 at tt, where the fit puts code 37 at 4.000513 GHz and a code at -0.806 MHz).
+In the loop bench at tt from the early start (schematic, `make loop-cases` on revision 2f27327) the run
+held 32 cycles with a phase hold of 0.28 degrees, but over the acquire gear's two removed pulses the phase
+moved 0.2 ps earlier instead of about 4 ps later, so the correction sign read 0 and loop.locked 0. The
+pulse phases stayed at 3.5 to 3.8 degrees, as at the zero-error code. Cause: the whole transistor deck runs
+about two codes faster than the fit at tt, and two codes left nothing to read. The same cases at ss_hot
+and at 122.5 and 127.5 MHz read the right sign. Fix: the transistor run starts three codes slower, as the
+runs of c68fe06 did (one code of settling error plus two).

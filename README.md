@@ -196,14 +196,15 @@ Each bench is a plain ngspice deck in `benches/`. The div, bias and trim benches
 | inj | `inj.spice` (one free-running transient, paused at 70 ns and forked into the curve and lock runs), `inj_switch.spice` | tank common mode, switch resistance and threshold, pulse width, gate peak and conduction time, the correction per pulse against arrival phase (14 pulses), the lock range each side, all with both segments, then the correction (10 pulses) and predicted lock range of segment A alone (names with `_locked`), and the CPU seconds of the bench, its curve runs and its lock runs |
 | spur | `spur.spice` (one transient at fine 32 beside a short one at fine 33, then the lock run) | the larger reference sideband of clk_out (`ref_spur_dbc`) with segment A alone, locked half a measured fine step below the free-running tank, from a Hann-windowed FFT over four reference periods; the lock's time constant and the settling before the window (at least 14 periods, and five time constants after the phase starts to settle), and the run's CPU seconds |
 | trim | `trim.spice` (from `tools/make_trim_deck.py`; both fine ends of every coarse code and the codes around each fine carry) | range, coarse steps and overlap of the sample trim, the fine steps at the carries (where the smallest and largest fall) and the mean fine step of each coarse code, detector decision time |
-| div | `div.spice` | highest input that the CML divider and the first TSPC stage still halve |
+| div | `div.spice` | highest input that the CML divider and the first TSPC stage still halve, and the smallest VDS - VDSAT of either CML latch tail over the steps from 3.0 to 4.5 GHz |
+| retime | `retime.spice` (the retimer and TSPC chain clocked by a divide-by-2 source through a kit buffer) | clk_log cycles in the 300 ns after a supply ramp with the reference held low and after a reference that stops just after a sync request, the shortest clk_log cycle over sync requests at eight phases of the divide-by-2 clock, and the largest voltage across two terminals of its devices |
 | bias | `bias.spice` | reference current and start-up on a supply ramp, at every corner and at -40 and 125 C with 1.71 and 1.89 V |
 | loop | `loop_fit.spice`, `loop_settle.spice`, `loop_transistor.spice` | the closed loop, below |
 | bank_coarse, bank_fine | `bank_coarse.spice`, `bank_fine.spice` (one bank alone, every code in one process) | lowest differential Q at 4 GHz and its code, and the capacitance at either end of the code range |
 | model | `osc.spice`, `inj.spice`, `model_trim.spice`, `model_divider.spice`, then the logic bench built with their figures | the cold-start, harmonic and reference-loss times of the model with the real logic, every model parameter, and the run's CPU seconds |
 | logic | `logic.sh` (the logic bench in Verilator and the reset test in Icarus, at no corner) | failed cases, cases run, outputs still unknown after reset |
 
-The inj bench confirms each side of the lock range with lock runs at 0.9 and then 0.5 of the range that its curve predicts, each 22 reference periods from a landed start, and judges the last ten periods. A lock run pauses after every reference edge of those ten and stops at the first period that does not hold exactly 32 tank edges, because the window has then failed whatever follows. The pauses count the time points of the 5 ps step, since a pause at a set time makes ngspice restart its step there and moves every later point. In hand runs of this revision (schematic, `TURVANE_JOBS=2`, other runs sharing the machine) the bench used 1,423 CPU-seconds at tt, 800 at ss_hot and 1,127 at ff_cold (inj.cpu_s), against 1,700 at tt and 1,020 at ss_hot for the previous revision.
+The inj bench finds each side of the lock range by a search between lock runs that hold and lock runs that fail. A side starts at the offset that the curve predicts, goes up by a quarter until a run fails or down by a quarter until one holds, then halves the gap, and stops once its last held and first failed offsets lie within an eighth of the prediction, after at most four runs a side. Both offsets are printed, and the held one is the figure. Each lock run starts 22 reference periods from a landed start and judges the last ten. It pauses after every reference edge of those ten and stops at the first period that does not hold exactly 32 tank edges, because the window has then failed whatever follows. The pauses count the time points of the 5 ps step, since a pause at a set time makes ngspice restart its step there and moves every later point. Most runs near an edge drift past the window's 10 ppm without losing a whole cycle, so they run to their end, and the count of runs sets the bench's time.
 
 ## The loop bench and `loop.locked`
 

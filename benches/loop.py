@@ -86,6 +86,10 @@ TRANSISTOR_CYCLES = 12
 # The transistor run pauses this long before the reference edge of its first enabled pulse, where the
 # reference source is low whether it is shifted or not.
 LANDING_LEAD = T_REF / 40
+# The logic's start moves by a reference cycle between decks (its sync reset ends 16 div2 cycles after its
+# start, which at 4 GHz is one reference period), so the transistor run looks for its own first enabled
+# pulse from the first edge on, up to this many cycles past the settling deck's.
+LANDING_SPAN = 4
 CHECK_CYCLES = 10
 # the transistor deck's fallback operating point, a short transient
 TRANSIENT_OP_STEP = 10e-12
@@ -166,13 +170,42 @@ def nearest_code(frequency, target=TARGET):
                                 f"in {SEARCH_ROUNDS} rounds")
 
 
+def first_rise(path, name="inj_en"):
+    """Time at which a logic node of a change dump is first high, or None."""
+    times, values = vcd.bus(vcd.read(Path(path).read_text()), [name])
+    rises = [time for time, value in zip(times, values) if value == 1]
+    return rises[0] if rises else None
+
+
 def enabled_from(folder):
     """Time at which the logic first raises inj_en, from a run's change dump."""
-    times, values = vcd.bus(vcd.read((folder / "logic.vcd").read_text()), ["inj_en"])
-    rises = [time for time, value in zip(times, values) if value == 1]
-    if not rises:
+    rise = first_rise(folder / "logic.vcd")
+    if rise is None:
         raise spice.SimulationError(f"the logic never enabled injection in {folder}")
-    return rises[0]
+    return rise
+
+
+def reference_edge(index):
+    """Time of a rising edge of the decks' reference source, counted from ref_delay."""
+    return SETTLE_REF_DELAY + index * T_REF
+
+
+def enabled_edge(run, probe, last):
+    """Index of the reference edge of a paused run's first enabled pulse.
+
+    The run pauses LANDING_LEAD before each edge from the first on and reads inj_en from a dump at probe. The
+    first edge that finds it high carries the first enabled pulse, and the run is left paused before it."""
+    for index in range(1, last + 1):
+        run.advance(reference_edge(index) - LANDING_LEAD)
+        run.command(f"eprvcd inj_en > {probe}")
+        rise = first_rise(probe)
+        if rise is None:
+            continue
+        if index == 1:
+            raise spice.SimulationError(f"the logic enabled injection at {rise * 1e9:.3f} ns, before the first "
+                                        "reference edge")
+        return index
+    raise spice.SimulationError(f"the logic had not enabled injection by {reference_edge(last) * 1e9:.3f} ns")
 
 
 def column(table, part):
@@ -429,15 +462,20 @@ def transistor(corner, folder, coarse, fine, trim, fit_figures, arrival):
     """The whole transistor deck, started in lock at the given codes and trim, run for TRANSISTOR_CYCLES reference
     cycles after the first pulse.
 
-    One transient pauses just before the first enabled pulse, whose time the settling deck gives, since both
-    decks share the reference path, its timing and the logic. The tank's phase there sets a shift of every
-    later reference edge, which the paused run takes before it goes on. The logic has loaded the warm codes on
-    the earlier edges, so the shift leaves a few degrees of start error. The run also gives the largest voltage
-    across two terminals of any kit device of the deck from that pause on, with the pulses running."""
+    One transient pauses just before its own first enabled pulse, found by reading inj_en before each
+    reference edge. The pulse's delay from its edge is taken from the settling deck's first pulse (arrival),
+    since both decks share the reference path. The tank's phase there sets a shift of every later reference
+    edge, which the paused run takes before it goes on. The logic has loaded the warm codes on the earlier
+    edges, so the shift leaves a few degrees of start error. The run also gives the largest voltage across two
+    terminals of any kit device of the deck from that pause on, with the pulses running."""
     started = time.thread_time()
     end = TRANSISTOR_CYCLES + 0.125
+    settle_edge = int(np.floor((arrival - SETTLE_REF_DELAY) / T_REF))
+    delay = arrival - reference_edge(settle_edge)
+    last = settle_edge + LANDING_SPAN
     values = {"coarse": coarse, "fine": fine, "trim": trim, "rst_release": SETTLE_RELEASE, "f_ref": F_REF,
-              "ref_delay": SETTLE_REF_DELAY, "stop": arrival + (end + 0.25) * T_REF, "step": STEP}
+              "ref_delay": SETTLE_REF_DELAY, "stop": reference_edge(last) + delay + (end + 0.25) * T_REF,
+              "step": STEP}
     deck = spice.compose(TRANSISTOR_DECK, corner, values)
     found, stress_nodes = deck_devices(deck, corner)
     with session.Session(deck, folder / "transistor") as run:
@@ -450,15 +488,16 @@ def transistor(corner, folder, coarse, fine, trim, fit_figures, arrival):
         names = sorted(waves | set(stress_nodes))
         for first in range(0, len(names), 20):
             run.command(f"save {' '.join(names[first:first + 20])}")
-        pause = SETTLE_REF_DELAY + np.floor((arrival - SETTLE_REF_DELAY) / T_REF) * T_REF - LANDING_LEAD
-        run.advance(pause)
+        edge = enabled_edge(run, folder / "transistor" / "enabled.vcd", last)
+        pause = reference_edge(edge) - LANDING_LEAD
+        landed = reference_edge(edge) + delay
         landing_table = spice.read_table(run.write(folder / "transistor" / "landing.txt", ["v(xtop.tank_p)-v(xtop.tank_n)"]))
         zero = measure.crossings(landing_table["time"], landing_table[column(landing_table, "tank_p)-v")], 0.0, "both")
         recent = zero[zero > pause - 2e-9]
-        shift, wanted = landing(fit_figures, coarse, fine, recent, arrival)
+        shift, wanted = landing(fit_figures, coarse, fine, recent, landed)
         # the deck's source rises first at ref_delay, with 100 ps edges
         run.command(session.reference_alter(corner.vdd, F_REF, SETTLE_REF_DELAY + shift))
-        run.advance(arrival + shift + end * T_REF)
+        run.advance(landed + shift + end * T_REF)
         run.write(folder / "transistor" / "waves.txt", ["v(ref_src)", "v(clk_out)", "v(xtop.tank_p)-v(xtop.tank_n)",
                                                         "v(xtop.inj_pulse)"])
         run.command(f"eprvcd {' '.join(LOGIC_NODES)} > {folder / 'transistor' / 'logic.vcd'}")
@@ -476,9 +515,9 @@ def transistor(corner, folder, coarse, fine, trim, fit_figures, arrival):
     centres = centres[centres > enabled]
     if centres.size < CHECK_CYCLES:
         raise spice.SimulationError(f"only {centres.size} enabled pulses in the transistor run")
-    if abs(centres[0] - arrival - shift) > T_REF / 4:
+    if abs(centres[0] - landed - shift) > T_REF / 4:
         raise spice.SimulationError(f"the first enabled pulse came at {centres[0] * 1e9:.3f} ns, not at "
-                                    f"{(arrival + shift) * 1e9:.3f} ns as the settling deck had it (enabled at "
+                                    f"{(landed + shift) * 1e9:.3f} ns where the run was landed (enabled at "
                                     f"{enabled * 1e9:.3f} ns)")
     zero = measure.crossings(t, table[column(table, "tank_p)-v")], 0.0, "both")
     pulse_phases = injection.tank_phase(centres[:-1], zero)

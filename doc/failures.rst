@@ -1200,3 +1200,67 @@ drift 31 degrees at ss_hot for a code of error, against 41 degrees to the unstab
 curve. A loop bench run takes about 31 minutes of wall time at one corner, so the check could not be
 tested and judged at every corner in the time left, and it was dropped. A measurement that compares
 the two codes, like this one, is still what the nearest code needs.
+
+Transistor run's landing and the whole deck's operating point at ff_cold
+------------------------------------------------------------------------
+
+The transistor run used to pause before the reference edge of the settling deck's first enabled pulse
+and then checked that its own first enabled pulse came there. In the hand run of the previous entry the
+logic enabled injection one reference cycle earlier in the transistor deck, so that check stopped the
+bench. The sync reset ends 16 div2 cycles after it starts, which at 4 GHz is exactly one reference
+period, so which edge releases the logic can move by a cycle between the fitted and the transistor
+divider. Now the transistor run pauses a fortieth of a period before each reference edge from the
+first one on, reads inj_en from a change dump of the run so far, and lands on the first edge that
+finds it high. The settling deck still gives the pulse's delay after its edge, since both decks have
+the same reference path. The check that the first enabled pulse came where the run was landed stays,
+against the run's own landing. It fails if inj_en is already high at the first edge, or still low four
+cycles past the settling deck's edge. In both runs below inj_en rose at 70.94 ns, as in the settling
+deck, so the earlier shift did not come back.
+
+For the operating point, we ran .op on blocks alone at ff_cold (signoff's .spiceinit, codes and logic
+outputs on DC sources, clocks low, reference high). The bias, the CML divider, the detector and the
+output buffer converged at once, and the reference path by dynamic gmin stepping. The resonator (bias,
+core, line, banks and injection) failed both gmin methods and converged by source stepping, as the same
+blocks from c68fe06 did. The TSPC chain (div4 to div64) needed dynamic gmin stepping, and the retimer
+failed it and converged by true gmin stepping, where the c68fe06 versions of both converged at once. In
+the retimer's solution several static nodes sit between the rails: set at 0.88 V (the output of the
+finish stage, a TSPC stage whose reset input is tied low, so its output floats while its clock is low),
+held8_b and held16_b at 0.70 V, and the leaders of the phase flip-flops at 0.57 V.
+
+The whole loop deck, logic included, fails all three methods. With the c68fe06 retimer in place of the
+new one and every other cell as it is, the same deck found its operating point by source stepping in
+21 s. With the c68fe06 TSPC stage instead, it still failed. The top level with DC sources on the code
+and logic lines and the new retimer also has an operating point by source stepping (tank at 0.698 V on
+both sides, rst at 0, clk_log high), but it fails again once the code lines pass through 1 ohm
+resistors. So the block that the homotopy cannot get through is the retimer, with its floating and
+mid-rail nodes, and a DC solution does exist. We did not change the cell, since a change would need the
+retime bench again at every corner, and the 2 ns transient operating point stays.
+
+Both ff_cold cases of the loop make target then ran to the end (schematic, this branch, about 25 minutes
+of wall time each, side by side). The search, fit and step figures are the same in both: coarse 15,
+fine 24, 3.999889 GHz, lock phase 3.41 degrees, sample margin 63.8 ps, model_error_pct 9.7 (early step,
+pulse 2, the late step 5.1).
+
+===============================  =================  =================
+Figure                           early start        late start
+===============================  =================  =================
+start (fine, degrees)            26, -42.9          22, +44.6
+settle_locked, logic_locked      1, 1               0, 0
+period_error_ppm                 1.584              -123.241
+phase_pp_ps                      0.197              22.224
+final code (coarse, fine, trim)  15, 24, 17         15, 22, 70
+final_distance_steps             0.204              1.796
+transistor_phase_hold_deg        2.30               0.98
+transistor count min and max     32, 32             32, 32
+transistor_correction_sign       1                  1
+locked                           1                  0
+terminal_max_v                   2.1138             2.1138
+cpu_s                            2222.1             2228.0
+===============================  =================  =================
+
+The largest terminal voltage, 2.1138 V, is on xtop.xretime.xcount1.xmp2 in both runs, a device of the
+retimer's reset counter, so loop_device_voltage misses at ff_cold. The late start did not settle. The
+logic stayed in ACQUIRE and never moved the fine code from 22, two codes below the zero-error code. The
+trim ran down to 0 by 155 ns, was at 118 by 251 ns, and then wandered between 65 and 99 in a slow
+triangle of about 1.5 us until the run ended, without reaching either end of its range. The cause of
+that was not looked into.

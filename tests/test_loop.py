@@ -158,6 +158,63 @@ def test_landing_fails_without_enough_crossings():
     with pytest.raises(loop.measure.MeasureError):
         loop.landing(fitted, 14, 32, np.array([1e-9, 1.125e-9]), 2e-9)
 
+def dump(changes):
+    """An eprvcd-style dump of inj_en and sync_req from [(seconds, inj_en level)]."""
+    lines = ["$timescale 1 fs $end", "$var wire 1 ! inj_en $end", '$var wire 1 " sync_req $end',
+             "$enddefinitions $end", "$dumpvars", '0"']
+    for time, level in changes:
+        lines += [f"#{round(time * 1e15)}", f"{level}!"]
+    return "\n".join(lines) + "\n"
+
+
+class EnableRun:
+    """A paused run whose logic raises inj_en at a set time."""
+
+    def __init__(self, rise):
+        self.rise = rise
+        self.pauses = []
+
+    def advance(self, until):
+        self.pauses.append(until)
+
+    def command(self, text):
+        path = Path(text.split(" > ")[1])
+        seen = [(0.0, 0)] + ([(self.rise, 1)] if self.rise < self.pauses[-1] else [])
+        path.write_text(dump(seen))
+
+
+def test_first_rise_reads_the_first_high_level(tmp_path):
+    (tmp_path / "a.vcd").write_text(dump([(0.0, 0), (62.9e-9, 1), (80e-9, 0), (90e-9, 1)]))
+    assert loop.first_rise(tmp_path / "a.vcd") == pytest.approx(62.9e-9)
+    (tmp_path / "b.vcd").write_text(dump([(0.0, 0)]))
+    assert loop.first_rise(tmp_path / "b.vcd") is None
+
+
+def test_first_rise_refuses_a_dump_without_the_node(tmp_path):
+    (tmp_path / "a.vcd").write_text(dump([(0.0, 0)]).replace("inj_en", "inj_boost"))
+    with pytest.raises(loop.vcd.VcdError):
+        loop.first_rise(tmp_path / "a.vcd")
+    (tmp_path / "b.vcd").write_text("garbled\n")
+    with pytest.raises(loop.vcd.VcdError):
+        loop.first_rise(tmp_path / "b.vcd")
+
+
+@pytest.mark.parametrize("edge", [8, 9])
+def test_enabled_edge_lands_on_the_runs_own_first_enabled_pulse(tmp_path, edge):
+    # inj_en rises 0.9 ns after the edge before, as in the ff_cold runs
+    run = EnableRun(loop.reference_edge(edge - 1) + 0.9e-9)
+    assert loop.enabled_edge(run, tmp_path / "enabled.vcd", 12) == edge
+    assert run.pauses[-1] == pytest.approx(loop.reference_edge(edge) - loop.LANDING_LEAD)
+    assert len(run.pauses) == edge
+
+
+def test_enabled_edge_fails_when_the_logic_starts_too_early_or_never(tmp_path):
+    with pytest.raises(loop.spice.SimulationError):
+        loop.enabled_edge(EnableRun(loop.reference_edge(0) + 0.9e-9), tmp_path / "enabled.vcd", 12)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.enabled_edge(EnableRun(loop.reference_edge(12) + 0.9e-9), tmp_path / "enabled.vcd", 12)
+
+
 def test_acquire_boost_follows_the_logic_reset_value():
     package = (loop.spice.ROOT / "rtl" / "tvn_pkg.sv").read_text()
     match = re.search(r"AcquireBoost\s*=\s*1'b([01])", package)

@@ -232,20 +232,21 @@ The bench also prints the settling time (from the first pulse to the start of th
 
 ### Model agreement
 
-The fit run compares the injection model with the transistors on a reference phase step. After its ninth pulse the reference moves 12.5 ps earlier, a step of -0.05 of an output cycle (-18 degrees), and the run takes five more pulses. The bench reads the tank's phase at each pulse from the tank crossings in the 2 ns before it, carried on at the free-running frequency, so the phase is taken against the stepped reference that the pulse follows and the pulse's own correction does not enter. The model testbench `model/tvn_step_tb.sv` runs `tvn_inj_model` with the correction curve, free-running frequency and pulse timing of the same runs, starts from the transistors' phase at the last pulse before the step and takes the same step (the model's README has its parameters). The figure is
+The fit run compares the injection model with the transistors on two reference phase steps. After its ninth pulse the reference moves 12.5 ps earlier (-18 degrees of an output cycle) in one fork of the run and 12.5 ps later in another, and each fork takes five more pulses. The bench reads the tank's phase from the tank crossings in the 2 ns before each pulse, carried back to the pulse at the fit run's own free-running frequency, so the phase is taken against the stepped reference that the pulse follows and the pulse's own correction does not enter. The model testbench `model/tvn_step_tb.sv` runs `tvn_inj_model` with the correction curve, free-running frequency and pulse timing of the same runs, starts from the transistors' phase at the last pulse before the step and takes the same step (the model's README has its parameters). The figure is the worse of the two steps,
 
     loop.model_error_pct = 100 * max |model phase - transistor phase| / |step|
 
-over the five pulses after the step, with both phases taken modulo a half cycle at the same pulse. The bench prints it with the step (`step_deg`), the pulse count (`step_pulses`) and the pulse where the largest gap falls (`model_error_pulse`), and writes both phases at every pulse to `step.csv` in its folder.
+over the five pulses after each step, with both phases taken modulo a half cycle at the same pulse. The bench prints each step's figure and pulse (`model_error_early_pct`, `model_error_late_pct`), the worse one, the step (`step_deg`) and the pulse count (`step_pulses`), and writes both phases at every pulse of both steps to `step.csv` in its folder.
 
-The step moves the reference earlier so that the pulses arrive early, where segment A's curve pulls hard (in hand runs the first pulse took back 40 to 70% of the step). Pulses that arrive late are pulled back by the curve's low side, which takes back only about 0.02 cycles a pulse beyond the drift (the segment's lock range of about 3 MHz on that side), and there the model pulls back faster than the transistors (design failures log). A late step of the same size gave 15% at tt and 36% at ss_hot in hand runs, over the 20% of the row. The bench takes only the early step, so the row is judged on that step alone, and the late step stays on the pending list until the model's weak side is mended.
+An early step puts the pulses where segment A's curve pulls hard, and a late step puts them on the curve's weak side, which takes back only about 0.02 cycles a pulse beyond the drift. Before the curve was read in the 2 ns before the next reference edge, the late step gave 15% at tt and 36% at ss_hot, because the curve read too soon after a pulse made the model pull back too fast (design failures log).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop.model_error_pct (pulse of the largest gap) | 4.3 (1) | 7.7 (5) | 7.9 (2) |
-| loop.step_lock_arrival_deg (transistor phase before the step) | 2.26 | 7.01 | 1.03 |
+| loop.model_error_early_pct (pulse of the largest gap) | 2.7 (1) | 2.9 (1) | 9.7 (2) |
+| loop.model_error_late_pct (pulse) | 6.3 (4) | 7.7 (5) | 5.1 (1) |
+| loop.model_error_pct (the worse) | 6.3 | 7.7 | 9.7 |
 
-These come from the clean-clone sign-off run of revision c68fe06 (schematic, model against transistors). At tt the largest gap falls at the first pulse, where the model's correction at the transistors' lock phase differs from theirs by about 0.8 degrees. At ss_hot it falls at the last, because the model's own lock phase (5.9 degrees from its curve) sits below the transistors' (7.0 degrees at the last pulse before the step, and still rising), and the gap grows as the step dies away. The curve's terms extrapolate the tank at the search's frequency of the code, 0.2 to 0.4 MHz from the fit run's own. Taken at the fit run's frequency the offset term moves by 0.2 to 0.3 degrees and the figure reads 5.0 and 10.9% (hand runs of the bench with that change, schematic).
+These come from the early-start cases of `make loop-cases` (schematic, model against transistors), run on revision 2f27327 at tt and ss_hot and on the loop bench of acf8627 at ff_cold, whose fit and step runs are the same as at 2f27327.
 
 ## The model bench
 

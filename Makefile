@@ -62,7 +62,7 @@ $(LOOP_CASES_DIR)/$(1).txt:
 	mkdir -p $(LOOP_CASES_DIR)
 	TURVANE_LOOP_START=$(3) TURVANE_F_REF=$(4) signoff sim signoff/turvane.toml loop --corner $(2) \
 	  --out $(LOOP_CASES_DIR)/$(1) > $(LOOP_CASES_DIR)/$(1).log 2>&1; \
-	  status=$$$$?; { echo "$(1): corner $(2), start $(3), reference $(4) Hz, signoff sim exit $$$$status"; \
+	  status=$$$$?; { echo "$(1): corner $(2), start $(3), reference $(4) Hz, revision $$$$(git rev-parse --short HEAD), signoff sim exit $$$$status"; \
 	  grep -h ' = ' $(LOOP_CASES_DIR)/$(1)/spec/loop/$(2)/command.log; \
 	  grep -h 'loop bench failed\|largest terminal voltage' $(LOOP_CASES_DIR)/$(1)/spec/loop/$(2)/command.log \
 	  $(LOOP_CASES_DIR)/$(1).log; echo; } > $$@
@@ -78,7 +78,7 @@ $(eval $(call loop_case,tt_early_122.5MHz,tt,early,122.5e6))
 $(eval $(call loop_case,tt_early_127.5MHz,tt,early,127.5e6))
 
 loop-cases: $(LOOP_CASES:%=$(LOOP_CASES_DIR)/%.txt)
-	cat $^ > doc/loop_cases.txt
+	{ echo "# Loop bench cases, written by make loop-cases (schematic)"; echo; cat $^; } > doc/loop_cases.txt
 	grep -H '^locked = ' $^
 
 # drawn banks, from the kit's device generators in Magic

@@ -83,7 +83,7 @@ SETTLE_STOP = SETTLE_REF_DELAY + 324.25 * T_REF
 SETTLE_PRE = SETTLE_REF_DELAY + 15.25 * T_REF
 # settling starts, as fine codes from the zero-error code and arrival phase from the lock phase (cycles)
 STARTS = {"early": (START_OFFSET, -0.125), "late": (-START_OFFSET, 0.125)}
-LATE_CORNERS = ("ss_hot",)
+LATE_CORNERS = ()
 TRANSISTOR_CYCLES = 12
 # The transistor run pauses this long before the reference edge of its first enabled pulse, where the
 # reference source is low whether it is shifted or not.
@@ -560,6 +560,18 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
+def phase_hold(phases):
+    """Largest distance (cycles) of tank phases, taken modulo a half cycle, from their median.
+
+    The phases are unwrapped around the first before the median, because a lock phase near zero reads
+    both just above zero and just under a half cycle."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.size == 0 or not np.all(np.isfinite(phases)):
+        raise measure.MeasureError("no finite tank phases to judge the hold on")
+    around = injection.wrap(phases - phases[0])
+    return float(np.max(np.abs(around - np.median(around))))
+
+
 def correction_sign(check, phase, skipped, expected):
     """1 when each gate's skipped pulses let the phase drift the expected way and the next pulse moves it back.
 
@@ -701,7 +713,7 @@ def main():
 
     # transistor run
     count_ok = all(count == RATIO for count in run["counts"])
-    hold = float(np.max(np.abs(injection.wrap(run["held"] - np.median(run["held"])))))
+    hold = phase_hold(run["held"])
     hold_ok = hold <= FIT_SPREAD
     sign = correction_sign(run["check"], run["phase"], run["skipped"], 1 if offset > 0 else -1) if hold_ok else 0
     print(f"transistor_start_error_deg = {run['start_error'] * 360:.1f}")

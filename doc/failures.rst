@@ -1280,3 +1280,36 @@ logic stayed in ACQUIRE and never moved the fine code from 22, two codes below t
 trim ran down to 0 by 155 ns, was at 118 by 251 ns, and then wandered between 65 and 99 in a slow
 triangle of about 1.5 us until the run ended, without reaching either end of its range. The cause of
 that was not looked into.
+
+Phase hold misread across the half-cycle wrap
+---------------------------------------------
+
+The loop bench's transistor run reads the tank's phase at each pulse modulo a half cycle. In the tt case
+of `make loop-cases` on revision bef9cfc (schematic, early start, three codes slower) the pulses sat at
+0.1 to 0.2 degrees and, after the acquire gear's two removed pulses, at 177 to 179.9 degrees, which is
+3 degrees earlier. The hold was taken from the plain median of those phases, so it read 89.83 degrees
+against the 7.2 degree limit, and loop.locked read 0. Fix: the phases are unwrapped around the first
+before the median. Read again from the same run's waves, the hold is 2.96 degrees and the correction
+sign 1, with 32 cycles in each checked period. The two-code run of the same case (revision 2f27327) had
+read a hold of 0.28 degrees and a correction sign of 0, which the next entry before this one explains.
+
+Loop from two codes fast and 45 degrees late (open)
+---------------------------------------------------
+
+The settling run started 45 degrees late from two fine codes faster than the zero-error code, where the
+reference lies below the tank on segment A's weak side, did not settle at any corner (`make loop-cases`,
+schematic, revisions 2f27327 and acf8627): the fine code never moved, and over the last 16 cycles the
+period error was -1,188 ppm at tt, -808 ppm at ss_hot and -123 ppm at ff_cold. At ss_hot and ff_cold
+the logic never entered LOCKED, and at tt it did at 2,273 ns on a slipping output. The early start from
+two codes slower locked at every corner and at 122.5 and 127.5 MHz. A second try set acquire_boost at
+reset, with segment B off for the pulse before each gate so that the gated sample reads the same tank
+recovery as with segment A alone. The late start still slipped at tt (-1,185 ppm) and ss_hot (-825 ppm),
+and at tt the early start's transistor run then read a correction sign of 0, because the weaker pulse
+before each gate stepped the phase 4 ps earlier before the drift. That change was not taken. Cause, as
+far as read: two codes fast at tt is 1.6 MHz, against 2.7 MHz that segment A's curve predicts on its weak
+side for a static lock, and each gate of the acquire gear removes two pulses, so the phase runs over the
+curve's unstable side before the correction can hold it. The late start stays on the pending list
+(loop_other_side) and in the make target's cases, and the loop bench's settling run in sign-off starts
+early at every corner, as in the runs where the lock rows were first met. Next: one removed pulse per gate
+while the trim has not found the edge, or a gate that waits for the trim to settle before it removes
+pulses, and the same start in the logic bench on the model.

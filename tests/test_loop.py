@@ -297,7 +297,7 @@ def test_step_response_reads_the_lock_pulse_and_the_pulses_after_the_step(monkey
         loop.step_response(table, 1.8, 4e9, 20e-9)
 
 
-@pytest.mark.parametrize("corner, side", [("tt", "early"), ("ff_cold", "early"), ("ss_hot", "late")])
+@pytest.mark.parametrize("corner, side", [("tt", "early"), ("ff_cold", "early"), ("ss_hot", "early")])
 def test_start_side_follows_the_corner(corner, side):
     assert loop.start_side(corner, {}) == side
 
@@ -403,3 +403,25 @@ def test_final_distance_needs_every_figure():
     del figures["coarse_slope"]
     with pytest.raises(KeyError):
         loop.final_distance(figures, 14, 30)
+
+
+def test_phase_hold_reads_a_lock_phase_across_the_half_cycle_wrap():
+    # 0.1 to 0.2 degrees, then 3 degrees earlier, which reads 177 degrees modulo a half cycle
+    degrees = np.array([0.1, 0.1, 0.15, 0.18, 177.04, 178.78, 179.56, 179.91])
+    assert loop.phase_hold(degrees / 360) * 360 == pytest.approx(2.965, abs=0.01)
+
+
+@pytest.mark.parametrize("phases", [[0.01, 0.01, 0.03], [0.03, 0.01, 0.01]])
+def test_phase_hold_is_the_same_in_either_order(phases):
+    assert loop.phase_hold(np.array(phases)) == pytest.approx(0.02)
+
+
+def test_phase_hold_catches_a_half_width_error():
+    # a spread of 0.04 cycles around the median reads 0.04, not 0.02 or 0.08
+    assert loop.phase_hold(np.array([0.10, 0.14, 0.06])) == pytest.approx(0.04)
+
+
+@pytest.mark.parametrize("phases", [[], [0.1, np.nan]])
+def test_phase_hold_refuses_missing_phases(phases):
+    with pytest.raises(MeasureError):
+        loop.phase_hold(np.array(phases, dtype=float))

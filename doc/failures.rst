@@ -1291,7 +1291,7 @@ of `make loop-cases` on revision bef9cfc (schematic, early start, three codes sl
 against the 7.2 degree limit, and loop.locked read 0. Fix: the phases are unwrapped around the first
 before the median. Read again from the same run's waves, the hold is 2.96 degrees and the correction
 sign 1, with 32 cycles in each checked period. The two-code run of the same case (revision 2f27327) had
-read a hold of 0.28 degrees and a correction sign of 0, which the next entry before this one explains.
+read a hold of 0.28 degrees and a correction sign of 0 (entry "No drift in the transistor run at tt").
 
 Loop from two codes fast and 45 degrees late (open)
 ---------------------------------------------------
@@ -1301,7 +1301,8 @@ reference lies below the tank on segment A's weak side, did not settle at any co
 schematic, revisions 2f27327 and acf8627): the fine code never moved, and over the last 16 cycles the
 period error was -1,188 ppm at tt, -808 ppm at ss_hot and -123 ppm at ff_cold. At ss_hot and ff_cold
 the logic never entered LOCKED, and at tt it did at 2,273 ns on a slipping output. The early start from
-two codes slower locked at every corner and at 122.5 and 127.5 MHz. A second try set acquire_boost at
+two codes slower locked at ss_hot, at ff_cold, and at tt once the hold was read across the wrap, and
+at 122.5 and 127.5 MHz. A second try set acquire_boost at
 reset, with segment B off for the pulse before each gate so that the gated sample reads the same tank
 recovery as with segment A alone. The late start still slipped at tt (-1,185 ppm) and ss_hot (-825 ppm),
 and at tt the early start's transistor run then read a correction sign of 0, because the weaker pulse

@@ -502,8 +502,9 @@ every device at ss_hot and ff_cold. Rows marked *not built yet* name a part on t
    * - DR-32
      - The same revision's CI took 294 CPU-minutes on one host and 164 on another.
      - degrades
-     - FIXDR32
-     - COVDR32
+     - CI is judged by its wall time on a clean clone. The transistor run goes beside the settling run,
+       the settling run takes a 40 ps step, and the lock-range search stops after four runs a side.
+     - The wall time, CPU-minutes and each bench's cpu_s of the clean-clone run, in the README.
    * - DR-33
      - At ff, 1.71 V, 125 C the switch is 11.35 ohm and the both-segment lock range 4.09 MHz, the
        weakest capture anywhere.

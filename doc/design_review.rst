@@ -476,7 +476,8 @@ every device at ss_hot and ff_cold. Rows marked *not built yet* name a part on t
        and a start 90 degrees from the lock phase tests one side only.
      - degrades
      - Both decks take the reference frequency as a parameter with every stop derived from its period,
-       and the settling run starts 45 degrees early from two codes above or late from two codes below.
+       and the settling run starts 45 degrees early from two codes slower or late from two codes faster. The
+       late start does not settle yet (pending loop_other_side).
      - make loop-cases (both starts at every corner, 122.5 and 127.5 MHz at tt), results in
        doc/loop_cases.txt.
    * - DR-29

@@ -1303,14 +1303,19 @@ period error was -1,188 ppm at tt, -808 ppm at ss_hot and -123 ppm at ff_cold. A
 the logic never entered LOCKED, and at tt it did at 2,273 ns on a slipping output. The early start from
 two codes slower locked at ss_hot, at ff_cold, and at tt once the hold was read across the wrap, and
 at 122.5 and 127.5 MHz. A second try set acquire_boost at
-reset, with segment B off for the pulse before each gate so that the gated sample reads the same tank
-recovery as with segment A alone. The late start still slipped at tt (-1,185 ppm) and ss_hot (-825 ppm),
-and at tt the early start's transistor run then read a correction sign of 0, because the weaker pulse
-before each gate stepped the phase 4 ps earlier before the drift. That change was not taken. Cause, as
-far as read: two codes fast at tt is 1.6 MHz, against 2.7 MHz that segment A's curve predicts on its weak
+reset, with segment B off for the pulse before each gate and for the removed pulses (revision 5452594).
+The late start still slipped at tt (-1,185 ppm) and ss_hot (-825 ppm), but that run does not judge the
+change: the loop bench still held its own acquire_boost figure at 0, so the fit measured no two-segment
+curve and the settling run's fitted oscillator never saw segment B. Only the transistor run had it, and
+at tt from the early start it read a correction sign of 0: the phase stepped 4.2 ps earlier at the edge
+before the removed pulses, where segment B first stayed off, and the pulse after them moved it the same
+way as the drift. The same try found that the reference buffer gates segment B's pulse with inj_boost
+alone, not with inj_en, so in the earlier two-segment runs segment B kept pulsing through every gate.
+That change was not taken, because it could not be judged in the time left.
+Cause, as far as read: two codes fast at tt is 1.6 MHz, against 2.7 MHz that segment A's curve predicts on its weak
 side for a static lock, and each gate of the acquire gear removes two pulses, so the phase runs over the
 curve's unstable side before the correction can hold it. The late start stays on the pending list
 (loop_other_side) and in the make target's cases, and the loop bench's settling run in sign-off starts
-early at every corner, as in the runs where the lock rows were first met. Next: one removed pulse per gate
-while the trim has not found the edge, or a gate that waits for the trim to settle before it removes
-pulses, and the same start in the logic bench on the model.
+early at every corner, as in the runs where the lock rows were first met. Next: the segment B try again with the
+loop bench's figure at 1, so that the fit and the settling run see segment B; one removed pulse per
+gate while the trim has not found the edge; and the same start in the logic bench on the model.

@@ -1319,3 +1319,18 @@ curve's unstable side before the correction can hold it. The late start stays on
 early at every corner, as in the runs where the lock rows were first met. Next: the segment B try again with the
 loop bench's figure at 1, so that the fit and the settling run see segment B; one removed pulse per
 gate while the trim has not found the edge; and the same start in the logic bench on the model.
+
+Fine step read before the tail settled
+--------------------------------------
+
+The clean-clone sign-off run of revision 9d7cbdc read osc.fine_step_min_mhz as 0.281 MHz at ff_cold,
+under the specification's 0.3 MHz, where the run of c68fe06 had read 0.33. At coarse 30 the step from
+fine 48 to 49 read 0.281 MHz against 0.42 to 0.48 MHz for its neighbours, and the core current read at
+fine 47 and 48 was 0.1% below the codes around them. Each code of the osc bench's sweeps ran 2.5 ns
+from its own operating point before a 1.5 ns window, while the core tail's gate filter (0.7 kohm with
+about 5 pF) takes about 3.5 ns to follow the swing, so each code's frequency was read on a tail that was
+still moving, by an amount that depended on the operating point found. A run of the osc bench at ff_cold
+with the settle at 4 ns in the deck's own parameter line gave the same 0.2811 MHz, because the bench's
+Python sets the settle. Fix: the sweeps settle for 5 ns. The osc bench at ff_cold then read 0.398 MHz,
+with every other osc figure within 0.4% of the sign-off run (hand run, schematic, revision 9d7cbdc
+with the change).

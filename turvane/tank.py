@@ -12,8 +12,9 @@ COARSE_BITS = 5
 FINE_BITS = 6
 DECK = ROOT / "benches" / "osc.spice"
 
-# transient per code: the kick leaves the tank near its final swing, so a short settle is enough for a step
-SETTLE = 2.5e-9
+# transient per code: the kick leaves the tank near its final swing, but the core tail's gate filter takes
+# about 3.5 ns to follow the swing, and a 2.5 ns settle read one fine step 30% short at ff_cold
+SETTLE = 5e-9
 WINDOW = 1.5e-9
 STEP = 5e-12
 

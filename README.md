@@ -41,39 +41,47 @@ The bias bench ramps the supply over 1 us at every corner and at -40 and 125 C w
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/turvane.toml` of revision c68fe06, the run that `.ci/run` made on a clean clone, and names the bench that printed it (BENCH.FIGURE). The osc, inj, spur, trim, div, bias and loop figures are schematic: transistor netlists with junction areas and estimated wire loads, except the banks, whose generated schematics carry no wire estimate at present (the drawn banks' own figures are in the next section, and the pending list says why). The model figures come from the real-number model with the real logic, its parameters measured on the same schematics at the same corner. That run of `.ci/run` took 70 minutes on 8 cores with nothing else running, and 294 CPU-minutes in all (user and system time of the whole run), which is over the 150 CPU-minutes that CI aims at (design failures log). The logic bench runs at no corner.
+Every figure below comes from one `signoff run signoff/turvane.toml` of revision 9d7cbdc, the run that `.ci/run` made on a clean clone, and names the bench that printed it (BENCH.FIGURE). The osc, inj, spur, trim, div, bias, retime and loop figures are schematic: transistor netlists with junction areas and estimated wire loads, except the banks, whose generated schematics carry no wire estimate at present (the drawn banks' own figures are in the next section, and the pending list says why). The model figures come from the real-number model with the real logic, its parameters measured on the same schematics at the same corner. That run of `.ci/run` took 54 minutes of wall time on 8 cores with nothing else running, and 302 CPU-minutes in all (user and system time of the whole run). Its sign-off step took 43 minutes and the fault check after it 5 minutes. Its verdict was SIGNOFF FAIL, because osc.fine_step_min_mhz read 0.281 MHz at ff_cold against the specification's 0.3 (met at 0.33 in the run of c68fe06); the design failures log has the case. The logic bench runs at no corner.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
-| osc.f_min_ghz (coarse 30, fine 63) | at most 3.92 | 3.598 | 3.436 | 3.719 | met |
-| osc.f_max_ghz (coarse 1, fine 0) | at least 4.08 | 4.296 | 4.197 | 4.326 | met |
-| osc.span_ratio_min | at least 1.0 | 2.01 | 2.06 | 1.69 | met |
-| osc.fine_step_min_mhz | at least 0.3 | 0.51 | 0.55 | 0.33 | met |
-| osc.fine_step_max_mhz | at most 2.5 | 1.25 | 1.58 | 0.73 | met |
-| osc.fine_to_coarse_max | at most 0.05 | 0.042 | 0.048 | 0.032 | met |
-| osc.drift_fine_steps (project) | at most 0.1 | 0.007 | 0.033 | 0.001 | met |
-| osc.terminal_max_v (project) | at most 1.95 | 1.813 | 1.722 | 1.910 | met |
-| spur.ref_spur_dbc (segment A, half a fine step off) | at most -40 | -44.9 | -45.1 | -46.7 | met |
-| inj.pulse_ps (project) | 35 to 60 | 48.9 | 56.1 | 41.8 | met |
-| inj.gate_peak_share (project) | at least 0.95 | 0.995 | 0.972 | 1.003 | met |
-| inj.conduct_ps (project) | at least 30 | 38.4 | 41.5 | 33.8 | met |
-| inj.free_drift_mhz (project) | at most 0.03 | 0.0045 | 0.0260 | 0.0005 | met |
-| inj.lock_range_mhz, both segments (project) | at least 15 | 6.23 | 6.60 | 6.51 | open |
-| trim.range_ps (project) | at least 255 | 448 | 635 | 322 | met |
-| trim.overlap_min_ps (project) | at least 0 | 23.3 | 25.2 | 21.3 | met |
-| div.cml_max_ghz (project) | at least 6.0 | 8.50 | 7.00 | 8.50 | met |
-| div.tspc_max_ghz (project) | at least 3.0 | 5.62 | 4.50 | 6.38 | met |
-| bias.bias_ua at -40 and 125 C, 1.71 and 1.89 V (project) | 15 to 35 | 21.3 to 25.2 | 19.5 to 23.1 | 24.1 to 28.4 | met |
-| bias.bias_start_ns, same conditions (project) | at most 1000 | 613 to 810 | 641 to 862 | 585 to 764 | met |
-| loop.sample_margin_ps (project) | at least 30 | 89.1 | 142.6 | 53.5 | met |
+| osc.f_min_ghz (coarse 30, fine 63) | at most 3.92 | 3.597 | 3.435 | 3.718 | met |
+| osc.f_max_ghz (coarse 1, fine 0) | at least 4.08 | 4.294 | 4.195 | 4.324 | met |
+| osc.span_ratio_min | at least 1.0 | 2.01 | 2.06 | 1.71 | met |
+| osc.fine_step_min_mhz | at least 0.3 | 0.50 | 0.55 | 0.28 | missed at ff_cold |
+| osc.fine_step_max_mhz | at most 2.5 | 1.26 | 1.51 | 0.74 | met |
+| osc.fine_to_coarse_max | at most 0.05 | 0.043 | 0.046 | 0.032 | met |
+| osc.drift_fine_steps (project) | at most 0.1 | 0.011 | 0.033 | 0.001 | met |
+| osc.terminal_max_v (project) | at most 1.95 | 1.813 | 1.722 | 1.909 | met |
+| spur.ref_spur_dbc (segment A, half a fine step off) | at most -40 | -44.7 | -45.1 | -46.3 | met |
+| inj.pulse_ps (project) | 35 to 60 | 48.2 | 54.9 | 41.3 | met |
+| inj.gate_peak_share (project) | at least 0.95 | 0.989 | 0.965 | 0.999 | met |
+| inj.conduct_ps (project) | at least 30 | 37.5 | 40.1 | 33.3 | met |
+| inj.free_drift_mhz (project) | at most 0.03 | 0.0043 | 0.0258 | 0.0013 | met |
+| inj.lock_range_mhz, both segments (project) | at least 15 | 8.22 | 6.07 | 8.94 | open |
+| trim.range_ps (project) | at least 255 | 448 | 634 | 322 | met |
+| trim.overlap_min_ps (project) | at least 0 | 23.5 | 25.6 | 21.4 | met |
+| div.cml_max_ghz (project) | at least 6.0 | 8.50 | 6.75 | 8.50 | met |
+| div.tspc_max_ghz (project) | at least 3.0 | 6.00 | 5.06 | 6.38 | met |
+| div.latch_margin_mv (project) | at least 50 | 181 | 85 | 280 | met |
+| bias.bias_ua at -40 and 125 C, 1.71 and 1.89 V (project) | 15 to 35 | | 19.5 (least) | 28.4 (greatest) | met |
+| bias.bias_start_ns, same conditions (project) | at most 1000 | | 862 (greatest) | 585 (least) | met |
+| retime.ramp_cycles (project) | at least 10 | 19 | 19 | 19 | met |
+| retime.stopped_cycles (project) | at least 10 | 19 | 19 | 20 | met |
+| retime.sync_cycle_min_ns (project) | at least 8 | 8.96 | 15.97 | 8.96 | met |
+| loop.sample_margin_ps (project) | at least 30 | 101.8 | 158.4 | 63.8 | met |
 | loop.locked | 1 | 1 | 1 | 1 | met |
-| logic.cases (no corner) | at least 6 | 29 | | | met |
-| loop.model_error_pct (reference step 18 degrees early) | at most 20 | 4.3 | 7.7 | 7.9 | met |
-| model.coldstart_us (worst of 122.5, 125, 127.5 MHz) | at most 20 | 13.05 | 13.09 | 10.73 | met |
+| loop.final_distance_steps (project) | at most 0.5 | 0.364 | 0.033 | 0.204 | met |
+| loop.terminal_max_v, whole transistor deck (project) | at most 1.95 | 2.084 | 1.967 | 2.114 | open |
+| loop.model_error_pct (worse of steps 18 degrees early and late) | at most 20 | 6.3 | 7.7 | 9.7 | met |
+| model.coldstart_us (worst of 122.5, 125, 127.5 MHz) | at most 20 | 13.07 | 13.07 | 10.70 | met |
 | model.harmonic_flag_us | at most 2.5 | 1.29 | 1.29 | 1.29 | met |
-| model.refloss_flag_us | at most 2.5 | 0.139 | 0.154 | 0.137 | met |
+| model.refloss_flag_us | at most 2.5 | 0.138 | 0.154 | 0.153 | met |
+| logic.cases (no corner) | at least 6 | 29 | | | met |
 | logic.failures (no corner) | at most 0 | 0 | | | met |
 | logic.reset_unknown (no corner) | at most 0 | 0 | | | met |
+
+The bias rows are judged at every corner and at -40 and 125 C with 1.71 and 1.89 V; the table gives the least current and the slowest start over those runs, and the largest current and quickest start.
 
 Other figures of the same runs:
 
@@ -81,41 +89,50 @@ Other figures of the same runs:
 |---|---|---|---|
 | inj.tank_cm_v | 0.562 | 0.551 | 0.603 |
 | inj.switch_ohm (both segments, gate at vdd, at that common mode) | 8.2 | 14.1 | 5.4 |
-| inj.corr_offset_deg / corr_sin_deg / corr_cos_deg (a pulse, both segments) | 7.0 / -38.2 / -19.5 | 1.7 / -18.8 / -12.9 | 21.3 / -54.3 / -22.5 |
-| inj.lock_low_mhz / lock_high_mhz (both segments, held from a landed start) | 6.23 / 15.57 | 6.60 / 7.68 | 6.51 / 25.03 |
-| inj.lock_low_locked_predicted_mhz / high (segment A, from its curve) | 3.21 / 10.06 | 2.58 / 5.96 | 3.47 / 13.46 |
-| inj.pulse_boost_ps / gate_peak_boost_share (segment B) | 48.6 / 0.991 | 55.7 / 0.97 | 40.3 / 1 |
-| inj.pulse_delay_ps (ref_buf to pulse centre) | 830 | 1179 | 596 |
-| osc.coarse_step_min_mhz / max | 17.4 / 29.4 | 18.6 / 32.7 | 15.6 / 24.9 |
+| inj.corr_offset_deg / corr_sin_deg / corr_cos_deg (a pulse, both segments) | 12.4 / -38.5 / -23.0 | 3.0 / -22.2 / -16.8 | 16.7 / -45.7 / -32.7 |
+| inj.lock_low_mhz / lock_low_slip_mhz (both segments, last held and first failing offset) | 8.22 / 9.59 | 6.07 / 7.08 | 8.94 / 10.21 |
+| inj.lock_high_mhz / lock_high_slip_mhz | 19.34 / 21.76 | 12.54 / 14.11 | 25.13 / 28.27 |
+| inj.lock_low_locked_predicted_mhz / high (segment A, from its curve) | 2.65 / 10.12 | 2.22 / 5.90 | 2.72 / 13.53 |
+| inj.pulse_boost_ps / gate_peak_boost_share (segment B) | 48.0 / 0.987 | 54.7 / 0.965 | 39.9 / 0.996 |
+| inj.pulse_delay_ps (ref_buf to pulse centre) | 830 | 1180 | 597 |
+| osc.coarse_step_min_mhz / max | 17.4 / 29.4 | 18.6 / 32.6 | 15.7 / 24.8 |
 | osc.swing_v (differential peak, coarse 16, fine 32) | 1.09 | 0.85 | 1.27 |
 | osc.core_ma | 2.55 | 2.20 | 3.05 |
-| osc.pushing_mhz_per_10mv | -1.78 | -1.26 | -2.32 |
-| spur.cpu_s | 368 | 350 | 395 |
-| inj.cpu_s (free / curve / lock runs) | 100 / 255 / 703 | 93 / 250 / 457 | 106 / 268 / 728 |
-| model.lock_low_mhz / lock_high_mhz (segment A) | 3.08 / 9.94 | 2.38 / 5.88 | 3.36 / 13.15 |
-| model.f_mid_ghz / coarse_step_mhz / fine_per_coarse | 3.897 / 21.86 / 30.26 | 3.757 / 23.63 / 28.69 | 3.983 / 19.41 / 36.21 |
-| model.cpu_s | 389 | 440 | 395 |
-| trim.fine_carry_step_min_ps / max | 1.45 / 3.38 | 1.78 / 4.95 | 1.09 / 2.65 |
-| trim.fine_mean_step_min_ps / max | 1.85 / 2.97 | 2.47 / 4.31 | 1.40 / 2.14 |
-| trim.coarse_step_min_ps / max | 80.0 / 135.3 | 111.8 / 197.7 | 57.4 / 94.3 |
-| div.div_idd_ma | 0.99 | 0.82 | 1.19 |
-| loop.coarse_zero / fine_zero (zero-error code) | 11 / 39 | 6 / 43 | 15 / 26 |
-| loop.fine_slope_mhz (a fine code at the zero-error code) | -0.83 | -1.09 | -0.56 |
+| osc.pushing_mhz_per_10mv | -1.76 | -1.25 | -2.32 |
+| retime.terminal_max_v (retimer and TSPC devices in the retime bench) | 2.072 | 1.947 | 2.184 |
+| model.lock_low_mhz / lock_high_mhz (segment A) | 2.54 / 10.32 | 2.00 / 5.76 | 2.62 / 13.90 |
+| model.f_mid_ghz / coarse_step_mhz / fine_per_coarse | 3.895 / 21.83 / 30.32 | 3.755 / 23.60 / 28.68 | 3.982 / 19.42 / 35.48 |
+| trim.fine_carry_step_min_ps / max | 1.38 / 3.42 | 1.72 / 4.90 | 1.10 / 2.66 |
+
+CPU seconds of each bench in the same run (as each bench printed them, or read from its log where it prints none):
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop.cpu_s (transistor run) / wall_s | 2124 (787) / 1984 | 2003 (723) / 1864 | 2515 (1089) / 2236 |
+| inj.cpu_s (free / curve / lock runs) | 1384 (91 / 224 / 1066) | 1605 (86 / 196 / 1321) | 1650 (94 / 191 / 1362) |
+| model.cpu_s | 272 | 295 | 329 |
+| spur.cpu_s | 234 | 216 | 264 |
+
+The osc, trim, div, bias and retime benches print no CPU figure. The loop bench at ff_cold is the longest chain, 37 minutes of wall time beside every other bench.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop.coarse_zero / fine_zero (zero-error code) | 11 / 37 | 6 / 42 | 15 / 24 |
+| loop.fine_slope_mhz (a fine code at the zero-error code) | -0.81 | -1.07 | -0.55 |
 | loop.fit_locked | 1 | 1 | 1 |
-| loop.pull_at_lock (segment A) | 0.48 | 0.32 | 0.57 |
-| loop.start_error_deg (settling run) | -89.1 | -87.1 | 89.7 |
+| loop.pull_at_lock (segment A) | 0.45 | 0.36 | 0.56 |
+| loop.start_error_deg (settling run) / fine_start | -43.0 / 39 | -44.7 / 44 | -42.9 / 26 |
 | loop.logic_locked / logic_locked_ns (from the first pulse) | 1 / 2275 | 1 / 2276 | 1 / 2274 |
-| loop.phase_pp_ps (settling run, last 16 cycles) | 0.033 | 0.169 | 0.028 |
-| loop.period_error_ppm | -0.04 | -1.05 | 0.10 |
-| loop.fine_from_zero | 1 | 1 | 1 |
-| loop.transistor_start_error_deg | 9.1 | 10.9 | 7.5 |
-| loop.transistor_phase_hold_deg (lock needs 7.2) | 2.54 | 2.62 | 2.22 |
+| loop.phase_pp_ps (settling run, last 16 cycles) | 0.331 | 0.072 | 0.197 |
+| loop.period_error_ppm | 0.34 | 0.10 | 1.58 |
+| loop.fine_final / fine_from_zero | 38 / 1 | 42 / 0 | 24 / 0 |
+| loop.transistor_start_error_deg | 8.9 | 12.1 | 7.7 |
+| loop.transistor_phase_hold_deg (lock needs 7.2) | 2.96 | 3.38 | 2.96 |
 | loop.transistor_count_min / max | 32 / 32 | 32 / 32 | 32 / 32 |
 | loop.transistor_correction_sign | 1 | 1 | 1 |
-| loop.step_lock_arrival_deg / model_error_pulse | 2.26 / 1 | 7.01 / 5 | 1.03 / 2 |
-| loop.transistor_cpu_s / cpu_s | 901 / 2530 | 782 / 2283 | 1232 / 2922 |
+| loop.terminal_max_v / terminal_devices | 2.084 / 1141 | 1.967 / 1141 | 2.114 / 1141 |
 
-The loop locks at every corner. From two fine codes off and a 90 degree start, the settling run tracks to one code from the zero-error code in the acquire gear, whose gates remove two pulses in a row, and the logic enters LOCKED about 2.27 us after the first pulse. In the track gear no pulse is skipped in the last 16 cycles. The transistor runs, landed at the lock phase by their paused transient, hold 32 clk_out cycles in every reference cycle with the right correction sign. On a reference step 18 degrees early the model follows the transistors within 4.3 to 7.9% of the step. The model with the real logic starts cold in 10.7 to 13.1 us, because PRESET now measures the fine step from its own first move and takes two or three counts. The injection's lock range with both segments is 6.2 to 6.6 MHz on its smaller side, short of the 15 MHz row, and ACQUIRE uses segment A alone by default (the GEARS0 bit acquire_boost). The design failures log has the details, and `signoff/pending` lists every open row with its reason.
+The loop locks at every corner from the early start. From two fine codes slower and 45 degrees early, the settling run tracks to the zero-error code or one code from it in the acquire gear, whose gates remove two pulses in a row, and the logic enters LOCKED about 2.27 us after the first pulse. In the track gear no pulse is skipped in the last 16 cycles. The transistor runs, landed at the lock phase by their paused transient three codes slower, hold 32 clk_out cycles in every reference cycle with the right correction sign. The largest voltage across two terminals of a device over the whole transistor deck falls on the retimer (its sample flip-flop at tt and ss_hot, its reset counter at ff_cold) and is over 1.95 V at every corner. The late start from two codes faster does not settle at any corner (`doc/loop_cases.txt`), and the injection's lock range with both segments is 6.1 to 8.9 MHz on its smaller side, short of the 15 MHz row. The design failures log has the details, and `signoff/pending` lists every open row with its reason.
 
 ## Drawn banks
 
@@ -246,7 +263,7 @@ An early step puts the pulses where segment A's curve pulls hard, and a late ste
 | loop.model_error_late_pct (pulse) | 6.3 (4) | 7.7 (5) | 5.1 (1) |
 | loop.model_error_pct (the worse) | 6.3 | 7.7 | 9.7 |
 
-These come from the early-start cases of `make loop-cases` (schematic, model against transistors), run on revision 2f27327 at tt and ss_hot and on the loop bench of acf8627 at ff_cold, whose fit and step runs are the same as at 2f27327.
+These come from the clean-clone sign-off run of 9d7cbdc (schematic, model against transistors), and the early-start cases of `make loop-cases` gave the same figures.
 
 ## The model bench
 
@@ -260,17 +277,17 @@ The model bench judges the rows that the specification gives to the model (cold_
 
 A cold start that misses any of its case's checks (a lock that slips, lands off the zero-error code or comes after a second search) and a flag that never comes count as 1000 us, so the row fails, and the bench says why on stderr. A crash, a missing figure or a log that does not parse stops the bench with an error. The whole bench, block runs, build and cases, stays under 500 CPU-seconds a corner (cpu_s).
 
-The clean-clone sign-off run of revision c68fe06 (model on schematic block runs) gave:
+The clean-clone sign-off run of revision 9d7cbdc (model on schematic block runs) gave:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| model.coldstart_us | 13.05 | 13.09 | 10.73 |
+| model.coldstart_us | 13.07 | 13.07 | 10.70 |
 | model.harmonic_flag_us | 1.29 | 1.29 | 1.29 |
-| model.refloss_flag_us | 0.139 | 0.154 | 0.137 |
-| model.lock_low_mhz (segment A, 125 MHz) | 3.08 | 2.38 | 3.36 |
-| model.cpu_s | 389 | 440 | 395 |
+| model.refloss_flag_us | 0.138 | 0.154 | 0.153 |
+| model.lock_low_mhz (segment A, 125 MHz) | 2.54 | 2.00 | 2.62 |
+| model.cpu_s | 272 | 295 | 329 |
 
-Every cold start locks within 0.55 MHz of the zero error at every corner, and every harmonic and reference-loss case relocks. PRESET measures the fine step from its own first move, because near coarse 6 at ss_hot a fine code is 1.09 MHz against the 0.65 MHz that preset_factor assumes, and one move on that factor landed six codes past the zero-error code, outside segment A's lock range of about 2.4 MHz on that side. Registers (section Use) describes PRESET, and the design failures log has the miss. Each PRESET count takes about 2.3 us. In hand runs of the same bench, the cold starts whose PRESET took three counts (all three at ss_hot, 122.5 MHz at tt) locked in 12.6 to 13.1 us, those with two counts in 10.3 to 10.7 us, and the one with a single count (127.5 MHz at tt) in 8.06 us.
+With the curve read in the 2 ns before the next reference edge, segment A's low side in the model is 0.4 to 0.7 MHz narrower than in the run of c68fe06. Every cold start locks, and every harmonic and reference-loss flag comes, at every corner. PRESET measures the fine step from its own first move, because near coarse 6 at ss_hot a fine code is 1.09 MHz against the 0.65 MHz that preset_factor assumes, and one move on that factor landed six codes past the zero-error code, outside segment A's lock range of about 2.4 MHz on that side. Registers (section Use) describes PRESET, and the design failures log has the miss. Each PRESET count takes about 2.3 us. In hand runs of the same bench, the cold starts whose PRESET took three counts (all three at ss_hot, 122.5 MHz at tt) locked in 12.6 to 13.1 us, those with two counts in 10.3 to 10.7 us, and the one with a single count (127.5 MHz at tt) in 8.06 us.
 
 ## The logic bench
 

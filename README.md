@@ -45,12 +45,12 @@ Every figure below comes from one `signoff run signoff/turvane.toml` of revision
 
 | Figure | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
-| osc.f_min_ghz (coarse 30, fine 63) | at most 3.92 | 3.597 | 3.435 | 3.718 | met |
-| osc.f_max_ghz (coarse 1, fine 0) | at least 4.08 | 4.294 | 4.195 | 4.324 | met |
-| osc.span_ratio_min | at least 1.0 | 2.01 | 2.06 | 1.71 | met |
-| osc.fine_step_min_mhz | at least 0.3 | 0.50 | 0.55 | 0.28 | missed at ff_cold |
-| osc.fine_step_max_mhz | at most 2.5 | 1.26 | 1.51 | 0.74 | met |
-| osc.fine_to_coarse_max | at most 0.05 | 0.043 | 0.046 | 0.032 | met |
+| osc.f_min_ghz (coarse 30, fine 63) | at most 3.92 | 3.599 | 3.436 | 3.719 | met |
+| osc.f_max_ghz (coarse 1, fine 0) | at least 4.08 | 4.297 | 4.198 | 4.327 | met |
+| osc.span_ratio_min | at least 1.0 | 2.01 | 2.06 | 1.72 | met |
+| osc.fine_step_min_mhz | at least 0.3 | 0.51 | 0.57 | 0.40 | met |
+| osc.fine_step_max_mhz | at most 2.5 | 1.23 | 1.38 | 0.75 | met |
+| osc.fine_to_coarse_max | at most 0.05 | 0.042 | 0.043 | 0.032 | met |
 | osc.drift_fine_steps (project) | at most 0.1 | 0.011 | 0.033 | 0.001 | met |
 | osc.terminal_max_v (project) | at most 1.95 | 1.813 | 1.722 | 1.909 | met |
 | spur.ref_spur_dbc (segment A, half a fine step off) | at most -40 | -44.7 | -45.1 | -46.3 | met |
@@ -95,9 +95,9 @@ Other figures of the same runs:
 | inj.lock_low_locked_predicted_mhz / high (segment A, from its curve) | 2.65 / 10.12 | 2.22 / 5.90 | 2.72 / 13.53 |
 | inj.pulse_boost_ps / gate_peak_boost_share (segment B) | 48.0 / 0.987 | 54.7 / 0.965 | 39.9 / 0.996 |
 | inj.pulse_delay_ps (ref_buf to pulse centre) | 830 | 1180 | 597 |
-| osc.coarse_step_min_mhz / max | 17.4 / 29.4 | 18.6 / 32.6 | 15.7 / 24.8 |
-| osc.swing_v (differential peak, coarse 16, fine 32) | 1.09 | 0.85 | 1.27 |
-| osc.core_ma | 2.55 | 2.20 | 3.05 |
+| osc.coarse_step_min_mhz / max | 17.4 / 29.2 | 18.7 / 32.3 | 15.3 / 24.9 |
+| osc.swing_v (differential peak, coarse 16, fine 32) | 1.08 | 0.83 | 1.27 |
+| osc.core_ma | 2.56 | 2.19 | 3.04 |
 | osc.pushing_mhz_per_10mv | -1.76 | -1.25 | -2.32 |
 | retime.terminal_max_v (retimer and TSPC devices in the retime bench) | 2.072 | 1.947 | 2.184 |
 | model.lock_low_mhz / lock_high_mhz (segment A) | 2.54 / 10.32 | 2.00 / 5.76 | 2.62 / 13.90 |
@@ -108,10 +108,10 @@ CPU seconds of each bench in the same run (as each bench printed them, or read f
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop.cpu_s (transistor run) / wall_s | 2124 (787) / 1984 | 2003 (723) / 1864 | 2515 (1089) / 2236 |
-| inj.cpu_s (free / curve / lock runs) | 1384 (91 / 224 / 1066) | 1605 (86 / 196 / 1321) | 1650 (94 / 191 / 1362) |
-| model.cpu_s | 272 | 295 | 329 |
-| spur.cpu_s | 234 | 216 | 264 |
+| loop.cpu_s (transistor run) / wall_s | 2214 (799) / 1815 | 2006 (713) / 1700 | 2688 (1186) / 2184 |
+| inj.cpu_s (free / curve / lock runs) | 1368 (88 / 245 / 1033) | 1568 (95 / 217 / 1253) | 1610 (112 / 224 / 1271) |
+| model.cpu_s | 335 | 380 | 386 |
+| spur.cpu_s | 319 | 300 | 333 |
 
 The osc, trim, div, bias and retime benches print no CPU figure. The loop bench at ff_cold is the longest chain, 37 minutes of wall time beside every other bench.
 
@@ -285,7 +285,7 @@ The clean-clone sign-off run of revision 9d7cbdc (model on schematic block runs)
 | model.harmonic_flag_us | 1.29 | 1.29 | 1.29 |
 | model.refloss_flag_us | 0.138 | 0.154 | 0.153 |
 | model.lock_low_mhz (segment A, 125 MHz) | 2.54 | 2.00 | 2.62 |
-| model.cpu_s | 272 | 295 | 329 |
+| model.cpu_s | 335 | 380 | 386 |
 
 With the curve read in the 2 ns before the next reference edge, segment A's low side in the model is 0.4 to 0.7 MHz narrower than in the run of c68fe06. Every cold start locks, and every harmonic and reference-loss flag comes, at every corner. PRESET measures the fine step from its own first move, because near coarse 6 at ss_hot a fine code is 1.09 MHz against the 0.65 MHz that preset_factor assumes, and one move on that factor landed six codes past the zero-error code, outside segment A's lock range of about 2.4 MHz on that side. Registers (section Use) describes PRESET, and the design failures log has the miss. Each PRESET count takes about 2.3 us. In hand runs of the same bench, the cold starts whose PRESET took three counts (all three at ss_hot, 122.5 MHz at tt) locked in 12.6 to 13.1 us, those with two counts in 10.3 to 10.7 us, and the one with a single count (127.5 MHz at tt) in 8.06 us.
 

@@ -505,7 +505,7 @@ every device at ss_hot and ff_cold. Rows marked *not built yet* name a part on t
      - degrades
      - CI is judged by its wall time on a clean clone. The transistor run goes beside the settling run,
        the settling run takes a 40 ps step, and the lock-range search stops after four runs a side.
-     - The wall time, CPU-minutes and each bench's cpu_s of the clean-clone run, in the README.
+     - The wall time, CPU-minutes and each bench's cpu_s of the clean-clone run, in the README (57 minutes and 333 CPU-minutes for f408ea3).
    * - DR-33
      - At ff, 1.71 V, 125 C the switch is 11.35 ohm and the both-segment lock range 4.09 MHz, the
        weakest capture anywhere.

@@ -41,7 +41,7 @@ The bias bench ramps the supply over 1 us at every corner and at -40 and 125 C w
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/turvane.toml` of revision 9d7cbdc, the run that `.ci/run` made on a clean clone, and names the bench that printed it (BENCH.FIGURE). The osc, inj, spur, trim, div, bias, retime and loop figures are schematic: transistor netlists with junction areas and estimated wire loads, except the banks, whose generated schematics carry no wire estimate at present (the drawn banks' own figures are in the next section, and the pending list says why). The model figures come from the real-number model with the real logic, its parameters measured on the same schematics at the same corner. That run of `.ci/run` took 54 minutes of wall time on 8 cores with nothing else running, and 302 CPU-minutes in all (user and system time of the whole run). Its sign-off step took 43 minutes and the fault check after it 5 minutes. Its verdict was SIGNOFF FAIL, because osc.fine_step_min_mhz read 0.281 MHz at ff_cold against the specification's 0.3 (met at 0.33 in the run of c68fe06); the design failures log has the case. The logic bench runs at no corner.
+Every figure below comes from one `signoff run signoff/turvane.toml` of revision f408ea3, the run that `.ci/run` made on a clean clone, and names the bench that printed it (BENCH.FIGURE). The osc, inj, spur, trim, div, bias, retime and loop figures are schematic: transistor netlists with junction areas and estimated wire loads, except the banks, whose generated schematics carry no wire estimate at present (the drawn banks' own figures are in the next section, and the pending list says why). The model figures come from the real-number model with the real logic, its parameters measured on the same schematics at the same corner. That run of `.ci/run` took 57 minutes of wall time on 8 cores with nothing else running, and 333 CPU-minutes in all (user and system time of the whole run). Its sign-off step took 45 minutes and the fault check after it 6 minutes, and its verdict was SIGNOFF OPEN, with every failed row on the pending list. The run before it, of revision 9d7cbdc, took 54 minutes and 302 CPU-minutes, and read osc.fine_step_min_mhz as 0.281 MHz at ff_cold because each code of the sweeps was read before the core tail had settled (design failures log). The logic bench runs at no corner.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -113,7 +113,7 @@ CPU seconds of each bench in the same run (as each bench printed them, or read f
 | model.cpu_s | 335 | 380 | 386 |
 | spur.cpu_s | 319 | 300 | 333 |
 
-The osc, trim, div, bias and retime benches print no CPU figure. The loop bench at ff_cold is the longest chain, 37 minutes of wall time beside every other bench.
+The osc, trim, div, bias and retime benches print no CPU figure. The loop bench at ff_cold is the longest chain, 36 minutes of wall time beside every other bench.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -263,7 +263,7 @@ An early step puts the pulses where segment A's curve pulls hard, and a late ste
 | loop.model_error_late_pct (pulse) | 6.3 (4) | 7.7 (5) | 5.1 (1) |
 | loop.model_error_pct (the worse) | 6.3 | 7.7 | 9.7 |
 
-These come from the clean-clone sign-off run of 9d7cbdc (schematic, model against transistors), and the early-start cases of `make loop-cases` gave the same figures.
+These come from the clean-clone sign-off run of f408ea3 (schematic, model against transistors), and the early-start cases of `make loop-cases` gave the same figures.
 
 ## The model bench
 
@@ -277,7 +277,7 @@ The model bench judges the rows that the specification gives to the model (cold_
 
 A cold start that misses any of its case's checks (a lock that slips, lands off the zero-error code or comes after a second search) and a flag that never comes count as 1000 us, so the row fails, and the bench says why on stderr. A crash, a missing figure or a log that does not parse stops the bench with an error. The whole bench, block runs, build and cases, stays under 500 CPU-seconds a corner (cpu_s).
 
-The clean-clone sign-off run of revision 9d7cbdc (model on schematic block runs) gave:
+The clean-clone sign-off run of revision f408ea3 (model on schematic block runs) gave:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|

@@ -23,7 +23,9 @@ if [ $status -gt 1 ]; then
   exit 1
 fi
 
-make --no-print-directory -C rtl reset > "$folder/reset.log" 2>&1
+# The reset test builds in the run folder, so that CI's tests, which run beside the sign-off, never
+# share its output file.
+make --no-print-directory -C rtl reset BUILD="$(cd "$folder" && pwd)/rtl" > "$folder/reset.log" 2>&1
 status=$?
 
 failures=$(sed -n 's/^logic\.failures = \([0-9][0-9]*\)$/\1/p' "$folder/logic_bench.log")

@@ -5,9 +5,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build logic logic-test logic-bench logic-bench-build model-test test pytest loop loop-cases osc inj spur trim div bias model layout pictures signoff clean
+.PHONY: build logic logic-test logic-bench logic-bench-build model-test test pytest loop loop-cases osc inj spur trim div bias model layout merged pictures signoff clean
 
-build: logic layout
+build: logic layout merged
 
 logic:
 	$(MAKE) -C rtl cosim
@@ -92,6 +92,17 @@ build/layout/%.gds: layout/%.tcl layout/bank.tcl cells/%.spice
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 \
+		|| { tail -20 $*.log; exit 1; }
+	test -s $@
+
+# The netlist that signoff simulates for each bank: Magic's extraction of the flattened layout, with
+# every capacitance kept and each bit's parallel switches merged into one device.
+merged: $(BANKS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds layout/merged.tcl
+	mkdir -p build/merged
+	rm -f $@
+	cd build/merged && BANK=$* magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/merged.tcl < /dev/null > $*.log 2>&1 \
 		|| { tail -20 $*.log; exit 1; }
 	test -s $@
 

@@ -70,5 +70,28 @@ echo "q_min_code = $&q_min_code"
 echo "c_min_ff = $&c_min_ff"
 echo "c_max_ff = $&c_max_ff"
 echo "c_span_ff = $&c_span_ff"
+* Each bit's step per unit, switched on alone from code 0 and switched off alone from the full code.
+* The spread is the larger of the two (largest less smallest over the mean), so a bit whose plate
+* wiring loads its units more than the others' shows up.
+let ons = vector(5)
+let offs = vector(5)
+let bit = 0
+let units = 1
+while bit < 5
+  let on = (cs[units] - cs[0]) / units * 1e15
+  let off = (cs[31] - cs[31 - units]) / units * 1e15
+  let ons[bit] = on
+  let offs[bit] = off
+  echo "step_on_ff_bit$&bit = $&on"
+  echo "step_off_ff_bit$&bit = $&off"
+  let bit = bit + 1
+  let units = units * 2
+end
+let spread_on = (vecmax(ons) - vecmin(ons)) / mean(ons) * 100
+let spread_off = (vecmax(offs) - vecmin(offs)) / mean(offs) * 100
+let step_spread_pct = max(spread_on, spread_off)
+echo "step_spread_on_pct = $&spread_on"
+echo "step_spread_off_pct = $&spread_off"
+echo "step_spread_pct = $&step_spread_pct"
 .endc
 .end

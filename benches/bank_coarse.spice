@@ -23,6 +23,7 @@ Xbank tp tn coarse4 coarse3 coarse2 coarse1 coarse0 vdd vss tvn_bank_coarse
 set num_threads=1
 let qs = vector(32)
 let cs = vector(32)
+let rises = vector(32)
 let code = 0
 while code < 32
   let bit = supply * (floor(code / 16) - 2 * floor(code / 32))
@@ -43,10 +44,17 @@ while code < 32
   let c = imag(y) / (2 * pi * frequency)
   set qtext = "$&q"
   set ctext = "$&c"
+  * Each code's rise over code 0 in fF keeps six digits of its own, which the steps need.
+  if code = 0
+    set basetext = "$&c"
+  end
+  let rise = (c - $basetext) * 1e15
+  set risetext = "$&rise"
   setplot const
   destroy all
   let qs[code] = $qtext
   let cs[code] = $ctext
+  let rises[code] = $risetext
   echo "code $&code q $qtext c $ctext"
   let code = code + 1
 end
@@ -78,8 +86,8 @@ let offs = vector(5)
 let bit = 0
 let units = 1
 while bit < 5
-  let on = (cs[units] - cs[0]) / units * 1e15
-  let off = (cs[31] - cs[31 - units]) / units * 1e15
+  let on = (rises[units] - rises[0]) / units
+  let off = (rises[31] - rises[31 - units]) / units
   let ons[bit] = on
   let offs[bit] = off
   echo "step_on_ff_bit$&bit = $&on"

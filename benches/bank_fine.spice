@@ -24,6 +24,7 @@ Xbank tp tn fine5 fine4 fine3 fine2 fine1 fine0 vdd vss tvn_bank_fine
 set num_threads=1
 let qs = vector(64)
 let cs = vector(64)
+let rises = vector(64)
 let code = 0
 while code < 64
   let bit = supply * (floor(code / 32) - 2 * floor(code / 64))
@@ -46,10 +47,17 @@ while code < 64
   let c = imag(y) / (2 * pi * frequency)
   set qtext = "$&q"
   set ctext = "$&c"
+  * Each code's rise over code 0 in fF keeps six digits of its own, which the steps need.
+  if code = 0
+    set basetext = "$&c"
+  end
+  let rise = (c - $basetext) * 1e15
+  set risetext = "$&rise"
   setplot const
   destroy all
   let qs[code] = $qtext
   let cs[code] = $ctext
+  let rises[code] = $risetext
   echo "code $&code q $qtext c $ctext"
   let code = code + 1
 end
@@ -81,8 +89,8 @@ let offs = vector(6)
 let bit = 0
 let units = 1
 while bit < 6
-  let on = (cs[units] - cs[0]) / units * 1e15
-  let off = (cs[63] - cs[63 - units]) / units * 1e15
+  let on = (rises[units] - rises[0]) / units
+  let off = (rises[63] - rises[63 - units]) / units
   let ons[bit] = on
   let offs[bit] = off
   echo "step_on_ff_bit$&bit = $&on"

@@ -1,5 +1,6 @@
 # Switched capacitor bank drawing shared by the coarse and fine banks.
-# The block script sets block, prefix, column_order and fixed_columns, then sources this file.
+# The block script sets block, prefix, column_order, fixed_columns and plate_trim, then sources this
+# file.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -153,12 +154,12 @@ proc draw_unit {} {
     rect li 4.7 -$half 4.87 $half
 }
 
-# bus rows under the array, in order from the top
+# Bus rows under the plate resistors, in order from the top. The bit plates never reach them: every
+# femtofarad on a plate takes from that bit's step, and the buses would load the small bits most.
 set bits [lsort -integer -decreasing -unique [dict keys $column_order]]
 set bus_names [list vss vdd]
-# Each plate bus lies between two quiet ones, since plate to plate coupling takes from the bit's step.
 foreach bit $bits {
-    lappend bus_names ${prefix}${bit}_plate_p $prefix$bit ${prefix}${bit}_bias ${prefix}${bit}_plate_n ${prefix}${bit}_b
+    lappend bus_names $prefix$bit ${prefix}${bit}_bias ${prefix}${bit}_b
 }
 
 # Cells for the bit bias, made before the block is opened because the generator switches cells.
@@ -186,7 +187,8 @@ foreach bit $bits {
             dict set prepared resistor$length [list $cell 1 0.175 [expr {$leg / 2.0 + 2.08}]]
             continue
         }
-        set legs [expr {max(2, 2 * int(ceil($length / 20.0)))}]
+        # at most 8 legs, so that a plate resistor fits between its column's gate lines
+        set legs [expr {min(8, max(2, 2 * int(ceil($length / 20.0))))}]
         set leg [expr {round(($length + 4.29 - 0.13 * $legs) / $legs * 100) / 100.0}]
         set cell [generate sky130_fd_pr__res_high_po_0p35 \
             w 0.35 l $leg nx $legs snake 1 guard 1]
@@ -206,7 +208,59 @@ foreach {bit count} $column_order {
 }
 set array_top [expr {$unit_pitch / 2.0}]
 set array_bottom [expr {$array_top - $tallest * $unit_pitch}]
-set band_top [expr {$array_bottom - 2.5}]
+
+# Each bit's columns sit side by side. One of them, its host, carries the bit's two plate resistors
+# right under it, and a bit of several columns joins their plates on short buses above the resistors.
+set runs [dict create]
+set index 0
+foreach {bit count} $column_order {
+    dict lappend runs $bit $index
+    incr index
+}
+set hosts [dict create]
+dict for {bit columns} $runs {
+    dict set hosts $bit [lindex $columns [expr {([llength $columns] - 1) / 2}]]
+}
+set plate_bus_p [expr {$array_bottom - 1.5}]
+set plate_bus_n [expr {$array_bottom - 2.7}]
+
+# Each plate resistor sits in the gap beside its host's outer gate line, where its head lies right
+# under the plate, or else between the host's gate lines at the end of a jog. The gap between two
+# columns takes one resistor, so the bits with the fewest units choose first.
+set gaps_taken {}
+set places [dict create]
+foreach bit [lreverse $bits] {
+    set column [dict get $hosts $bit]
+    set left [expr {$column - 0.5}]
+    set right [expr {$column + 0.5}]
+    if {$left ni $gaps_taken && $right ni $gaps_taken} {
+        dict set places $bit {left right}
+        lappend gaps_taken $left $right
+    } elseif {$left ni $gaps_taken} {
+        dict set places $bit {left middle}
+        lappend gaps_taken $left
+    } elseif {$right ni $gaps_taken} {
+        dict set places $bit {middle right}
+        lappend gaps_taken $right
+    } else {
+        error "no room for the plate resistors of bit $bit"
+    }
+}
+
+# A host with no plate bus has its resistors 3.4 um higher, which keeps its plates shorter.
+set lowest 0
+set tops [dict create]
+foreach bit $bits {
+    set drop [expr {[llength [dict get $runs $bit]] > 1 ? 5.0 : 1.6}]
+    dict set tops $bit [expr {$array_bottom - $drop}]
+    set half_height [lindex [dict get $prepared resistor[dict get $sizes $prefix$bit bias_p]] 3]
+    set lowest [expr {min($lowest, $array_bottom - $drop - 2 * ($half_height + 0.775))}]
+}
+set longest 0
+dict for {bit length} $plate_trim {
+    set longest [expr {max($longest, $length)}]
+}
+set band_top [expr {min($lowest, $array_bottom - 1.5 - $longest) - 2.5}]
 set bus_y [dict create]
 set index 0
 foreach name $bus_names {
@@ -232,7 +286,7 @@ set forbidden {}
 set index 0
 foreach {bit count} $column_order {
     set x [expr {$index * $column_pitch}]
-    # A short column sits at the bottom, next to the bus rows, so its bit plates stay short and the
+    # A short column sits at the bottom, next to its resistors, so its bit plates stay short and the
     # longer wire is on the tank plates, where it adds the same capacitance to every code.
     for {set unit 0} {$unit < $count} {incr unit} {
         place tvn_bank_unit $x [expr {-($tallest - $count + $unit) * $unit_pitch}]
@@ -240,14 +294,30 @@ foreach {bit count} $column_order {
     set low $array_bottom
     set high [expr {$array_top - ($tallest - $count) * $unit_pitch}]
 
-    # bit plates down to their buses
-    foreach {offset net} [list -5.83 ${prefix}${bit}_plate_p 5.83 ${prefix}${bit}_plate_n] {
-        set y [dict get $bus_y $net]
+    # Bit plates: the host's run on down to its resistors, the others stop at their plate bus.
+    set several [expr {[llength [dict get $runs $bit]] > 1}]
+    set host [expr {[dict get $hosts $bit] == $index}]
+    set resistor_top [dict get $tops $bit]
+    foreach offset {-5.83 5.83} bus [list $plate_bus_p $plate_bus_n] place [dict get $places $bit] {
         set centre [expr {$x + $offset}]
-        rect m4 [expr {$centre - 0.24}] [expr {$y - 0.25}] [expr {$centre + 0.24}] $low
-        stack $centre $y m3 m4
-        touch $net $centre
-        lappend forbidden $centre
+        set end [expr {$resistor_top + ($place eq "middle" ? 1.1 : 0.3)}]
+        set bottom [expr {$host ? $end : $bus}]
+        rect m4 [expr {$centre - 0.24}] [expr {$bottom - 0.25}] [expr {$centre + 0.24}] $low
+        if {$several} { stack $centre $bus m3 m4 }
+    }
+
+    # Trim lines: a bit with fewer resistor heads per unit than bit 0 gets a line from each plate
+    # down beside the outer gate line, which takes as much from its step as bit 0's heads do.
+    if {[dict exists $plate_trim $bit]} {
+        set length [dict get $plate_trim $bit]
+        set y [expr {$array_bottom - 0.6}]
+        foreach side {-1 1} {
+            set strip [expr {$x + 5.83 * $side}]
+            set line [expr {$x + 4.6 * $side}]
+            stack $strip $y m1 m4
+            rect m1 [expr {min($strip, $line) - 0.07}] [expr {$y - 0.16}] [expr {max($strip, $line) + 0.07}] [expr {$y + 0.16}]
+            rect m1 [expr {$line - 0.07}] [expr {$y - $length}] [expr {$line + 0.07}] $y
+        }
     }
 
     # gate lines to the code bus and the rings to vss
@@ -275,6 +345,73 @@ foreach {bit count} $column_order {
 }
 set array_left -10.43
 set array_right [expr {($index - 1) * $column_pitch + 10.43}]
+
+# plate buses of the bits with several columns
+dict for {bit columns} $runs {
+    if {[llength $columns] < 2} { continue }
+    set first [expr {[lindex $columns 0] * $column_pitch}]
+    set last [expr {[lindex $columns end] * $column_pitch}]
+    foreach {offset y} [list -5.83 $plate_bus_p 5.83 $plate_bus_n] {
+        rect m3 [expr {$first + $offset - 0.25}] [expr {$y - 0.15}] [expr {$last + $offset + 0.25}] [expr {$y + 0.15}]
+    }
+}
+
+# Plate resistors under each host column. One beside the gate line has its guard ring merged with
+# the column's substrate line, one between the gate lines has its ring strapped to it. Their bias
+# heads run straight down to the bias bus.
+set bias_drops {}
+dict for {bit column} $hosts {
+    set x [expr {$column * $column_pitch}]
+    set code $prefix$bit
+    set resistor_top [dict get $tops $bit]
+    set jog_y [expr {$resistor_top + 1.1}]
+    lassign [dict get $prepared resistor[dict get $sizes $code bias_p]] cell legs half_width half_height
+    set y [expr {$resistor_top - $half_height - 0.775}]
+    set top [expr {$y + $half_height - 0.6}]
+    set ring [expr {$half_width + 0.65}]
+    set head [expr {$half_width - 0.175}]
+    # a straight resistor's heads carry metal1 already
+    set head_layer [expr {$legs == 1 ? "m1" : "liv"}]
+
+    foreach side {-1 1} place [dict get $places $bit] {
+        # resistor centre, plate head and bias head
+        if {$place eq "middle"} {
+            set centre [expr {$legs == 1 ? $x + 3.0 * $side : $x}]
+        } else {
+            set centre [expr {$x + $side * (4.75 + $ring)}]
+        }
+        if {$legs == 1} {
+            place $cell $centre $y
+            set plate $centre
+            lappend bias_drops [list ${code}_bias $centre [expr {$y - $half_height + 0.6}] m1]
+        } else {
+            # the plate head is the one towards the column's plate
+            set inward [expr {$place eq "middle" ? $side : -$side}]
+            place $cell $centre $y v
+            set plate [expr {$centre + $inward * $head}]
+            lappend bias_drops [list ${code}_bias [expr {$centre - $inward * $head}] $top liv]
+        }
+
+        # plate head up to the column's plate
+        set strip [expr {$x + 5.83 * $side}]
+        if {$place eq "middle"} {
+            set inner [expr {min($plate, $strip) - 0.24}]
+            set outer [expr {max($plate, $strip) + 0.24}]
+            rect m4 $inner [expr {$jog_y - 0.24}] $outer [expr {$jog_y + 0.24}]
+            rect m4 [expr {$plate - 0.19}] $top [expr {$plate + 0.19}] $jog_y
+            # ring strapped to the substrate line on this side
+            set edge [expr {$centre + $side * ($ring - 0.17)}]
+            set line [expr {$x + 4.87 * $side}]
+            rect li [expr {min($edge, $line)}] [expr {$y - 0.2}] [expr {max($edge, $line)}] [expr {$y + 0.2}]
+        } else {
+            rect m4 [expr {$plate - 0.19}] $top [expr {$plate + 0.19}] [expr {$resistor_top + 0.3}]
+        }
+        stack $plate $top $head_layer m4
+    }
+}
+foreach drop $bias_drops {
+    lappend forbidden [lindex $drop 1]
+}
 
 # tank buses, tn below tp, with both plates running up to the top of tp
 rect m5 $array_left [expr {$array_top + $tn_low}] $array_right [expr {$array_top + $tn_high}]
@@ -315,7 +452,7 @@ foreach plate [dict get $sizes fixed] column $fixed_columns {
 }
 
 # Bit bias under the bus rows. Every device terminal is stacked up to metal4 and runs straight up
-# to its bus, so no two terminals may share a column, and none may sit on a column's bit plate.
+# to its bus, so no two terminals may share a column, and none may sit under a bias head's drop.
 set pins {}
 set device_top [expr {$band_bottom - 2.5}]
 
@@ -324,20 +461,20 @@ proc pin {net x y layer} {
     lappend pins [list $net $x $y $layer]
 }
 
-proc clear_of_plates {centre offsets} {
+proc clear_of_drops {centre offsets} {
     global forbidden
     foreach offset $offsets {
-        foreach plate $forbidden {
-            if {abs($centre + $offset - $plate) < 0.9} { return 0 }
+        foreach drop $forbidden {
+            if {abs($centre + $offset - $drop) < 0.9} { return 0 }
         }
     }
     return 1
 }
 
-# first centre at or right of x whose terminal columns miss the bit plates
+# first centre at or right of x whose terminal columns miss the drops
 proc centre_from {x half offsets} {
     set centre [expr {$x + $half}]
-    while {![clear_of_plates $centre $offsets]} { set centre [expr {$centre + 0.25}] }
+    while {![clear_of_drops $centre $offsets]} { set centre [expr {$centre + 0.25}] }
     return $centre
 }
 
@@ -419,32 +556,23 @@ proc resistor {x length one two} {
     return [expr {$centre + $half_width + 0.775}]
 }
 
-# Every group has its centroid on the array's centre, so its bias wants to sit there too. The row
-# runs from the largest bit at the left, through every second bit down to bit 0 near the centre,
-# and back up, so the smallest bits, whose steps the plate buses would take most from, get the
-# shortest buses.
+# The bias blocks follow their hosts from left to right, the row centred under the array. Their
+# buses carry no plate, so their lengths do not touch the steps.
 proc block_width {group} {
     global prepared
     set width [expr {2 * 4.8 + 2 * 7.0 + 1.5}]
-    foreach role {bias_p bias_n bleed} {
-        lassign [dict get $prepared resistor[dict get $group $role]] cell legs half_width
-        set width [expr {$width + ($legs == 1 ? 3.6 : 2 * $half_width + 2.15)}]
-    }
+    lassign [dict get $prepared resistor[dict get $group bleed]] cell legs half_width
+    set width [expr {$width + ($legs == 1 ? 3.6 : 2 * $half_width + 2.15)}]
     return $width
 }
-set left {}
-set right {}
-foreach bit $bits {
-    if {$bit % 2 == [lindex $bits 0] % 2} { lappend left $bit } else { set right [linsert $right 0 $bit] }
-}
-set order [concat $left $right]
-set ahead 0
+set order [lsort -command {apply {{a b} {
+    expr {[dict get $::hosts $a] - [dict get $::hosts $b]}
+}}} $bits]
+set total 0
 foreach bit $order {
-    if {$bit == 0} { break }
-    set ahead [expr {$ahead + [block_width [dict get $sizes $prefix$bit]]}]
+    set total [expr {$total + [block_width [dict get $sizes $prefix$bit]]}]
 }
-set centre [expr {($array_left + $array_right) / 2.0}]
-set x [expr {$centre - $ahead - [block_width [dict get $sizes ${prefix}0]] / 2.0}]
+set x [expr {($array_left + $array_right - $total) / 2.0}]
 set left_edge [expr {min($array_left, $x - 1.0)}]
 foreach bit $order {
     set code $prefix$bit
@@ -453,8 +581,6 @@ foreach bit $order {
     set x [small_mos $inverter_p [expr {$x + 0.6}] ${code}_b vdd $code vdd 0.7 2.0 2.2 0.625]
     set x [wide_mos [expr {$x + 0.6}] [lindex [dict get $group follower] 0] ${code}_bias vdd ${code}_b]
     set x [wide_mos [expr {$x + 0.6}] [lindex [dict get $group pulldown] 0] vss ${code}_bias $code]
-    set x [resistor [expr {$x + 0.6}] [dict get $group bias_p] ${code}_plate_p ${code}_bias]
-    set x [resistor [expr {$x + 0.6}] [dict get $group bias_n] ${code}_plate_n ${code}_bias]
     set x [resistor [expr {$x + 0.6}] [dict get $group bleed] ${code}_bias vss]
     set x [expr {$x + 1.5}]
 }
@@ -467,6 +593,16 @@ foreach item $pins {
     set top [dict get $bus_y $net]
     rect m4 [expr {$x - 0.19}] $y [expr {$x + 0.19}] $top
     stack $x $top m3 m4
+    touch $net $x
+}
+
+# bias heads down to their buses
+foreach drop $bias_drops {
+    lassign $drop net x y layer
+    set bottom [dict get $bus_y $net]
+    stack $x $y $layer m4
+    rect m4 [expr {$x - 0.19}] $bottom [expr {$x + 0.19}] $y
+    stack $x $bottom m3 m4
     touch $net $x
 }
 

@@ -2,12 +2,11 @@
 set block tvn_bank_coarse
 set prefix coarse
 
-# Columns from left to right as bit and unit count. Bits 4 and 3 split into halves and bits 2 and 1
-# into pairs of columns placed symmetrically, with bit 0 whole in the centre, so every group has its
-# centroid on the array's centre. Keeping bit 0 in one column keeps its plate buses short, which
-# matters because they add to its units' off capacitance more than to any other bit's.
-set column_order {4 8  3 8  4 8  2 4  1 2  0 2  1 2  2 4  4 8  3 8  4 8}
+# Columns from left to right as bit and unit count, each bit's columns side by side so that its
+# plates need no bus or only a short one. Short columns sit at the bottom, next to the resistors.
+set column_order {0 2  4 8  4 8  4 8  4 8  2 8  3 8  3 8  1 4}
 set fixed_columns {}
+set plate_trim {}
 
 # Magic goes on to its prompt after a script error, so the error ends the run here.
 if {[catch {source [file join [file dirname [file normalize [info script]]] bank.tcl]}]} {

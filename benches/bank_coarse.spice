@@ -84,16 +84,17 @@ echo "c_span_ff = $&c_span_ff"
 let ons = vector(5)
 let offs = vector(5)
 let bit = 0
-let units = 1
+let weight = 1
 while bit < 5
-  let on = (rises[units] - rises[0]) / units
-  let off = (rises[31] - rises[31 - units]) / units
+  * two units to a code step
+  let on = (rises[weight] - rises[0]) / (2 * weight)
+  let off = (rises[31] - rises[31 - weight]) / (2 * weight)
   let ons[bit] = on
   let offs[bit] = off
   echo "step_on_ff_bit$&bit = $&on"
   echo "step_off_ff_bit$&bit = $&off"
   let bit = bit + 1
-  let units = units * 2
+  let weight = weight * 2
 end
 let spread_on = (vecmax(ons) - vecmin(ons)) / mean(ons) * 100
 let spread_off = (vecmax(offs) - vecmin(offs)) / mean(offs) * 100

@@ -87,16 +87,16 @@ echo "c_span_ff = $&c_span_ff"
 let ons = vector(6)
 let offs = vector(6)
 let bit = 0
-let units = 1
+let weight = 1
 while bit < 6
-  let on = (rises[units] - rises[0]) / units
-  let off = (rises[63] - rises[63 - units]) / units
+  let on = (rises[weight] - rises[0]) / weight
+  let off = (rises[63] - rises[63 - weight]) / weight
   let ons[bit] = on
   let offs[bit] = off
   echo "step_on_ff_bit$&bit = $&on"
   echo "step_off_ff_bit$&bit = $&off"
   let bit = bit + 1
-  let units = units * 2
+  let weight = weight * 2
 end
 let spread_on = (vecmax(ons) - vecmin(ons)) / mean(ons) * 100
 let spread_off = (vecmax(offs) - vecmin(offs)) / mean(offs) * 100

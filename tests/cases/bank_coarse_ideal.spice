@@ -1,0 +1,22 @@
+* Ideal coarse bank for the bank bench's step test: each bit's units as one fixed capacitor, put
+* across the tank by an ideal switch on its code line (a B source, since ngspice's own switch keeps
+* its first state in an AC analysis)
+.param vdd=1.8
+.param step0=10f step1=10f step2=10f step3=10f step4=10f
+
+.subckt tvn_bank_coarse tp tn coarse4 coarse3 coarse2 coarse1 coarse0 vdd vss
+Cfixed tp tn 300f
+Rloss tp tn 20k
+Xbit0 tp tn coarse0 vss ideal_bit units=2 step={step0}
+Xbit1 tp tn coarse1 vss ideal_bit units=4 step={step1}
+Xbit2 tp tn coarse2 vss ideal_bit units=8 step={step2}
+Xbit3 tp tn coarse3 vss ideal_bit units=16 step={step3}
+Xbit4 tp tn coarse4 vss ideal_bit units=32 step={step4}
+.ends
+
+.subckt ideal_bit tp tn code vss units=1 step=10f
+Cbit tp plate {units * step}
+* 1 mohm on and 1 Tohm off, from the code line's level at the operating point
+Bswitch plate tn I = v(plate, tn) * (v(code, vss) > 0.9 ? 1e3 : 1e-12)
+Rhold plate vss 1g
+.ends

@@ -1334,3 +1334,31 @@ with the settle at 4 ns in the deck's own parameter line gave the same 0.2811 MH
 Python sets the settle. Fix: the sweeps settle for 5 ns. The osc bench at ff_cold then read 0.398 MHz,
 with every other osc figure within 0.4% of the sign-off run (hand run, schematic, revision 9d7cbdc
 with the change).
+
+Uneven bank steps from the plate wiring (fixed)
+-----------------------------------------------
+
+The bank benches now print each bit's capacitance step per unit, switched on alone from code 0 and
+off alone from the full code, and the spread between the bits over their mean. On the drawing above,
+simulated on Magic's flat extraction with the switches merged at ss_hot, the coarse bank's bits ran
+from 6.05 to 6.91 fF a unit (13.3 %) and the fine bank's from 5.09 to 6.86 fF (29 %). Every bit's
+plates ran down into the bus band and along it to the bit's own bias block, so a bit with few units
+carried far more wire per unit. Fine bit 0's plates held 16 to 17 fF to their surroundings, against
+3 to 5 fF a unit for bit 5. Reversing the bus order, or spacing the buses wider, moved the spread by
+less than two points. Fix: the plates no longer reach the band. Each bit's columns sit side by side,
+and its two plate resistors sit right under one of them, so a plate reaches its resistor head and,
+for a bit of several columns, a short bus just under the array. The bias blocks stay under the band,
+where the resistors isolate their wiring from the plates.
+
+Two causes remain that only a bit with few units feels. The plate resistors' own model capacitance
+grows as a bit's units fall (fine bit 0's are 59 um long), which gives the schematic alone a spread
+of 2.9 % (coarse) and 3.9 % (fine), and each resistor head with its via stack adds about 1.2 fF to
+its plate. The fine bank came to 5.4 % at ss_hot. Its bits 2 to 5 now carry trim lines of 4 to
+17 um of metal1 from each plate beside the outer gate line, which raised the fine bank's capacitance
+at code 0 by 2 fF at ss_hot. With the bank benches on the extracted banks the spread is now 3.13,
+3.19 and 3.07 % (coarse) and 4.55, 4.65 and 4.40 % (fine) at tt, ss_hot and ff_cold. The capacitance
+at code 0 fell from 410 to 377 fF (coarse) and from 1619 to 1574 fF (fine) at ss_hot, the wiring
+capacitance of the whole extraction from 1468 to 1166 fF and from 1792 to 1377 fF, and the areas
+from 30,498 to 22,886 um2 and from 41,362 to 31,204 um2. The oscillator has not yet been simulated
+on these banks. A shorter plate resistor for the fine bank's small bits, of a poly with a higher
+sheet resistance, should carry less of its own capacitance, and would let the trim lines shrink.

@@ -23,6 +23,7 @@ Xbank tp tn coarse4 coarse3 coarse2 coarse1 coarse0 vdd vss tvn_bank_coarse
 set num_threads=1
 let qs = vector(32)
 let cs = vector(32)
+let rises = vector(32)
 let code = 0
 while code < 32
   let bit = supply * (floor(code / 16) - 2 * floor(code / 32))
@@ -43,10 +44,17 @@ while code < 32
   let c = imag(y) / (2 * pi * frequency)
   set qtext = "$&q"
   set ctext = "$&c"
+  * Each code's rise over code 0 in fF keeps six digits of its own, which the steps need.
+  if code = 0
+    set basetext = "$&c"
+  end
+  let rise = (c - $basetext) * 1e15
+  set risetext = "$&rise"
   setplot const
   destroy all
   let qs[code] = $qtext
   let cs[code] = $ctext
+  let rises[code] = $risetext
   echo "code $&code q $qtext c $ctext"
   let code = code + 1
 end
@@ -70,5 +78,29 @@ echo "q_min_code = $&q_min_code"
 echo "c_min_ff = $&c_min_ff"
 echo "c_max_ff = $&c_max_ff"
 echo "c_span_ff = $&c_span_ff"
+* Each bit's step per unit, switched on alone from code 0 and switched off alone from the full code.
+* The spread is the larger of the two (largest less smallest over the mean), so a bit whose plate
+* wiring loads its units more than the others' shows up.
+let ons = vector(5)
+let offs = vector(5)
+let bit = 0
+let weight = 1
+while bit < 5
+  * two units to a code step
+  let on = (rises[weight] - rises[0]) / (2 * weight)
+  let off = (rises[31] - rises[31 - weight]) / (2 * weight)
+  let ons[bit] = on
+  let offs[bit] = off
+  echo "step_on_ff_bit$&bit = $&on"
+  echo "step_off_ff_bit$&bit = $&off"
+  let bit = bit + 1
+  let weight = weight * 2
+end
+let spread_on = (vecmax(ons) - vecmin(ons)) / mean(ons) * 100
+let spread_off = (vecmax(offs) - vecmin(offs)) / mean(offs) * 100
+let step_spread_pct = max(spread_on, spread_off)
+echo "step_spread_on_pct = $&spread_on"
+echo "step_spread_off_pct = $&spread_off"
+echo "step_spread_pct = $&step_spread_pct"
 .endc
 .end

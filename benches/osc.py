@@ -2,6 +2,7 @@
 """osc bench: coarse and fine sweeps of the free-running oscillator at the corner that signoff gives."""
 
 import csv
+import resource
 import sys
 from pathlib import Path
 
@@ -14,11 +15,18 @@ from turvane.measure import MeasureError  # noqa: E402
 from turvane.spice import Corner, SimulationError  # noqa: E402
 
 
+def cpu_seconds():
+    """User and system CPU seconds of the ngspice runs that this bench has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     try:
         corner = Corner()
         codes = tank.sweep_codes()
         results = tank.simulate(corner, corner.folder / "osc", codes)
+        sweep_cpu = cpu_seconds()
         table = {code: result[0] for code, result in zip(codes, results)}
         figures = tank.tuning_figures(table)
         drift, pushing, _, stress_v, stress_device = tank.long_figures(corner, corner.folder / "osc", tank.MID_CODE)
@@ -43,6 +51,8 @@ def main():
     figures["pushing_mhz_per_10mv"] = pushing / 1e6
     # largest voltage across two terminals of any core or bank device, at the middle code
     figures["terminal_max_v"] = stress_v
+    figures["cpu_s_per_code"] = sweep_cpu / len(codes)
+    figures["cpu_s"] = cpu_seconds()
     print(f"largest terminal voltage on {stress_device}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.7g}")

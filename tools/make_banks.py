@@ -45,8 +45,10 @@ MIN_WIDTH = 0.42
 # swept that mode from about 19 to 12 GHz, and at coarse 1 it crossed the third harmonic, so the fine
 # steps there ran backwards. About 1 pF of fixed plates across the fine bank holds the mode at 7.4 to
 # 9.7 GHz over every code and corner, at least 1.5 GHz under the lowest third harmonic. The plates also
-# raise the voltage at the tap, so a fine step is about a third larger than without them.
-FIXED_PLATES = {"tvn_bank_fine": (4, 11.0)}
+# raise the voltage at the tap, so a fine step is about a third larger than without them. The drawn
+# bank's wiring adds about 250 fF across the tap, so the plates are 9.5 um a side (about 750 fF) to keep
+# the tap's total, and with it the mode, as on the schematic.
+FIXED_PLATES = {"tvn_bank_fine": (4, 9.5)}
 
 # (bits, units for bit k) for each bank
 BANKS = {

@@ -1362,3 +1362,52 @@ capacitance of the whole extraction from 1468 to 1166 fF and from 1792 to 1377 f
 from 30,498 to 22,886 um2 and from 41,362 to 31,204 um2. The oscillator has not yet been simulated
 on these banks. A shorter plate resistor for the fine bank's small bits, of a poly with a higher
 sheet resistance, should carry less of its own capacitance, and would let the trim lines shrink.
+
+Band recentred on the extracted banks (fixed)
+---------------------------------------------
+
+This is the second recorded attempt on range_high, fine_step_min, fine_step_max and fine_to_coarse with
+the extracted banks, after the entry on the oscillator below the band. Every tank bench now simulates
+the merged extraction of both banks. On the first drawing and the old tank the osc bench at tt read
+f_max 3.929 GHz (range_high needs 4.08), f_min 3.456 GHz, fine steps of 0.288 to 2.26 MHz and
+fine_to_coarse 0.145.
+
+The core's four centring plates (37 fF) were worth only 1.6% of frequency, so the line had to get
+shorter as well. We first dropped its tenth cell, which put the fine tap at two ninths of the line
+instead of a fifth and raised the mean fine step against the coarse step at coarse 1 from 0.040 to 0.051
+(hand runs of nine codes, tt). That would have missed fine_to_coarse once the steps were even. Instead
+every cell of the line shrinks alike, so the tap stays at a fifth of its length. The fine bank's fixed
+plates went from 11 to 9.5 um a side, because the bank's wiring adds about 200 fF across the tap (1.12
+pF extracted at fine code 0 against 1.18 pF for the 11 um schematic, tt). This keeps the line's second
+mode where it was. With the core's plates removed and the line at 0.9 of its length, the band held on
+the first drawing (f_max 4.174 GHz at ss_hot, f_min 3.834 GHz at ff_cold). The fine rows still missed
+there, because the steps were uneven: fine_to_coarse read 0.135 at ss_hot and fine_step_min 0.199 MHz at
+ff_cold.
+
+The evenly drawn banks carry less wiring, so the band rose by about 1.5%. With the line at 0.92 of its
+length the band sits 110 MHz inside both limits, and every tuning row is met (osc bench, extracted
+banks):
+
+==========================  ========  ========  ========  ====================
+Figure                      tt        ss_hot    ff_cold   ss, 1.71 V, -40 C
+==========================  ========  ========  ========  ====================
+f_min_ghz                   3.6999    3.5475    3.8085    3.6768
+f_max_ghz                   4.2744    4.1904    4.3001    4.4205
+span_ratio_min              1.928     1.977     1.546     2.042
+fine_step_min_mhz           0.424     0.479     0.313     0.552
+fine_step_max_mhz           0.900     1.099     0.531     1.418
+fine_to_coarse_max          0.0385    0.0419    0.0327    0.0461
+cpu_s_per_code              2.65      2.38      3.21      2.98
+==========================  ========  ========  ========  ====================
+
+The crossing's fine_to_coarse, 0.0499 on the schematic, is now 0.0461. The tightest row is fine_step_min at
+ff_cold, 4% inside its limit. fine_step_min and fine_to_coarse pull against each other: a larger fine
+step moves both by the same factor, so only a larger coarse step would give both more room.
+
+After the move, on the extracted banks: the spur bench at ss_hot read ref_spur -46.3 dBc (-45.1 before).
+The inj bench at ss_hot met its pulse, gate, conduction and drift rows (inj_settle_drift 0.0272 MHz
+against 0.0258 before), and its lock range fell from 6.07 to 5.81 MHz, still on the pending list. The
+loop bench at tt locked (settle_locked, logic_locked and locked all 1, final distance 0.103 fine steps,
+model error 7.2%) with its zero-error code at coarse 13 and fine 34. The loop bench's own
+FINE_PER_COARSE of 39 fine codes a coarse code is now about 30 to 36 (coarse step over fine step near
+the middle code), which only moves its first search estimate and its distance across a coarse boundary.

@@ -1400,9 +1400,11 @@ fine_to_coarse_max          0.0385    0.0419    0.0327    0.0461
 cpu_s_per_code              2.65      2.38      3.21      2.98
 ==========================  ========  ========  ========  ====================
 
-The crossing's fine_to_coarse, 0.0499 on the schematic, is now 0.0461. The tightest row is fine_step_min at
-ff_cold, 4% inside its limit. fine_step_min and fine_to_coarse pull against each other: a larger fine
-step moves both by the same factor, so only a larger coarse step would give both more room.
+The crossing's fine_to_coarse, 0.0499 on the schematic, is now 0.0461. The tightest row is fine_step_min
+at ff_cold, 4% inside its limit. fine_step_min and fine_to_coarse pull against each other: a larger fine
+step moves both by the same factor, so only a larger coarse step would give both more room. The same
+tank on the banks' schematics (osc bench, tt) took 2.02 CPU seconds a code against 2.65 on the merged
+extraction, and put the band at 3.839 to 4.627 GHz.
 
 After the move, on the extracted banks: the spur bench at ss_hot read ref_spur -46.3 dBc (-45.1 before).
 The inj bench at ss_hot met its pulse, gate, conduction and drift rows (inj_settle_drift 0.0272 MHz

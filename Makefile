@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build logic logic-test logic-bench logic-bench-build model-test test pytest loop loop-cases osc inj spur trim div bias model layout pictures signoff clean
+.PHONY: build logic logic-test logic-bench logic-bench-build model-test test pytest loop loop-cases osc osc_mono inj spur trim div bias model layout pictures signoff clean
 
 build: logic layout
 
@@ -50,6 +50,10 @@ loop:
 
 osc inj spur trim div bias model:
 	signoff sim signoff/turvane.toml $@ --corner $(CORNER)
+
+# the fine sweep with the three mismatch samples of its row
+osc_mono:
+	signoff sim signoff/turvane.toml $@ --corner $(CORNER) --samples 3
 
 # Both settling starts at every corner, and the loop at 122.5 and 127.5 MHz at tt
 # Each case is a whole loop bench of 30 to 40 minutes with up to TURVANE_JOBS ngspice runs, so make -j2

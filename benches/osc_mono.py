@@ -22,15 +22,14 @@ SEARCH_FINE = FINE_CODES // 2
 SEARCH_START = (8, 24)
 
 # sweep timing, as in the deck's counter
-# A fine code's frequency settles with a time constant of about 3 ns after each step, and the reading
-# must come within a tenth of the smallest step of its settled value. Read over the last 3 ns of 20 ns
-# a code (schematic, seed 1), ordinary codes needed 9 ns at tt and 10 ns at ss_hot, the carry into
-# code 16 needed 12 ns at ss_hot and the carry into 32 needed 12.5 ns at tt and 15.3 ns at ss_hot, so the
-# counter holds codes 16, 32 and 48 longer. A 3 ns window reads the steady tank within 0.02 MHz. The lead
-# lets the start-up settle for seven of its slowest time constants (7.1 ns at ss_hot) before code 0 is read.
-LEAD = 40e-9
-DWELL = 10.5e-9
-HOLD = 5.5e-9
+# A fine code's frequency settles over several nanoseconds after each step, and it must be read within a
+# tenth of the smallest step of its settled value. Against the last 6 ns of 30 ns a code (ss_hot, schematic,
+# seed 1, reading the last 3 ns), ordinary codes needed 11 ns, code 16 needed 12.5 ns and code 32, after
+# the carry that switches 63 units, needed 20 ns, so the counter holds codes 16, 32 and 48 longer. Code 0
+# came within a tenth of a step 50 ns after the kick. A 3 ns window reads the steady tank within 0.02 MHz.
+LEAD = 45e-9
+DWELL = 11.5e-9
+HOLD = 10e-9
 HOLD_EVERY = 16
 WINDOW = 3e-9
 SHIFT = 1e-9

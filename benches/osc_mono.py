@@ -25,11 +25,12 @@ SEARCH_START = (8, 24)
 # A fine code's frequency settles over several nanoseconds after each step, and it must be read within a
 # tenth of the smallest step of its settled value. Against the last 6 ns of 30 ns a code (ss_hot, schematic,
 # seed 1, reading the last 3 ns), ordinary codes needed 11 ns, code 16 needed 12.5 ns and code 32, after
-# the carry that switches 63 units, needed 20 ns, so the counter holds codes 16, 32 and 48 longer. Code 0
-# came within a tenth of a step 50 ns after the kick. A 3 ns window reads the steady tank within 0.02 MHz.
-LEAD = 45e-9
+# the carry that switches 63 units, needed 20 ns and has a 7 ns tail, so the counter holds codes 16, 32
+# and 48 longer. Code 0 came within a tenth of a step 50 ns after the kick and had settled by 65 ns. A 3 ns
+# window reads the steady tank within 0.02 MHz.
+LEAD = 60e-9
 DWELL = 11.5e-9
-HOLD = 10e-9
+HOLD = 14e-9
 HOLD_EVERY = 16
 WINDOW = 3e-9
 SHIFT = 1e-9

@@ -26,13 +26,14 @@ SEARCH_START = (8, 24)
 # tenth of the smallest step of its settled value. Against the last 6 ns of 30 ns a code (ss_hot, schematic,
 # seed 1, reading the last 3 ns), ordinary codes needed 11 ns, code 16 needed 12.5 ns and code 32, after
 # the carry that switches 63 units, needed 20 ns and has a 7 ns tail, so the counter holds codes 16, 32
-# and 48 longer. Code 0 came within a tenth of a step 50 ns after the kick and had settled by 65 ns. A 3 ns
-# window reads the steady tank within 0.02 MHz.
+# and 48 longer. Code 0 came within a tenth of a step 50 ns after the kick and had settled by 65 ns.
+# A 3 ns window read the steady tank within 0.02 MHz at tt but scattered by 0.03 MHz at ff_cold, where
+# a tenth of a step is 0.05 MHz, so the window is 4 ns and the dwell half a nanosecond longer.
 LEAD = 60e-9
-DWELL = 11.5e-9
+DWELL = 12e-9
 HOLD = 14e-9
 HOLD_EVERY = 16
-WINDOW = 3e-9
+WINDOW = 4e-9
 SHIFT = 1e-9
 STEP = 5e-12
 

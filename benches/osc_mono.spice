@@ -1,6 +1,6 @@
 Turvane fine sweep in place: the free-running oscillator counts through every fine code at one coarse code
 
-.param coarse=16 lead=60n dwell=11.5n hold=14n edge=100p step=5p kick=30m
+.param coarse=16 lead=60n dwell=12n hold=14n edge=100p step=5p kick=30m
 .csparam tstep={step}
 .csparam tstop={lead+64*dwell+3*hold}
 

@@ -1334,3 +1334,36 @@ with the settle at 4 ns in the deck's own parameter line gave the same 0.2811 MH
 Python sets the settle. Fix: the sweeps settle for 5 ns. The osc bench at ff_cold then read 0.398 MHz,
 with every other osc figure within 0.4% of the sign-off run (hand run, schematic, revision 9d7cbdc
 with the change).
+
+Fine codes settle slowly when stepped in place
+----------------------------------------------
+
+The osc_mono bench steps every fine code in one free-running transient and reads each code's frequency
+once it has settled, to within a tenth of the smallest fine step. It was planned at about 200 CPU-seconds
+a run. Hand runs of its deck (schematic, mismatch seed 1, coarse 11 and 12 at tt and 7 at ss_hot, codes 0
+to 33) held each code for 12, 20 and 30 ns and read 3 ns windows at later and later times after each
+step. The times below are the ends of those windows. A step that turns one unit on read 0.2 to 0.3 MHz off
+its settled frequency 5 ns after the step, and at ss_hot it
+took 11 ns to come within 0.08 MHz, a tenth of the smallest step there. The carry from 31 to 32, which
+turns 31 units off and 32 on, read 1.7 MHz low 6 ns after the step and 0.16 MHz low after 16 ns, and came
+within 0.08 MHz only after 20 ns (15 ns at tt). Its slow part has a time constant of about 7 ns at
+ss_hot, close to the slowest of the start-up. Read 5 ns after each step, the step from 32 to 33 comes out
+at -1.2 MHz at ss_hot and -1.7 MHz at tt, and read 8 ns after each step it is still -0.01 MHz at ss_hot,
+so a short dwell fails the monotonic row on a sweep whose settled steps are all 0.74 MHz or more.
+
+A try in Gray order, where each step turns exactly one bit, was worse. Bit 5 turning on alone read 12 MHz
+off 4 ns after the step and had not come within a tenth of a step after 18 ns (ss_hot), because the
+units turned on and off at a binary carry partly cancel. The transient grows with the number of units
+that a step switches. Its cause in the circuit was not looked into.
+
+Fix: the bench counts in binary, holds each code 12 ns and codes 16, 32 and 48 for 26 ns, after a
+60 ns lead, and reads the last 4 ns of each. That costs more than planned (next paragraph). The tracking
+loop meets the same transient whenever its fine code crosses a carry. Read over 5 to 8 ns after the carry
+into code 32, the tank is still 0.9 MHz, about one fine step, below its settled frequency at ss_hot.
+
+With that timing the bench took 301 to 319 CPU-seconds a run at tt, 249 to 296 at ss_hot and 313 to 336
+at ff_cold (schematic, three seeds at each corner, two runs at once on a shared machine), about half as
+much again as planned, and the extracted banks may double it. Each code of seed 1 then read within a
+tenth of the smallest step of its reading at 30 ns a code (codes 0 to 33, largest difference 0.052 MHz
+at tt, 0.077 MHz at ss_hot and 0.044 MHz at ff_cold). A 3 ns window had missed that at ff_cold (0.067
+MHz against 0.051 MHz), because its reading scatters by about 0.03 MHz there.

@@ -498,8 +498,11 @@ every device at ss_hot and ff_cold. Rows marked *not built yet* name a part on t
      - The extracted banks add about 180 fF (coarse) and 250 fF (fine), which took coarse 1 below
        4.08 GHz at ss_hot, and their unmerged switches made a tank run 4.6 times slower.
      - blocks
-     - Recentre the tank on the extracted banks and simulate a merged extraction.
-     - osc bench on the extracted banks (*not built yet*, pending banks_in_loop).
+     - Every bench that includes the banks simulates Magic's flat extraction of each drawn bank with
+       each bit's parallel switches merged (make merged), and the tank is recentred on it: no centring
+       plates in the core, the line at 0.92 of its length, the fine bank's fixed plates at 9.5 um.
+     - osc bench tuning rows on the extracted banks at every corner, its cpu_s_per_code, and the bank
+       benches' total capacitance of the merged and unmerged netlists.
    * - DR-32
      - The same revision's CI took 294 CPU-minutes on one host and 164 on another.
      - degrades
@@ -516,8 +519,10 @@ every device at ss_hot and ff_cold. Rows marked *not built yet* name a part on t
      - The drawn banks' small bits carry more plate bus per unit than the large ones, so the extracted
        fine steps ran 0.25 to 3.0 MHz.
      - blocks
-     - The same plate and bus capacitance per unit in every bit.
-     - osc bench fine-step rows on the extracted banks (*not built yet*, pending banks_in_loop).
+     - Each bit's columns side by side with its plate resistors under them, so no plate runs to a
+       bus, and short trim lines on the fine bank's larger bits.
+     - bank benches' step spread rows (at most 5%, each bit on alone and off alone, every corner), the
+       osc bench's fine-step rows and the osc_mono bench on the extracted banks.
    * - DR-35
      - One fine code moves the lock phase by df * T_ref / beta, 2.0 to 6.8 ps, far more than the jitter
        budget assumed.

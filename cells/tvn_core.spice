@@ -25,7 +25,11 @@ XMn_p tank_p tank_n vss vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.3 nf=20 ad=14.
 XMn_n tank_n tank_p vss vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.3 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 ; L doubled for flicker
 
 * band centring
-* No fixed plates here. The drawn banks' wiring adds more than the 37 fF that once centred the band,
-* so the line's length now sets the band's centre.
-
+* Four plates with alternate bottom plates for symmetry, about 37 fF in all. The value leaves the
+* band's ends about 170 MHz inside their limits at both ff_cold (low end) and ss_hot (high end), with
+* the fine bank's fixed plates at tap 2 in place.
+XCfix1 tank_p tank_n sky130_fd_pr__cap_mim_m3_1 W=2 L=2 ; about 9 fF, a quarter of the centring
+XCfix2 tank_n tank_p sky130_fd_pr__cap_mim_m3_1 W=2 L=2 ; bottom plate on tank_n, for symmetry
+XCfix3 tank_p tank_n sky130_fd_pr__cap_mim_m3_1 W=2 L=2 ; about 9 fF
+XCfix4 tank_n tank_p sky130_fd_pr__cap_mim_m3_1 W=2 L=2 ; bottom plate on tank_n
 .ends tvn_core

@@ -3,14 +3,10 @@
 * because a numeric subcircuit default would shadow the corner's value.
 .subckt tvn_line t10_p t10_n t2_p t2_n params: line_q={line_q}
 
-* per cell: 0.138 nH and 18.4 fF differential, R from line_q at 4 GHz, split between the strips
-* The line is 0.92 of its first length, which lifts the band by the capacitance of the drawn banks'
-* wiring. Every cell shrinks alike, so the fine bank's tap stays at a fifth of the line and the fine
-* step keeps its ratio to the coarse step. Dropping the tenth cell instead put the tap at two ninths
-* and raised that ratio by a quarter (hand run, extracted banks, tt).
-.param lside = 0.069n
-.param rside = {2*3.14159265358979*4e9*0.138e-9/line_q/2}
-.param ccell = 18.4f
+* per cell: 0.15 nH and 20 fF differential, R from line_q at 4 GHz, split between the strips
+.param lside = 0.075n
+.param rside = {2*3.14159265358979*4e9*0.15e-9/line_q/2}
+.param ccell = 20f
 
 * cell 1 (t0 is the short)
 L1p t0 m1_p {lside}

@@ -498,11 +498,10 @@ every device at ss_hot and ff_cold. Rows marked *not built yet* name a part on t
      - The extracted banks add about 180 fF (coarse) and 250 fF (fine), which took coarse 1 below
        4.08 GHz at ss_hot, and their unmerged switches made a tank run 4.6 times slower.
      - blocks
-     - Every bench that includes the banks simulates Magic's flat extraction of each drawn bank with
-       each bit's parallel switches merged (make merged), and the tank is recentred on it: no centring
-       plates in the core, the line at 0.92 of its length, the fine bank's fixed plates at 9.5 um.
-     - osc bench tuning rows on the extracted banks at every corner, its cpu_s_per_code, and the bank
-       benches' total capacitance of the merged and unmerged netlists.
+     - Simulate Magic's flat extraction of each drawn bank with each bit's parallel switches merged
+       (make merged), which the bank configurations sign off, and recentre the tank on it.
+     - bank benches' total capacitance of the merged and unmerged netlists; the osc bench on the
+       extracted banks (*not built yet*, pending banks_in_loop: the loop missed lock at ss_hot on them).
    * - DR-32
      - The same revision's CI took 294 CPU-minutes on one host and 164 on another.
      - degrades
@@ -521,8 +520,8 @@ every device at ss_hot and ff_cold. Rows marked *not built yet* name a part on t
      - blocks
      - Each bit's columns side by side with its plate resistors under them, so no plate runs to a
        bus, and short trim lines on the fine bank's larger bits.
-     - bank benches' step spread rows (at most 5%, each bit on alone and off alone, every corner), the
-       osc bench's fine-step rows and the osc_mono bench on the extracted banks.
+     - bank benches' step spread rows (at most 5%, each bit on alone and off alone, every corner) on the
+       extracted banks; the osc bench's fine-step rows on them (*not built yet*, pending banks_in_loop).
    * - DR-35
      - One fine code moves the lock phase by df * T_ref / beta, 2.0 to 6.8 ps, far more than the jitter
        budget assumed.

@@ -1446,3 +1446,21 @@ much again as planned, and the extracted banks may double it. Each code of seed 
 tenth of the smallest step of its reading at 30 ns a code (codes 0 to 33, largest difference 0.052 MHz
 at tt, 0.077 MHz at ss_hot and 0.044 MHz at ff_cold). A 3 ns window had missed that at ff_cold (0.067
 MHz against 0.051 MHz), because its reading scatters by about 0.03 MHz there.
+
+Loop off its zero-error code at ss_hot on the extracted banks (open)
+--------------------------------------------------------------------
+
+With both banks simulated from their merged extractions and the tank recentred on them (line at 0.92 of
+its length, no centring plates in the core, the fine bank's fixed plates at 9.5 um), the clean-clone
+sign-off run of 0d04cc1 met every tuning row and fine_monotonic at every corner, but its loop bench at
+ss_hot did not settle. The zero-error code was coarse 8, fine 22 (fine step 0.766 MHz); the settling
+run from two codes slower and 45 degrees early reached LOCKED 2.28 us after the first pulse and ended on
+fine 21 with the trim at 22, so final_distance_steps read 0.833 and the last windows drifted by -224 ppm
+(settle_locked 0). lock_corners and nearest_code, met on the schematic banks, were missed; tt and
+ff_cold locked (0.013 to 0.2 steps). The transistor run at ss_hot held 32 cycles a reference period with
+the right correction sign. The cause was not found in the time left: the trim ending at 22 of 255 and
+the code one step fast point at the detector's sample edge near the low end of its trim, where the fit's
+sample margin was read at the middle code. The banks' schematics stay in the loop (pending
+banks_in_loop) and the tank returned to its schematic centring. This is the second recorded attempt on
+the banks in the loop, after the uneven steps above. Next: read the settling run's trim and detector
+decisions at ss_hot on the extracted banks, and the sample margin at trim 22.

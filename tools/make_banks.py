@@ -45,11 +45,8 @@ MIN_WIDTH = 0.42
 # swept that mode from about 19 to 12 GHz, and at coarse 1 it crossed the third harmonic, so the fine
 # steps there ran backwards. About 1 pF of fixed plates across the fine bank holds the mode at 7.4 to
 # 9.7 GHz over every code and corner, at least 1.5 GHz under the lowest third harmonic. The plates also
-# raise the voltage at the tap, so a fine step is about a third larger than without them. The drawn
-# bank's wiring adds about 200 fF across the tap, so the plates are 9.5 um a side, 250 fF less than at
-# 11 um, which keeps the extracted bank within 5% of the 11 um schematic's capacitance and the mode
-# where it was (1.12 against 1.18 pF at fine code 0, tt).
-FIXED_PLATES = {"tvn_bank_fine": (4, 9.5)}
+# raise the voltage at the tap, so a fine step is about a third larger than without them.
+FIXED_PLATES = {"tvn_bank_fine": (4, 11.0)}
 
 # (bits, units for bit k) for each bank
 BANKS = {

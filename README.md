@@ -210,6 +210,7 @@ Each bench is a plain ngspice deck in `benches/`. The div, bias and trim benches
 | Bench | Deck | What it prints |
 |---|---|---|
 | osc | `osc.spice` (one ngspice process walks a run of codes, each from its own operating point) | tuning rows from a coarse sweep and fine sweeps at coarse 1, 16 and 30, core current and swing, the late drift and supply pushing at coarse 16 fine 32, the largest voltage across any core or bank device |
+| osc_mono | `osc_mono.spice` (one free-running transient with the fine code counted from 0 to 63 in place, after a short coarse search on `osc.spice`) | whether every fine step lowers the frequency (`monotonic`), the smallest and largest fine steps, the coarse code nearest 4.0 GHz, and the run's CPU seconds, for each of three fixed mismatch seeds |
 | inj | `inj.spice` (one free-running transient, paused at 70 ns and forked into the curve and lock runs), `inj_switch.spice` | tank common mode, switch resistance and threshold, pulse width, gate peak and conduction time, the correction per pulse against arrival phase (14 pulses), the lock range each side, all with both segments, then the correction (10 pulses) and predicted lock range of segment A alone (names with `_locked`), and the CPU seconds of the bench, its curve runs and its lock runs |
 | spur | `spur.spice` (one transient at fine 32 beside a short one at fine 33, then the lock run) | the larger reference sideband of clk_out (`ref_spur_dbc`) with segment A alone, locked half a measured fine step below the free-running tank, from a Hann-windowed FFT over four reference periods; the lock's time constant and the settling before the window (at least 14 periods, and five time constants after the phase starts to settle), and the run's CPU seconds |
 | trim | `trim.spice` (from `tools/make_trim_deck.py`; both fine ends of every coarse code and the codes around each fine carry) | range, coarse steps and overlap of the sample trim, the fine steps at the carries (where the smallest and largest fall) and the mean fine step of each coarse code, detector decision time |
@@ -217,7 +218,7 @@ Each bench is a plain ngspice deck in `benches/`. The div, bias and trim benches
 | retime | `retime.spice` (the retimer and TSPC chain clocked by a divide-by-2 source through a kit buffer) | clk_log cycles in the 300 ns after a supply ramp with the reference held low and after a reference that stops just after a sync request, the shortest clk_log cycle over sync requests at eight phases of the divide-by-2 clock, and the largest voltage across two terminals of its devices |
 | bias | `bias.spice` | reference current and start-up on a supply ramp, at every corner and at -40 and 125 C with 1.71 and 1.89 V |
 | loop | `loop_fit.spice`, `loop_settle.spice`, `loop_transistor.spice` | the closed loop, below |
-| bank_coarse, bank_fine | `bank_coarse.spice`, `bank_fine.spice` (one bank alone, every code in one process) | lowest differential Q at 4 GHz and its code, and the capacitance at either end of the code range |
+| bank_coarse, bank_fine | `bank_coarse.spice`, `bank_fine.spice` (one bank alone, every code in one process), with `bank_post.py` | lowest differential Q at 4 GHz and its code, the capacitance at either end of the code range, each bit's capacitance step per unit switched on alone from code 0 and off alone from the full code, their largest spread in percent of the mean, and the wiring capacitance of the merged and unmerged extractions |
 | model | `osc.spice`, `inj.spice`, `model_trim.spice`, `model_divider.spice`, then the logic bench built with their figures | the cold-start, harmonic and reference-loss times of the model with the real logic, every model parameter, and the run's CPU seconds |
 | logic | `logic.sh` (the logic bench in Verilator and the reset test in Icarus, at no corner) | failed cases, cases run, outputs still unknown after reset |
 

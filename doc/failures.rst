@@ -1458,9 +1458,9 @@ run from two codes slower and 45 degrees early reached LOCKED 2.28 us after the 
 fine 21 with the trim at 22, so final_distance_steps read 0.833 and the last windows drifted by -224 ppm
 (settle_locked 0). lock_corners and nearest_code, met on the schematic banks, were missed; tt and
 ff_cold locked (0.013 to 0.2 steps). The transistor run at ss_hot held 32 cycles a reference period with
-the right correction sign. The cause was not found in the time left: the trim ending at 22 of 255 and
-the code one step fast point at the detector's sample edge near the low end of its trim, where the fit's
-sample margin was read at the middle code. The banks' schematics stay in the loop (pending
+the right correction sign. The cause was not found in the time left. The trim ended at 22 of 255, near
+the low end of its range, and the detector's decisions there were not read. The banks' schematics stay
+in the loop (pending
 banks_in_loop) and the tank returned to its schematic centring. This is the second recorded attempt on
 the banks in the loop, after the uneven steps above. Next: read the settling run's trim and detector
-decisions at ss_hot on the extracted banks, and the sample margin at trim 22.
+decisions at ss_hot on the extracted banks.

@@ -41,7 +41,7 @@ The bias bench ramps the supply over 1 us at every corner and at -40 and 125 C w
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/turvane.toml` of revision f408ea3, the run that `.ci/run` made on a clean clone, and names the bench that printed it (BENCH.FIGURE). The osc, inj, spur, trim, div, bias, retime and loop figures are schematic: transistor netlists with junction areas and estimated wire loads, except the banks, whose generated schematics carry no wire estimate at present (the drawn banks' own figures are in the next section, and the pending list says why). The model figures come from the real-number model with the real logic, its parameters measured on the same schematics at the same corner. That run of `.ci/run` took 57 minutes of wall time on 8 cores with nothing else running, and 333 CPU-minutes in all (user and system time of the whole run). Its sign-off step took 45 minutes and the fault check after it 6 minutes, and its verdict was SIGNOFF OPEN, with every failed row on the pending list. The run before it, of revision 9d7cbdc, took 54 minutes and 302 CPU-minutes, and read osc.fine_step_min_mhz as 0.281 MHz at ff_cold because each code of the sweeps was read before the core tail had settled (design failures log). The logic bench runs at no corner.
+Every figure below comes from one `signoff run signoff/turvane.toml` of revision e7ff2ab, the run that `.ci/run` made on a clean clone, and names the bench that printed it (BENCH.FIGURE). The osc, inj, spur, trim, div, bias, retime and loop figures are schematic: transistor netlists with junction areas and estimated wire loads, except the banks, whose generated schematics carry no wire estimate at present (the drawn banks' own figures are in the next section, and the pending list says why). The model figures come from the real-number model with the real logic, its parameters measured on the same schematics at the same corner. That run of `.ci/run` took 53 minutes of wall time on 8 cores with nothing else running, and 339 CPU-minutes in all (user and system time of the whole run), with the tests running beside the sign-off. Its sign-off step took 45 minutes and the fault check after it 6 minutes, and its verdict was SIGNOFF OPEN, with every failed row on the pending list; both banks gave SIGNOFF PASS on their merged extractions. Every bench that ran in the clean-clone run of f408ea3 (57 minutes, 333 CPU-minutes) printed the same figures here, since its netlists did not change; the osc_mono bench is new. The clean-clone run of 0d04cc1, with the extracted banks in the loop, was stopped after its sign-off step, which took 49 minutes and missed lock_corners and nearest_code at ss_hot (drawn banks, below). The logic bench runs at no corner.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -51,6 +51,7 @@ Every figure below comes from one `signoff run signoff/turvane.toml` of revision
 | osc.fine_step_min_mhz | at least 0.3 | 0.51 | 0.57 | 0.40 | met |
 | osc.fine_step_max_mhz | at most 2.5 | 1.23 | 1.38 | 0.75 | met |
 | osc.fine_to_coarse_max | at most 0.05 | 0.042 | 0.043 | 0.032 | met |
+| osc_mono.monotonic, three mismatch seeds a corner | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | met |
 | osc.drift_fine_steps (project) | at most 0.1 | 0.011 | 0.033 | 0.001 | met |
 | osc.terminal_max_v (project) | at most 1.95 | 1.813 | 1.722 | 1.909 | met |
 | spur.ref_spur_dbc (segment A, half a fine step off) | at most -40 | -44.7 | -45.1 | -46.3 | met |
@@ -108,12 +109,14 @@ CPU seconds of each bench in the same run (as each bench printed them, or read f
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop.cpu_s (transistor run) / wall_s | 2214 (799) / 1815 | 2006 (713) / 1700 | 2688 (1186) / 2184 |
-| inj.cpu_s (free / curve / lock runs) | 1368 (88 / 245 / 1033) | 1568 (95 / 217 / 1253) | 1610 (112 / 224 / 1271) |
-| model.cpu_s | 335 | 380 | 386 |
-| spur.cpu_s | 319 | 300 | 333 |
+| loop.cpu_s (transistor run) / wall_s | 1915 (749) / 1566 | 1759 (673) / 1450 | 2334 (1059) / 1853 |
+| inj.cpu_s (free / curve / lock runs) | 1188 (69 / 198 / 919) | 1413 (58 / 175 / 1177) | 1487 (65 / 191 / 1229) |
+| osc.cpu_s (a code) | 556 (2.25) | 522 (2.12) | 819 (3.46) |
+| osc_mono.cpu_s (three seeds) | 334, 348, 334 | 306, 305, 335 | 376, 377, 371 |
+| model.cpu_s | 271 | 302 | 297 |
+| spur.cpu_s | 234 | 221 | 225 |
 
-The osc, trim, div, bias and retime benches print no CPU figure. The loop bench at ff_cold is the longest chain, 36 minutes of wall time beside every other bench.
+The trim, div, bias and retime benches print no CPU figure. signoff runs eight runs at a time, taking the benches in the order of their rows, so the loop runs start about 15 minutes in, after the osc, osc_mono, spur and model runs, and the loop at ff_cold (31 minutes of wall time) ends the sign-off step.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -136,44 +139,49 @@ The loop locks at every corner from the early start. From two fine codes slower 
 
 ## Drawn banks
 
-Both banks are drawn in Magic by `layout/tvn_bank_coarse.tcl` and `layout/tvn_bank_fine.tcl`, which share `layout/bank.tcl`, from the kit's device generators (cap_mim_m3_1, nfet_01v8, pfet_01v8 and res_high_po_0p35). The scripts read every size from the generated schematics in `cells/`, so a change in `tools/make_banks.py` reaches both views, and `make layout` writes `build/layout/tvn_bank_coarse.gds` and `build/layout/tvn_bank_fine.gds`.
+Both banks are drawn in Magic by `layout/tvn_bank_coarse.tcl` and `layout/tvn_bank_fine.tcl`, which share `layout/bank.tcl`, from the kit's device generators (cap_mim_m3_1, nfet_01v8, pfet_01v8 and res_high_po_0p35). The scripts read every device size from the generated schematics in `cells/`, so a change in `tools/make_banks.py` reaches both views, and each block script lists its columns with their unit counts. `make layout` writes `build/layout/tvn_bank_coarse.gds` and `build/layout/tvn_bank_fine.gds`.
 
-The unit is one cell, and both banks place the same one: the tp side MIM, the 16/0.15 switch turned on its side, and the tn side MIM, 21 um wide on a 4.6 um pitch. Units stack into columns of one bit, and a short column sits at the bottom of the array. The tank plates run up on metal4 to the tn and tp buses on metal5 above the array, and both plates run to the top of the tp bus, so the two tank sides see the same wiring. Each column's bit plates, gate lines and substrate rings run down to bus rows on metal3. The bits' bias (inverter, follower, pulldown, bleed and the two plate resistors) sits under the bus rows, bit 0's in the middle and the larger bits' further out, and every terminal there is taken straight up to its bus on metal4. The fine bank's four fixed 11 um plates sit above its tank buses.
+`make merged` then extracts each bank flat in Magic with every capacitance kept (`ext2spice cthresh 0`) and each bit's parallel switches merged into one device (`ext2spice merge aggressive`), and writes `build/merged/CELL.spice` beside the same extraction unmerged. The merged netlist is the bank's extracted view in its own configuration, so the bank's Q and step rows are read on it. It holds exactly the wiring capacitance of the unmerged one, and far fewer devices:
 
-The groups share one centroid. The two largest bits are split into halves and the smaller ones into pairs of columns, mirrored about the array's centre, and bit 0 sits whole in the centre column. Every bit's plate buses add to its units' off capacitance, and they add the most to a bit of few units, so bit 0 is kept in one column and its bias next to it. The bits of the columns from left to right are:
+| Bank | Transistors, merged / unmerged | MIMs (both) | Wiring capacitance (both) |
+|---|---|---|---|
+| tvn_bank_coarse | 25 / 154 | 124 | 1166.0 fF |
+| tvn_bank_fine | 30 / 162 | 130 | 1377.3 fF |
+
+The unit is one cell, and both banks place the same one: the tp side MIM, the 16/0.15 switch turned on its side, and the tn side MIM, 21 um wide on a 4.6 um pitch. Units stack into columns of one bit, and a short column sits at the bottom of the array. The tank plates run up on metal4 to the tn and tp buses on metal5 above the array, and both plates run to the top of the tp bus, so the two tank sides see the same wiring. The fine bank's four fixed plates sit above its tank buses.
+
+A bit's steps are only even if every bit carries the same plate capacitance per unit. The first drawing placed the groups on a common centroid with their bit plates on shared bus rows, and the small bits then carried up to twice bit 4's plate wiring per unit (fine steps of 0.25 to 3.0 MHz at ss_hot on the extracted banks, design failures log). Each bit's columns now sit side by side, with its two plate resistors right under one of them, so no bit plate runs to a bus. Bit 0 of the fine bank still carries the most, because its two plate resistors are 59 um long, and short metal1 trim lines on the plates of bits 2 to 5 (3.7 to 16.6 um a column) bring their steps per unit down to it. Side by side groups give up the common centroid: a gradient across the array moves a bit's weight, which the fixed-seed mismatch runs of the osc_mono bench do not model. The columns from left to right are:
 
 | Bank | Columns (bit and units) |
 |---|---|
-| coarse | 4 (8), 3 (8), 4 (8), 2 (4), 1 (2), 0 (2), 1 (2), 2 (4), 4 (8), 3 (8), 4 (8) |
-| fine | 5 (8), 4 (8), 5 (8), 3 (4), 2 (2), 1 (1), 0 (1), 1 (1), 2 (2), 3 (4), 5 (8), 4 (8), 5 (8) |
+| coarse | 0 (2), 4 (8), 4 (8), 4 (8), 4 (8), 2 (8), 3 (8), 3 (8), 1 (4) |
+| fine | 0 (1), 5 (8), 5 (8), 5 (8), 5 (8), 2 (4), 4 (8), 4 (8), 3 (8), 1 (2) |
 
 ![coarse bank](doc/tvn_bank_coarse.png)
 
 ![fine bank](doc/tvn_bank_fine.png)
 
-The pictures come from `make pictures` (`doc/plot_bank.py`, KLayout on the built GDS). `signoff run signoff/tvn_bank_coarse.toml` and `signoff run signoff/tvn_bank_fine.toml` check each bank alone: Magic's full DRC rules and the kit's KLayout deck, LVS against the schematic, extraction, and the Q row on the extracted netlist at every corner. The bank bench (`benches/bank_coarse.spice`, `benches/bank_fine.spice`) holds the tank sides at 0.6 V, applies vdd and each code as DC levels, and reads the differential admittance between tp and tn at 4 GHz over every code in one ngspice process.
+The pictures come from `make pictures` (`doc/plot_bank.py`, KLayout on the built GDS). `signoff run signoff/tvn_bank_coarse.toml` and `signoff run signoff/tvn_bank_fine.toml` check each bank alone: Magic's full DRC rules and the kit's KLayout deck, LVS against the schematic, and the rows on the merged extraction at every corner. The bank bench (`benches/bank_coarse.spice`, `benches/bank_fine.spice`) holds the tank sides at 0.6 V, applies vdd and each code as DC levels, and reads the differential admittance between tp and tn at 4 GHz over every code in one ngspice process. It also switches each bit on alone from code 0 and off alone from the full code, and `benches/bank_post.py` prints each bit's capacitance step per unit and the largest spread between the bits, in percent of their mean. The planted layout fault `fine_trim_on_bit0` gives bit 3's trim line to bit 0, and the fine bank's spread row catches it.
+
+Figures of the clean-clone sign-off run of e7ff2ab on each bank's configuration (merged extraction) at each corner:
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| bank_coarse.q_min (code), extracted | at least 40 | 86.9 (31) | 49.9 (31) | 167.5 (3) |
-| bank_coarse.q_min (code), schematic | | 56.1 (0) | 49.1 (31) | 46.8 (0) |
-| bank_fine.q_min (code), extracted | at least 40 | 213.6 (63) | 120.7 (63) | 227.7 (0) |
-| bank_fine.q_min (code), schematic | | 119.9 (0) | 124.0 (63) | 97.3 (0) |
-| bank_coarse.c_min_ff / c_max_ff, extracted | | 377 / 717 | 410 / 830 | 344 / 617 |
-| bank_coarse.c_min_ff / c_max_ff, schematic | | 199 / 615 | 224 / 727 | 175 / 515 |
-| bank_fine.c_min_ff / c_max_ff, extracted | | 1451 / 1791 | 1619 / 2038 | 1293 / 1565 |
-| bank_fine.c_min_ff / c_max_ff, schematic | | 1197 / 1620 | 1355 / 1867 | 1048 / 1393 |
+| bank_coarse.q_min | at least 40 | 85.5 | 49.2 | 137.4 |
+| bank_fine.q_min | at least 40 | 211.4 | 119.6 | 189.9 |
+| bank_coarse.step_spread_pct | at most 5 | 3.13 | 3.19 | 3.07 |
+| bank_fine.step_spread_pct | at most 5 | 4.55 | 4.65 | 4.40 |
+
+In the same run at ss_hot each bit's step per unit, switched on and off, is 6.92 to 7.17 fF on the coarse bank and 6.76 to 7.10 fF on the fine bank, and at code 0 the coarse bank holds 377 fF and the fine bank 1574 fF. Hand runs of the bank benches at ss_hot gave 410 and 1619 fF on the first drawing, and spreads of 2.9% and 3.9% on the schematics alone, from the plate resistors' own capacitance.
 
 | Area (CELL.area_um2) | um2 |
 |---|---|
-| tvn_bank_coarse | 30,498 |
-| tvn_bank_fine | 41,362 |
+| tvn_bank_coarse | 22,886 |
+| tvn_bank_fine | 31,204 |
 
 An off bit's Q is set by its plate resistors, which load each plate beside the switch's junction and overlap capacitance. The coarse bank's plates take 180 kOhm a unit, which lifts its off-state Q on the schematic from 17 to 47 at ff_cold, and its plates then settle with a time constant of 8.7 ns at ss_hot (bit 4, follower included). The on-state Q at ss_hot (49, the switch's on-resistance) is then the coarse bank's lowest. The fine bank keeps 60 kOhm, because its fixed plates hold its Q near 100 and the loss in its off plates damps the line's second mode (with 180 kOhm there, fine_to_coarse at ss_hot rose from 0.044 to 0.048), and its plates settle in 4.4 ns at ss_hot.
 
-Extraction adds about 180 fF of differential capacitance to the coarse bank at code 0 and 250 fF to the fine bank, and takes a fifth off each span. Most of it is the switch's own drain and source metal (2.6 fF between the plates of every unit), the plates' metal to the substrate, the bit plate buses, and the two tank buses (39 fF between them). The oscillator still simulates the banks' schematics, so the tuning rows below are schematic figures. Hand runs of the osc bench with both extracted netlists in place of the schematics show what moving the loop onto them will take, and the design failures log has the figures: at ss_hot the band falls by about 9% (coarse 1 at 3.88 GHz against 4.25 GHz, below range_high), and the coarse steps are no longer even, because a bit of few units carries more bus per unit than bit 4 does. The same runs took 7.4 s a code against 1.6 s on the schematics, because the extracted netlist holds every unit's switch and its parasitic capacitors.
-
-The osc bench after this change (`signoff sim signoff/turvane.toml osc` at each corner, schematic), with the same bench before it in parentheses:
+The osc bench after the coarse plates went to 180 kOhm (`signoff sim signoff/turvane.toml osc` at each corner, schematic), with the same bench before that change in parentheses:
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -186,6 +194,8 @@ The osc bench after this change (`signoff sim signoff/turvane.toml osc` at each 
 | osc.drift_fine_steps | at most 0.1 | 0.010 (0.005) | 0.033 (0.014) | 0.000 (0.000) |
 | osc.terminal_max_v | at most 1.95 | 1.813 (1.812) | 1.722 (1.721) | 1.910 (1.909) |
 | osc.pushing_mhz_per_10mv | | -1.84 (-1.84) | -1.31 (-1.30) | -2.39 (-2.38) |
+
+The oscillator and loop benches still simulate the banks' schematics, which carry no wire load. With the merged extractions in their place, the tank recentred on them (the line at 0.92 of its length, no centring plates in the core, the fine bank's fixed plates at 9.5 um) met every tuning row at every corner and at ss, 1.71 V, -40 C (osc bench, hand runs: fine_step_min 0.42, 0.48 and 0.31 MHz and fine_to_coarse 0.039, 0.042 and 0.033 at tt, ss_hot and ff_cold), and each osc code cost 2.65 CPU-seconds against 2.02 on the schematics at tt. In the clean-clone sign-off run of 0d04cc1 on that tank, the loop at ss_hot then settled one code from its zero-error code and missed lock_corners and nearest_code, so the banks' schematics stay in the loop until that is found (pending banks_in_loop, design failures log).
 
 ## Commands
 

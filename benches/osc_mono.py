@@ -2,7 +2,6 @@
 """osc_mono bench: every fine code in place at the coarse code nearest 4.0 GHz, one mismatch sample a run."""
 
 import concurrent.futures
-import resource
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from turvane import tank  # noqa: E402
 from turvane.measure import MeasureError  # noqa: E402
-from turvane.spice import ROOT, Corner, SimulationError, jobs, read_table, run_deck  # noqa: E402
+from turvane.spice import ROOT, Corner, SimulationError, cpu_seconds, jobs, read_table, run_deck  # noqa: E402
 
 DECK = ROOT / "benches" / "osc_mono.spice"
 TARGET_HZ = 4.0e9
@@ -156,11 +155,6 @@ def _frequency(value, where):
     if not np.isfinite(value) or value <= 0:
         raise SweepError(f"frequency at {where} is {value}, not a positive number")
     return value
-
-
-def cpu_seconds():
-    return sum(usage.ru_utime + usage.ru_stime
-               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 def main():

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -83,6 +84,12 @@ def run_deck(path, corner, values, folder, timeout=3600):
     folder = Path(folder)
     run(compose(path, corner, values), folder, "deck", timeout)
     return folder
+
+
+def cpu_seconds():
+    """User and system CPU seconds of this process and the ngspice runs it waited for."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 def jobs():

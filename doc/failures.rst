@@ -1458,9 +1458,21 @@ run from two codes slower and 45 degrees early reached LOCKED 2.28 us after the 
 fine 21 with the trim at 22, so final_distance_steps read 0.833 and the last windows drifted by -224 ppm
 (settle_locked 0). lock_corners and nearest_code, met on the schematic banks, were missed; tt and
 ff_cold locked (0.013 to 0.2 steps). The transistor run at ss_hot held 32 cycles a reference period with
-the right correction sign. The cause was not found in the time left. The trim ended at 22 of 255, near
-the low end of its range, and the detector's decisions there were not read. The banks' schematics stay
-in the loop (pending
-banks_in_loop) and the tank returned to its schematic centring. This is the second recorded attempt on
-the banks in the loop, after the uneven steps above. Next: read the settling run's trim and detector
-decisions at ss_hot on the extracted banks.
+the right correction sign. The banks' schematics stay in the loop (pending banks_in_loop) and the tank
+returned to its schematic centring. This is the second recorded attempt on the banks in the loop, after
+the uneven steps above.
+
+The settling run was repeated at ss_hot on branch inloop (8090c53, the move above reapplied; signoff sim,
+loop bench, one corner), with the same figures (fine 21 against 22, 0.833 steps, settle_locked 0). Its
+logic trace and the fitted oscillator's phase were read. The fitted tank sits 0.128 MHz slow at fine 22
+(f_zero 3.99987 GHz, fine step 0.766 MHz), against 0.036 MHz in the schematic run of e7ff2ab. From 0.64
+to 1.79 us the loop held fine 22 with the trim at 76 to 77 and the fitted phase steady to 0.003 of a
+unit. At 1.79 us one tracking window stepped the fine code to 21, where the fitted tank is 0.64 MHz
+(160 ppm) fast. There the fitted phase moved by about one unit over the last 0.8 us, the trim followed it
+down from 76 to 20, one code every 15 to 30 ns, and no window stepped back. The monitor declared LOCKED at
+2.35 us while the trim was still moving. The fitted correction per pulse has an offset of 0.0207 beside
+a sinusoid of amplitude 0.0358 (0.0235 and 0.0382 on the schematic), so it holds much less on one side of
+the zero-error code than on the other. Three faults show here: the dead band lets one window step off a
+code that is 0.17 steps from zero error; the fitted oscillator does not hold one step fast at ss_hot;
+and lock is declared while the trim runs. Which of them to mend first (a wider tracking dead band, the
+injection's one-sided pull, or a LOCKED that waits for a still trim) was not tried.

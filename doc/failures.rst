@@ -1467,10 +1467,11 @@ loop bench, one corner), with the same figures (fine 21 against 22, 0.833 steps,
 logic trace and the fitted oscillator's phase were read. The fitted tank sits 0.128 MHz slow at fine 22
 (f_zero 3.99987 GHz, fine step 0.766 MHz), against 0.036 MHz in the schematic run of e7ff2ab. From 0.64
 to 1.79 us the loop held fine 22 with the trim at 76 to 77 and the fitted phase steady to 0.003 of a
-unit. At 1.79 us one tracking window stepped the fine code to 21, where the fitted tank is 0.64 MHz
-(160 ppm) fast. There the fitted phase moved by about one unit over the last 0.8 us, the trim followed it
+tank cycle. At 1.79 us one tracking window stepped the fine code to 21, where the fitted tank is 0.64 MHz
+(160 ppm) fast. There the fitted phase slipped by 1.06 tank cycles over the last 0.8 us, twice the 0.51 that the
+free-running offset alone gives, so the pulses pushed it on; the trim followed it
 down from 76 to 20, one code every 15 to 30 ns, and no window stepped back. The monitor declared LOCKED at
-2.35 us while the trim was still moving. The fitted correction per pulse has an offset of 0.0207 beside
+2.35 us while the trim was still moving. The fitted correction per pulse has an offset of 0.0207 tank cycles beside
 a sinusoid of amplitude 0.0358 (0.0235 and 0.0382 on the schematic), so it holds much less on one side of
 the zero-error code than on the other. Three faults show here: the dead band lets one window step off a
 code that is 0.17 steps from zero error; the fitted oscillator does not hold one step fast at ss_hot;

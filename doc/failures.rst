@@ -1470,10 +1470,30 @@ to 1.79 us the loop held fine 22 with the trim at 76 to 77 and the fitted phase 
 tank cycle. At 1.79 us one tracking window stepped the fine code to 21, where the fitted tank is 0.64 MHz
 (160 ppm) fast. There the fitted phase slipped by 1.06 tank cycles over the last 0.8 us, twice the 0.51 that the
 free-running offset alone gives, so the pulses pushed it on; the trim followed it
-down from 76 to 20, one code every 15 to 30 ns, and no window stepped back. The monitor declared LOCKED at
+down from 76 to 20, about one code every 14 ns over the slip, and no window stepped back. The monitor declared LOCKED at
 2.35 us while the trim was still moving. The fitted correction per pulse has an offset of 0.0207 tank cycles beside
 a sinusoid of amplitude 0.0358 (0.0235 and 0.0382 on the schematic), so it holds much less on one side of
 the zero-error code than on the other. Three faults show here: the dead band lets one window step off a
 code that is 0.17 steps from zero error; the fitted oscillator does not hold one step fast at ss_hot;
 and lock is declared while the trim runs. Which of them to mend first (a wider tracking dead band, the
 injection's one-sided pull, or a LOCKED that waits for a still trim) was not tried.
+
+The third attempt took the first of those faults. On branch inloop (74a24cc, the move reapplied on 3c63696)
+the acquire windows were lengthened from two decisions with a band of one to four decisions with a band of
+two, so a window steps only when four gated decisions in a row agree, which should make a step off a code
+that the detector cannot resolve four times rarer. The loop bench at ss_hot (signoff sim, one corner, run
+folder loop_ss_a3 outside the project, 2186 CPU-seconds, 1324 s of wall time on a shared machine) gave the
+same landing: fine 24 to 23 to 22 by 963 ns, fine 22 held for 1.15 us with the trim creeping from 82 to
+74, then one window of four agreeing decisions stepped to fine 21 at 2115 ns, the trim ran from 74 to 32
+in 0.3 us, LOCKED came at 2355 ns and the run ended on fine 21 (final_distance_steps 0.834, period error
+-113 ppm, settle_locked 0; the transistor run held 32 cycles a period with the right sign, model_error 6.3
+%). Four agreeing decisions at a code 0.17 steps from zero error show that the detector's decisions at
+fine 22 are biased toward the faster code rather than random, so a longer window only delays the step.
+The likely cause is the pulse's own pull (the fitted offset of 0.0207 cycles a pulse, 7.4 degrees here),
+which moves the phase that the gated sample sees after each gate as a frequency error of the same sign;
+on the schematic banks the fine step is 1.07 MHz and the same bias stays within half a step, while on
+the extracted banks it is 0.766 MHz and does not. The change was not kept. This is the third recorded
+attempt on the banks in the loop; the next step is to measure the detector's zero against the
+zero-error code on the fit run (the decision with the pulses on, against the free-running tank) and to
+take that offset out of the sample trim's aim, or to make the detector read a frequency error over more
+removed pulses, within the jitter budget.

@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build logic logic-test logic-bench logic-bench-build model-test test pytest loop loop-cases osc osc_mono inj spur trim div bias model layout merged pictures signoff clean
+.PHONY: build logic logic-test logic-bench logic-bench-build model-test test pytest loop loop-cases osc osc_mono inj spur trim div bias model layout merged pictures signoff datasheet clean
 
 build: logic layout merged
 
@@ -116,6 +116,29 @@ pictures: layout
 
 signoff:
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+
+# The datasheet's results tables and plots, from the run folders of a whole sign-off run (by default the
+# ones that make signoff leaves). RUN_DATE is the date of that run and REVISION the commit it ran on.
+# EXTRACTED lists the benches that simulated the drawn banks' extraction.
+SIGNOFF_OUT ?= build/signoff
+REVISION ?= $(shell git rev-parse --short HEAD)
+RUN_DATE ?=
+EXTRACTED ?=
+LOOP_CORNER ?= tt
+DATASHEET_CORNERS := tt ss_hot ff_cold
+DATASHEET_RUNS := $(SIGNOFF_OUT)/turvane $(SIGNOFF_OUT)/tvn_bank_coarse $(SIGNOFF_OUT)/tvn_bank_fine
+TURVANE_RUNS := $(SIGNOFF_OUT)/turvane/spec
+
+datasheet: pictures
+	@test -n "$(RUN_DATE)" || { echo "make datasheet needs RUN_DATE, the date of the sign-off run"; exit 1; }
+	$(PYTHON) tools/make_datasheet_tables.py $(DATASHEET_RUNS) --revision $(REVISION) --date $(RUN_DATE) \
+	  $(EXTRACTED:%=--extracted %) --out doc/datasheet_results.rst
+	$(PYTHON) doc/plot_tuning.py $(foreach corner,$(DATASHEET_CORNERS),$(corner)=$(TURVANE_RUNS)/osc/$(corner)) \
+	  doc/datasheet_tuning.png \
+	  --title "osc bench, sign-off run of $(REVISION) ($(RUN_DATE)), $(if $(filter osc,$(EXTRACTED)),extracted,schematic) banks"
+	$(PYTHON) doc/plot_lock.py $(TURVANE_RUNS)/loop/$(LOOP_CORNER)/loop doc/datasheet_lock.png \
+	  --title "loop bench settling run at $(LOOP_CORNER), sign-off run of $(REVISION) ($(RUN_DATE)), $(if $(filter loop,$(EXTRACTED)),extracted,schematic) banks"
+	$(PYTHON) doc/plot_blocks.py doc/datasheet_blocks.png
 
 clean:
 	rm -rf build

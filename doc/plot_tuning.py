@@ -52,24 +52,27 @@ def fine_curve(codes, coarse):
     return fine, [(codes[(coarse, code)] - codes[(coarse, 0)]) / 1e6 for code in fine]
 
 
-def plot(runs, png):
+def plot(runs, png, title=""):
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
     left.axhspan(*BAND_GHZ, color="0.88", label="3.92 to 4.08 GHz")
     styles = ["-", "--", ":"]
     for (corner, codes), colour in zip(runs, ["C0", "C3", "C2", "C1", "C4"]):
         left.plot(*coarse_curve(codes), color=colour, marker=".", markersize=3, label=corner)
         for coarse, style in zip(FINE_SWEEPS, styles):
-            right.plot(*fine_curve(codes, coarse), color=colour, linestyle=style,
-                       label=f"{corner}, coarse {coarse}")
+            right.plot(*fine_curve(codes, coarse), color=colour, linestyle=style)
+    for coarse, style in zip(FINE_SWEEPS, styles):
+        right.plot([], [], color="0.3", linestyle=style, label=f"coarse {coarse}")
     left.set_xlabel("coarse code (fine 0)")
     left.set_ylabel("frequency (GHz)")
     left.legend(fontsize=7)
     right.set_xlabel("fine code")
     right.set_ylabel("change from fine 0 (MHz)")
-    right.legend(fontsize=6, ncol=2 if len(runs) > 1 else 1)
+    right.legend(fontsize=7)
     for axes in (left, right):
         axes.grid(True, linewidth=0.3)
         axes.tick_params(labelsize=7)
+    if title:
+        figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)
@@ -79,6 +82,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="+", help="CORNER=PATH, PATH an osc bench folder or its osc_codes.csv")
     parser.add_argument("png", type=Path)
+    parser.add_argument("--title", default="")
     options = parser.parse_args()
     try:
         runs = []
@@ -87,7 +91,7 @@ def main():
             if not corner or not path:
                 raise ValueError(f"{run!r} is not CORNER=PATH")
             runs.append((corner, read_codes(path)))
-        plot(runs, options.png)
+        plot(runs, options.png, options.title)
     except (OSError, ValueError) as error:
         print(f"plot_tuning: {error}", file=sys.stderr)
         return 1

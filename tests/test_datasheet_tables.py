@@ -21,6 +21,7 @@ def case(tmp_path):
 
 def generate(case, *more):
     out = case / "results.rst"
+    out.unlink(missing_ok=True)
     status = tables.main([str(case / "run" / "turvane"), "--root", str(case), "--configs", str(case / "signoff"),
                           "--revision", "1234abc", "--date", "2026-12-22", "--out", str(out), *more])
     return status, out.read_text() if out.exists() else None
@@ -121,6 +122,16 @@ def test_source_kinds(case):
     assert row_cells(text, "lock_range")[2] == "schematic"
 
 
+def test_configured_netlists(case):
+    _, text = generate(case)
+    assert row_cells(text, "logic_failures")[2] == "model"
+    values = case / "run" / "turvane" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("ref_spur,tt,-44.7,dBc,schematic", "ref_spur,tt,-44.7,dBc,configured"))
+    assert generate(case) == (1, None)
+    _, text = generate(case, "--kind", "spur=schematic")
+    assert row_cells(text, "ref_spur")[2] == "schematic"
+
+
 # inputs that must fail
 
 def test_missing_spec_section(case):
@@ -173,6 +184,12 @@ def test_row_missing_from_report(case):
 def test_pass_outside_limit(case):
     path = case / "run" / "turvane" / "spec" / "values.csv"
     path.write_text(path.read_text().replace("ref_spur,ss_hot,-45.1", "ref_spur,ss_hot,-35.1"))
+    assert generate(case) == (1, None)
+
+
+def test_pass_without_value(case):
+    path = case / "run" / "turvane" / "spec" / "values.csv"
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("cold_start,ss_hot")))
     assert generate(case) == (1, None)
 
 

@@ -9,7 +9,8 @@ import tomllib
 from pathlib import Path
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-NETLIST_KINDS = {"schematic": "schematic", "layout": "extracted"}
+# A bench with no cells of its own runs on the configured netlists, which tells nothing of its kind.
+NETLIST_KINDS = {"schematic": "schematic", "layout": "extracted", "configured": None}
 KINDS = ("model", "schematic", "extracted")
 
 # Benches whose figures come from the real-number model or the logic, whatever netlist signoff names.
@@ -130,6 +131,8 @@ def kind_of(bench, netlists, kinds):
     if bench in kinds:
         return kinds[bench]
     found = {NETLIST_KINDS[netlist] for netlist in netlists}
+    if None in found:
+        raise ReportError(f"bench {bench} ran on the configured netlists: give its kind with --kind {bench}=KIND")
     if len(found) > 1:
         raise ReportError(f"bench {bench} mixes netlists {sorted(found)}")
     return found.pop() if found else "schematic"
@@ -170,6 +173,8 @@ def table_rows(corners, rows, items, values, kinds):
                 cells.append("not judged")
                 continue
             if not here:
+                if item is not None and item["status"] == "pass":
+                    raise ReportError(f"row {name} passed in the report with no value at {corner}")
                 cells.append("no figure, " + ("pending" if pending else "unmet"))
                 continue
             if all(inside(row, value) for value in here):

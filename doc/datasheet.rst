@@ -282,8 +282,8 @@ The Source column says what the figure was simulated on:
   transistor benches at the same corner (cold start and the flags), the logic's own bench, and the jitter
   estimate.
 - schematic: transistor netlists with junction areas and estimated wire loads.
-- extracted: the drawn banks' merged extraction, alone or in the oscillator benches. The logic's timing
-  rows come from its routed layout.
+- extracted: the drawn banks' merged extraction, simulated alone or in the tank. The logic's timing rows
+  come from its routed layout.
 
 Jitter is an estimate from simulated sensitivities and .noise with a reference of 100 fs rms, because
 ngspice has no periodic noise analysis and its devices are silent in a transient. The jitter of a

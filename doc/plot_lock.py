@@ -21,33 +21,55 @@ LOCKED = 4
 
 
 def settling(folder):
-    """Reference edges (s), clk_out phase after each (output cycles, from its final value), fine code changes and
-    the time the logic last entered LOCKED (None if it did not), from the settling run's folder."""
+    """Figures of the settling run from its first enabled pulse on: reference edges (s from that pulse), the clk_out
+    phase after each (output cycles, from its final value), the fine code's changes (s from that pulse, with the
+    code at the pulse first) and the time the logic last entered LOCKED (None if it did not)."""
     folder = Path(folder)
     table = spice.read_table(folder / "waves.txt")
     names = [name for name in table if "theta" in name]
-    if len(names) != 1 or "v(ref_src)" not in table:
-        raise measure.MeasureError(f"{folder / 'waves.txt'} lacks the fitted phase or the reference")
+    if len(names) != 1 or "v(ref_src)" not in table or "v(inj_pulse)" not in table:
+        raise measure.MeasureError(f"{folder / 'waves.txt'} lacks the fitted phase, the reference or the pulse")
     t = table["time"]
     reference = table["v(ref_src)"]
-    ref_edges = measure.crossings(t, reference, (reference.min() + reference.max()) / 2, "rise")
+    vdd = float(reference.max())
+    ref_edges = measure.crossings(t, reference, vdd / 2, "rise")
     if ref_edges.size < 3:
         raise measure.MeasureError(f"only {ref_edges.size} reference edges in {folder}")
-    f_ref = 1 / float(np.median(np.diff(ref_edges)))
-    out_edges = injection.edges_from_phase(t, table[names[0]], RATIO * f_ref)
-    ref_edges = ref_edges[ref_edges < out_edges[-1]]
-    phase = lock.phases(ref_edges, out_edges, RATIO) * RATIO * f_ref
 
     changes = vcd.read((folder / "logic.vcd").read_text())
+    enable_times, enable_values = vcd.bus(changes, ["inj_en"])
+    enabled = [time for time, value in zip(enable_times, enable_values) if value == 1]
+    if not enabled:
+        raise measure.MeasureError(f"the logic never enabled injection in {folder}")
+    centres, _ = injection.pulses(t, table["v(inj_pulse)"], vdd)
+    centres = centres[centres > enabled[0]]
+    if not centres.size:
+        raise measure.MeasureError(f"no enabled pulse in {folder}")
+    first = float(centres[0])
+
+    f_ref = 1 / float(np.median(np.diff(ref_edges)))
+    out_edges = injection.edges_from_phase(t, table[names[0]], RATIO * f_ref)
+    ref_edges = ref_edges[(ref_edges > first) & (ref_edges < out_edges[-1])]
+    if ref_edges.size < 2:
+        raise measure.MeasureError(f"fewer than two reference edges after the first pulse in {folder}")
+    phase = lock.phases(ref_edges, out_edges, RATIO) * RATIO * f_ref
+
     fine_times, fine_values = vcd.bus(changes, [f"fine{bit}" for bit in range(5, -1, -1)])
+    fine_times, fine_values = np.asarray(fine_times), np.asarray(fine_values)
+    before = fine_times <= first
+    if not before.any():
+        raise measure.MeasureError(f"the fine code is unknown at the first pulse in {folder}")
+    fine_values = np.append(fine_values[before][-1], fine_values[~before])
+    fine_times = np.append(first, fine_times[~before])
+
     state_times, state_values = vcd.bus(changes, ["state2", "state1", "state0"])
     locked_at = None
     if state_values and state_values[-1] == LOCKED:
         index = len(state_values) - 1
         while index > 0 and state_values[index - 1] == LOCKED:
             index -= 1
-        locked_at = state_times[index]
-    return ref_edges, phase - phase[-1], (np.asarray(fine_times), np.asarray(fine_values)), locked_at
+        locked_at = state_times[index] - first
+    return ref_edges - first, phase - phase[-1], (fine_times - first, fine_values), locked_at
 
 
 def plot(folder, png, title):
@@ -59,7 +81,7 @@ def plot(folder, png, title):
     lower.step(np.append(fine_times, ref_edges[-1]) * 1e6, np.append(fine_values, fine_values[-1]), where="post")
     lower.set_ylabel("fine code", fontsize=8)
     lower.yaxis.set_major_locator(MaxNLocator(integer=True))
-    lower.set_xlabel("time (us)")
+    lower.set_xlabel("time from the first enabled pulse (us)")
     for axes in (upper, lower):
         if locked_at is not None:
             axes.axvline(locked_at * 1e6, color="C3", linewidth=0.8, linestyle="--")

@@ -20,6 +20,10 @@ lock_plot = load("plot_lock")
 F_REF = 125e6
 START_ERROR = 0.1
 TAU = 60e-9
+ENABLE = 20e-9
+FIRST_PULSE = 22e-9 + 1.15e-9
+# the reference crosses half swing halfway up its 100 ps edge
+EDGE_LAG = 50e-12
 
 
 # tuning curves
@@ -67,32 +71,39 @@ def write_settle(folder, locked_at=1.0e-6, start_error=START_ERROR, final_state=
     since = (t - 6e-9) % period
     reference = np.clip(np.minimum(since, period / 2 - since + 100e-12) / 100e-12, 0, 1) * 1.8
     theta = -start_error * np.exp(-t / TAU)
-    rows = np.column_stack([t, reference, np.zeros_like(t), theta])
+    # a 300 ps pulse 1 ns after every reference edge, enabled from ENABLE on
+    pulse = np.where((since > 1e-9) & (since < 1.3e-9), 1.8, 0.0)
+    rows = np.column_stack([t, reference, pulse, theta])
     np.savetxt(folder / "waves.txt", rows, header="time v(ref_src) v(inj_pulse) v(theta)", comments="")
 
-    names = [f"fine{bit}" for bit in range(5, -1, -1)] + ["state2", "state1", "state0"]
+    names = ["inj_en"] + [f"fine{bit}" for bit in range(5, -1, -1)] + ["state2", "state1", "state0"]
     lines = ["$timescale 1ps $end", "$scope module logic $end"]
     lines += [f"$var wire 1 {chr(97 + index)} {name} $end" for index, name in enumerate(names)]
     lines += ["$upscope $end", "$enddefinitions $end", "#0"]
 
-    def levels(fine, state):
-        bits = f"{fine:06b}{state:03b}"
+    def levels(enable, fine, state):
+        bits = f"{enable}{fine:06b}{state:03b}"
         return [f"{bit}{chr(97 + index)}" for index, bit in enumerate(bits)]
 
-    lines += levels(30, 3)
-    lines += [f"#{int(0.4e-6 * 1e12)}", *levels(31, 3), f"#{int(locked_at * 1e12)}", *levels(31, final_state)]
+    lines += levels(0, 30, 3)
+    lines += [f"#{int(ENABLE * 1e12)}", *levels(1, 30, 3)]
+    lines += [f"#{int(0.4e-6 * 1e12)}", *levels(1, 31, 3), f"#{int(locked_at * 1e12)}", *levels(1, 31, final_state)]
     (folder / "logic.vcd").write_text("\n".join(lines) + "\n")
 
 
 def test_lock_known_phase(tmp_path):
     write_settle(tmp_path / "settle")
     ref_edges, phase, (fine_times, fine_values), locked_at = lock_plot.settling(tmp_path / "settle")
+    # the first enabled pulse follows the reference edge at 22 ns, so the plot starts at the edge of 30 ns
+    assert ref_edges[0] == pytest.approx(30e-9 + EDGE_LAG - FIRST_PULSE, abs=50e-12)
     # the tank starts late by START_ERROR cycles, so clk_out starts that much after its final phase
-    expected = START_ERROR * np.exp(-ref_edges / TAU) - START_ERROR * np.exp(-ref_edges[-1] / TAU)
+    since = ref_edges + FIRST_PULSE
+    expected = START_ERROR * np.exp(-since / TAU) - START_ERROR * np.exp(-since[-1] / TAU)
     assert np.allclose(phase, expected, atol=2e-3)
-    assert phase[0] == pytest.approx(START_ERROR * np.exp(-6e-9 / TAU), abs=2e-3)
+    assert phase[0] == pytest.approx(START_ERROR * np.exp(-30e-9 / TAU), abs=2e-3)
     assert list(fine_values) == [30, 31]
-    assert locked_at == pytest.approx(1.0e-6)
+    assert fine_times[0] == 0 and fine_times[1] == pytest.approx(0.4e-6 - FIRST_PULSE, abs=50e-12)
+    assert locked_at == pytest.approx(1.0e-6 - FIRST_PULSE, abs=50e-12)
     lock_plot.plot(tmp_path / "settle", tmp_path / "lock.png", "tt")
     assert (tmp_path / "lock.png").stat().st_size > 1000
 
@@ -100,12 +111,20 @@ def test_lock_known_phase(tmp_path):
 def test_lock_early_start_sign(tmp_path):
     write_settle(tmp_path / "settle", start_error=-START_ERROR)
     _, phase, _, _ = lock_plot.settling(tmp_path / "settle")
-    assert phase[0] == pytest.approx(-START_ERROR * np.exp(-6e-9 / TAU), abs=2e-3)
+    assert phase[0] == pytest.approx(-START_ERROR * np.exp(-30e-9 / TAU), abs=2e-3)
 
 
 def test_lock_never_locked(tmp_path):
     write_settle(tmp_path / "settle", final_state=5)
     assert lock_plot.settling(tmp_path / "settle")[3] is None
+
+
+def test_lock_never_enabled(tmp_path):
+    write_settle(tmp_path / "settle")
+    path = tmp_path / "settle" / "logic.vcd"
+    path.write_text(path.read_text().replace("1a", "0a"))
+    with pytest.raises(ValueError, match="never enabled"):
+        lock_plot.settling(tmp_path / "settle")
 
 
 def test_lock_bad_input(tmp_path):

@@ -91,7 +91,7 @@ and status outputs.
      - 32 times the reference (4.0 GHz at 125 MHz), CMOS levels, for a load of 30 fF
    * - rst_n
      - input
-     - Reset of the logic, active low, synchronised to clk_log
+     - Reset of the logic, active low, asserted at once and released on clk_log
    * - spi_sclk, spi_csn, spi_mosi
      - input
      - SPI slave in mode 0, sampled on clk_log, so SCK runs at most at one eighth of clk_log
@@ -325,17 +325,16 @@ Drawn banks
 .. image:: tvn_bank_fine.png
    :alt: Fine bank layout
 
-Both banks are drawn in Magic from the kit's device generators. Every unit is the same cell: two
-cap_mim_m3_1 plates with a 16/0.15 NMOS switch between them, 21 um wide on a 4.6 um pitch. Each bit's
-units stack in columns of their own, side by side, so that every bit carries the same plate wiring per
-unit and the steps stay even.
+Both banks are drawn in Magic from the kit's device generators, and ``make pictures`` draws these views
+from the built GDS. Every unit is the same cell, two cap_mim_m3_1 plates with a 16/0.15 NMOS switch
+between them, 21 um wide on a 4.6 um pitch. Each bit's units stack in columns of their own, side by side,
+so that every bit carries the same plate wiring per unit and the steps stay even.
 
 Power
 -----
 
-The power bench of the whole IP in lock is not built yet, so no figure is given. The specification's row
-is at most 20 mW for the whole IP at tt on transistors, with 12 mW as a stretch goal. The table holds the
-architecture's budget at tt until the bench replaces it.
+The power bench of the whole IP in lock is not built yet, so no figure is given, and the power rows of
+the results stay pending. The table holds the architecture's budget at tt until the bench replaces it.
 
 .. list-table::
    :header-rows: 1

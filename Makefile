@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build logic logic-test logic-bench logic-bench-build model-test test pytest loop loop-cases osc osc_mono inj spur trim div bias model layout merged pictures signoff clean
+.PHONY: build logic logic-test logic-bench logic-bench-build model-test test pytest loop loop-cases osc osc_mono inj spur trim div bias model noise layout merged pictures signoff clean
 
 build: logic layout merged
 
@@ -48,7 +48,7 @@ pytest:
 loop:
 	signoff sim signoff/turvane.toml loop --corner $(CORNER)
 
-osc inj spur trim div bias model:
+osc inj spur trim div bias model noise:
 	signoff sim signoff/turvane.toml $@ --corner $(CORNER)
 
 # the fine sweep with the three mismatch samples of its row

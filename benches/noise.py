@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""noise bench: jitter estimate from simulated sensitivities and .noise at the corner that signoff gives."""
+
+import concurrent.futures
+import csv
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import inj  # noqa: E402
+import model  # noqa: E402
+from turvane import cases, jitter, measure, parameters, session, spice  # noqa: E402
+
+RATIO = 32
+F_REF = 125e6
+TARGET = RATIO * F_REF
+ISF_DECK = spice.ROOT / "benches" / "noise_isf.spice"
+BIAS_DECK = spice.ROOT / "benches" / "noise_bias.spice"
+STEP = 5e-12
+
+# the free run's last FREE_WINDOW gives the frequency and phase that place the kicks
+FREE_WINDOW = 2e-9
+KICK_LEAD = 2.5e-9
+
+# Kicks land at KICKS phases spread evenly over the cycle, about SPACING apart, so the swing has recovered
+# before each step is read. Each kick is a triangle of 20 ps rise and fall. Two sizes check that the step
+# grows with the charge.
+KICKS = 24
+SPACING = 5e-9
+RISE = 20e-12
+CHARGES = (5e-15, 10e-15)
+LINEARITY_LIMIT = 0.15
+
+# .noise sweep: the baseband up to 100 MHz and the carrier's neighbourhood, 4 points a decade
+NOISE_START = 1e4
+NOISE_STOP = 1e10
+BASEBAND_STOP = 1e8
+
+# the track gear removes one pulse in 256 reference cycles
+GATE_PERIOD = 256
+REFERENCE_FS = 100.0
+
+# The tail and the bias feed the core's pair, which steers their noise to one side or the other.
+STEERED = (".xcore.xmtail", ".xcore.xrtail_filter", ".xbias.")
+
+# device groups for the phase-noise plot, by the instance name in the .noise vector
+GROUPS = (("core", ".xcore."), ("bias", ".xbias."), ("line", ".xline."), ("banks", (".xcoarse.", ".xfine.")),
+          ("loads", (".xdiv2.", ".xoutbuf.", ".xinj.")))
+
+
+def zero_code(blocks):
+    """(coarse, fine), its frequency and its fine step (Hz) of the code nearest 32 times the reference, from the
+    model's tank parameters."""
+    tank = parameters.tank_parameters(blocks["frequencies"])
+    table = np.array([[parameters.model_frequency(tank, coarse, fine) for fine in range(64)] for coarse in range(32)])
+    coarse, fine = np.unravel_index(int(np.argmin(np.abs(table - TARGET))), table.shape)
+    coarse, fine = int(coarse), int(fine)
+    neighbour = fine + 1 if fine < 63 else fine - 1
+    step = abs(table[coarse, fine] - table[coarse, neighbour])
+    if not step > 0:
+        raise measure.MeasureError(f"no fine step at code ({coarse}, {fine})")
+    return (coarse, fine), float(table[coarse, fine]), float(step)
+
+
+def kick_plan(time, difference, now, frequency):
+    """Centre of the first kick, at a rising zero crossing at least KICK_LEAD after now, and the kick period,
+    which moves each kick 1/KICKS of a cycle later on the tank."""
+    rising = measure.crossings(time, difference, 0.0, "rise")
+    rising = rising[rising > time[-1] - FREE_WINDOW]
+    if rising.size < 3:
+        raise measure.MeasureError("fewer than three rising crossings at the end of the free run")
+    last = float(np.mean(rising - np.arange(rising.size)[::-1] / frequency))
+    first = last + np.ceil((now + KICK_LEAD - last) * frequency) / frequency
+    period = (round(SPACING * frequency) + 1 / KICKS) / frequency
+    return first, period
+
+
+def isf_runs(corner, folder, code, settle):
+    """Waveforms of the free run carried on without kicks and with each kick charge, the kick centres, the
+    free-running frequency and the charges."""
+    values = {"coarse": code[0], "fine": code[1], "step": STEP, "stop": 1e-6}
+    run = session.Session(spice.compose(ISF_DECK, corner, values), folder / "free")
+    branches = {}
+    try:
+        run.command("save tank_p tank_n")
+        run.advance(settle + FREE_WINDOW)
+        wave = run.vectors(("time", "tank_p", "tank_n"))
+        keep = np.append(np.diff(wave["time"]) > 0, True)
+        time, difference = wave["time"][keep], (wave["tank_p"] - wave["tank_n"])[keep]
+        frequency = measure.frequency(time, difference, start=time[-1] - FREE_WINDOW)
+        first, period = kick_plan(time, difference, run.now(), frequency)
+        stop = first + KICKS * period
+        kicks = first + period * np.arange(KICKS)
+        expressions = ("v(tank_p)-v(tank_n)", "v(tank_p)", "v(tank_n)")
+        pending = [("none", [])] + [
+            (f"kick_{charge * 1e15:g}fc",
+             [f"alter @ikicks[pulse] = [ 0 {charge / RISE:.12g} {first - RISE:.12g} {RISE:.12g} {RISE:.12g} 0 "
+              f"{period:.12g} ]"]) for charge in CHARGES]
+        done = {}
+        while pending or branches:
+            while pending and len(branches) < spice.jobs():
+                name, commands = pending.pop(0)
+                branches[run.branch(folder / name, commands, stop - 0.05e-9, expressions)] = name
+            finished = session.wait(list(branches))
+            done[branches.pop(finished)] = finished.folder / "waves.txt"
+    finally:
+        session.cancel(list(branches))
+        run.close()
+    return done, kicks, stop, frequency
+
+
+def read_isf(done, kicks, stop, frequency):
+    """Kick phases, sensitivity (rad/C) at each charge, and the tank voltages of the run without kicks at each
+    kick centre."""
+    tables = {name: spice.read_columns(path, ("v(tank_p)-v(tank_n)", "v(tank_p)", "v(tank_n)"))
+              for name, path in done.items()}
+    reference = tables["none"]
+    both = measure.crossings(reference["time"], reference["v(tank_p)-v(tank_n)"], 0.0, "both")
+    rising = measure.crossings(reference["time"], reference["v(tank_p)-v(tank_n)"], 0.0, "rise")
+    phases = jitter.kick_phases(rising, kicks, frequency)
+    curves = {}
+    for charge in CHARGES:
+        table = tables[f"kick_{charge * 1e15:g}fc"]
+        kicked = measure.crossings(table["time"], table["v(tank_p)-v(tank_n)"], 0.0, "both")
+        steps = jitter.kick_steps(both, kicked, kicks, stop, frequency)
+        curves[charge] = jitter.sensitivity(steps, charge)
+    bias = [(float(np.interp(kick, reference["time"], reference["v(tank_p)"])),
+             float(np.interp(kick, reference["time"], reference["v(tank_n)"]))) for kick in kicks]
+    return phases, curves, bias
+
+
+def bias_noise(corner, folder, code, bias):
+    """For each bias point: {device: one-sided density (A^2/Hz) at each sweep frequency}, and the frequencies."""
+    def one(index):
+        vp, vn = bias[index]
+        values = {"coarse": code[0], "fine": code[1], "vp": vp, "vn": vn, "fstart": NOISE_START, "fstop": NOISE_STOP}
+        done = spice.run_deck(BIAS_DECK, corner, values, folder / f"bias_{index:02d}")
+        table = spice.read_table(done / "devices.txt")
+        if "frequency" not in table or "onoise_spectrum" not in table:
+            raise spice.SimulationError(f"{done / 'devices.txt'} holds no noise spectrum")
+        names = jitter.device_names(table)
+        if not names:
+            raise spice.SimulationError(f"{done / 'devices.txt'} holds no device contributions")
+        densities = {name: table[name] ** 2 for name in names}
+        densities["onoise_spectrum"] = table["onoise_spectrum"] ** 2
+        return table["frequency"], densities
+
+    with concurrent.futures.ThreadPoolExecutor(spice.jobs()) as pool:
+        found = list(pool.map(one, range(len(bias))))
+    frequencies = found[0][0]
+    names = set(found[0][1])
+    for sweep, densities in found[1:]:
+        if sweep.shape != frequencies.shape or not np.allclose(sweep, frequencies) or set(densities) != names:
+            raise spice.SimulationError("the bias points' .noise runs differ in sweep or devices")
+    return frequencies, {name: np.array([densities[name] for _, densities in found]) for name in names}
+
+
+def steered(name):
+    """Whether a source's current reaches the tank through the core's pair, which steers it to the side that
+    is low, rather than on a tank node of its own."""
+    return any(mark in name for mark in STEERED)
+
+
+def group_of(name):
+    for group, marks in GROUPS:
+        marks = (marks,) if isinstance(marks, str) else marks
+        if any(mark in name for mark in marks):
+            return group
+    return "other"
+
+
+def oscillator_term(frequencies, densities, h, signs, carrier, pull):
+    """Free-running and locked phase noise (one-sided, rad^2/Hz) at the baseband offsets, the locked phase noise
+    of each device group, and the locked oscillator's rms jitter (s) over the band."""
+    baseband = frequencies <= BASEBAND_STOP
+    offsets = frequencies[baseband]
+    log_frequency = np.log(frequencies)
+    at_carrier = np.array([np.exp(np.interp(np.log(carrier), log_frequency, np.log(row)))
+                           for row in densities["onoise_spectrum"]])
+    weights = {name: jitter.device_terms(h, values[:, baseband], signs if steered(name) else None)
+               for name, values in densities.items() if name != "onoise_spectrum"}
+    free = jitter.free_phase_noise(offsets, h, at_carrier, weights)
+    highpass = jitter.injection_highpass(offsets, pull, F_REF)
+    locked = free * highpass
+    by_group = {"carrier band": jitter.free_phase_noise(offsets, h, at_carrier, {}) * highpass}
+    for name, weight in weights.items():
+        group = group_of(name)
+        by_group.setdefault(group, np.zeros_like(offsets))
+        by_group[group] += weight ** 2 / (2 * np.pi * offsets) ** 2 * highpass
+    rms = jitter.band_rms(offsets, locked) / (2 * np.pi * carrier)
+    return offsets, free, locked, by_group, rms
+
+
+def write_spectrum(path, offsets, free, locked, by_group):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        groups = sorted(by_group)
+        writer.writerow(["offset_hz", "free_rad2_per_hz", "locked_rad2_per_hz", *groups])
+        for index, offset in enumerate(offsets):
+            writer.writerow([f"{offset:.6g}", f"{free[index]:.6g}", f"{locked[index]:.6g}",
+                             *(f"{by_group[group][index]:.6g}" for group in groups)])
+
+
+def main():
+    corner = spice.Corner()
+    folder = corner.folder / "noise"
+    folder.mkdir(parents=True, exist_ok=True)
+    settle = model.settle_time(corner)
+
+    # block figures: the tank's code table and segment A's correction curve
+    blocks = model.block_runs(corner, folder / "blocks", settle)
+    block_cpu = spice.cpu_seconds()
+    code, f_zero, fine_step = zero_code(blocks)
+    terms = blocks["curve"]["terms"]
+    pull = jitter.pull_at_lock(terms)
+    phase_per_code = fine_step / F_REF / pull / f_zero
+
+    # impulse sensitivity at the zero-error code
+    done, kicks, stop, frequency = isf_runs(corner, folder / "isf", code, settle)
+    phases, curves, bias = read_isf(done, kicks, stop, frequency)
+    isf_cpu = spice.cpu_seconds() - block_cpu
+    small, large = (curves[charge] for charge in CHARGES)
+    mismatch = jitter.linearity(small, large)
+    if mismatch > LINEARITY_LIMIT:
+        raise jitter.BudgetError(f"the sensitivity at {CHARGES[0] * 1e15:g} fC differs from {CHARGES[1] * 1e15:g} fC "
+                                 f"by {mismatch:.2f} of its rms, so the kicks are not small")
+    h = (small + large) / 2
+    with open(folder / "isf.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["phase_cycles", *(f"rad_per_fc_{charge * 1e15:g}" for charge in CHARGES), "vp", "vn"])
+        for index in range(KICKS):
+            writer.writerow([f"{phases[index]:.5f}", *(f"{curves[charge][index] * 1e-15:.6g}" for charge in CHARGES),
+                             f"{bias[index][0]:.5f}", f"{bias[index][1]:.5f}"])
+
+    # device noise at the kicks' bias points
+    frequencies, densities = bias_noise(corner, folder / "bias", code, bias)
+    noise_cpu = spice.cpu_seconds() - block_cpu - isf_cpu
+    signs = np.sign([vp - vn for vp, vn in bias])
+    offsets, free, locked, by_group, oscillator = oscillator_term(frequencies, densities, h, signs, frequency, pull)
+    write_spectrum(folder / "phase_noise.csv", offsets, free, locked, by_group)
+
+    # removed pulses at one fine code of residual
+    drift = fine_step / F_REF / f_zero
+    removed = jitter.removed_pulse(drift, pull, GATE_PERIOD)
+
+    budget = {
+        "reference": REFERENCE_FS * 1e-15,
+        "oscillator": oscillator,
+        "reference_path": None,
+        "removed_pulse": removed,
+        "fine_step": None,
+    }
+    figures = {
+        "coarse_zero": code[0],
+        "fine_zero": code[1],
+        "fine_step_mhz": fine_step / 1e6,
+        "pull_at_lock": pull,
+        "phase_per_code_ps": phase_per_code * 1e12,
+        "isf_free_ghz": frequency / 1e9,
+        "isf_rms_rad_per_fc": float(np.sqrt(np.mean(h ** 2))) * 1e-15,
+        "isf_mean_rad_per_fc": float(np.mean(h)) * 1e-15,
+        "isf_linearity": mismatch,
+        "free_dbc_1mhz": 10 * np.log10(np.interp(np.log(1e6), np.log(offsets), free) / 2),
+        "locked_dbc_1mhz": 10 * np.log10(np.interp(np.log(1e6), np.log(offsets), locked) / 2),
+        "injection_corner_mhz": pull * F_REF / (2 * np.pi) / 1e6,
+        **{f"{name}_fs": value * 1e15 for name, value in budget.items() if value is not None},
+        "block_cpu_s": block_cpu,
+        "isf_cpu_s": isf_cpu,
+        "noise_cpu_s": noise_cpu,
+        "cpu_s": spice.cpu_seconds(),
+    }
+    print("noise bench: every jitter figure is an estimate from simulated sensitivities and .noise, not a measured "
+          "random jitter", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    missing = [name for name, value in budget.items() if value is None]
+    if missing:
+        known = jitter.total({name: value for name, value in budget.items() if value is not None})
+        print(f"known_terms_fs = {known * 1e15:.6g}")
+        for name in missing:
+            print(f"noise bench: term {name} not simulated yet, so noise.jitter_ps is not given", file=sys.stderr)
+        return 1
+    print(f"jitter_ps = {jitter.total(budget) * 1e12:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError, jitter.BudgetError, cases.CaseError, inj.LockError,
+            concurrent.futures.BrokenExecutor) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

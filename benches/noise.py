@@ -20,6 +20,8 @@ F_REF = 125e6
 TARGET = RATIO * F_REF
 ISF_DECK = spice.ROOT / "benches" / "noise_isf.spice"
 BIAS_DECK = spice.ROOT / "benches" / "noise_bias.spice"
+PATH_DECK = spice.ROOT / "benches" / "noise_path.spice"
+PATH_BIAS_DECK = spice.ROOT / "benches" / "noise_path_bias.spice"
 STEP = 5e-12
 
 # the free run's last FREE_WINDOW gives the frequency and phase that place the kicks
@@ -34,11 +36,32 @@ SPACING = 5e-9
 RISE = 20e-12
 CHARGES = (5e-15, 10e-15)
 LINEARITY_LIMIT = 0.15
+# a kick's corners fall between time points, since an altered source sets no breakpoint
+CHARGE_TOLERANCE = 0.05
 
 # .noise sweep: the baseband up to 100 MHz and the carrier's neighbourhood, 4 points a decade
 NOISE_START = 1e4
 NOISE_STOP = 1e10
 BASEBAND_STOP = 1e8
+
+# Reference path: the timed nodes of segment A's pulse, in the order that the rising reference edge reaches
+# them. The run pauses PATH_LEAD before the third rising edge, once the pulse gates and the driver's supply
+# repeat from cycle to cycle. Each node takes kicks of PATH_CHARGE at PATH_SPREAD of its own transition time
+# around its crossing, and each kick stands for PATH_WIDTH of that time. inj_pulse takes them on both edges.
+PATH_NODES = ("ref_b", "ref_buf", "delay0", "delay1", "delay2", "sharp_1", "sharp_2", "sharp_3", "edge_b", "edge",
+              "drive_b", "width", "width_b", "width_sharp", "late", "stop", "inj_pulse")
+PATH_TOP = ("ref_buf", "inj_pulse")
+PATH_STEP = 2e-12
+PATH_FIRST_EDGE = 2e-9
+PATH_LEAD = 0.3e-9
+PATH_TAIL = 0.3e-9
+PATH_RISE = 10e-12
+PATH_CHARGE = 0.3e-15
+PATH_SPREAD = (-1.5, -0.9, -0.3, 0.3, 0.9, 1.5)
+PATH_WIDTH = 0.6
+# below this, kicks read from a run at PATH_STEP would measure the integration's noise
+PATH_LEAST_SHIFT = 1e-15
+WHITE_FREQUENCY = 1e9
 
 # the track gear removes one pulse in 256 reference cycles
 GATE_PERIOD = 256
@@ -79,6 +102,15 @@ def kick_plan(time, difference, now, frequency):
     return first, period
 
 
+def kick_alter(source, charge, centre, period=1.0, rise=RISE):
+    """The alter command that makes a kick source a triangle of the given charge, first centred at centre.
+
+    ngspice reads a pulse width of 0 as its default, the stop time, which turned each kick into a step, so
+    the width is 1 fs."""
+    return (f"alter @{source}[pulse] = [ 0 {charge / rise:.12g} {centre - rise:.12g} {rise:.12g} {rise:.12g} 1e-15 "
+            f"{period:.12g} ]")
+
+
 def isf_runs(corner, folder, code, settle):
     """Waveforms of the free run carried on without kicks and with each kick charge, the kick centres, the
     free-running frequency and the charges."""
@@ -86,7 +118,7 @@ def isf_runs(corner, folder, code, settle):
     run = session.Session(spice.compose(ISF_DECK, corner, values), folder / "free")
     branches = {}
     try:
-        run.command("save tank_p tank_n")
+        run.command("save tank_p tank_n @ikicks[current]")
         run.advance(settle + FREE_WINDOW)
         wave = run.vectors(("time", "tank_p", "tank_n"))
         keep = np.append(np.diff(wave["time"]) > 0, True)
@@ -95,11 +127,9 @@ def isf_runs(corner, folder, code, settle):
         first, period = kick_plan(time, difference, run.now(), frequency)
         stop = first + KICKS * period
         kicks = first + period * np.arange(KICKS)
-        expressions = ("v(tank_p)-v(tank_n)", "v(tank_p)", "v(tank_n)")
-        pending = [("none", [])] + [
-            (f"kick_{charge * 1e15:g}fc",
-             [f"alter @ikicks[pulse] = [ 0 {charge / RISE:.12g} {first - RISE:.12g} {RISE:.12g} {RISE:.12g} 0 "
-              f"{period:.12g} ]"]) for charge in CHARGES]
+        expressions = ("v(tank_p)-v(tank_n)", "v(tank_p)", "v(tank_n)", "@ikicks[current]")
+        pending = [("none", [])] + [(f"kick_{charge * 1e15:g}fc", [kick_alter("ikicks", charge, first, period)])
+                                    for charge in CHARGES]
         done = {}
         while pending or branches:
             while pending and len(branches) < spice.jobs():
@@ -116,7 +146,7 @@ def isf_runs(corner, folder, code, settle):
 def read_isf(done, kicks, stop, frequency):
     """Kick phases, sensitivity (rad/C) at each charge, and the tank voltages of the run without kicks at each
     kick centre."""
-    tables = {name: spice.read_columns(path, ("v(tank_p)-v(tank_n)", "v(tank_p)", "v(tank_n)"))
+    tables = {name: spice.read_columns(path, ("v(tank_p)-v(tank_n)", "v(tank_p)", "v(tank_n)", "@ikicks[current]"))
               for name, path in done.items()}
     reference = tables["none"]
     both = measure.crossings(reference["time"], reference["v(tank_p)-v(tank_n)"], 0.0, "both")
@@ -127,7 +157,11 @@ def read_isf(done, kicks, stop, frequency):
         table = tables[f"kick_{charge * 1e15:g}fc"]
         kicked = measure.crossings(table["time"], table["v(tank_p)-v(tank_n)"], 0.0, "both")
         steps = jitter.kick_steps(both, kicked, kicks, stop, frequency)
-        curves[charge] = jitter.sensitivity(steps, charge)
+        delivered = jitter.kick_charges(table["time"], table["@ikicks[current]"], kicks, 2 * RISE)
+        if np.max(np.abs(delivered / charge - 1)) > CHARGE_TOLERANCE:
+            raise measure.MeasureError(f"the {charge * 1e15:g} fC kicks delivered {np.min(delivered) * 1e15:.3g} to "
+                                       f"{np.max(delivered) * 1e15:.3g} fC")
+        curves[charge] = jitter.sensitivity(steps, 1.0) / delivered
     bias = [(float(np.interp(kick, reference["time"], reference["v(tank_p)"])),
              float(np.interp(kick, reference["time"], reference["v(tank_n)"]))) for kick in kicks]
     return phases, curves, bias
@@ -163,6 +197,135 @@ def steered(name):
     """Whether a source's current reaches the tank through the core's pair, which steers it to the side that
     is low, rather than on a tank node of its own."""
     return any(mark in name for mark in STEERED)
+
+
+def path_node(name):
+    return name if name in PATH_TOP else f"xrefbuf.{name}"
+
+
+def pulse_centre(time, pulse, vdd, after):
+    """Centre (s) of the first inj_pulse pulse after a time, between its crossings of half the supply."""
+    rise = measure.crossings(time, pulse, vdd / 2, "rise")
+    rise = rise[rise > after]
+    if rise.size == 0:
+        raise measure.MeasureError("no inj_pulse rise after the pause")
+    fall = measure.crossings(time, pulse, vdd / 2, "fall")
+    fall = fall[fall > rise[0]]
+    if fall.size == 0:
+        raise measure.MeasureError("no inj_pulse fall after its rise")
+    return (rise[0] + fall[0]) / 2, rise[0], fall[0]
+
+
+def path_events(table, vdd, pause):
+    """(node, crossing time, transition time) of each timed node's edge after the pause, from the run without
+    kicks; inj_pulse has two."""
+    time = table["time"]
+    events = []
+    for name in PATH_NODES:
+        voltage = table[f"v({path_node(name)})"]
+        found = measure.crossings(time, voltage, vdd / 2, "both")
+        found = found[found > pause]
+        count = 2 if name == "inj_pulse" else 1
+        if found.size < count:
+            raise measure.MeasureError(f"{name} does not cross half the supply after the pause")
+        for crossing in found[:count]:
+            slope = abs(float(np.interp(crossing, time, np.gradient(voltage, time))))
+            events.append((name, float(crossing), 0.8 * vdd / slope))
+    return events
+
+
+def path_runs(corner, folder, f_ref):
+    """The run without kicks and every kicked run of the reference path, each as (node, kick centre, width of
+    the edge that it stands for, pulse-centre shift in s), with the tables of the run without kicks."""
+    period = 1 / f_ref
+    pause = PATH_FIRST_EDGE + 2 * period - PATH_LEAD
+    expressions = ["v(ref_in)", *(f"v({path_node(name)})" for name in PATH_NODES)]
+    run = session.Session(spice.compose(PATH_DECK, corner, {"f_ref": f_ref, "step": PATH_STEP, "stop": 1e-6}),
+                          folder / "free")
+    running = {}
+    try:
+        run.command("save " + " ".join(expression[2:-1] for expression in expressions) + " "
+                    + " ".join(f"@ikick_{name}[current]" for name in PATH_NODES))
+        run.advance(pause)
+        # the pulse comes about 1 ns after its edge, 1.2 ns at ss_hot, so the run ends after it
+        base = run.branch(folder / "none", [], pause + PATH_LEAD + 2.5e-9, expressions)
+        session.wait([base])
+        table = spice.read_columns(base.folder / "waves.txt", expressions)
+        time, pulse = table["time"], table["v(inj_pulse)"]
+        centre, _, fall = pulse_centre(time, pulse, corner.vdd, pause)
+        until = fall + PATH_TAIL
+        kicks = sorted((crossing + spread * transition, name, transition)
+                       for name, crossing, transition in path_events(table, corner.vdd, pause)
+                       for spread in PATH_SPREAD)
+        if kicks[0][0] - PATH_RISE <= pause:
+            raise measure.MeasureError(f"a kick at {kicks[0][0]:.4g} s falls before the pause")
+
+        found = []
+        for index, (moment, name, transition) in enumerate(kicks):
+            # the paused run moves up to each kick, so a branch only runs from its kick to the pulse's end
+            run.approach(moment - PATH_RISE - 20e-12, PATH_STEP)
+            while len(running) >= spice.jobs():
+                done = session.wait(list(running))
+                found.append(running.pop(done) + (done.folder / "waves.txt",))
+            command = kick_alter(f"ikick_{name}", PATH_CHARGE, moment, rise=PATH_RISE)
+            branch = run.branch(folder / f"kick_{index:02d}_{name}", [command], until,
+                                ["v(inj_pulse)", f"@ikick_{name}[current]"])
+            running[branch] = (name, moment, PATH_WIDTH * transition)
+        while running:
+            done = session.wait(list(running))
+            found.append(running.pop(done) + (done.folder / "waves.txt",))
+    finally:
+        session.cancel(list(running))
+        run.close()
+
+    shifts = []
+    for name, moment, width, path in sorted(found, key=lambda item: item[1]):
+        kicked = spice.read_columns(path, ("v(inj_pulse)", f"@ikick_{name}[current]"), least_rows=10)
+        moved, _, _ = pulse_centre(kicked["time"], kicked["v(inj_pulse)"], corner.vdd, pause)
+        delivered = jitter.kick_charges(kicked["time"], kicked[f"@ikick_{name}[current]"], [moment], 2 * PATH_RISE)[0]
+        if abs(delivered / PATH_CHARGE - 1) > CHARGE_TOLERANCE:
+            raise measure.MeasureError(f"the kick on {name} at {moment:.5g} s delivered {delivered * 1e15:.3g} fC")
+        shifts.append((name, moment, width, (moved - centre) * PATH_CHARGE / delivered))
+    return table, shifts
+
+
+def path_noise(corner, folder, table, shifts):
+    """.noise of each kicked node's current at its kick's moment: (frequencies, densities in A^2/Hz, one row a kick)."""
+    def one(index):
+        name, moment, _, _ = shifts[index]
+        values = {f"v_{node}": float(np.interp(moment, table["time"], table[f"v({path_node(node)})"]))
+                  for node in PATH_NODES}
+        values["v_ref_in"] = float(np.interp(moment, table["time"], table["v(ref_in)"]))
+        values[f"g_{name}"] = 1.0
+        values.update(fstart=NOISE_START, fstop=NOISE_STOP)
+        done = spice.run_deck(PATH_BIAS_DECK, corner, values, folder / f"bias_{index:02d}_{name}")
+        noise = spice.read_table(done / "noise.txt")
+        if "onoise_spectrum" not in noise:
+            raise spice.SimulationError(f"{done / 'noise.txt'} holds no noise spectrum")
+        return noise["frequency"], noise["onoise_spectrum"] ** 2
+
+    with concurrent.futures.ThreadPoolExecutor(spice.jobs()) as pool:
+        found = list(pool.map(one, range(len(shifts))))
+    frequencies = found[0][0]
+    if any(sweep.shape != frequencies.shape or not np.allclose(sweep, frequencies) for sweep, _ in found):
+        raise spice.SimulationError("the reference path's .noise runs differ in sweep")
+    return frequencies, np.array([density for _, density in found])
+
+
+def path_term(shifts, frequencies, densities, pull):
+    """The reference path's jitter on the locked phase (s) over the band, and its white rms a pulse (s)."""
+    if max(abs(shift) for _, _, _, shift in shifts) < PATH_LEAST_SHIFT:
+        raise measure.MeasureError("no kick moved the pulse measurably")
+    white, baseband = 0.0, np.zeros_like(frequencies)
+    for name in PATH_NODES:
+        rows = [index for index, item in enumerate(shifts) if item[0] == name]
+        h = np.array([shifts[index][3] for index in rows]) / PATH_CHARGE
+        widths = np.array([shifts[index][2] for index in rows])
+        variance, slow = jitter.edge_timing(h, densities[rows], widths, frequencies, WHITE_FREQUENCY)
+        white += variance
+        baseband += slow
+    band = frequencies <= BASEBAND_STOP
+    return jitter.pulse_jitter(frequencies[band], white, baseband[band], pull, F_REF), float(np.sqrt(white))
 
 
 def group_of(name):
@@ -243,6 +406,17 @@ def main():
     offsets, free, locked, by_group, oscillator = oscillator_term(frequencies, densities, h, signs, frequency, pull)
     write_spectrum(folder / "phase_noise.csv", offsets, free, locked, by_group)
 
+    # reference buffer and pulse generator
+    table, shifts = path_runs(corner, folder / "path", F_REF)
+    frequencies_path, densities_path = path_noise(corner, folder / "path", table, shifts)
+    reference_path, path_white = path_term(shifts, frequencies_path, densities_path, pull)
+    path_cpu = spice.cpu_seconds() - block_cpu - isf_cpu - noise_cpu
+    with open(folder / "path_kicks.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["node", "kick_ns", "width_ps", "shift_fs_per_fc"])
+        for name, moment, width, shift in shifts:
+            writer.writerow([name, f"{moment * 1e9:.5f}", f"{width * 1e12:.3f}", f"{shift / PATH_CHARGE:.5g}"])
+
     # removed pulses at one fine code of residual
     drift = fine_step / F_REF / f_zero
     removed = jitter.removed_pulse(drift, pull, GATE_PERIOD)
@@ -250,7 +424,7 @@ def main():
     budget = {
         "reference": REFERENCE_FS * 1e-15,
         "oscillator": oscillator,
-        "reference_path": None,
+        "reference_path": reference_path,
         "removed_pulse": removed,
         "fine_step": None,
     }
@@ -267,10 +441,12 @@ def main():
         "free_dbc_1mhz": 10 * np.log10(np.interp(np.log(1e6), np.log(offsets), free) / 2),
         "locked_dbc_1mhz": 10 * np.log10(np.interp(np.log(1e6), np.log(offsets), locked) / 2),
         "injection_corner_mhz": pull * F_REF / (2 * np.pi) / 1e6,
+        "pulse_white_fs": path_white * 1e15,
         **{f"{name}_fs": value * 1e15 for name, value in budget.items() if value is not None},
         "block_cpu_s": block_cpu,
         "isf_cpu_s": isf_cpu,
         "noise_cpu_s": noise_cpu,
+        "path_cpu_s": path_cpu,
         "cpu_s": spice.cpu_seconds(),
     }
     print("noise bench: every jitter figure is an estimate from simulated sensitivities and .noise, not a measured "

@@ -187,3 +187,94 @@ def test_total_fails_on_a_missing_or_bad_term():
         jitter.total({"a": -1e-13})
     with pytest.raises(jitter.BudgetError):
         jitter.total({})
+
+
+def test_injection_lowpass():
+    offsets = np.array([1e3, 62.5e6])
+    found = jitter.injection_lowpass(offsets, 0.5, 125e6)
+    assert found[0] == pytest.approx(1.0, rel=1e-6)
+    assert found[1] == pytest.approx(0.25 / 1.5 ** 2, rel=1e-9)
+    with pytest.raises(jitter.BudgetError):
+        jitter.injection_lowpass(offsets, 2.5, 125e6)
+
+
+SWEEP = np.geomspace(1e4, 1e10, 25)
+
+
+def test_edge_timing_of_white_noise():
+    # constant sensitivity h over an edge of T: h^2 S T / 2
+    h = np.full(4, 2e12)
+    widths = np.full(4, 25e-12)
+    densities = np.full((4, 25), 1e-22)
+    variance, baseband = jitter.edge_timing(h, densities, widths, SWEEP, 1e9)
+    assert variance == pytest.approx(4e24 * 1e-22 / 2 * 100e-12, rel=1e-9)
+    assert baseband == pytest.approx(np.zeros(25), abs=1e-40)
+
+
+def test_edge_timing_sums_slow_noise_in_amplitude():
+    h = np.array([1e12, 3e12])
+    widths = np.array([10e-12, 20e-12])
+    excess = 1e-18 * 1e4 / SWEEP
+    densities = 1e-22 + np.vstack([excess, 4 * excess])
+    _, baseband = jitter.edge_timing(h, densities, widths, SWEEP, 1e10)
+    expected = (1e12 * 10e-12 * np.sqrt(excess) + 3e12 * 20e-12 * 2 * np.sqrt(excess)) ** 2
+    # the white level is read at the sweep's top, where the excess is 1e-24
+    assert baseband[:12] == pytest.approx(expected[:12], rel=1e-3)
+
+
+def test_edge_timing_fails_on_garbled_input():
+    with pytest.raises(jitter.BudgetError):
+        jitter.edge_timing(np.ones(3), np.ones((2, 25)), np.ones(3), SWEEP, 1e9)
+    with pytest.raises(jitter.BudgetError):
+        jitter.edge_timing(np.ones(2), np.ones((2, 25)), np.ones(2), SWEEP, 1e11)
+    with pytest.raises(jitter.BudgetError):
+        jitter.edge_timing(np.ones(2), -np.ones((2, 25)), np.ones(2), SWEEP, 1e9)
+
+
+def test_pulse_jitter_of_white_timing():
+    # a pull of 1 passes the pulse's timing straight through, so white timing keeps its rms in the band
+    offsets = np.geomspace(1e3, 1e8, 21)
+    found = jitter.pulse_jitter(offsets, (200e-15) ** 2, np.zeros(21), 1.0, 125e6)
+    assert found == pytest.approx(200e-15 * np.sqrt(1 - 2 * 1e4 / 125e6), rel=1e-4)
+    # a weaker pull passes less of it
+    assert jitter.pulse_jitter(offsets, (200e-15) ** 2, np.zeros(21), 0.5, 125e6) < 0.7 * found
+    with pytest.raises(jitter.BudgetError):
+        jitter.pulse_jitter(offsets, float("nan"), np.zeros(21), 0.5, 125e6)
+
+
+def test_kick_charges_of_known_triangles():
+    time = np.linspace(0, 2e-9, 20001)
+    current = np.zeros_like(time)
+    for centre, height in ((0.5e-9, 1e-4), (1.5e-9, -2e-4)):
+        current += height * np.clip(1 - np.abs(time - centre) / 20e-12, 0, None)
+    assert jitter.kick_charges(time, current, [0.5e-9, 1.5e-9], 50e-12) == pytest.approx([2e-15, -4e-15], rel=1e-4)
+    with pytest.raises(jitter.BudgetError):
+        jitter.kick_charges(time, current, [1.99e-9], 50e-12)
+    with pytest.raises(jitter.BudgetError):
+        jitter.kick_charges(time[::-1], current, [0.5e-9], 50e-12)
+
+
+def test_step_sequence_of_one_step():
+    # a / (2 pi) times sqrt(2 (1/f_low - 1/f_high) / T)
+    expected = 3e-12 / (2 * np.pi) * np.sqrt(2 * (1 / 1e4 - 1 / 62.5e6) / 20e-3)
+    assert jitter.step_sequence([5e-3], [3e-12], 20e-3, points=20000) == pytest.approx(expected, rel=1e-3)
+    assert jitter.step_sequence([5e-3], [-3e-12], 20e-3, points=20000) == pytest.approx(expected, rel=1e-3)
+    assert jitter.step_sequence([], [], 20e-3) == 0.0
+
+
+def test_step_sequence_of_a_square_wave():
+    # 6.8 ps steps each way every millisecond: odd harmonics of 500 Hz above 10 kHz, about 0.48 ps
+    times = np.arange(1, 20) * 1e-3
+    sizes = 6.8e-12 * (-1.0) ** np.arange(19)
+    harmonics = np.arange(21, 200001, 2)
+    expected = np.sqrt(np.sum(0.5 * (2 * 6.8e-12 / (np.pi * harmonics)) ** 2))
+    assert jitter.step_sequence(times, sizes, 20e-3, points=40000) == pytest.approx(expected, rel=0.03)
+
+
+def test_step_sequence_fails_on_garbled_input():
+    with pytest.raises(jitter.BudgetError):
+        jitter.step_sequence([1e-3, 2e-3], [1e-12], 20e-3)
+    with pytest.raises(jitter.BudgetError):
+        jitter.step_sequence([30e-3], [1e-12], 20e-3)
+    with pytest.raises(jitter.BudgetError):
+        jitter.step_sequence([1e-3], [float("nan")], 20e-3)

@@ -68,6 +68,21 @@ def kick_phases(rising, kicks, frequency, before=2e-9):
     return np.array(phases)
 
 
+def kick_charges(time, current, centres, half_width):
+    """Charge (C) that a kick source delivered within half_width of each kick centre."""
+    time = _finite("time", time, 2)
+    current = _finite("kick current", current, 2)
+    if time.shape != current.shape or np.any(np.diff(time) <= 0):
+        raise BudgetError("the kick current needs a rising time axis of its own length")
+    charges = []
+    for centre in _finite("kick centres", centres):
+        if centre - half_width < time[0] or centre + half_width > time[-1]:
+            raise BudgetError(f"the kick at {centre:.4g} s lies outside the run")
+        inside = (time >= centre - half_width) & (time <= centre + half_width)
+        charges.append(float(np.trapezoid(current[inside], time[inside])))
+    return np.array(charges)
+
+
 def sensitivity(steps, charge):
     """Phase moved per unit of differential charge (rad/C) at each kick."""
     if not np.isfinite(charge) or charge == 0:
@@ -163,6 +178,55 @@ def injection_highpass(offsets, pull, f_ref):
     return np.abs(1 - turn) ** 2 / np.abs(1 - (1 - pull) * turn) ** 2
 
 
+def injection_lowpass(offsets, pull, f_ref):
+    """|L|^2 of the pulse's timing to the locked phase: each pulse moves the phase by pull of its own error,
+    e[n+1] = (1 - pull) e[n] + pull u[n]."""
+    offsets = _finite("offsets", offsets)
+    if not 0 < pull < 2:
+        raise BudgetError(f"a pull of {pull} is not a stable lock")
+    turn = np.exp(-2j * np.pi * offsets / f_ref)
+    return pull ** 2 / np.abs(1 - (1 - pull) * turn) ** 2
+
+
+def edge_timing(sensitivities, densities, widths, frequencies, white_frequency):
+    """Timing noise of one edge from one node: the white variance (s^2) that the node's noise leaves on each
+    edge, and the baseband density (s^2/Hz) of the slower noise at the frequencies.
+
+    sensitivities (s/C) and densities (A^2/Hz, one-sided, kick axis first) are taken at kick moments, each
+    standing for widths (s) of the edge. White noise at different moments is independent, while the noise above
+    the white level at white_frequency moves slowly, so it is summed in amplitude over the edge."""
+    h = _finite("sensitivities", sensitivities, 1)
+    widths = _finite("widths", widths, 1)
+    frequencies = _finite("frequencies", frequencies, 2)
+    densities = _finite("densities", densities)
+    if densities.shape != (h.size, frequencies.size) or widths.shape != h.shape:
+        raise BudgetError("sensitivities, widths and densities must share the kick axis, and densities the frequencies")
+    if np.any(widths <= 0) or np.any(densities < 0) or np.any(np.diff(frequencies) <= 0):
+        raise BudgetError("widths must be positive, densities not negative and frequencies rising")
+    if not frequencies[0] <= white_frequency <= frequencies[-1]:
+        raise BudgetError(f"the white level at {white_frequency:.4g} Hz lies outside the sweep")
+    floor = np.max(densities) * 1e-30 + 1e-300
+    white = np.exp([np.interp(np.log(white_frequency), np.log(frequencies), np.log(np.maximum(row, floor)))
+                    for row in densities])
+    variance = float(np.sum(h ** 2 * white / 2 * widths))
+    # the interpolated white level carries rounding, which the square root would lift to a false excess
+    excess = np.sqrt(np.maximum(densities - white[:, None] * (1 + 1e-9), 0.0))
+    amplitude = np.sum((np.abs(h) * widths)[:, None] * excess, axis=0)
+    return variance, amplitude ** 2
+
+
+def pulse_jitter(offsets, white, baseband, pull, f_ref, band=BAND):
+    """rms (s) over the band of the locked phase that the pulse's timing noise leaves: a white variance a pulse
+    (s^2) spread evenly up to half the reference rate, plus a baseband density (s^2/Hz) at the offsets, both
+    through the injection's low-pass."""
+    offsets = _finite("offsets", offsets, 2)
+    baseband = _finite("baseband density", baseband, 2)
+    if not np.isfinite(white) or white < 0:
+        raise BudgetError(f"a white variance of {white}")
+    density = 2 * white / f_ref + baseband
+    return band_rms(offsets, density * injection_lowpass(offsets, pull, f_ref), band)
+
+
 def band_rms(offsets, density, band=BAND, points=4000):
     """rms (same unit as the square root of density times Hz) of a one-sided density over the band, by
     log-log interpolation of the given points."""
@@ -178,6 +242,32 @@ def band_rms(offsets, density, band=BAND, points=4000):
     floor = np.max(density) * 1e-30 + 1e-300
     values = np.exp(np.interp(np.log(grid), np.log(offsets), np.log(np.maximum(density, floor))))
     return float(np.sqrt(np.trapezoid(values, grid)))
+
+
+def step_sequence(times, sizes, duration, band=BAND, points=2000):
+    """rms (same unit as sizes) over the band of a sequence of phase steps of the given sizes at the given
+    times, over a record of the given duration.
+
+    Each step's energy in the band is integrated exactly, cross terms between steps included, so the record's
+    ends add nothing. The lock phase settles to each step within a few pulses, so a step is taken as sudden,
+    which errs high above the injection's corner."""
+    times = np.asarray(times, dtype=float)
+    sizes = np.asarray(sizes, dtype=float)
+    if times.shape != sizes.shape or times.ndim != 1:
+        raise BudgetError("step times and sizes must be 1-D and of one length")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(sizes))):
+        raise BudgetError("step times or sizes hold NaN or infinite values")
+    if not np.isfinite(duration) or duration <= 0 or np.any(times < 0) or np.any(times > duration):
+        raise BudgetError(f"steps must lie within a record of positive duration, not {duration}")
+    if times.size == 0:
+        return 0.0
+    grid = np.geomspace(band[0], band[1], points)
+    gaps = times[:, None] - times[None, :]
+    weights = sizes[:, None] * sizes[None, :]
+    # energy of the steps in the band, both signs of frequency
+    spectrum = np.array([np.sum(weights * np.cos(2 * np.pi * frequency * gaps)) for frequency in grid])
+    energy = 2 * np.trapezoid(spectrum / (2 * np.pi * grid) ** 2, grid)
+    return float(np.sqrt(max(energy, 0.0) / duration))
 
 
 def removed_pulse(drift, pull, period, least=2):

@@ -253,10 +253,11 @@ def path_runs(corner, folder, f_ref):
         table = spice.read_columns(base.folder / "waves.txt", expressions)
         time, pulse = table["time"], table["v(inj_pulse)"]
         centre, _, fall = pulse_centre(time, pulse, corner.vdd, pause)
-        until = fall + PATH_TAIL
         kicks = sorted((crossing + spread * transition, name, transition)
                        for name, crossing, transition in path_events(table, corner.vdd, pause)
                        for spread in PATH_SPREAD)
+        # the last kicks, on the pulse's own fall, can come after it
+        until = max(fall, kicks[-1][0]) + PATH_TAIL
         if kicks[0][0] - PATH_RISE <= pause:
             raise measure.MeasureError(f"a kick at {kicks[0][0]:.4g} s falls before the pause")
 

@@ -1477,3 +1477,29 @@ the zero-error code than on the other. Three faults show here: the dead band let
 code that is 0.17 steps from zero error; the fitted oscillator does not hold one step fast at ss_hot;
 and lock is declared while the trim runs. Which of them to mend first (a wider tracking dead band, the
 injection's one-sided pull, or a LOCKED that waits for a still trim) was not tried.
+
+Jitter budget without its fine-step term (open)
+-----------------------------------------------
+
+The noise bench estimates four of the budget's five terms at every corner (noise bench, schematic, runs
+of 8f18062 at tt and ff_cold and of 940de81 at ss_hot, section The noise bench in the README). The fifth,
+the phase that each fine step moves in LOCKED (df * T_ref / beta, 2.2, 5.3 and 2.4 ps a code at tt,
+ss_hot and ff_cold from the bench's own figures) at the rate of the model's code sequence, needs the
+model with the real logic held in LOCKED for at least 20 ms with the detector's noise and a slow drift of
+the sample path. The model draws every edge of the 4 GHz clock, and the logic bench's sample_path_warming
+case ran 53 us of model time in 5.1 CPU-seconds, so 20 ms would take about 2,000 CPU-seconds a corner.
+That is about three times the rest of the bench, and at three corners it would take CI from 339 to about
+475 CPU-minutes, 59 minutes on 8 cores even if they were shared perfectly, against the 60 that CI must
+keep. The term was therefore not simulated: the bench prints the other terms and their root sum of
+squares (known_terms_fs), gives no noise.jitter_ps and fails, so the jitter row stays open. The sum over
+10 kHz to 62.5 MHz of a step sequence is in the bench's code (turvane/jitter.py, step_sequence) with its
+tests, ready for the code sequence.
+
+Of the simulated terms the reference path sets the budget (275, 369 and 287 fs at tt, ss_hot and
+ff_cold), ahead of the oscillator (186, 232 and 188 fs), whose locked phase noise is set by the bias
+reference's flicker noise reaching the tank through the tail. Together with the removed pulses and the
+100 fs reference they give 357, 474 and 370 fs, so at ss_hot, the worst corner, the fine-step term would
+have to reach about 1.42 ps to miss the 1.5 ps row and about 0.88 ps to miss the 1.0 ps stretch row. A
+model of LOCKED that steps at the reference rate, with the divided clocks computed from the oscillator's
+phase instead of drawn edge by edge, is the way to a 20 ms run inside CI's time. If the term then misses
+the stretch row, the fine bank's third tap at t1 cuts the phase per code by about four.

@@ -207,7 +207,7 @@ The tests (Python measurement tests, the logic's testbench, lint and reset test,
 
     make build && make test
 
-The logic bench, below, runs with `make logic-bench` (about 70 CPU-seconds to build and 85 to run), and `make logic-bench LOGIC_BENCH_ARGS='+first=5 +last=6 +trace'` runs part of its list with every state change printed. One bench at one corner while designing: `make osc CORNER=ss_hot` (also `inj`, `spur`, `trim`, `div`, `bias`, `model`). `make build` also draws the banks (`make layout`), and `make pictures` redraws their pictures in `doc/`. CI (`.ci/run`) installs what it needs, runs both commands above, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+The logic bench, below, runs with `make logic-bench` (about 70 CPU-seconds to build and 85 to run), and `make logic-bench LOGIC_BENCH_ARGS='+first=5 +last=6 +trace'` runs part of its list with every state change printed. One bench at one corner while designing: `make osc CORNER=ss_hot` (also `inj`, `spur`, `trim`, `div`, `bias`, `model`, `noise`). `make build` also draws the banks (`make layout`), and `make pictures` redraws their pictures in `doc/`. CI (`.ci/run`) installs what it needs, runs both commands above, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Tools
 
@@ -230,6 +230,7 @@ Each bench is a plain ngspice deck in `benches/`. The div, bias and trim benches
 | loop | `loop_fit.spice`, `loop_settle.spice`, `loop_transistor.spice` | the closed loop, below |
 | bank_coarse, bank_fine | `bank_coarse.spice`, `bank_fine.spice` (one bank alone, every code in one process), with `bank_post.py` | lowest differential Q at 4 GHz and its code, the capacitance at either end of the code range, each bit's capacitance step per unit switched on alone from code 0 and off alone from the full code, their largest spread in percent of the mean, and the wiring capacitance of the merged and unmerged extractions |
 | model | `osc.spice`, `inj.spice`, `model_trim.spice`, `model_divider.spice`, then the logic bench built with their figures | the cold-start, harmonic and reference-loss times of the model with the real logic, every model parameter, and the run's CPU seconds |
+| noise | `noise_isf.spice` (one free-running transient at the zero-error code, paused and forked into a run without kicks and two runs with charge kicks), `noise_bias.spice` (.noise with the tank nodes forced at each kick's bias point), `noise_path.spice` and `noise_path_bias.spice` (the same on the pulse generator's timed nodes), after the model bench's block runs | each term of the jitter estimate in fs (`reference_fs`, `oscillator_fs`, `reference_path_fs`, `removed_pulse_fs`), their root sum of squares, the sensitivity's size and linearity, the free-running and locked phase noise at 1 MHz, the pull of one pulse at the lock, the fine step and phase per code, and the CPU seconds of each stage |
 | logic | `logic.sh` (the logic bench in Verilator and the reset test in Icarus, at no corner) | failed cases, cases run, outputs still unknown after reset |
 
 The inj bench finds each side of the lock range by a search between lock runs that hold and lock runs that fail. A side starts at the offset that the curve predicts, goes up by a quarter until a run fails or down by a quarter until one holds, then halves the gap, and stops once its last held and first failed offsets lie within an eighth of the prediction, after at most four runs a side. Both offsets are printed, and the held one is the figure. Each lock run starts 22 reference periods from a landed start and judges the last ten. It pauses after every reference edge of those ten and stops at the first period that does not hold exactly 32 tank edges, because the window has then failed whatever follows. The pauses count the time points of the 5 ps step, since a pause at a set time makes ngspice restart its step there and moves every later point. Most runs near an edge drift past the window's 10 ppm without losing a whole cycle, so they run to their end, and the count of runs sets the bench's time.
@@ -299,6 +300,40 @@ The clean-clone sign-off run of revision f408ea3 (model on schematic block runs)
 | model.cpu_s | 335 | 380 | 386 |
 
 With the curve read in the 2 ns before the next reference edge, segment A's low side in the model is 0.4 to 0.7 MHz narrower than in the run of c68fe06. Every cold start locks, and every harmonic and reference-loss flag comes, at every corner. PRESET measures the fine step from its own first move, because near coarse 6 at ss_hot a fine code is 1.09 MHz against the 0.65 MHz that preset_factor assumes, and one move on that factor landed six codes past the zero-error code, outside segment A's lock range of about 2.4 MHz on that side. Registers (section Use) describes PRESET, and the design failures log has the miss. Each PRESET count takes about 2.3 us. In hand runs of the same bench, the cold starts whose PRESET took three counts (all three at ss_hot, 122.5 MHz at tt) locked in 12.6 to 13.1 us, those with two counts in 10.3 to 10.7 us, and the one with a single count (127.5 MHz at tt) in 8.06 us.
+
+## The noise bench and the jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter row is judged on an estimate from simulated sensitivities and .noise, never on the jitter of a noiseless run. The noise bench builds that estimate from five terms over 10 kHz to 62.5 MHz and sums them as a root sum of squares: the reference (100 fs rms, as the specification assumes), the oscillator's own noise high-passed by the injection, the reference buffer and pulse generator, the drift over each removed pulse, and the fine steps in LOCKED. It first makes the model bench's block runs, which give the zero-error code (the code whose model frequency lies nearest 4.0 GHz), the fine step there, and segment A's correction curve. The pull of one pulse at the lock (`pull_at_lock`, beta) is that curve's slope at its lock point.
+
+For the oscillator we measure the impulse sensitivity. `noise_isf.spice` runs the free-running oscillator at the zero-error code, pauses it once it has settled, and forks it three times: once with no kick, and twice with 24 triangular charge kicks of 5 and 10 fC across the tank, one about every 5 ns and each 1/24 of a tank cycle later than the one before. A kick's phase step is read from the zero crossings in the last 2 ns before the next kick, against the run without kicks, and divided by the charge that the kick source really delivered. The two sizes must agree within 15% of the curve's rms (`isf_linearity`). At each kick's moment the run without kicks gives the tank voltages, and `noise_bias.spice` forces both tank nodes there and takes .noise of half the difference of their currents, with every device's share. The noise near the carrier is weighted by the sensitivity squared over the cycle. Slow noise is weighted by the sensitivity's mean over the cycle, device by device, and the tail and bias noise counts as steered by the core to whichever side is conducting, because the sensitivity carries an in-phase part from the swing's effect on frequency. The locked phase is the free-running one through e[n+1] = (1 - beta) e[n] + w[n] at the reference rate, a high-pass with its corner near beta f_ref / 2 pi (`injection_corner_mhz`).
+
+The reference path takes the same approach on segment A's pulse generator (`noise_path.spice`, `noise_path_bias.spice`, the reference itself forced as ideal). Each of its 17 timed nodes takes a 0.3 fC kick at six moments spread over 1.5 transition times either side of its own edge, each in its own fork of one paused transient, and the shift of the pulse's centre gives the node's sensitivity. With every timed node forced at its voltage at that moment, .noise gives the node's noise current. White noise adds over the edge in power and slow noise in amplitude, and the pulse's timing reaches the locked phase through the injection's low-pass, beta / (1 - (1 - beta) z^-1). The removed-pulse term takes one fine step of residual: the edges drift by the fine step times T_ref over the cycle without a pulse, and each later pulse takes back beta of that, once in 256 cycles.
+
+The fine-step term, df * T_ref / beta at the rate of the model's code sequence in LOCKED over 20 ms with the detector's noise, is not simulated, because the model would take about 2,000 CPU-seconds a corner for it (design failures log). The bench therefore prints every other term and their sum (`known_terms_fs`), gives no `noise.jitter_ps`, and fails, so the jitter row stays open.
+
+Figures of `signoff sim signoff/turvane.toml noise --corner CORNER` (schematic, estimates), revision 8f18062 at tt and ff_cold and 940de81 at ss_hot, one bench at a time with TURVANE_JOBS=2:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| noise.reference_fs (assumed) | 100 | 100 | 100 |
+| noise.oscillator_fs | 186 | 232 | 188 |
+| noise.reference_path_fs | 275 | 369 | 287 |
+| noise.removed_pulse_fs (one fine step of residual) | 82 | 156 | 97 |
+| fine steps in LOCKED | not simulated | not simulated | not simulated |
+| noise.known_terms_fs (root sum of squares of the above) | 357 | 474 | 370 |
+| noise.coarse_zero / fine_zero | 11 / 40 | 6 / 42 | 15 / 34 |
+| noise.fine_step_mhz (model tank at the zero-error code) | 0.581 | 0.974 | 0.721 |
+| noise.pull_at_lock (segment A) | 0.529 | 0.364 | 0.610 |
+| noise.phase_per_code_ps | 2.20 | 5.35 | 2.36 |
+| noise.free_dbc_1mhz / locked_dbc_1mhz (dBc/Hz) | -100.7 / -121.2 | -100.3 / -117.6 | -100.2 / -121.9 |
+| noise.isf_rms_rad_per_fc | 7.16e-4 | 8.40e-4 | 6.55e-4 |
+| noise.isf_linearity (5 against 10 fC) | 0.075 | 0.101 | 0.101 |
+| noise.pulse_white_fs (pulse timing, before the low-pass) | 363 | 562 | 396 |
+| noise.cpu_s / wall seconds | 720 / 426 | 743 / 439 | 615 / 361 |
+
+![Phase noise by source at tt](doc/noise_tt.png)
+
+The plot is made from the run's phase_noise.csv by `python3 doc/plot_noise.py PHASE_NOISE_CSV doc/noise_tt.png TITLE`. At every corner the locked phase noise inside the band is set by the bias reference's flicker noise, which reaches the tank through the tail. What the bench leaves out: the tank's response to common-mode charge (only the differential sensitivity is measured), segment B (off in LOCKED), the settling of the lock phase after a fine step (taken as sudden, which errs high), and the fine steps themselves.
 
 ## The logic bench
 

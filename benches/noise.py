@@ -112,8 +112,8 @@ def kick_alter(source, charge, centre, period=1.0, rise=RISE):
 
 
 def isf_runs(corner, folder, code, settle):
-    """Waveforms of the free run carried on without kicks and with each kick charge, the kick centres, the
-    free-running frequency and the charges."""
+    """{name: waveform path} of the free run carried on without kicks ("none") and with each kick charge, the
+    kick centres, the end of the last kick's read window, and the free-running frequency."""
     values = {"coarse": code[0], "fine": code[1], "step": STEP, "stop": 1e-6}
     run = session.Session(spice.compose(ISF_DECK, corner, values), folder / "free")
     branches = {}
@@ -315,6 +315,8 @@ def path_noise(corner, folder, table, shifts):
 
 def path_term(shifts, frequencies, densities, pull):
     """The reference path's jitter on the locked phase (s) over the band, and its white rms a pulse (s)."""
+    if len(shifts) != np.shape(densities)[0]:
+        raise jitter.BudgetError(f"{len(shifts)} kicks against {np.shape(densities)[0]} .noise runs")
     if max(abs(shift) for _, _, _, shift in shifts) < PATH_LEAST_SHIFT:
         raise measure.MeasureError("no kick moved the pulse measurably")
     white, baseband = 0.0, np.zeros_like(frequencies)

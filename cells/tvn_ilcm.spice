@@ -4,32 +4,41 @@
 + coarse4 coarse3 coarse2 coarse1 coarse0 fine5 fine4 fine3 fine2 fine1 fine0
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 inj_en inj_boost sync_req
 
+* supply ammeters, one a block group, read by the power bench
+Vsupply_bias vdd vdd_bias 0
+Vsupply_reference vdd vdd_reference 0
+Vsupply_core vdd vdd_core 0
+Vsupply_banks vdd vdd_banks 0
+Vsupply_divider vdd vdd_divider 0
+Vsupply_tspc vdd vdd_tspc 0
+Vsupply_output vdd vdd_output 0
+
 * bias
-Xbias vdd vss vbp vbn_cml tvn_bias
+Xbias vdd_bias vss vbp vbn_cml tvn_bias
 
 * reference path
-Xrefbuf vdd vss ref_in inj_en inj_boost inj_pulse inj_pulse_boost ref_buf tvn_refbuf
-Xsamptrim vdd vss ref_buf trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 samp_clk tvn_samptrim
+Xrefbuf vdd_reference vss ref_in inj_en inj_boost inj_pulse inj_pulse_boost ref_buf tvn_refbuf
+Xsamptrim vdd_reference vss ref_buf trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 samp_clk tvn_samptrim
 
 * resonator
 Xinj tank_p tank_n inj_pulse inj_pulse_boost vss tvn_inj
-Xcore tank_p tank_n vdd vss vbp tvn_core
+Xcore tank_p tank_n vdd_core vss vbp tvn_core
 Xline tank_p tank_n t2_p t2_n tvn_line
-Xcoarse tank_p tank_n coarse4 coarse3 coarse2 coarse1 coarse0 vdd vss tvn_bank_coarse
-Xfine t2_p t2_n fine5 fine4 fine3 fine2 fine1 fine0 vdd vss tvn_bank_fine
+Xcoarse tank_p tank_n coarse4 coarse3 coarse2 coarse1 coarse0 vdd_banks vss tvn_bank_coarse
+Xfine t2_p t2_n fine5 fine4 fine3 fine2 fine1 fine0 vdd_banks vss tvn_bank_fine
 
 * dividers
-Xdiv2 tank_p tank_n div2_p div2_n div2 vdd vss vbn_cml tvn_div2cml
-Xdiv4 vdd vss div2 rst div4 tvn_tspc2
-Xdiv8 vdd vss div4 rst div8 tvn_tspc2
-Xdiv16 vdd vss div8 rst div16 tvn_tspc2
-Xdiv32 vdd vss div16 rst div32 tvn_tspc2
-Xdiv64 vdd vss div32 rst clk_log tvn_tspc2
-Xretime vdd vss ref_buf div2 div4 div8 div16 sync_req rst phase2 phase1 phase0 tvn_retime
+Xdiv2 tank_p tank_n div2_p div2_n div2 vdd_divider vss vbn_cml tvn_div2cml
+Xdiv4 vdd_tspc vss div2 rst div4 tvn_tspc2
+Xdiv8 vdd_tspc vss div4 rst div8 tvn_tspc2
+Xdiv16 vdd_tspc vss div8 rst div16 tvn_tspc2
+Xdiv32 vdd_tspc vss div16 rst div32 tvn_tspc2
+Xdiv64 vdd_tspc vss div32 rst clk_log tvn_tspc2
+Xretime vdd_tspc vss ref_buf div2 div4 div8 div16 sync_req rst phase2 phase1 phase0 tvn_retime
 
 * detector and output
-Xbbpd div2_p div2_n samp_clk early vdd vss tvn_bbpd
-Xoutbuf tank_p tank_n clk_out vdd vss tvn_outbuf
+Xbbpd div2_p div2_n samp_clk early vdd_reference vss tvn_bbpd
+Xoutbuf tank_p tank_n clk_out vdd_output vss tvn_outbuf
 
 * wire estimates between blocks
 Cwire_ref_buf ref_buf vss 8f

@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""Turvane power in lock: the whole analog deck at the zero-error code and the logic's gate netlist, summed."""
+
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import loop  # noqa: E402
+from turvane import injection, measure, power, spice  # noqa: E402
+
+RATIO = 32
+ANALOG_DECK = spice.ROOT / "benches" / "power.spice"
+# The tank runs free while the bias and tail settle, then pulls in from wherever its phase lies. Ten
+# pulses take a start half a cycle off the lock phase to well inside the held spread at tt.
+REF_DELAY = 21e-9
+PULL_CYCLES = 10
+MEASURE_CYCLES = 6
+HELD_SPREAD = 0.02
+# The sample trim sits wherever the detector dithers in LOCKED. It loads only its own delay line, so it
+# is held at the settling run's starting trim.
+TRIM = 96
+
+
+def analog(corner, folder, coarse, fine):
+    """Mean supply current (A) of each analog block group over the last MEASURE_CYCLES reference cycles, held locked."""
+    period = loop.T_REF
+    stop = REF_DELAY + (PULL_CYCLES + MEASURE_CYCLES + 0.25) * period
+    values = {"coarse": coarse, "fine": fine, "trim": TRIM, "f_ref": loop.F_REF, "ref_delay": REF_DELAY,
+              "stop": stop, "step": loop.STEP}
+    run = spice.run_deck(ANALOG_DECK, corner, values, folder / "analog", timeout=1800)
+    table = spice.read_table(run / "waves.txt")
+    t = table["time"]
+
+    ref_edges = measure.crossings(t, table["v(ref_src)"], corner.vdd / 2, "rise")
+    edges = ref_edges[-(MEASURE_CYCLES + 1):]
+    if ref_edges.size < PULL_CYCLES + MEASURE_CYCLES or edges[0] < REF_DELAY + (PULL_CYCLES - 0.5) * period:
+        raise measure.MeasureError(f"the analog run holds {ref_edges.size} reference edges, too few to pull in and measure")
+
+    # lock: 32 output cycles a reference cycle and one tank phase at every pulse
+    out_edges = measure.crossings(t, table["v(clk_out)"], corner.vdd / 2, "rise")
+    counts = [int(np.count_nonzero((out_edges >= begin) & (out_edges < end))) for begin, end in zip(edges[:-1], edges[1:])]
+    centres, _ = injection.pulses(t, table["v(xtop.inj_pulse)"], corner.vdd)
+    zero = measure.crossings(t, table["v(xtop.tank_p)-v(xtop.tank_n)"], 0.0, "both")
+    held = centres[(centres > edges[0]) & (centres < edges[-1])]
+    if held.size < MEASURE_CYCLES - 1:
+        raise measure.MeasureError(f"only {held.size} injection pulses in the measured cycles")
+    spread = loop.phase_hold(injection.tank_phase(held, zero))
+    currents = power.block_currents(table, edges)
+    return currents, {"counts": counts, "spread": spread, "edges": edges}
+
+
+def main():
+    started = time.time()
+    corner = spice.Corner()
+    if corner.name != "tt":
+        raise spice.SimulationError(f"the power rows are judged at tt, not at {corner.name}")
+    folder = corner.folder / "power"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # zero-error code, as the loop bench finds it
+    zero = loop.zero_code(corner, folder / "search")
+    coarse, fine = zero["coarse_zero"], zero["fine_zero"]
+    print(f"coarse = {coarse}")
+    print(f"fine = {fine}")
+    searched = time.time()
+
+    # analog deck in lock
+    currents, lock = analog(corner, folder, coarse, fine)
+    locked = all(count == RATIO for count in lock["counts"]) and lock["spread"] <= HELD_SPREAD
+    print(f"count_min = {min(lock['counts'])}")
+    print(f"count_max = {max(lock['counts'])}")
+    print(f"phase_hold_deg = {lock['spread'] * 360:.2f}")
+    print(f"locked = {int(locked)}")
+    for block, current in currents.items():
+        print(f"{block}_ma = {current * 1e3:.4f}")
+    analog_ma = sum(currents.values()) * 1e3
+    print(f"analog_ma = {analog_ma:.4f}")
+    if not locked:
+        raise measure.MeasureError(f"the analog deck did not hold lock (counts {lock['counts']}, phase held within "
+                                   f"{lock['spread'] * 360:.2f} degrees), so its currents are not the locked IP's")
+    analog_done = time.time()
+
+    total = power.total_mw(corner.vdd, currents)
+    print(f"total_mw = {total:.4f}")
+    print(f"wall times: search {searched - started:.0f} s, analog {analog_done - searched:.0f} s", file=sys.stderr)
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"power bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build logic logic-test logic-bench logic-bench-build model-test test pytest loop loop-cases osc osc_mono inj spur trim div bias model layout merged pictures signoff clean
+.PHONY: build logic logic-test logic-bench logic-bench-build model-test test pytest loop loop-cases osc osc_mono inj spur trim div bias model power power-trace layout merged pictures signoff clean
 
 build: logic layout merged
 
@@ -50,6 +50,15 @@ loop:
 
 osc inj spur trim div bias model:
 	signoff sim signoff/turvane.toml $@ --corner $(CORNER)
+
+# Power in lock, whose rows are judged at tt alone. The logic part reads the flow's synthesised
+# netlist, build/flow_synth/tvn_logic.v.
+power:
+	signoff sim signoff/turvane.toml power --corner tt
+
+# the recorded LOCKED trace that the power bench takes the logic's activity from
+power-trace:
+	$(PYTHON) tools/make_power_trace.py
 
 # the fine sweep with the three mismatch samples of its row
 osc_mono:

@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
-"""Turvane power in lock: the whole analog deck at the zero-error code and the logic's gate netlist, summed."""
+"""Turvane power in lock: the whole analog deck at the zero-error code on transistors, and the logic's gate
+netlist from the kit's Liberty with the activity of a recorded LOCKED trace."""
 
+import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -11,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import loop  # noqa: E402
-from turvane import injection, measure, power, spice  # noqa: E402
+from turvane import injection, logic_power, logic_trace, measure, power, spice  # noqa: E402
 
 RATIO = 32
 ANALOG_DECK = spice.ROOT / "benches" / "power.spice"
@@ -24,6 +27,12 @@ HELD_SPREAD = 0.02
 # The sample trim sits wherever the detector dithers in LOCKED. It loads only its own delay line, so it
 # is held at the settling run's starting trim.
 TRIM = 96
+
+LOGIC_NETLIST = spice.ROOT / "build" / "flow_synth" / "tvn_logic.v"
+LOGIC_SCRIPT = spice.ROOT / "benches" / "power_logic.tcl"
+LOGIC_TRACE = spice.ROOT / "tests" / "cases" / "power_logic_trace.vcd"
+LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+LOGIC_PERIOD = 16e-9
 
 
 def analog(corner, folder, coarse, fine):
@@ -52,6 +61,36 @@ def analog(corner, folder, coarse, fine):
     spread = loop.phase_hold(injection.tank_phase(held, zero))
     currents = power.block_currents(table, edges)
     return currents, {"counts": counts, "spread": spread, "edges": edges}
+
+
+def logic(corner, folder):
+    """Power (W) of the logic's cells and of the pins on its inputs, from the kit's tt Liberty in OpenSTA, with the
+    registers and inputs toggling as in the recorded trace."""
+    if not LOGIC_NETLIST.is_file():
+        raise spice.SimulationError(f"{LOGIC_NETLIST} is missing: run 'make logic-netlist' first")
+    liberty = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LIBERTY
+    if not liberty.is_file():
+        raise spice.SimulationError(f"no Liberty {liberty}")
+    text = LOGIC_TRACE.read_text()
+    signals = logic_trace.read(text, "tvn_logic")
+    length = logic_trace.duration(text)
+    registers = logic_power.flops(LOGIC_NETLIST.read_text())
+
+    folder = folder / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    activity = folder / "activity.tcl"
+    activity.write_text(logic_power.annotations(signals, registers, length, LOGIC_PERIOD))
+    environment = dict(os.environ, TURVANE_LIBERTY=str(liberty), TURVANE_NETLIST=str(LOGIC_NETLIST),
+                       TURVANE_ACTIVITY=str(activity))
+    done = subprocess.run(["sta", "-no_splash", "-exit", str(LOGIC_SCRIPT)], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=600)
+    report = done.stdout + done.stderr
+    (folder / "sta.log").write_text(report)
+    if done.returncode != 0 or "Error" in report:
+        raise spice.SimulationError(f"OpenSTA failed on the logic (log {folder / 'sta.log'})")
+    figures, capacitance = logic_power.read_report(done.stdout)
+    inputs = logic_power.port_switching(capacitance, logic_power.input_toggles(signals, length), corner.vdd)
+    return figures, inputs, len(registers)
 
 
 def main():
@@ -84,10 +123,18 @@ def main():
         raise measure.MeasureError(f"the analog deck did not hold lock (counts {lock['counts']}, phase held within "
                                    f"{lock['spread'] * 360:.2f} degrees), so its currents are not the locked IP's")
     analog_done = time.time()
+    print(f"analog_mw = {power.total_mw(corner.vdd, currents):.4f}")
 
-    total = power.total_mw(corner.vdd, currents)
-    print(f"total_mw = {total:.4f}")
-    print(f"wall times: search {searched - started:.0f} s, analog {analog_done - searched:.0f} s", file=sys.stderr)
+    # logic, from Liberty
+    figures, inputs, flops = logic(corner, folder)
+    print(f"logic_flops = {flops}")
+    print(f"logic_ma = {figures['total'] / corner.vdd * 1e3:.4f}")
+    print(f"logic_inputs_ma = {inputs / corner.vdd * 1e3:.4f}")
+    print(f"logic_leakage_ua = {figures['leakage'] / corner.vdd * 1e6:.4f}")
+    currents.update(logic=figures["total"] / corner.vdd, logic_inputs=inputs / corner.vdd)
+    print(f"estimate_mw = {power.total_mw(corner.vdd, currents):.4f}")
+    print(f"wall times: search {searched - started:.0f} s, analog {analog_done - searched:.0f} s, logic "
+          f"{time.time() - analog_done:.0f} s", file=sys.stderr)
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
 
@@ -95,6 +142,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, logic_trace.TraceError, logic_power.PowerError) as error:
         print(f"power bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1477,3 +1477,29 @@ the zero-error code than on the other. Three faults show here: the dead band let
 code that is 0.17 steps from zero error; the fitted oscillator does not hold one step fast at ss_hot;
 and lock is declared while the trim runs. Which of them to mend first (a wider tracking dead band, the
 injection's one-sided pull, or a LOCKED that waits for a still trim) was not tried.
+
+Logic on transistors does not fit the machine (open)
+----------------------------------------------------
+
+The power row asks for the whole IP on transistors, so the power bench was first built with a second
+deck: the logic's synthesised netlist turned into kit cell instances from the kit's transistor-level
+cell library, every flip-flop loaded with the recorded LOCKED state through .ic on its latch nodes, and
+the inputs played from the trace. The netlist, synthesised by the stock flow's synth step in a hand run,
+has 4,141 cells, 659 of them flip-flops, and 45,941 transistors, against the 1,500 cells of the plan.
+With the corner header that signoff gives, each kit transistor is a subcircuit with its own model, and a
+test of 50 and 200 dfrtp_1 flops grew from 0.80 to 3.1 GB, about 0.55 MB a transistor, so the whole
+netlist needs about 25 GB on a 24 GB machine shared by several runs. The first whole run was stopped at
+17.9 GB after 13 CPU-minutes of set-up, before its first time point. The kit's own ngspice library used
+1.0 GB for the 200 flops but spent 181 s expanding them and 261 s in all for 2 ns, so the whole netlist
+would take hours a run. The deck and its generator were dropped. The bench now takes the logic's power
+from the kit's tt Liberty in OpenSTA, with every register's and input's activity and duty from one gating
+period (2.048 us) of the logic bench's 125 MHz cold start in LOCKED, and adds the charge of the input
+pins, which no cell of the netlist drives. It prints that beside the analog deck's figures as
+power.estimate_mw and leaves power.total_mw unprinted, so the row stays open.
+
+With that netlist the logic is well over its budget: 1.61 mA of cells (2.89 mW, 2.08 mW of it the
+flip-flops' clock pins at 62.5 and 125 MHz) and 0.17 mA on its input pins, against 0.3 mA planned (power
+bench, signoff sim of f0b4119, Liberty estimate). The analog deck draws 6.04 mA (schematic), so the
+estimate of 14.07 mW meets the 20 mW row and misses the 12 mW stretch. Fewer flip-flops (the register
+block's 29-bit data and 32-bit read registers, the 17-bit divider) or clock gating of the idle search and
+preset counters would bring the logic back towards its budget; neither was tried.

@@ -18,14 +18,15 @@ from turvane import injection, logic_power, logic_trace, measure, power, spice  
 
 RATIO = 32
 ANALOG_DECK = spice.ROOT / "benches" / "power.spice"
-# The tank runs free while the bias and tail settle, then pulls in from wherever its phase lies. Ten
-# pulses take a start half a cycle off the lock phase to well inside the held spread at tt.
+# The tank runs free while the bias and tail settle, and the pulses pull it in from whatever phase it has
+# when they start. Lock is judged on the measured cycles alone, as the fit run judges it.
 REF_DELAY = 21e-9
 PULL_CYCLES = 10
 MEASURE_CYCLES = 6
-HELD_SPREAD = 0.02
-# The sample trim sits wherever the detector dithers in LOCKED. It loads only its own delay line, so it
-# is held at the settling run's starting trim.
+HELD_SPREAD = loop.FIT_SPREAD
+# The sample trim sits wherever the detector dithers in LOCKED. Its code moves the whole deck's current by
+# less than 0.05 mA (0.366 to 0.414 mA in the reference group from trim 0 to 255 at tt), so it is held at
+# the settling run's starting trim.
 TRIM = 96
 
 LOGIC_NETLIST = spice.ROOT / "build" / "flow_synth" / "tvn_logic.v"

@@ -16,8 +16,8 @@ Xtop vdd vss ref_in clk_out clk_log ref_buf early phase2 phase1 phase0
 Cconverter clk_out vss 30f
 
 * held LOCKED codes
-* In LOCKED the codes move at most once a millisecond and only segment A pulses, so the logic's outputs
-* are held at their lock values. Their drivers belong to the logic's own deck.
+* In LOCKED the codes move less than once a millisecond, only segment A pulses and the gate takes out one
+* pulse in 256, so the logic's outputs are held at their lock values. Their drivers are the logic's.
 Vcoarse4 a_coarse4 vss {vdd*(floor(coarse/16)-2*floor(coarse/32))}
 Vcoarse3 a_coarse3 vss {vdd*(floor(coarse/8)-2*floor(coarse/16))}
 Vcoarse2 a_coarse2 vss {vdd*(floor(coarse/4)-2*floor(coarse/8))}

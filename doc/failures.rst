@@ -1499,7 +1499,7 @@ power.estimate_mw and leaves power.total_mw unprinted, so the row stays open.
 
 With that netlist the logic is well over its budget: 1.61 mA of cells (2.89 mW, 2.08 mW of it the
 flip-flops' clock pins at 62.5 and 125 MHz) and 0.17 mA on its input pins, against 0.3 mA planned (power
-bench, signoff sim of f0b4119, Liberty estimate). The analog deck draws 6.04 mA (schematic), so the
+bench, signoff sim of 8b5ac67, Liberty estimate). The analog deck draws 6.04 mA (schematic), so the
 estimate of 14.07 mW meets the 20 mW row and misses the 12 mW stretch. Fewer flip-flops (the register
 block's 29-bit data and 32-bit read registers, the 17-bit divider) or clock gating of the idle search and
 preset counters would bring the logic back towards its budget; neither was tried.

@@ -5,9 +5,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build logic logic-test logic-bench logic-bench-build model-test test pytest loop loop-cases osc osc_mono inj spur trim div bias model layout merged pictures signoff clean
+.PHONY: build logic logic-netlist flow logic-test logic-bench logic-bench-build model-test test pytest loop loop-cases osc osc_mono inj spur trim div bias model layout merged pictures signoff clean
 
-build: logic layout merged
+build: logic logic-netlist layout merged
 
 logic:
 	$(MAKE) -C rtl cosim
@@ -38,6 +38,22 @@ logic-bench-build: $(LOGIC_BENCH)
 
 logic-bench: $(LOGIC_BENCH)
 	$(LOGIC_BENCH) $(LOGIC_BENCH_ARGS)
+
+# The tracking logic through the stock OpenROAD flow to routing, timed at the slow and fast corners
+flow:
+	sh flow/run.sh
+
+# The flow's synthesis alone, for simulating the logic on the kit's cells
+FLOW_SYNTH_DIR := build/flow_synth
+
+logic-netlist: $(FLOW_SYNTH_DIR)/tvn_logic.v
+
+$(FLOW_SYNTH_DIR)/tvn_logic.v: $(shell cat rtl/files.f) flow/config.mk flow/tvn_logic.sdc
+	rm -rf $(FLOW_SYNTH_DIR)
+	mkdir -p $(FLOW_SYNTH_DIR)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_SYNTH_DIR) \
+	  NUM_CORES=2 synth > $(FLOW_SYNTH_DIR)/synth.log 2>&1 || { tail -20 $(FLOW_SYNTH_DIR)/synth.log; exit 1; }
+	cp $(FLOW_SYNTH_DIR)/results/sky130hd/tvn_logic/base/1_2_yosys.v $@
 
 test: pytest logic-test model-test
 

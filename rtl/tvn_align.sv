@@ -91,39 +91,17 @@ module tvn_align #(
   // overflow moves the coarse code by one and the fine code back by the fine
   // codes in a coarse step (fine_per_coarse, measured on the trim), and stops
   // at the end of the fine range if that value would take it past.
-  function automatic trim_move next_move(input logic       decision,
-                                         input logic [7:0] position,
-                                         input logic       sign,
-                                         input logic [1:0] current_shift,
-                                         input logic       after_step,
-                                         input logic       last_decision,
+  function automatic logic [7:0] stepped(input logic [7:0] position,
+                                         input logic       down,
+                                         input logic [6:0] step,
                                          input logic [5:0] coarse_step);
-    logic       decrease;
-    logic       into_end;
-    logic       down;
-    logic [1:0] shift;
-    logic [6:0] step;
     logic [6:0] sum;
     logic [6:0] difference;
     logic [6:0] carried;
     logic [6:0] borrowed;
     logic [1:0] coarse_bits;
     logic [5:0] fine_bits;
-    trim_move   result;
 
-    decrease = decision ^ sign;
-    into_end = decrease ? position == 8'h00 : position == 8'hff;
-    down     = decrease ^ into_end;
-
-    if (into_end) begin
-      shift = StepFast;
-    end else if (after_step && decision != last_decision && current_shift != 2'd0) begin
-      shift = current_shift - 2'd1;
-    end else begin
-      shift = current_shift;
-    end
-
-    step        = 7'd1 << {shift, 1'b0};
     coarse_bits = position[7:6];
     fine_bits   = position[5:0];
     sum         = {1'b0, fine_bits} + step;
@@ -151,23 +129,75 @@ module tvn_align #(
       end
     end
 
-    result.trim  = {coarse_bits, fine_bits};
+    stepped = {coarse_bits, fine_bits};
+  endfunction
+
+  // Every step size is taken both ways in parallel with the decision logic,
+  // which then only selects one, because the chain in series missed the
+  // reference cycle at the slow corner.
+  logic [3:0][7:0] trim_up;
+  logic [3:0][7:0] trim_down;
+
+  always_comb begin
+    for (int size = 0; size < 4; size++) begin
+      trim_up[size]   = stepped(trim, 1'b0, 7'd1 << (2 * size), fine_per_coarse);
+      trim_down[size] = stepped(trim, 1'b1, 7'd1 << (2 * size), fine_per_coarse);
+    end
+  end
+
+  function automatic trim_move next_move(input logic            decision,
+                                         input logic [7:0]      position,
+                                         input logic            sign,
+                                         input logic [1:0]      current_shift,
+                                         input logic            after_step,
+                                         input logic            last_decision,
+                                         input logic [3:0][7:0] moved_up,
+                                         input logic [3:0][7:0] moved_down);
+    logic       decrease;
+    logic       into_end;
+    logic       down;
+    logic [1:0] shift;
+    trim_move   result;
+
+    decrease = decision ^ sign;
+    into_end = decrease ? position == 8'h00 : position == 8'hff;
+    down     = decrease ^ into_end;
+
+    if (into_end) begin
+      shift = StepFast;
+    end else if (after_step && decision != last_decision && current_shift != 2'd0) begin
+      shift = current_shift - 2'd1;
+    end else begin
+      shift = current_shift;
+    end
+
+    result.trim  = down ? moved_down[shift] : moved_up[shift];
     result.flip  = into_end;
     result.shift = shift;
     next_move    = result;
   endfunction
 
-  // Both outcomes are computed ahead and early only selects one, because the
-  // detector decides late in the reference cycle.
+  // Both outcomes are computed a cycle ahead and registered, and early only
+  // selects one, because the detector decides late in the reference cycle.
+  // Every move is followed by a cycle without one, so the registered outcomes
+  // always come from the state that the next move starts from.
   trim_move move_if_low;
   trim_move move_if_high;
   trim_move move;
   logic     gated;
   logic     act;
 
-  assign move_if_low  = next_move(1'b0, trim, polarity, step_shift, started, last_early, fine_per_coarse);
-  assign move_if_high = next_move(1'b1, trim, polarity, step_shift, started, last_early, fine_per_coarse);
-  assign move         = early ? move_if_high : move_if_low;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      move_if_low  <= '0;
+      move_if_high <= '0;
+    end else begin
+      move_if_low  <= next_move(1'b0, trim, polarity, step_shift, started, last_early, trim_up, trim_down);
+      move_if_high <= next_move(1'b1, trim, polarity, step_shift, started, last_early, trim_up, trim_down);
+    end
+  end
+
+  assign move = early ? move_if_high : move_if_low;
 
   // The first gate_now removes the pulse of the next edge and the following
   // skip-1 ones the pulses after it, so the sample of the edge after the last

@@ -200,8 +200,16 @@ module tvn_control
   // there is one. A code one past either end of the fine range is taken as
   // that end, because a coarse move there costs two more counts for one code.
 
+  //
+  // The multiply takes three registered steps (two partial products, their
+  // sum, then the new code), because it does not fit one cycle at the slow
+  // corner. PRESET therefore decides three cycles after preset_ready, once
+  // preset_fine holds this count's code.
+
   logic signed [11:0] preset_error;
   logic [5:0]         preset_gain;
+  logic signed [14:0] partial_low;
+  logic signed [14:0] partial_high;
   logic signed [18:0] preset_product;
   logic signed [14:0] preset_delta;
   logic signed [15:0] preset_fine;
@@ -209,15 +217,36 @@ module tvn_control
   logic               preset_high;
   logic               preset_low;
   logic               preset_close;
+  logic [1:0]         preset_wait;
+  logic               preset_settled;
+  logic               preset_ready;
+  logic               preset_step;
 
-  assign preset_product = 19'(preset_error) * 19'(signed'({1'b0, preset_gain}));
   assign preset_delta   = 15'((preset_product + 19'sd8) >>> 4);
-  assign preset_fine    = 16'(signed'({1'b0, fine})) + 16'(preset_delta);
   assign preset_code    = preset_fine > 16'sd63 ? 6'd63 : preset_fine < 16'sd0 ? 6'd0 : preset_fine[5:0];
   assign preset_high    = preset_fine > 16'sd64;
   assign preset_low     = preset_fine < -16'sd1;
-  assign preset_close   = (preset_error >= -12'sd1 && preset_error <= 12'sd1)
-                          || (preset_delta >= -15'sd1 && preset_delta <= 15'sd1);
+  assign preset_settled = preset_wait == 2'd3;
+
+  always_ff @(posedge clk_log or negedge log_rst_n) begin
+    if (!log_rst_n) begin
+      partial_low    <= '0;
+      partial_high   <= '0;
+      preset_product <= '0;
+      preset_fine    <= '0;
+      preset_close   <= 1'b0;
+      preset_wait    <= '0;
+    end else begin
+      partial_low    <= 15'(preset_error) * 15'(signed'({1'b0, preset_gain[2:0]}));
+      partial_high   <= 15'(preset_error) * 15'(signed'({1'b0, preset_gain[5:3]}));
+      preset_product <= 19'(partial_low) + (19'(partial_high) <<< 3);
+      preset_fine    <= 16'(signed'({1'b0, fine})) + 16'(preset_delta);
+      preset_close   <= (preset_error >= -12'sd1 && preset_error <= 12'sd1)
+                        || (preset_delta >= -15'sd1 && preset_delta <= 15'sd1);
+      if (!preset_ready || preset_step) preset_wait <= '0;
+      else if (!preset_settled)         preset_wait <= preset_wait + 2'd1;
+    end
+  end
 
   // Measured factor
   //
@@ -225,6 +254,10 @@ module tvn_control
   // fine codes moved since the anchor over the change in count, in
   // sixteenths and rounded to nearest. A change of the wrong sign or under
   // MeasureSpread keeps the factor in use.
+  //
+  // The sizes and signs are registered every cycle to split the path. The
+  // count is held for at least two cycles before count_done and the anchor
+  // and the fine code for far longer, so they are current at preset_count.
 
   logic [5:0]         anchor_fine;
   logic signed [11:0] anchor_error;
@@ -233,18 +266,32 @@ module tvn_control
   logic signed [6:0]  moved;
   logic signed [12:0] spread;
   logic [5:0]         moved_size;
+  logic               moved_negative;
   logic [11:0]        spread_size;
+  logic               spread_negative;
   logic [11:0]        numerator;
   logic               measurable;
   logic               saturated;
 
-  assign moved       = 7'(signed'({1'b0, fine})) - 7'(signed'({1'b0, anchor_fine}));
-  assign spread      = 13'(anchor_error) - 13'(count_error);
-  assign moved_size  = moved[6] ? 6'(-moved) : 6'(moved);
-  assign spread_size = spread[12] ? 12'(-spread) : 12'(spread);
-  assign numerator   = {2'd0, moved_size, 4'd0} + (spread_size >> 1);
-  assign measurable  = moved != 7'sd0 && moved[6] == spread[12] && spread_size >= MeasureSpread;
-  assign saturated   = 18'(numerator) >= {spread_size, 6'd0};
+  assign moved      = 7'(signed'({1'b0, fine})) - 7'(signed'({1'b0, anchor_fine}));
+  assign spread     = 13'(anchor_error) - 13'(count_error);
+  assign numerator  = {2'd0, moved_size, 4'd0} + (spread_size >> 1);
+  assign measurable = moved_size != 6'd0 && moved_negative == spread_negative && spread_size >= MeasureSpread;
+  assign saturated  = 18'(numerator) >= {spread_size, 6'd0};
+
+  always_ff @(posedge clk_log or negedge log_rst_n) begin
+    if (!log_rst_n) begin
+      moved_size      <= '0;
+      moved_negative  <= 1'b0;
+      spread_size     <= '0;
+      spread_negative <= 1'b0;
+    end else begin
+      moved_size      <= moved[6] ? 6'(-moved) : 6'(moved);
+      moved_negative  <= moved[6];
+      spread_size     <= spread[12] ? 12'(-spread) : 12'(spread);
+      spread_negative <= spread[12];
+    end
+  end
 
   // Division, one quotient bit a clk_log cycle
 
@@ -272,8 +319,6 @@ module tvn_control
   logic search_done;
   logic search_keep;
   logic preset_count;
-  logic preset_ready;
-  logic preset_step;
   logic preset_last;
   logic preset_outside;
   logic preset_clamp;
@@ -299,7 +344,7 @@ module tvn_control
   assign search_done = search_step && search_bit == 3'd0;
   assign search_keep = !count_error[11];
   assign preset_count = running && state == Preset && count_done;
-  assign preset_step  = running && state == Preset && preset_ready;
+  assign preset_step  = running && state == Preset && preset_ready && preset_settled;
 
   // A move beyond the fine range on preset_factor goes to the end of the
   // range first and counts there, because the factor can be 1.7 times too

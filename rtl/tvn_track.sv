@@ -38,11 +38,29 @@ module tvn_track (
   assign depth = track_gear ? track_depth : acquire_depth;
   assign band  = signed'({1'b0, track_gear ? track_band : acquire_band});
 
-  assign next_count  = count + 9'(fast_event) + 9'(slow_event);
-  assign next_total  = total + 10'(fast_event) - 10'(slow_event);
+  // The events and the step decision are registered, so a step reaches the
+  // codes two cycles after its event. A load or a cleared enable drops a step
+  // still on its way, as either would have stopped it.
+  logic fast_seen;
+  logic slow_seen;
+
+  assign next_count  = count + 9'(fast_seen) + 9'(slow_seen);
+  assign next_total  = total + 10'(fast_seen) - 10'(slow_seen);
   assign window_done = enable && (next_count >= depth);
-  assign step_up     = window_done && (next_total > band);
-  assign step_down   = window_done && (next_total < -band);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      fast_seen <= 1'b0;
+      slow_seen <= 1'b0;
+      step_up   <= 1'b0;
+      step_down <= 1'b0;
+    end else begin
+      fast_seen <= fast_event;
+      slow_seen <= slow_event;
+      step_up   <= !load && window_done && (next_total > band);
+      step_down <= !load && window_done && (next_total < -band);
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -66,14 +84,14 @@ module tvn_track (
     end else if (load) begin
       coarse <= load_coarse;
       fine   <= load_fine;
-    end else if (step_up) begin
+    end else if (step_up && enable) begin
       if (fine != 6'd63) begin
         fine <= fine + 6'd1;
       end else if (coarse != 5'd31) begin
         coarse <= coarse + 5'd1;
         fine   <= 6'd0 - fine_per_coarse;
       end
-    end else if (step_down) begin
+    end else if (step_down && enable) begin
       if (fine != 6'd0) begin
         fine <= fine - 6'd1;
       end else if (coarse != 5'd0) begin

@@ -532,6 +532,11 @@ module tvn_logic_tb;
     end
     unit_fast = 1'b0;
     unit_slow = 1'b0;
+    // the events and the step decision are registered on their way to the codes
+    repeat (2) begin
+      #5 unit_clk = 1'b1;
+      #5 unit_clk = 1'b0;
+    end
   endtask
 
   task automatic unit_case(input bit track, input int fast_count, input int slow_count, input int expected,

@@ -199,7 +199,6 @@ module tvn_control
   // first move uses preset_factor, and later ones the measured factor once
   // there is one. A code one past either end of the fine range is taken as
   // that end, because a coarse move there costs two more counts for one code.
-
   //
   // The multiply takes three registered steps (two partial products, their
   // sum, then the new code), because it does not fit one cycle at the slow

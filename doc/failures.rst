@@ -1477,3 +1477,22 @@ the zero-error code than on the other. Three faults show here: the dead band let
 code that is 0.17 steps from zero error; the fitted oscillator does not hold one step fast at ss_hot;
 and lock is declared while the trim runs. Which of them to mend first (a wider tracking dead band, the
 injection's one-sided pull, or a LOCKED that waits for a still trim) was not tried.
+
+Tracking logic too slow for 8 ns at the slow corner
+---------------------------------------------------
+
+The first run of the stock OpenROAD flow (sky130hd, slow corner ss_100C_1v60 with a 5% derate, clk_log at
+8 ns) ended clock tree synthesis with -5.51 ns of setup slack and 108 failing endpoints, and was stopped
+there. Cause: PRESET multiplied the count by its factor, added the fine code and took every sequencer
+decision from the result in one cycle (13.3 ns after the flow's repair). Behind it, the measured fine
+step's subtraction, sizes and division set-up took 10.4 ns, and the reference-domain trim move missed
+the reference cycle by 0.90 ns after the clock tree. Attempt 2 registered the multiply, the new code and the
+measured step's sizes, and computed both trim moves a cycle ahead: the clock tree stage then met the
+reference domain, and the tracking step (event, window sum, dead band and code update in one cycle) led
+at -1.88 ns, -2.27 ns after global routing. Attempt 3 registered the tracking events and the step
+decision: routed and extracted, setup slack was -0.123 ns at the slow corner, on the trim move. Attempt 4
+takes every trim step size both ways in parallel with the decision logic, which then only selects one:
+setup slack 0.166 ns and hold slack 0.092 ns after routing, with no routing or antenna violation (a
+`make flow` hand run of 3fcb570). The logic bench (29 cases), the unit testbench (262 checks) and the
+reset test pass on the changed logic.
+

@@ -81,6 +81,10 @@ Every figure below comes from one `signoff run signoff/turvane.toml` of revision
 | logic.cases (no corner) | at least 6 | 29 | | | met |
 | logic.failures (no corner) | at most 0 | 0 | | | met |
 | logic.reset_unknown (no corner) | at most 0 | 0 | | | met |
+| flow.route_violations (no corner) | at most 0 | 0 | | | met in a hand run, below |
+| flow.setup_slack_ns, worst of ss_100C_1v60 and ff_n40C_1v95 (no corner) | at least 0 | 0.166 | | | met in a hand run, below |
+| flow.hold_slack_ns, same corners (no corner) | at least 0 | 0.092 | | | met in a hand run, below |
+| flow.derate_pct (no corner) | at least 5 | 5 | | | met in a hand run, below |
 
 The bias rows are judged at every corner and at -40 and 125 C with 1.71 and 1.89 V; the table gives the least current and the slowest start over those runs, and the largest current and quickest start.
 
@@ -207,7 +211,7 @@ The tests (Python measurement tests, the logic's testbench, lint and reset test,
 
     make build && make test
 
-The logic bench, below, runs with `make logic-bench` (about 70 CPU-seconds to build and 85 to run), and `make logic-bench LOGIC_BENCH_ARGS='+first=5 +last=6 +trace'` runs part of its list with every state change printed. One bench at one corner while designing: `make osc CORNER=ss_hot` (also `inj`, `spur`, `trim`, `div`, `bias`, `model`). `make build` also draws the banks (`make layout`), and `make pictures` redraws their pictures in `doc/`. CI (`.ci/run`) installs what it needs, runs both commands above, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+The logic bench, below, runs with `make logic-bench` (about 70 CPU-seconds to build and 85 to run), and `make logic-bench LOGIC_BENCH_ARGS='+first=5 +last=6 +trace'` runs part of its list with every state change printed. One bench at one corner while designing: `make osc CORNER=ss_hot` (also `inj`, `spur`, `trim`, `div`, `bias`, `model`). `make build` also synthesises the logic on the kit's cells (`make logic-netlist`, below) and draws the banks (`make layout`), and `make pictures` redraws their pictures in `doc/`. CI (`.ci/run`) installs what it needs, runs both commands above, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Tools
 
@@ -231,6 +235,7 @@ Each bench is a plain ngspice deck in `benches/`. The div, bias and trim benches
 | bank_coarse, bank_fine | `bank_coarse.spice`, `bank_fine.spice` (one bank alone, every code in one process), with `bank_post.py` | lowest differential Q at 4 GHz and its code, the capacitance at either end of the code range, each bit's capacitance step per unit switched on alone from code 0 and off alone from the full code, their largest spread in percent of the mean, and the wiring capacitance of the merged and unmerged extractions |
 | model | `osc.spice`, `inj.spice`, `model_trim.spice`, `model_divider.spice`, then the logic bench built with their figures | the cold-start, harmonic and reference-loss times of the model with the real logic, every model parameter, and the run's CPU seconds |
 | logic | `logic.sh` (the logic bench in Verilator and the reset test in Icarus, at no corner) | failed cases, cases run, outputs still unknown after reset |
+| flow | `flow/run.sh` (the stock OpenROAD flow to routing, then `flow/timing.tcl`, at no corner) | routing and antenna violations, worst setup and hold slack over the slow and fast corners and at each, the derate that the timer holds, the routed netlist's cells and area, CPU and wall seconds |
 
 The inj bench finds each side of the lock range by a search between lock runs that hold and lock runs that fail. A side starts at the offset that the curve predicts, goes up by a quarter until a run fails or down by a quarter until one holds, then halves the gap, and stops once its last held and first failed offsets lie within an eighth of the prediction, after at most four runs a side. Both offsets are printed, and the held one is the figure. Each lock run starts 22 reference periods from a landed start and judges the last ten. It pauses after every reference edge of those ten and stops at the first period that does not hold exactly 32 tank edges, because the window has then failed whatever follows. The pauses count the time points of the 5 ps step, since a pause at a set time makes ngspice restart its step there and moves every later point. Most runs near an edge drift past the window's 10 ppm without losing a whole cycle, so they run to their end, and the count of runs sets the bench's time.
 
@@ -323,3 +328,62 @@ The results below are from a `make logic-bench` hand run of this revision (model
 The trim cases move the sample path's fixed delay of the model, so the bench holds four model copies and powers only the one that the case uses. The warming cases need a delay that changes during the case, so they force the running copy's delay to the model's law plus the drift, after checking that law against the model at the locked trim. The default track gear takes about 0.5 ms for one window, so these cases set it to two removed pulses, a depth of 2 and a band of 1, at period 8 or 9.
 
 The planted fault `same_trim_removed` (`tests/faults/`) lets the trim move between the reference and the gated sample. Each gated decision then compares two trims, and tracking chases the trim's dither instead of the frequency error. In the offset cases that walk ends anywhere from fine 17 to 20 (0.80 to -0.90 MHz) when LOCKED is declared, so whether they catch the fault hangs on the start phase. The warming cases catch it. In hand runs of `make logic-bench` with the fault applied (model), sample_path_warming_period_9 took 15 steps away from the two codes around the zero error, both alone and after the other cases, and sample_path_warming took 6 alone and 1 after the other cases.
+
+## The logic flow
+
+The tracking logic (`tvn_logic`, the files of `rtl/files.f`) goes through the stock OpenROAD flow of the design machines on sky130hd. `make flow` runs `flow/run.sh`, which calls the flow's own Makefile with `flow/config.mk` in a work folder outside the sources (`build/flow/orfs`, or signoff's run folder), from synthesis through floorplan, placement, clock tree and global and detailed routing, on two cores. Synthesis reads the SystemVerilog with Yosys's built-in `read_slang` and runs with `-noabc` in Yosys's own script, because the flow's later ABC pass maps adders better. The flow repairs timing at both of its corners, with a setup and hold margin of 0.1 ns. The flow's `make lvs` is not used, because it fails as installed on sky130hd.
+
+After routing, `flow/timing.tcl` loads the routed database in a fresh OpenROAD session with the flow's slow and fast Liberty files, extracts the routed wires with the platform's OpenRCX rules, reads the SDC that the flow wrote at routing, and prints the worst setup and hold slack at each corner. It writes the SDC back out as the timer holds it, and `turvane/flow.py` reads the derate from that file, so the printed derate is the one applied and not a constant. `turvane/flow.py` also reads the route step's metrics for the DRC and antenna counts and prints the bench's figures. A failed flow step, a missing report, a corner without a slack or an unreadable line stops the bench with an error.
+
+| Corner | Liberty | Why |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_100C_1v60 | the kit has no slow library at 1.71 V, so we time at 1.60 V, below the supply range |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | fast process, cold, above the supply range |
+
+Both corners use the same nominal extraction rules. The derate is 5% early and late on cell and net delays (`set_timing_derate` in the SDC).
+
+### Constraints
+
+`flow/tvn_logic.sdc` holds the constraints. clk_log is timed at 8 ns, its shortest cycle, which comes right after a sync request (the retimer bench's shortest such cycle is 8.96 ns at tt and ff_cold). ref_clk is timed at 7.843 ns, the 127.5 MHz top of the reference range. Both clocks get 0.1 ns of setup and 0.05 ns of hold uncertainty. The two domains meet only through two-flop synchronizers, toggle handshakes and Gray-coded words, so they are asynchronous clock groups.
+
+| Port | Constraint | Reason |
+|---|---|---|
+| rst_n | false path | it only reaches the reset synchronizers |
+| spi_sclk, spi_csn, spi_mosi | false path | oversampled by two-flop synchronizers on clk_log, with the SPI clock at most an eighth of clk_log, so spi_sclk is data here and never a clock |
+| early | input, 0.3 to 5.0 ns after ref_clk | the detector decides at most 4 ns after the trimmed sample edge, which trails ref_buf by up to 0.6 ns |
+| phase[2:0] | input, 0.2 to 1.0 ns after ref_clk | captured on ref_buf retimed by div2 |
+| inj_en, inj_boost | output, 1.0 ns before the falling ref_clk edge | the reference buffer retimes them on that edge |
+| trim[7:0] | output, 1.0 ns before the rising ref_clk edge | the sample trim must settle before the next sample |
+| coarse, fine, sync_req, lock, fail, spi_miso | output, 2.0 ns before the next clk_log edge | a quarter cycle for the kit buffers and wires to blocks that clk_log does not clock |
+
+Inputs are driven by sky130_fd_sc_hd__buf_2 and every output carries 10 fF.
+
+### Results
+
+A `make flow` hand run of revision 3fcb570 (routed netlist, wires extracted by OpenRCX) printed:
+
+| Figure | Limit | Value |
+|---|---|---|
+| flow.route_violations (DRC and antenna) | at most 0 | 0 |
+| flow.setup_slack_ns (slow / fast) | at least 0 | 0.166 (0.166 / 1.872) |
+| flow.hold_slack_ns (slow / fast) | at least 0 | 0.092 (0.166 / 0.092) |
+| flow.derate_pct | at least 5 | 5 |
+| flow.cells (without taps and fillers) | | 4,795 |
+| flow.area_um2 (those cells) | | 49,814 |
+| flow.cpu_s / flow.wall_s | | 2,160 / 1,234 |
+
+The worst setup path at the slow corner is the recovery check of the negative-edge trim register after the reference-domain reset synchronizer, and the worst hold path at the fast corner ends in the monitor's window register. The synthesised netlist before placement holds 4,458 cells in 44,689 um2. Global routing (4.3 minutes) and detailed routing (13.9 minutes) take most of the wall time, about half of each in the router's pin access, on a machine shared with other runs.
+
+The first pass of the flow missed 8 ns at the slow corner by 5.5 ns, so four paths of the logic now take more registers (design failures log). The logic bench, the unit testbench and the reset test pass on the changed logic.
+
+| Path | Change | Effect on the sequence |
+|---|---|---|
+| PRESET's multiply into the new fine code | two partial products, their sum and the new code are registered | PRESET decides three clk_log cycles after its count |
+| measured fine step (the change in count against the change in code) | sizes and signs of both changes registered every cycle | none, the count is held for at least two cycles before it is read |
+| next sample-trim move | both outcomes registered a cycle ahead, every step size taken both ways in parallel | none, every move is followed by a cycle without one |
+| tracking steps | the fast and slow events and the step decision registered | a fine step reaches the codes two clk_log cycles after its event |
+
+### Synthesised netlist
+
+`make logic-netlist` runs the flow's synthesis alone with the same configuration and leaves the netlist on sky130_fd_sc_hd cells at `build/flow_synth/tvn_logic.v`, for simulating the logic on the kit's transistor-level cells. It takes about 30 seconds, so `make build` includes it.
+

@@ -1549,3 +1549,22 @@ bench, signoff sim of 8b5ac67, Liberty estimate). The analog deck draws 6.04 mA 
 estimate of 14.07 mW meets the 20 mW row and misses the 12 mW stretch. Fewer flip-flops (the register
 block's 29-bit data and 32-bit read registers, the 17-bit divider) or clock gating of the idle search and
 preset counters would bring the logic back towards its budget; neither was tried.
+
+Tracking logic too slow for 8 ns at the slow corner
+---------------------------------------------------
+
+The first run of the stock OpenROAD flow (sky130hd, slow corner ss_100C_1v60 with a 5% derate, clk_log at
+8 ns) ended clock tree synthesis with -5.51 ns of setup slack and 108 failing endpoints, and was stopped
+there. Cause: PRESET multiplied the count by its factor, added the fine code and took every sequencer
+decision from the result in one cycle (13.3 ns after the flow's repair). Behind it, the measured fine
+step's subtraction, sizes and division set-up took 10.4 ns, and the reference-domain trim move missed
+the reference cycle by 0.90 ns after the clock tree. Attempt 2 registered the multiply, the new code and the
+measured step's sizes, and computed both trim moves a cycle ahead: the clock tree stage then met the
+reference domain, and the tracking step (event, window sum, dead band and code update in one cycle) led
+at -1.88 ns, -2.27 ns after global routing. Attempt 3 registered the tracking events and the step
+decision: routed and extracted, setup slack was -0.123 ns at the slow corner, on the trim move. Attempt 4
+takes every trim step size both ways in parallel with the decision logic, which then only selects one:
+setup slack 0.166 ns and hold slack 0.092 ns after routing, with no routing or antenna violation (a
+`make flow` hand run of 3fcb570). The logic bench (29 cases), the unit testbench (262 checks) and the
+reset test pass on the changed logic.
+

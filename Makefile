@@ -87,37 +87,44 @@ loop-cases: $(LOOP_CASES:%=$(LOOP_CASES_DIR)/%.txt)
 
 # Crossings: each block's shortest bench at ss, 1.71 V, -40 C and at ff, 1.71 V, 125 C
 # signoff has no ss or ff corner, so ss_hot and ff_cold take the crossing's supply and temperature with
-# --at and keep their own res, cap and line_q. Each case runs alone on two cores. A case whose bench
-# misses a row is recorded like the rest, and the target fails at the end if any run printed no row.
+# --at and keep their own res, cap and line_q. Each case runs alone, with up to CROSSING_JOBS ngspice
+# runs at once. A case whose bench misses a row is recorded like the rest, and the target fails at the
+# end if any row was not measured.
 CROSSINGS_DIR := build/crossings
 CROSSING_BENCHES := bias div trim retime spur model osc inj
 CROSSING_ss_cold := ss_hot --at vdd=1.71 --at temp=-40
 CROSSING_ff_hot := ff_cold --at vdd=1.71 --at temp=125
+CROSSING_JOBS ?= 2
 CROSSING_CASES := $(foreach bench,$(CROSSING_BENCHES),$(bench)_ss_cold $(bench)_ff_hot)
 
 define crossing_case
-$(CROSSINGS_DIR)/$(1)_$(2).txt:
+$(CROSSINGS_DIR)/$(1)_$(2).log:
 	mkdir -p $(CROSSINGS_DIR)
-	TURVANE_JOBS=2 /usr/bin/time -f '%U %S %e' -o $(CROSSINGS_DIR)/$(1)_$(2).time \
+	git rev-parse --short HEAD > $(CROSSINGS_DIR)/$(1)_$(2).revision
+	TURVANE_JOBS=$(CROSSING_JOBS) /usr/bin/time -f '%x %U %S %e' -o $(CROSSINGS_DIR)/$(1)_$(2).time \
 	  signoff sim signoff/turvane.toml $(1) --corner $(CROSSING_$(2)) -j 2 --out $(CROSSINGS_DIR)/$(1)_$(2) \
-	  > $(CROSSINGS_DIR)/$(1)_$(2).log 2>&1; \
-	  status=$$$$?; \
-	  { echo "$(1) at $(2): signoff sim signoff/turvane.toml $(1) --corner $(CROSSING_$(2)) -j 2"; \
-	  tail -1 $(CROSSINGS_DIR)/$(1)_$(2).time | awk -v status=$$$$status \
-	    '{ printf "exit %d, %.0f CPU seconds, %.0f s wall\n", status, $$$$1 + $$$$2, $$$$3 }'; \
-	  grep -v '^Not a sign-off' $(CROSSINGS_DIR)/$(1)_$(2).log; \
-	  grep -rh 'largest terminal voltage\|bench failed' $(CROSSINGS_DIR)/$(1)_$(2)/spec --include='*.log' | sort -u; \
+	  > $$@ 2>&1 || true
+
+$(CROSSINGS_DIR)/$(1)_$(2).txt: $(CROSSINGS_DIR)/$(1)_$(2).log
+	{ echo "$(1) at $(2), revision $$$$(cat $(CROSSINGS_DIR)/$(1)_$(2).revision):" \
+	    "signoff sim signoff/turvane.toml $(1) --corner $(CROSSING_$(2)) -j 2"; \
+	  tail -1 $(CROSSINGS_DIR)/$(1)_$(2).time \
+	    | awk '{ printf "exit %d, %.0f CPU seconds, %.0f s wall\n", $$$$1, $$$$2 + $$$$3, $$$$4 }'; \
+	  grep -v '^Not a sign-off' $$<; \
+	  grep -rh 'terminal_max_v\|largest terminal voltage\|bench failed' $(CROSSINGS_DIR)/$(1)_$(2)/spec \
+	    --include='*.log' | sort -u; \
 	  echo; } > $$@
 endef
 
 $(foreach bench,$(CROSSING_BENCHES),$(eval $(call crossing_case,$(bench),ss_cold)) $(eval $(call crossing_case,$(bench),ff_hot)))
 
 crossings: $(CROSSING_CASES:%=$(CROSSINGS_DIR)/%.txt)
-	{ echo "# Crossing runs, written by make crossings at revision $$(git rev-parse --short HEAD) (schematic)"; \
+	{ echo "# Crossing runs, written by make crossings (schematic). Each case names the revision it ran on."; \
 	  echo "# ss_cold is ss, 1.71 V, -40 C and ff_hot is ff, 1.71 V, 125 C, each with its corner's res, cap and line_q"; \
 	  echo; cat $^; } > doc/crossings.txt
-	grep -h '^row .*missed' $^ || true
-	@for case in $^; do grep -q '^row ' $$case || { echo "$$case: no row printed"; exit 1; }; done
+	grep -h '^row .*\(missed\|not measured\)' $^ || true
+	@for case in $^; do grep -q '^row ' $$case && ! grep -q '^row .*not measured' $$case \
+	  || { echo "$$case: a row was not measured"; exit 1; }; done
 
 # drawn banks, from the kit's device generators in Magic
 PDK_ROOT ?= /opt/pdk

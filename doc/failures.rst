@@ -1477,3 +1477,56 @@ the zero-error code than on the other. Three faults show here: the dead band let
 code that is 0.17 steps from zero error; the fitted oscillator does not hold one step fast at ss_hot;
 and lock is declared while the trim runs. Which of them to mend first (a wider tracking dead band, the
 injection's one-sided pull, or a LOCKED that waits for a still trim) was not tried.
+
+Last TSPC stage passing its clock at ff, 1.71 V, 125 C (fixed)
+---------------------------------------------------------------
+
+The retime bench at ff, 1.71 V, 125 C (`make crossings`, schematic, cells as at d5025d6) counted 37
+clk_log cycles after the supply ramp and after the lost reference, against 19 at every corner, and its
+shortest clk_log cycle around a sync reset was 7.988 ns, so sync_cycle (at least 8 ns) was missed there.
+clk_log had an 8 ns period, the period of div32. A node dump of the last stage showed x floating at
+about 0.5 V through the 4 ns evaluate half, and leakage through the evaluate pair pulled the precharged
+node y from 1.71 to 0.85 V within that half, so z turned over and the stage followed its clock. The
+faster stages and every other corner do not leave y floating long enough. Fix: a weak keeper on y in
+every TSPC stage (a 0.42/1 um PMOS with its gate on z). A hand run of the five-stage chain at that
+crossing went from an 8 ns to a 16 ns clk_log period with it. With the keeper (revision a548d33, signoff sim
+hand runs, schematic) the retime bench at that crossing counted 19 and 19 cycles with sync_cycle_min_ns
+8.964, and at tt, ss_hot and ff_cold it met every row (ramp_cycles 18, 19 and 19, sync_cycle_min_ns 8.958,
+15.97 and 8.963, terminal_max_v 2.072, 1.947 and 2.184 V as before). The div bench gave tspc_max_ghz
+6.00, 4.69 and 6.38 (5.06 at ss_hot without the keeper). The retimer's reset counter, whose stages are
+built the same way, still ends rst after 4.03 ns at that crossing against 8.0 to 8.5 ns elsewhere, so
+the reset there lasts 8 div2 cycles instead of 16. No row misses on it, since sync_cycle holds, and it
+was not mended.
+
+Retimer phase capture lost at ss, 1.71 V, -40 C (open)
+-------------------------------------------------------
+
+The model bench at ss, 1.71 V, -40 C (`make crossings`, schematic) stopped while it measured the
+retimer's capture delay on its divider deck: the phase outputs made 1 rising edge in 11 ns, against at
+least 3 needed, so cold_start, harmonic_flag and refloss_flag were not measured there. A node dump of
+that deck showed the div4 hold latch failing. Its hold node rose only to 0.92 V in the 250 ps while the
+latch is transparent and fell back after, so held4_b never changed, and phase1 never changed either.
+At that crossing the latch's pass gate gives 70 uA at 0.9 V on the hold node against 38 uA from the
+0.42/1 um keeper NMOS (96 against 23 uA at ss, 1.71 V, 125 C), so the node charges too slowly to pass
+the storage inverter's threshold in time. With every keeper of the latches and flip-flops at L = 2 um
+(hand run of the same deck), held4 followed div4 at every div2 cycle, but phase0 still missed its
+captures, so the flip-flops fail there in some other way as well. The retime bench's own rows met at
+that crossing, because none of them reads the phase capture. Not mended: the next step is a node dump
+of the phase flip-flops with the longer keepers.
+
+clk_out misses cycles while the tank is pulled in at ss, 1.71 V, -40 C (open)
+-----------------------------------------------------------------------------
+
+The spur bench at ss, 1.71 V, -40 C (`make crossings`, schematic) stopped with 30 rising edges of
+clk_out in the first reference period of the lock run, so ref_spur was not measured there. The tank
+kept every cycle (0.85 V differential peak), but clk_out missed one to three edges just after each of
+the first pulses, from 55 to about 80 ns, and then held 32 edges a period to the end of the run. The
+bench reads the phase of every period from the first pulse to find the settling, so it stops at the
+first short period. The output buffer's margin at that swing and temperature was not studied further.
+
+fine_to_coarse at ss, 1.71 V, -40 C on the banks' schematics (open)
+--------------------------------------------------------------------
+
+The osc bench at ss, 1.71 V, -40 C (`make crossings`, banks' schematics) read fine_to_coarse 0.05003
+against at most 0.05, with every other tuning row met. The same crossing on the merged extractions read
+0.0461 (the recentring entry above), so this follows the banks in the loop (pending banks_in_loop).

@@ -1530,3 +1530,12 @@ fine_to_coarse at ss, 1.71 V, -40 C on the banks' schematics (open)
 The osc bench at ss, 1.71 V, -40 C (`make crossings`, banks' schematics) read fine_to_coarse 0.05003
 against at most 0.05, with every other tuning row met. The same crossing on the merged extractions read
 0.0461 (the recentring entry above), so this follows the banks in the loop (pending banks_in_loop).
+
+Injection pulse too wide at ss, 1.71 V, -40 C (open)
+----------------------------------------------------
+
+The inj bench at ss, 1.71 V, -40 C (`make crossings`, schematic) read pulse_ps 66.5 against at most
+60, with the gate peak at 1.015 of vdd and conduct_ps 49.6. The width is set by the slow rise of the
+width node through a 1.42 um PMOS, which is slowest at that crossing, and the hand run of the present
+driver had given 67.9 ps there (the pulse entry above). Its lock range there is 8.45 MHz (low side
+29.1 MHz), so capture does not suffer, but the wider pulse takes more of the swing. Not mended.

@@ -19,10 +19,6 @@ XMp3 y clk stack2 vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.72
 XMn2 y x stack3 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; evaluate, discharges y within half a cycle
 XMn3 stack3 clk vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; clocked foot, as wide as the evaluate device
 XMnr y rst vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; reset holds y low, minimum width because y is then not precharged
-* y floats high for a whole evaluate half while x rests low. In the slow stages at ff, 1.71 V, 125 C,
-* leakage through the evaluate pair then pulled y down within the 4 ns half cycle and the last stage
-* passed its clock through, so a weak keeper on z holds y up.
-XMkeep y z vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeper, long so the evaluate pair overrides it
 
 * output latch, driven while clk is high
 XMp4 z y vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; pull-up, drives the buffer's 5 um of gate

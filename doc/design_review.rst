@@ -513,7 +513,8 @@ every device at ss_hot and ff_cold. Rows marked *not built yet* name a part on t
        weakest capture anywhere.
      - degrades
      - None yet. The crossing runs include the model bench's cold start there.
-     - crossing make target (*not built yet*, pending crossing_runs).
+     - make crossings, model bench at ff, 1.71 V, 125 C: cold_start 15.41 us, met (doc/crossings.txt,
+       schematic).
    * - DR-34
      - The drawn banks' small bits carry more plate bus per unit than the large ones, so the extracted
        fine steps ran 0.25 to 3.0 MHz.

@@ -1478,8 +1478,8 @@ code that is 0.17 steps from zero error; the fitted oscillator does not hold one
 and lock is declared while the trim runs. Which of them to mend first (a wider tracking dead band, the
 injection's one-sided pull, or a LOCKED that waits for a still trim) was not tried.
 
-Last TSPC stage passing its clock at ff, 1.71 V, 125 C (fixed)
----------------------------------------------------------------
+Last TSPC stage passing its clock at ff, 1.71 V, 125 C (open)
+--------------------------------------------------------------
 
 The retime bench at ff, 1.71 V, 125 C (`make crossings`, schematic, cells as at d5025d6) counted 37
 clk_log cycles after the supply ramp and after the lost reference, against 19 at every corner, and its
@@ -1487,7 +1487,7 @@ shortest clk_log cycle around a sync reset was 7.988 ns, so sync_cycle (at least
 clk_log had an 8 ns period, the period of div32. A node dump of the last stage showed x floating at
 about 0.5 V through the 4 ns evaluate half, and leakage through the evaluate pair pulled the precharged
 node y from 1.71 to 0.85 V within that half, so z turned over and the stage followed its clock. The
-faster stages and every other corner do not leave y floating long enough. Fix: a weak keeper on y in
+faster stages and every other corner do not leave y floating long enough. Tried: a weak keeper on y in
 every TSPC stage (a 0.42/1 um PMOS with its gate on z). A hand run of the five-stage chain at that
 crossing went from an 8 ns to a 16 ns clk_log period with it. With the keeper (revision a548d33, signoff sim
 hand runs, schematic) the retime bench at that crossing counted 19 and 19 cycles with sync_cycle_min_ns
@@ -1496,7 +1496,11 @@ hand runs, schematic) the retime bench at that crossing counted 19 and 19 cycles
 6.00, 4.69 and 6.38 (5.06 at ss_hot without the keeper). The retimer's reset counter, whose stages are
 built the same way, still ends rst after 4.03 ns at that crossing against 8.0 to 8.5 ns elsewhere, so
 the reset there lasts 8 div2 cycles instead of 16. No row misses on it, since sync_cycle holds, and it
-was not mended.
+was not mended. The keeper was then withdrawn, because with it the model bench's divider deck at ff,
+1.71 V, 125 C found no operating point (gmin and source stepping failed) and ran over 20 minutes
+without an end, where it had taken under 4 minutes in all before. Its deck at tt ran normally. The
+keeper turns y and z into a latch, so the operating point has two solutions; an initial condition on
+each stage or a keeper that only acts while clk is high are the next things to try.
 
 Retimer phase capture lost at ss, 1.71 V, -40 C (open)
 -------------------------------------------------------
@@ -1537,5 +1541,5 @@ Injection pulse too wide at ss, 1.71 V, -40 C (open)
 The inj bench at ss, 1.71 V, -40 C (`make crossings`, schematic) read pulse_ps 66.5 against at most
 60, with the gate peak at 1.015 of vdd and conduct_ps 49.6. The width is set by the slow rise of the
 width node through a 1.42 um PMOS, which is slowest at that crossing, and the hand run of the present
-driver had given 67.9 ps there (the pulse entry above). Its lock range there is 8.45 MHz (low side
+driver had given 67.9 ps there (the pulse entry above). Its lock range there is 8.45 MHz on the high side (low side
 29.1 MHz), so capture does not suffer, but the wider pulse takes more of the swing. Not mended.

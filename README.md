@@ -236,6 +236,23 @@ The planted circuit fault `coarse_trim_double_mim` (`tests/faults/`) draws the s
 
 The inj bench finds each side of the lock range by a search between lock runs that hold and lock runs that fail. A side starts at the offset that the curve predicts, goes up by a quarter until a run fails or down by a quarter until one holds, then halves the gap, and stops once its last held and first failed offsets lie within an eighth of the prediction, after at most four runs a side. Both offsets are printed, and the held one is the figure. Each lock run starts 22 reference periods from a landed start and judges the last ten. It pauses after every reference edge of those ten and stops at the first period that does not hold exactly 32 tank edges, because the window has then failed whatever follows. The pauses count the time points of the 5 ps step, since a pause at a set time makes ngspice restart its step there and moves every later point. Most runs near an edge drift past the window's 10 ppm without losing a whole cycle, so they run to their end, and the count of runs sets the bench's time.
 
+## Crossings
+
+`make crossings` runs each block's shortest bench once at ss, 1.71 V, -40 C and at ff, 1.71 V, 125 C, outside CI. signoff has no ss or ff corner, so each case takes ss_hot or ff_cold with `--at vdd=1.71 --at temp=...`, which keeps that corner's res, cap and line_q. The cases are the bias, div, trim, retime, spur, model, osc and inj benches, one after another with `TURVANE_JOBS` set by `CROSSING_JOBS` (2 by default), and the banks are judged in their own configurations. Each case writes its run folder under `build/crossings/`, and the target collects signoff's figures, its verdict on each row against its limit, the largest terminal voltage that a bench prints, the exit status, the CPU and wall seconds and the revision into `doc/crossings.txt`. A case that misses a row is recorded like the others, and the target fails where a row could not be measured. The model bench at ff, 1.71 V, 125 C is the cold start where the injection switch is weakest.
+
+The committed `doc/crossings.txt` (schematic, cells as at d5025d6) gives these misses:
+
+| Case | Row | Figure | Limit |
+|---|---|---|---|
+| retime at ff, 1.71 V, 125 C | sync_cycle | 7.988 ns (the last TSPC stage follows its clock) | at least 8 |
+| inj at ss, 1.71 V, -40 C | pulse_width_max | 66.5 ps | at most 60 |
+| inj at both crossings | lock_range | 8.45 and 5.46 MHz | at least 15 (open at every corner) |
+| osc at ss, 1.71 V, -40 C | fine_to_coarse | 0.05003 | at most 0.05 |
+| spur at ss, 1.71 V, -40 C | ref_spur | not measured (clk_out misses edges during pull-in) | at most -40 dBc |
+| model at ss, 1.71 V, -40 C | cold_start, harmonic_flag, refloss_flag | not measured (retimer phase capture) | |
+
+Every other row was met at both crossings. The model's cold start at ff, 1.71 V, 125 C took 15.41 us (at most 20), with segment A's low side at 1.94 MHz. The largest terminal voltages were 1.719 and 1.725 V on the tank (osc) and 2.045 and 1.902 V on the retimer and TSPC stages (retime), at the ss and ff crossings. A weak keeper on each TSPC stage's precharged node mended the retime bench at the ff crossing and kept its rows at tt, ss_hot and ff_cold, but the model bench's divider deck then found no operating point at that crossing, so it was withdrawn. The pending list holds each miss, and the design failures log its cause. The sixteen cases took about 7,100 CPU seconds, the inj bench 1,671 and 1,274 of them.
+
 ## The loop bench and `loop.locked`
 
 A whole transistor loop of about 1 us costs over an hour of CPU a corner (the measured cost is in the design failures log), so the loop bench uses the two-run form of the specification's sign-off rules. Both runs have the tracking logic acting through ngspice's d_cosim, with its outputs behind kit buffer cells (sky130_fd_sc_hd__buf_2), and the reference fed through 50 ohm with 100 ps edges. Every run that compares the tank with the reference uses one 5 ps step and raw frequencies, so the trapezoidal rule's lag of about 5 MHz is common to all of them.

@@ -325,6 +325,27 @@ The clean-clone sign-off run of revision f408ea3 (model on schematic block runs)
 
 With the curve read in the 2 ns before the next reference edge, segment A's low side in the model is 0.4 to 0.7 MHz narrower than in the run of c68fe06. Every cold start locks, and every harmonic and reference-loss flag comes, at every corner. PRESET measures the fine step from its own first move, because near coarse 6 at ss_hot a fine code is 1.09 MHz against the 0.65 MHz that preset_factor assumes, and one move on that factor landed six codes past the zero-error code, outside segment A's lock range of about 2.4 MHz on that side. Registers (section Use) describes PRESET, and the design failures log has the miss. Each PRESET count takes about 2.3 us. In hand runs of the same bench, the cold starts whose PRESET took three counts (all three at ss_hot, 122.5 MHz at tt) locked in 12.6 to 13.1 us, those with two counts in 10.3 to 10.7 us, and the one with a single count (127.5 MHz at tt) in 8.06 us.
 
+## The power bench
+
+The power bench (`make power`, tt only, since the power rows name tt) has two parts. The analog part runs the whole top netlist on transistors (`power.spice`), held at the zero-error code with injection on and segment B off, clk_out into 30 fF. It pulls in for 10 reference cycles and averages each block group's supply current, read on its own 0 V ammeter in `tvn_ilcm`, over the next 6 whole cycles; the codes are held because in LOCKED they move less than once a millisecond and the gate removes one pulse in 256. The logic part reads the flow's synthesised netlist (`make logic-netlist`) in OpenSTA with the kit's tt Liberty, with the activity of every register and input taken from one recorded LOCKED gating period of the logic bench (`tests/cases/power_logic_trace.vcd`, made by `make power-trace`).
+
+The logic on transistors does not fit this machine: under signoff's corner header every kit transistor is its own subcircuit and model, about 0.55 MB each, so the 45,941 transistors of the synthesised netlist would need about 25 GB. The bench therefore prints each block's current and the logic's Liberty estimate, but no `power.total_mw`, and the power row stays on the pending list (design failures log).
+
+| Block (signoff sim of 8b5ac67 at tt, schematic; logic from Liberty) | Budget (mA) | Measured (mA) |
+|---|---|---|
+| core | 2.5 | 2.517 |
+| CML divider and converter | 1.0 | 1.086 |
+| TSPC stages and retimer | 0.5 | 0.536 |
+| output buffer | 1.2 | 1.246 |
+| reference buffer, trim, injection drive, detector | 0.35 | 0.388 |
+| bias | 0.15 | 0.139 |
+| banks' code inverters and followers | | 0.131 |
+| logic (4,141 cells in that hand synthesis; Liberty estimate) | 0.3 | 1.606 cells, 0.170 input pins |
+| analog total | | 6.042 mA, 10.876 mW |
+| with the logic's estimate | 6.0 mA, 10.8 mW | 7.82 mA, 14.07 mW |
+
+The logic is five times its budget, because it grew to over 4,000 cells and 2.08 mW of its 2.89 mW is the flip-flops' clock pins.
+
 ## The noise bench and the jitter estimate
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter row is judged on an estimate from simulated sensitivities and .noise, never on the jitter of a noiseless run. The noise bench builds that estimate from five terms over 10 kHz to 62.5 MHz and sums them as a root sum of squares: the reference (100 fs rms, as the specification assumes), the oscillator's own noise high-passed by the injection, the reference buffer and pulse generator, the drift over each removed pulse, and the fine steps in LOCKED. It first makes the model bench's block runs, which give the zero-error code (the code whose model frequency lies nearest 4.0 GHz), the fine step there, and segment A's correction curve. The pull of one pulse at the lock (`pull_at_lock`, beta) is that curve's slope at its lock point.

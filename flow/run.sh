@@ -15,8 +15,9 @@ done
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "flow: FLOW_HOME does not hold the flow"; exit 1; }
 
 # Flow from synthesis to routing
+# Four router threads: detailed routing is the bench's longest step, and it ends CI's sign-off.
 rm -rf "$work"
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 route \
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="${FLOW_CORES:-4}" route \
   > "$folder/flow.log" 2>&1 || {
   tail -20 "$folder/flow.log"
   echo "flow: the flow stopped before routing was done, see $folder/flow.log"

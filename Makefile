@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build logic logic-test logic-bench logic-bench-build model-test test pytest loop loop-cases osc osc_mono inj spur trim div bias model noise layout merged pictures signoff datasheet clean
+.PHONY: build logic logic-test logic-bench logic-bench-build model-test test pytest loop loop-cases osc osc_mono inj spur trim div bias model noise finestep layout merged pictures signoff datasheet clean
 
 build: logic layout merged
 
@@ -84,6 +84,18 @@ $(eval $(call loop_case,tt_early_127.5MHz,tt,early,127.5e6))
 loop-cases: $(LOOP_CASES:%=$(LOOP_CASES_DIR)/%.txt)
 	{ echo "# Loop bench cases, written by make loop-cases (schematic)"; echo; cat $^; } > doc/loop_cases.txt
 	grep -H '^locked = ' $^
+
+# The noise bench's recorded code sequences: 20 ms of LOCKED at each corner on the model with the real
+# logic, at constant conditions and with a drifting sample path, about 2,500 CPU-seconds a case, which is
+# too long for CI. Each corner runs its two cases side by side, so make -j3 finestep takes six cores.
+FINESTEP_DIR ?= build/finestep
+FINESTEP_CORNERS ?= tt ss_hot ff_cold
+FINESTEP_FLAGS ?=
+
+finestep: $(FINESTEP_CORNERS:%=finestep-%)
+
+finestep-%:
+	$(PYTHON) tools/finestep.py $* --folder $(FINESTEP_DIR)/$* --out doc/finestep_$*.txt $(FINESTEP_FLAGS)
 
 # drawn banks, from the kit's device generators in Magic
 PDK_ROOT ?= /opt/pdk

@@ -30,6 +30,8 @@ module tvn_ilcm_model #(
   parameter real TRIM_COARSE_PS    = 62.5,
   parameter real TRIM_FINE_PS      = 1.5,
   parameter real DECIDE_PS         = 500.0,
+  parameter real DETECTOR_NOISE_PS = 0.0,
+  parameter longint unsigned DETECTOR_SEED = 64'd1,
   parameter real DIV2_PS           = 35.0,
   parameter real CONVERTER_PS      = 60.0,
   parameter real TSPC_PS           = 70.0,
@@ -169,7 +171,7 @@ module tvn_ilcm_model #(
   );
 
   // detector and output
-  tvn_bbpd_model #(.DECIDE_PS(DECIDE_PS)) xbbpd (div2_p, div2_n, samp_clk, early, vdd, vss);
+  tvn_bbpd_model #(.DECIDE_PS(DECIDE_PS), .NOISE_PS(DETECTOR_NOISE_PS), .SEED(DETECTOR_SEED)) xbbpd (div2_p, div2_n, samp_clk, early, vdd, vss);
   tvn_outbuf_model #(.DELAY_PS(OUTBUF_PS)) xoutbuf (0.0, tank_phase, clk_out, vdd, vss);
 
 endmodule

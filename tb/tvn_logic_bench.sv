@@ -29,6 +29,8 @@ module tvn_logic_bench #(
   parameter real TRIM_COARSE_PS    = 62.5,
   parameter real TRIM_FINE_PS      = 1.5,
   parameter real DECIDE_PS         = 500.0,
+  parameter real DETECTOR_NOISE_PS = 0.0,
+  parameter longint unsigned DETECTOR_SEED = 64'd1,
   parameter real DIV2_PS           = 35.0,
   parameter real CONVERTER_PS      = 60.0,
   parameter real TSPC_PS           = 70.0,
@@ -142,6 +144,8 @@ module tvn_logic_bench #(
       .TRIM_COARSE_PS   (TRIM_COARSE_PS),
       .TRIM_FINE_PS     (TRIM_FINE_PS),
       .DECIDE_PS        (DECIDE_PS),
+      .DETECTOR_NOISE_PS(DETECTOR_NOISE_PS),
+      .DETECTOR_SEED    (DETECTOR_SEED),
       .DIV2_PS          (DIV2_PS),
       .CONVERTER_PS     (CONVERTER_PS),
       .TSPC_PS          (TSPC_PS),
@@ -1010,6 +1014,68 @@ module tvn_logic_bench #(
     drift_ps = 0.0;
   endtask
 
+  // Fine-step sequence: a cold start to LOCKED, then +finestep_us of LOCKED with every code change
+  // printed. With +drift_ps_per_us the sample path delay follows a triangle from 0 up to
+  // +drift_span_ps, down to -drift_span_ps and back, at that rate, which keeps the trim in its range.
+  localparam real SequenceUpdatePs = 100000.0;
+
+  function automatic real triangle(input real travel, input real span);
+    real place;
+    place = travel - 4.0 * span * $floor(travel / (4.0 * span));
+    if (place < span) return place;
+    if (place < 3.0 * span) return 2.0 * span - place;
+    return place - 4.0 * span;
+  endfunction
+
+  task automatic sequence_run(input real span_us, input real drift_rate, input real drift_span);
+    realtime    locked_ps;
+    realtime    start_ps;
+    realtime    update_ps;
+    logic [4:0] shown_coarse;
+    logic [5:0] shown_fine;
+    int         changes;
+    int         left_locked;
+    start_case(125.0);
+    spi_write(CtrlAddress, 32'h0000_0001);
+    wait_state(tvn_pkg::Locked, 40.0, locked_ps);
+    if (locked_ps < 0.0) begin
+      $display("finestep.error no LOCKED within 40 us of enable");
+      return;
+    end
+
+    drift_ps = 0.0;
+    if (drift_rate != 0.0) drifting = 1'b1;
+    start_ps     = $realtime;
+    update_ps    = start_ps;
+    shown_coarse = coarse;
+    shown_fine   = fine;
+    changes      = 0;
+    left_locked  = 0;
+    $display("finestep.start %.6f %0d %0d %0d", since_us(enable_ps, start_ps), coarse, fine, trim);
+    while ($realtime < start_ps + span_us * 1.0e6) begin
+      @(posedge clk_log);
+      if (state != tvn_pkg::Locked) left_locked++;
+      if (coarse != shown_coarse || fine != shown_fine) begin
+        $display("finestep.change %.6f %0d %0d %0d", ($realtime - start_ps) * 1.0e-6, coarse, fine, trim);
+        shown_coarse = coarse;
+        shown_fine   = fine;
+        changes++;
+      end
+      if (drifting && $realtime >= update_ps) begin
+        drift_ps   = triangle(drift_rate * ($realtime - start_ps) * 1.0e-6, drift_span);
+        update_ps += SequenceUpdatePs;
+      end
+    end
+    $display("finestep.end %.6f %0d %0d %0d", ($realtime - start_ps) * 1.0e-6, coarse, fine, trim);
+    $display("finestep.changes = %0d", changes);
+    $display("finestep.outside_locked_cycles = %0d", left_locked);
+    $display("finestep.drift_ps = %.4f", drift_ps);
+    $display("finestep.drift_span_ps = %.4f", drifting ? drift_span : 0.0);
+    drifting = 1'b0;
+    release models[0].xilcm.xsamptrim.delay_ps;
+    drift_ps = 0.0;
+  endtask
+
   // Cases, each with a time limit, then the summary
 
   // +first=N and +last=M run part of the list
@@ -1018,7 +1084,23 @@ module tvn_logic_bench #(
   int run      = 0;
   int failures = 0;
 
+  real sequence_us = 0.0;
+  real drift_rate   = 0.0;
+  real drift_span   = 50.0;
+
   initial begin
+    if ($value$plusargs("finestep_us=%f", sequence_us)) begin
+      void'($value$plusargs("drift_ps_per_us=%f", drift_rate));
+      void'($value$plusargs("drift_span_ps=%f", drift_span));
+      current = Cases;
+      sequence_run(sequence_us, drift_rate, drift_span);
+      running = 1'b0;
+`ifdef VERILATOR
+      tvn_exit(0);
+`else
+      $finish;
+`endif
+    end
     void'($value$plusargs("first=%d", first));
     void'($value$plusargs("last=%d", last));
     for (int index = first; index <= last && index < Cases; index++) begin

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import inj  # noqa: E402
 import model  # noqa: E402
-from turvane import cases, jitter, measure, parameters, session, spice  # noqa: E402
+from turvane import cases, finestep, jitter, measure, parameters, session, spice  # noqa: E402
 
 RATIO = 32
 F_REF = 125e6
@@ -70,6 +70,9 @@ REFERENCE_FS = 100.0
 # The tail and the bias feed the core's pair, which steers their noise to one side or the other.
 STEERED = (".xcore.xmtail", ".xcore.xrtail_filter", ".xbias.")
 
+# make finestep's recorded code sequences, one file a corner
+RECORDS = spice.ROOT / "doc"
+
 # device groups for the phase-noise plot, by the instance name in the .noise vector
 GROUPS = (("core", ".xcore."), ("bias", ".xbias."), ("line", ".xline."), ("banks", (".xcoarse.", ".xfine.")),
           ("loads", (".xdiv2.", ".xoutbuf.", ".xinj.")))
@@ -87,6 +90,11 @@ def zero_code(blocks):
     if not step > 0:
         raise measure.MeasureError(f"no fine step at code ({coarse}, {fine})")
     return (coarse, fine), float(table[coarse, fine]), float(step)
+
+
+def recorded_sequence(corner_name, folder=RECORDS):
+    """The corner's recorded code sequences in LOCKED; a corner without a readable record fails."""
+    return finestep.read_record(Path(folder) / f"finestep_{corner_name}.txt")
 
 
 def kick_plan(time, difference, now, frequency):
@@ -376,6 +384,7 @@ def main():
     folder = corner.folder / "noise"
     folder.mkdir(parents=True, exist_ok=True)
     settle = model.settle_time(corner)
+    record = recorded_sequence(corner.name)
 
     # block figures: the tank's code table and segment A's correction curve
     blocks = model.block_runs(corner, folder / "blocks", settle)
@@ -384,6 +393,11 @@ def main():
     terms = blocks["curve"]["terms"]
     pull = jitter.pull_at_lock(terms)
     phase_per_code = fine_step / F_REF / pull / f_zero
+
+    # recorded code changes in LOCKED, each moving the phase by its frequency step times T_ref / beta
+    tank_figures = parameters.tank_parameters(blocks["frequencies"])
+    sequences, fine_step_term = finestep.fine_step_term(
+        record, lambda coarse, fine: parameters.model_frequency(tank_figures, coarse, fine), 1 / (F_REF * pull * f_zero))
 
     # impulse sensitivity at the zero-error code
     done, kicks, stop, frequency = isf_runs(corner, folder / "isf", code, settle)
@@ -429,7 +443,7 @@ def main():
         "oscillator": oscillator,
         "reference_path": reference_path,
         "removed_pulse": removed,
-        "fine_step": None,
+        "fine_step": fine_step_term,
     }
     figures = {
         "coarse_zero": code[0],
@@ -445,6 +459,8 @@ def main():
         "locked_dbc_1mhz": 10 * np.log10(np.interp(np.log(1e6), np.log(offsets), locked) / 2),
         "injection_corner_mhz": pull * F_REF / (2 * np.pi) / 1e6,
         "pulse_white_fs": path_white * 1e15,
+        **{f"fine_step_{name}_fs": value * 1e15 for name, value in sequences.items()},
+        **{f"fine_step_{name}_changes": len(record[name]["changes"]) for name in sequences},
         **{f"{name}_fs": value * 1e15 for name, value in budget.items() if value is not None},
         "block_cpu_s": block_cpu,
         "isf_cpu_s": isf_cpu,
@@ -471,6 +487,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (spice.SimulationError, measure.MeasureError, jitter.BudgetError, cases.CaseError, inj.LockError,
-            concurrent.futures.BrokenExecutor) as error:
+            finestep.RecordError, concurrent.futures.BrokenExecutor) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -129,3 +129,30 @@ def test_integrated_noise_of_white_density():
         finestep.integrated_noise(frequencies[:100], density[:100], 10e-12)
     with pytest.raises(finestep.RecordError):
         finestep.integrated_noise(frequencies, -density, 10e-12)
+
+
+def test_model_estimate_moves_the_phase_by_one_code_a_change():
+    spec = importlib.util.spec_from_file_location("finestep_tool", Path(__file__).resolve().parent.parent / "tools" /
+                                                  "finestep.py")
+    tool = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(tool)
+    values = {"F_MID_GHZ": 3.89518, "COARSE_STEP_MHZ": 21.8326, "FINE_PER_COARSE": 30.3172,
+              **{f"COARSE_BIT{bit}_UNITS": 2.0 ** (bit + 1) for bit in range(5)},
+              **{f"FINE_BIT{bit}_UNITS": 2.0 ** bit for bit in range(6)},
+              "CORR_OFFSET": 0.0320262, "CORR_SINE": -0.04242, "CORR_COSINE": -0.0315761}
+    record = finestep.read_record(CASES / "known.txt")
+    terms, worst, per_code = tool.model_term(values, record)
+    pull = jitter.pull_at_lock((0.0320262, -0.04242, -0.0315761))
+    assert 1e-12 < per_code < 10e-12
+    assert pull == pytest.approx(4 * np.pi * np.sqrt(0.04242 ** 2 + 0.0315761 ** 2 - 0.0320262 ** 2))
+    size = abs(tool.parameters.model_frequency({"f_mid_ghz": 3.89518, "coarse_step_mhz": 21.8326,
+                                                "fine_per_coarse": 30.3172,
+                                                "coarse_units": [2.0 ** (bit + 1) for bit in range(5)],
+                                                "fine_units": [2.0 ** bit for bit in range(6)]}, 11, 41)
+               - tool.parameters.model_frequency({"f_mid_ghz": 3.89518, "coarse_step_mhz": 21.8326,
+                                                  "fine_per_coarse": 30.3172,
+                                                  "coarse_units": [2.0 ** (bit + 1) for bit in range(5)],
+                                                  "fine_units": [2.0 ** bit for bit in range(6)]}, 11, 40))
+    expected = jitter.step_sequence([5e-3, 15e-3], [1.0, -1.0], 20e-3) * size / (125e6 * pull * 4e9)
+    assert worst == pytest.approx(expected, rel=0.05)
+    assert terms["constant"] == 0.0

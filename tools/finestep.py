@@ -18,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from turvane import finestep, measure, spice  # noqa: E402
+from turvane import finestep, jitter, measure, parameters, spice  # noqa: E402
 
 NOISE_DECK = ROOT / "benches" / "bbpd_noise.spice"
 
@@ -70,6 +70,31 @@ def detector_noise(corner, folder, divider_waves, integration=INTEGRATION):
     return volts, volts / slope, slope
 
 
+def model_term(values, record, f_ref=125e6, ratio=32):
+    """{case: band rms (s)}, the larger, and the phase per code (s) at the zero-error code, from the model's own
+    tank and correction figures. The noise bench gives the same term from its own block runs."""
+    tank = {"f_mid_ghz": values["F_MID_GHZ"], "coarse_step_mhz": values["COARSE_STEP_MHZ"],
+            "fine_per_coarse": values["FINE_PER_COARSE"],
+            "coarse_units": [values[f"COARSE_BIT{bit}_UNITS"] for bit in range(5)],
+            "fine_units": [values[f"FINE_BIT{bit}_UNITS"] for bit in range(6)]}
+    pull = jitter.pull_at_lock((values["CORR_OFFSET"], values["CORR_SINE"], values["CORR_COSINE"]))
+    table = np.array([[parameters.model_frequency(tank, coarse, fine) for fine in range(64)] for coarse in range(32)])
+    coarse, fine = np.unravel_index(int(np.argmin(np.abs(table - ratio * f_ref))), table.shape)
+    f_zero = float(table[coarse, fine])
+    step = abs(f_zero - float(table[coarse, fine + 1 if fine < 63 else fine - 1]))
+    terms, worst = finestep.fine_step_term(record, lambda c, f: parameters.model_frequency(tank, c, f),
+                                           1 / (f_ref * pull * f_zero))
+    return terms, worst, step / (f_ref * pull * f_zero)
+
+
+def print_estimate(values, path):
+    terms, worst, per_code = model_term(values, finestep.read_record(path))
+    print(f"model_phase_per_code_ps = {per_code * 1e12:.6g}")
+    for name, value in terms.items():
+        print(f"model_fine_step_{name}_fs = {value * 1e15:.6g}")
+    print(f"model_fine_step_fs = {worst * 1e15:.6g}")
+
+
 def build(folder, values):
     target = folder / "logic_bench"
     shutil.rmtree(target, ignore_errors=True)
@@ -110,6 +135,8 @@ def main():
     parser.add_argument("--drift-span-ps", type=float, default=50.0)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--model-run", type=Path, help="a model bench run folder of this corner to reuse")
+    parser.add_argument("--estimate-only", action="store_true",
+                        help="read the record already at --out and print the model's estimate of the term")
     arguments = parser.parse_args()
     folder = arguments.folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -129,6 +156,9 @@ def main():
                             "--out", str(model_run)], cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
     bench = model_run.resolve() / "spec" / "model" / arguments.corner
     values = model_figures(bench / "command.log")
+    if arguments.estimate_only:
+        print_estimate(values, arguments.out)
+        return 0
 
     # detector noise
     corner = spice.Corner({"SIGNOFF_HEADER": str(bench / "header.spice"), "SIGNOFF_NETLIST": str(bench / "cells.spice"),
@@ -165,6 +195,7 @@ def main():
     for name, sequence in sequences.items():
         print(f"{name}_changes = {len(sequence['changes'])}")
         print(f"{name}_cpu_s = {outputs[name][1]:.6g}")
+    print_estimate(values, arguments.out)
     print(f"wall_s = {time.monotonic() - wall:.6g}")
     return 0
 
@@ -172,6 +203,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError, finestep.RecordError) as error:
+    except (spice.SimulationError, measure.MeasureError, finestep.RecordError, jitter.BudgetError) as error:
         print(f"finestep run failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -207,7 +207,7 @@ The tests (Python measurement tests, the logic's testbench, lint and reset test,
 
     make build && make test
 
-The logic bench, below, runs with `make logic-bench` (about 70 CPU-seconds to build and 85 to run), and `make logic-bench LOGIC_BENCH_ARGS='+first=5 +last=6 +trace'` runs part of its list with every state change printed. One bench at one corner while designing: `make osc CORNER=ss_hot` (also `inj`, `spur`, `trim`, `div`, `bias`, `model`, `noise`). `make build` also draws the banks (`make layout`), and `make pictures` redraws their pictures in `doc/`. CI (`.ci/run`) installs what it needs, runs both commands above, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+The logic bench, below, runs with `make logic-bench` (about 70 CPU-seconds to build and 85 to run), and `make logic-bench LOGIC_BENCH_ARGS='+first=5 +last=6 +trace'` runs part of its list with every state change printed. One bench at one corner while designing: `make osc CORNER=ss_hot` (also `inj`, `spur`, `trim`, `div`, `bias`, `model`, `noise`). `make -j3 finestep` records the fine-step code sequences for the noise bench (six cores for about 40 minutes, or `FINESTEP_CORNERS=tt` for one corner). `make build` also draws the banks (`make layout`), and `make pictures` redraws their pictures in `doc/`. CI (`.ci/run`) installs what it needs, runs both commands above, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Tools
 
@@ -309,7 +309,11 @@ For the oscillator we measure the impulse sensitivity. `noise_isf.spice` runs th
 
 The reference path takes the same approach on segment A's pulse generator (`noise_path.spice`, `noise_path_bias.spice`, the reference itself forced as ideal). Each of its 17 timed nodes takes a 0.3 fC kick at six moments spread over 1.5 transition times either side of its own edge, each in its own fork of one paused transient, and the shift of the pulse's centre gives the node's sensitivity. With every timed node forced at its voltage at that moment, .noise gives the node's noise current. White noise adds over the edge in power and slow noise in amplitude, and the pulse's timing reaches the locked phase through the injection's low-pass, beta / (1 - (1 - beta) z^-1). The removed-pulse term takes one fine step of residual: the edges drift by the fine step times T_ref over the cycle without a pulse, and each later pulse takes back beta of that, once in 256 cycles.
 
-The fine-step term, df * T_ref / beta at the rate of the model's code sequence in LOCKED over 20 ms with the detector's noise, is not simulated, because the model would take about 2,000 CPU-seconds a corner for it (design failures log). The bench therefore prints every other term and their sum (`known_terms_fs`), gives no `noise.jitter_ps`, and fails, so the jitter row stays open.
+The fine-step term is the phase that each change of code moves in LOCKED, df * T_ref / beta, at the rate of the model's own code sequence. That sequence is a recorded run of `make finestep`, not a simulation in CI, because the model draws every 4 GHz edge and 20 ms of LOCKED takes about 2,200 CPU-seconds a case. `tools/finestep.py` makes the model bench's block runs at the corner, builds the logic bench with their figures, and holds the real logic in LOCKED for 20 ms twice, side by side. One case keeps conditions constant. In the other the sample path drifts as a triangle of plus and minus 50 ps at 0.01 ps/us, which keeps the trim inside its range. Only the code changes are written, to `doc/finestep_CORNER.txt`, whose header gives the revision, seed, model parameters, detector noise, run length and CPU seconds. The noise bench reads the record of its corner, scales each change by its frequency step times T_ref / (beta f), sums the sequence over the band with `step_sequence`, and prints `fine_step_fs` (the larger case) and `jitter_ps`. A corner whose record is missing or unreadable fails the bench.
+
+The detector model can shift each sampling moment by a Gaussian draw (`DETECTOR_NOISE_PS`, seeded by `DETECTOR_SEED`), so that the code sequence is not a noiseless one. It is 0 by default, which leaves every logic and model case as it was. `make finestep` sets it from `benches/bbpd_noise.spice`, which runs .noise of the StrongARM pair with the clock high and both outputs held at vdd, the bias at which a decision starts. The input-referred density is integrated through a 10 ps integration (a sinc squared response), which errs high, and divided by the slope of div2 at its crossing in the model bench's divider deck.
+
+So far only tt is recorded (`doc/finestep_tt.txt`, `make finestep` of revision 4a4a85a, model with the real logic, block figures from a model bench run of 902d98e at tt, seed 1). The detector noise there is 2.77 mV, or 0.244 ps at 11.4 mV/ps. In 20 ms of LOCKED neither case changed the code (coarse 11, fine 40 throughout, lock held in every clk_log cycle), so the fine-step term at tt is 0 fs, and the phase per code there is 2.20 ps. Each case took about 2,500 CPU-seconds and the pair 51 minutes of wall time on a shared machine. The file logs code changes only, so it does not show how the trim followed the drift. The ss_hot run was stopped unfinished to free cores, and ff_cold was not run, so the noise bench still fails at those corners for want of a record. The noise bench itself was not rerun at tt with the record.
 
 Figures of `signoff sim signoff/turvane.toml noise --corner CORNER` (schematic, estimates), revision 8f18062 at tt and ff_cold and 940de81 at ss_hot, one bench at a time with TURVANE_JOBS=2:
 
@@ -319,7 +323,7 @@ Figures of `signoff sim signoff/turvane.toml noise --corner CORNER` (schematic, 
 | noise.oscillator_fs | 186 | 232 | 188 |
 | noise.reference_path_fs | 275 | 369 | 287 |
 | noise.removed_pulse_fs (one fine step of residual) | 82 | 156 | 97 |
-| fine steps in LOCKED | not simulated | not simulated | not simulated |
+| fine steps in LOCKED (model estimate from `make finestep`, not yet read by this bench) | 0 | not recorded | not recorded |
 | noise.known_terms_fs (root sum of squares of the above) | 357 | 474 | 370 |
 | noise.coarse_zero / fine_zero | 11 / 40 | 6 / 42 | 15 / 34 |
 | noise.fine_step_mhz (model tank at the zero-error code) | 0.581 | 0.974 | 0.721 |

@@ -1528,7 +1528,7 @@ The term now comes from a recorded make target instead of CI. `make finestep` ho
 model in LOCKED for 20 ms at constant conditions and with the sample path drifting plus and minus 50 ps at
 0.01 ps/us, with the detector's input noise from .noise (0.244 ps rms at tt) added to each decision, and
 records every code change. The noise bench reads that record. At tt (make finestep of revision 4a4a85a,
-model, doc/finestep_tt.txt) neither case changed the code in 20 ms, so the term there is 0 fs and the tt
-estimate stays at the 357 fs of the other terms. The ss_hot run was stopped unfinished for lack of time
+model, doc/finestep_tt.txt) neither case changed the code in 20 ms, so the term there is 0 fs, and the
+noise bench at tt with the record (revision 2bfc1ad, schematic) printed noise.jitter_ps = 0.357 ps. The ss_hot run was stopped unfinished for lack of time
 and ff_cold was not run, so the entry stays open until both corners are recorded and the noise bench
 prints noise.jitter_ps at every corner.

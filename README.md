@@ -313,7 +313,7 @@ The fine-step term is the phase that each change of code moves in LOCKED, df * T
 
 The detector model can shift each sampling moment by a Gaussian draw (`DETECTOR_NOISE_PS`, seeded by `DETECTOR_SEED`), so that the code sequence is not a noiseless one. It is 0 by default, which leaves every logic and model case as it was. `make finestep` sets it from `benches/bbpd_noise.spice`, which runs .noise of the StrongARM pair with the clock high and both outputs held at vdd, the bias at which a decision starts. The input-referred density is integrated through a 10 ps integration (a sinc squared response), which errs high, and divided by the slope of div2 at its crossing in the model bench's divider deck.
 
-So far only tt is recorded (`doc/finestep_tt.txt`, `make finestep` of revision 4a4a85a, model with the real logic, block figures from a model bench run of 902d98e at tt, seed 1). The detector noise there is 2.77 mV, or 0.244 ps at 11.4 mV/ps. In 20 ms of LOCKED neither case changed the code (coarse 11, fine 40 throughout, lock held in every clk_log cycle), so the fine-step term at tt is 0 fs, and the phase per code there is 2.20 ps. Each case took about 2,500 CPU-seconds and the pair 51 minutes of wall time on a shared machine. The file logs code changes only, so it does not show how the trim followed the drift. The ss_hot run was stopped unfinished to free cores, and ff_cold was not run, so the noise bench still fails at those corners for want of a record. The noise bench itself was not rerun at tt with the record.
+So far only tt is recorded (`doc/finestep_tt.txt`, `make finestep` of revision 4a4a85a, model with the real logic, block figures from a model bench run of 902d98e at tt, seed 1). The detector noise there is 2.77 mV, or 0.244 ps at 11.4 mV/ps. In 20 ms of LOCKED neither case changed the code (coarse 11, fine 40 throughout, lock held in every clk_log cycle), so the fine-step term at tt is 0 fs, and the phase per code there is 2.20 ps. Each case took about 2,500 CPU-seconds and the pair 51 minutes of wall time on a shared machine. The file logs code changes only, so it does not show how the trim followed the drift. The ss_hot run was stopped unfinished to free cores, and ff_cold was not run, so the noise bench still fails at those corners for want of a record. With the record the noise bench at tt (`signoff sim ... noise --corner tt`, revision 2bfc1ad, schematic, estimate, 577 CPU-seconds) printed `noise.fine_step_fs` = 0 and `noise.jitter_ps` = 0.357, and its other terms repeat the table below. It was not rerun at ss_hot or ff_cold.
 
 Figures of `signoff sim signoff/turvane.toml noise --corner CORNER` (schematic, estimates), revision 8f18062 at tt and ff_cold and 940de81 at ss_hot, one bench at a time with TURVANE_JOBS=2:
 
@@ -323,7 +323,7 @@ Figures of `signoff sim signoff/turvane.toml noise --corner CORNER` (schematic, 
 | noise.oscillator_fs | 186 | 232 | 188 |
 | noise.reference_path_fs | 275 | 369 | 287 |
 | noise.removed_pulse_fs (one fine step of residual) | 82 | 156 | 97 |
-| fine steps in LOCKED (model estimate from `make finestep`, not yet read by this bench) | 0 | not recorded | not recorded |
+| noise.fine_step_fs (recorded code sequence, 2bfc1ad at tt) | 0 | not recorded | not recorded |
 | noise.known_terms_fs (root sum of squares of the above) | 357 | 474 | 370 |
 | noise.coarse_zero / fine_zero | 11 / 40 | 6 / 42 | 15 / 34 |
 | noise.fine_step_mhz (model tank at the zero-error code) | 0.581 | 0.974 | 0.721 |

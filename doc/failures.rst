@@ -1524,7 +1524,7 @@ model of LOCKED that steps at the reference rate, with the divided clocks comput
 phase instead of drawn edge by edge, is the way to a 20 ms run inside CI's time. If the term then misses
 the stretch row, the fine bank's third tap at t1 cuts the phase per code by about four.
 
-The term now comes from a recorded make target instead of CI. `make finestep` holds the real logic on the
+The term now comes from a recorded make target instead of CI. make finestep holds the real logic on the
 model in LOCKED for 20 ms at constant conditions and with the sample path drifting plus and minus 50 ps at
 0.01 ps/us, with the detector's input noise from .noise (0.244 ps rms at tt) added to each decision, and
 records every code change. The noise bench reads that record. At tt (make finestep of revision 4a4a85a,

@@ -528,7 +528,8 @@ every device at ss_hot and ff_cold. Rows marked *not built yet* name a part on t
        budget assumed.
      - degrades
      - The jitter budget takes the phase per code and the step rate from the model's code sequence.
-     - noise bench (*not built yet*, pending noise_budget).
+     - noise bench at every corner, its fine-step term from the recorded code sequences of make finestep
+       (tt recorded; ss_hot and ff_cold *not built yet*, pending noise_budget).
    * - DR-36
      - Every settling run ended one code from the zero-error code, where the spur is about 4 dB worse
        than the spur row's premise at ss_hot.

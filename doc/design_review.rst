@@ -21,7 +21,7 @@ pending list (``signoff/pending``).
      - blocks
      - Half-size unit, coarse codes of two units, 63 fine units in binary groups.
      - osc bench rows fine_to_coarse, fine_step_min, fine_step_max and fine_span at every corner.
-       The monotonic row needs the mismatch bench osc_mono (*not built yet*).
+       The monotonic row: the mismatch bench osc_mono, three fixed seeds at every corner.
    * - DR-2
      - A 94 ps trim leaves 62% of divider offsets with no edge in reach, so the alignment never settles.
      - blocks
@@ -41,14 +41,15 @@ pending list (``signoff/pending``).
      - Search and PRESET count divide-by-2 cycles between retimed reference edges. Lock needs a window
        pair summing to 256 and a divider that drifts by at most one divide-by-2 cycle over that pair.
      - Logic-bench cases free_error_0.9_lock_range and free_error_1.5_lock_range (below the table), and
-       the logic testbench's divider drift cases. The model bench case is *not built yet*.
+       the logic testbench's divider drift cases, and the model bench's cold starts at every corner.
    * - DR-5
      - A track gear of 256 gated cycles and depth 16 steps the fine code every 33 us, a 15 kHz limit
        cycle in the jitter band.
      - degrades stretch
      - Track gear G = 256, M = 256 with a dead band.
-     - The tracking logic implements both gears. The jitter row and the model check of the step
-       interval are *not built yet*.
+     - The tracking logic implements both gears. The step interval in LOCKED is the recorded code
+       sequence of make finestep (tt recorded; ss_hot and ff_cold *not built yet*), which the noise
+       bench's jitter row reads.
    * - DR-6
      - From a 31st-harmonic lock the old CHECK state could not reach the 32nd, so a good reference
        ended in FAIL.
@@ -61,7 +62,7 @@ pending list (``signoff/pending``).
      - minor
      - Activity detector on reference-domain toggles; the harmonic flag needs the reference present.
      - Logic-bench cases ref_lost_window_cycle_4, ref_lost_window_cycle_40 and ref_lost_window_cycle_62.
-       The refloss_flag row needs the model bench (*not built yet*).
+       The refloss_flag row: the model bench at every corner.
    * - DR-8
      - A 50 MHz error slipping at 40 MHz reads 126.7 and keeps the lock bit.
      - blocks

@@ -7,7 +7,6 @@ import argparse
 import concurrent.futures
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -19,6 +18,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from turvane import finestep, jitter, measure, parameters, spice  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+from model import build  # noqa: E402  the model bench's own build of the logic bench
 
 NOISE_DECK = ROOT / "benches" / "bbpd_noise.spice"
 
@@ -93,20 +95,6 @@ def print_estimate(values, path):
     for name, value in terms.items():
         print(f"model_fine_step_{name}_fs = {value * 1e15:.6g}")
     print(f"model_fine_step_fs = {worst * 1e15:.6g}")
-
-
-def build(folder, values):
-    target = folder / "logic_bench"
-    shutil.rmtree(target, ignore_errors=True)
-    flags = " ".join(["-MAKEFLAGS VM_PARALLEL_BUILDS=0", *(f"-G{name}={value:.10g}" for name, value in values.items())])
-    log = folder / "logic_build.log"
-    with log.open("w") as handle:
-        done = subprocess.run(["make", "--no-print-directory", "logic-bench-build", f"LOGIC_BENCH_DIR={target}",
-                               f"LOGIC_BENCH_FLAGS={flags}"], cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
-    binary = target / "Vtvn_logic_bench"
-    if done.returncode != 0 or not binary.is_file():
-        raise spice.SimulationError(f"the logic bench did not build, see {log}")
-    return binary
 
 
 def run_case(binary, folder, name, span_us, drift_rate, drift_span):

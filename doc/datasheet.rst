@@ -313,8 +313,11 @@ The loop bench's settling run starts two fine codes slower than the zero-error c
 oscillator and dividers are fitted to transistor runs at the same corner, while the reference buffer,
 sample trim, detector and injection gates are transistors and the logic runs in d_cosim.
 ``make datasheet`` plots its clk_out phase and fine code from the loop bench's run folder of a sign-off
-run, with the run in the plot's title. No such plot is committed yet, because no sign-off run of the
-loop bench has been drawn.
+run, with the run in the plot's title. The plot below is the tt settling run of the clean-clone CI run
+of c8b50d1 (schematic banks).
+
+.. image:: datasheet_lock.png
+   :alt: Settling run at tt
 
 Drawn banks
 -----------

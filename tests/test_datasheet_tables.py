@@ -97,6 +97,18 @@ def test_worst_in_both_orders(order):
     assert high["cells"] == ["3, unmet"]
 
 
+def test_error_item_is_not_measured():
+    rows = [{"name": "jitter", "figure": "noise.jitter_ps", "max": 1.5, "about": ""}]
+    values = {"jitter": [("tt", 0.357, "", "schematic")]}
+    open_row, = tables.table_rows(["tt", "ss_hot"], rows, {"jitter": {"name": "jitter", "status": "error"}}, values, {})
+    assert open_row["cells"] == ["0.357, met", "no figure, unmet"]
+    assert open_row["status"] == "not measured"
+    listed = {"jitter": {"name": "jitter", "status": "error", "pending": "recorded sequence missing"}}
+    pending_row, = tables.table_rows(["tt", "ss_hot"], rows, listed, values, {})
+    assert pending_row["cells"][1] == "no figure, pending"
+    assert pending_row["status"] == "pending"
+
+
 def test_bound_sides():
     row = {"name": "r", "min": 15}
     assert tables.inside(row, 15.0) and tables.inside(row, 30.0) and not tables.inside(row, 7.5)

@@ -17,7 +17,7 @@ KINDS = ("model", "schematic", "extracted")
 # The flow's figures are read on the routed layout.
 BENCH_KINDS = {"model": "model", "logic": "model", "noise": "model", "flow": "extracted"}
 
-ITEM_STATUS = {"pass": "met", "fail": "unmet"}
+ITEM_STATUS = {"pass": "met", "fail": "unmet", "error": "not measured"}
 
 
 class ReportError(ValueError):
@@ -189,7 +189,7 @@ def table_rows(corners, rows, items, values, kinds):
         elif row.get("stretch"):
             status = f"stretch, {ITEM_STATUS[item['status']]}"
         else:
-            status = "pending" if item["status"] == "fail" and pending else ITEM_STATUS[item["status"]]
+            status = "pending" if item["status"] != "pass" and pending else ITEM_STATUS[item["status"]]
         about = row.get("about", "")
         over = over_text(row)
         netlists = {netlist for other in rows if other["figure"].split(".", 1)[0] == bench

@@ -7,7 +7,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: build logic logic-netlist flow logic-test logic-bench logic-bench-build model-test test pytest loop loop-cases crossings osc osc_mono inj spur trim div bias model noise finestep power power-trace layout merged pictures signoff datasheet clean
 
-build: logic logic-netlist layout merged
+build: logic logic-netlist power-trace layout merged
 
 logic:
 	$(MAKE) -C rtl cosim
@@ -73,8 +73,13 @@ power:
 	signoff sim signoff/turvane.toml power --corner tt
 
 # the recorded LOCKED trace that the power bench takes the logic's activity from
-power-trace:
-	$(PYTHON) tools/make_power_trace.py
+POWER_TRACE := build/power_trace/logic_trace.vcd
+
+power-trace: $(POWER_TRACE)
+
+$(POWER_TRACE): $(LOGIC_BENCH_SOURCES) tb/tvn_power_trace.sv model/tvn_exit.cpp tools/make_power_trace.py
+	mkdir -p $(dir $@)
+	$(PYTHON) tools/make_power_trace.py > $(dir $@)make.log 2>&1 || { tail -20 $(dir $@)make.log; exit 1; }
 
 # the fine sweep with the three mismatch samples of its row
 osc_mono:

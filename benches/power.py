@@ -31,7 +31,7 @@ TRIM = 96
 
 LOGIC_NETLIST = spice.ROOT / "build" / "flow_synth" / "tvn_logic.v"
 LOGIC_SCRIPT = spice.ROOT / "benches" / "power_logic.tcl"
-LOGIC_TRACE = spice.ROOT / "tests" / "cases" / "power_logic_trace.vcd"
+LOGIC_TRACE = spice.ROOT / "build" / "power_trace" / "logic_trace.vcd"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 LOGIC_PERIOD = 16e-9
 
@@ -72,6 +72,8 @@ def logic(corner, folder):
     liberty = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LIBERTY
     if not liberty.is_file():
         raise spice.SimulationError(f"no Liberty {liberty}")
+    if not LOGIC_TRACE.is_file():
+        raise spice.SimulationError(f"{LOGIC_TRACE} is missing: run 'make power-trace' first")
     text = LOGIC_TRACE.read_text()
     signals = logic_trace.read(text, "tvn_logic")
     length = logic_trace.duration(text)

@@ -4,7 +4,7 @@ import pytest
 
 from turvane import logic_power, logic_trace
 
-CASE = Path(__file__).resolve().parent / "cases" / "power_logic_trace.vcd"
+TRACE = Path(__file__).resolve().parent.parent / "build" / "power_trace" / "logic_trace.vcd"
 
 # clk_log at 16 ns and ref_clk at 8 ns, early high from 10 to 30 ns, a two-bit phase counting on ref_clk
 DUMP = """$timescale 1ps $end
@@ -211,8 +211,10 @@ def test_port_switching_is_half_c_v_squared_a_transition():
         logic_power.port_switching({"clk_log": 1.0}, {"clk_log": 125e6, "early": 1e6}, 1.8)
 
 
-def test_the_committed_case_is_a_locked_gating_period():
-    text = CASE.read_text()
+def test_the_built_trace_is_a_locked_gating_period():
+    # made by make build (make power-trace); a missing trace fails here
+    assert TRACE.is_file(), f"{TRACE} is missing: run make build"
+    text = TRACE.read_text()
     found = logic_trace.read(text, "tvn_logic")
     assert logic_trace.duration(text) == pytest.approx(2048e-9)
     assert found["u_control.state"].at(0.0) == logic_trace.LOCKED

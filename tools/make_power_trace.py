@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write tests/cases/power_logic_trace.vcd, every signal of the logic over one gating period in LOCKED, from a
+"""Write build/power_trace/logic_trace.vcd, every signal of the logic over one gating period in LOCKED, from a
 change dump of the logic bench's 125 MHz cold start."""
 
 import argparse
@@ -43,7 +43,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--vcd", type=Path, help="an existing dump of the bench's cold start, in place of a new run")
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "power_trace")
-    parser.add_argument("--out", type=Path, default=ROOT / "tests" / "cases" / "power_logic_trace.vcd")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "power_trace" / "logic_trace.vcd")
     arguments = parser.parse_args()
 
     dump = arguments.vcd or run_bench(arguments.build)

@@ -327,7 +327,7 @@ With the curve read in the 2 ns before the next reference edge, segment A's low 
 
 ## The power bench
 
-The power bench (`make power`, tt only, since the power rows name tt) has two parts. The analog part runs the whole top netlist on transistors (`power.spice`), held at the zero-error code with injection on and segment B off, clk_out into 30 fF. It pulls in for 10 reference cycles and averages each block group's supply current, read on its own 0 V ammeter in `tvn_ilcm`, over the next 6 whole cycles; the codes are held because in LOCKED they move less than once a millisecond and the gate removes one pulse in 256. The logic part reads the flow's synthesised netlist (`make logic-netlist`) in OpenSTA with the kit's tt Liberty, with the activity of every register and input taken from one recorded LOCKED gating period of the logic bench (`tests/cases/power_logic_trace.vcd`, made by `make power-trace`).
+The power bench (`make power`, tt only, since the power rows name tt) has two parts. The analog part runs the whole top netlist on transistors (`power.spice`), held at the zero-error code with injection on and segment B off, clk_out into 30 fF. It pulls in for 10 reference cycles and averages each block group's supply current, read on its own 0 V ammeter in `tvn_ilcm`, over the next 6 whole cycles; the codes are held because in LOCKED they move less than once a millisecond and the gate removes one pulse in 256. The logic part reads the flow's synthesised netlist (`make logic-netlist`) in OpenSTA with the kit's tt Liberty, with the activity of every register and input taken from one LOCKED gating period of the logic bench's 125 MHz cold start, which `make build` records (`make power-trace`, into `build/power_trace/`).
 
 The logic on transistors does not fit this machine: under signoff's corner header every kit transistor is its own subcircuit and model, about 0.55 MB each, so the 45,941 transistors of the synthesised netlist would need about 25 GB. The bench therefore prints each block's current and the logic's Liberty estimate, but no `power.total_mw`, and the power row stays on the pending list (design failures log).
 

@@ -32,7 +32,7 @@ def cycle_average(t, current, edges):
     inside = (t > begin) & (t < end)
     times = np.concatenate(([begin], t[inside], [end]))
     values = np.concatenate(([np.interp(begin, t, current)], current[inside], [np.interp(end, t, current)]))
-    charge = float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2)
+    charge = float(np.trapezoid(values, times))
     return charge / (end - begin)
 
 

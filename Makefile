@@ -48,10 +48,12 @@ FLOW_SYNTH_DIR := build/flow_synth
 
 logic-netlist: $(FLOW_SYNTH_DIR)/tvn_logic.v
 
+# The flow's own Makefile runs one job at a time: under make -j its synthesis steps raced, and one read
+# the memory dump (mem.json) while another was still writing it.
 $(FLOW_SYNTH_DIR)/tvn_logic.v: $(shell cat rtl/files.f) flow/config.mk flow/tvn_logic.sdc
 	rm -rf $(FLOW_SYNTH_DIR)
 	mkdir -p $(FLOW_SYNTH_DIR)
-	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_SYNTH_DIR) \
+	$(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_SYNTH_DIR) \
 	  NUM_CORES=2 synth > $(FLOW_SYNTH_DIR)/synth.log 2>&1 || { tail -20 $(FLOW_SYNTH_DIR)/synth.log; exit 1; }
 	cp $(FLOW_SYNTH_DIR)/results/sky130hd/tvn_logic/base/1_2_yosys.v $@
 

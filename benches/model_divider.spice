@@ -34,9 +34,9 @@ Xbias vdd vss vbp vbn_cml tvn_bias
 Xdiv2 tank_p tank_n div2_p div2_n div2 vdd vss vbn_cml tvn_div2cml
 Xdiv4 vdd vss div2 rst div4 tvn_tspc2
 Xdiv8 vdd vss div4 rst div8 tvn_tspc2
-Xdiv16 vdd vss div8 rst div16 tvn_tspc2
-Xdiv32 vdd vss div16 rst div32 tvn_tspc2
-Xdiv64 vdd vss div32 rst clk_log tvn_tspc2
+Xdiv16 vdd vss div8 rst div16 tvn_tspc2_slow
+Xdiv32 vdd vss div16 rst div32 tvn_tspc2_slow
+Xdiv64 vdd vss div32 rst clk_log tvn_tspc2_slow
 Xretime vdd vss ref_buf div2 div4 div8 div16 sync_req rst phase2 phase1 phase0 tvn_retime
 Xbbpd div2_p div2_n samp_clk early vdd vss tvn_bbpd
 Xoutbuf tank_p tank_n clk_out vdd vss tvn_outbuf

@@ -37,9 +37,9 @@ Xbuf_sync sync_source vss vss vdd vdd sync_req sky130_fd_sc_hd__buf_2
 * retimer and TSPC chain as in the top netlist
 Xdiv4 vdd vss div2 rst div4 tvn_tspc2
 Xdiv8 vdd vss div4 rst div8 tvn_tspc2
-Xdiv16 vdd vss div8 rst div16 tvn_tspc2
-Xdiv32 vdd vss div16 rst div32 tvn_tspc2
-Xdiv64 vdd vss div32 rst clk_log tvn_tspc2
+Xdiv16 vdd vss div8 rst div16 tvn_tspc2_slow
+Xdiv32 vdd vss div16 rst div32 tvn_tspc2_slow
+Xdiv64 vdd vss div32 rst clk_log tvn_tspc2_slow
 Xretime vdd vss ref_buf div2 div4 div8 div16 sync_req rst phase2 phase1 phase0 tvn_retime
 
 * wire estimates of the top netlist, and the detector's share of div2

@@ -31,9 +31,9 @@ Xfine t2_p t2_n fine5 fine4 fine3 fine2 fine1 fine0 vdd_banks vss tvn_bank_fine
 Xdiv2 tank_p tank_n div2_p div2_n div2 vdd_divider vss vbn_cml tvn_div2cml
 Xdiv4 vdd_tspc vss div2 rst div4 tvn_tspc2
 Xdiv8 vdd_tspc vss div4 rst div8 tvn_tspc2
-Xdiv16 vdd_tspc vss div8 rst div16 tvn_tspc2
-Xdiv32 vdd_tspc vss div16 rst div32 tvn_tspc2
-Xdiv64 vdd_tspc vss div32 rst clk_log tvn_tspc2
+Xdiv16 vdd_tspc vss div8 rst div16 tvn_tspc2_slow
+Xdiv32 vdd_tspc vss div16 rst div32 tvn_tspc2_slow
+Xdiv64 vdd_tspc vss div32 rst clk_log tvn_tspc2_slow
 Xretime vdd_tspc vss ref_buf div2 div4 div8 div16 sync_req rst phase2 phase1 phase0 tvn_retime
 
 * detector and output

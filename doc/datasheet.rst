@@ -52,7 +52,9 @@ blocks through kit buffer cells.
    * - tvn_div2cml
      - CML divide-by-2 of the tank, AC-coupled, with its CMOS converter
    * - tvn_tspc2
-     - TSPC divide-by-2 with reset, five in a chain to divide-by-64 (clk_log)
+     - TSPC divide-by-2 with reset, for div4 and div8
+   * - tvn_tspc2_slow
+     - The same stage with a half keeper on its input latch, for div16, div32 and div64 (clk_log)
    * - tvn_retime
      - Retimes the reference on div2, makes the sync reset and captures the divider phase
    * - tvn_samptrim
@@ -100,7 +102,7 @@ and status outputs.
      - SPI data out, low while spi_csn is high
    * - lock
      - output
-     - High in LOCKED
+     - High in LOCKED. It stays high while the reference is lost, which STATUS.ref_lost flags
    * - fail
      - output
      - High in FAIL, after calibration could not succeed
@@ -304,6 +306,10 @@ the banks were schematics or their extraction. Each code runs free from its own 
 frequency carries the correction for the trapezoidal rule's lag. The plot committed with this revision
 comes from the osc bench alone at tt on revision 3c63696 (``signoff sim``), and ``make datasheet`` draws
 all three corners of a sign-off run.
+
+On the present tank, centred on the schematics, the drawn banks put the top of the band below 4.08 GHz at
+tt, ss_hot and ff_cold, so range_high fails on them, and a cold start can't lock at 127.5 MHz there, nor at
+125 MHz at ss_hot.
 
 Lock transient
 --------------

@@ -543,3 +543,9 @@ every device at ss_hot and ff_cold. Rows marked *not built yet* name a part on t
      - degrades
      - The sync reset ends after 16 divide-by-2 cycles, which run without a reference.
      - retime bench rows reference_lost_in_sync and sync_cycle at every corner.
+   * - DR-38
+     - Hot, stack1's charge lifted each TSPC stage's x when z fell, and y drained within the half, so
+       clk_log ran at the tank over 32.
+     - blocks
+     - The three slow stages hold a low x with a weak half keeper.
+     - chain bench rows at 125 C, 1.71 to 1.89 V, every corner.

@@ -1414,6 +1414,13 @@ model error 7.2%) with its zero-error code at coarse 13 and fine 34. The loop be
 FINE_PER_COARSE of 39 fine codes a coarse code is now about 30 to 36 (coarse step over fine step near
 the middle code), which only moves its first search estimate and its distance across a coarse boundary.
 
+The recentred tank did not land, because the loop at ss_hot then settled off its zero-error code (the
+entries below), so the landed tank is still centred on the banks' schematics. With the drawn banks'
+merged extractions in that tank (osc bench conditions), the top of the band falls below 4.08 GHz at tt,
+ss_hot and ff_cold, so range_high fails on the drawn banks, and a cold start of the real logic on a model
+fitted to those runs ends in FAIL at 127.5 MHz at every corner and at 125 MHz at ss_hot. The README, the
+datasheet and the pending list say so beside the rows that the schematics meet.
+
 Fine codes settle slowly when stepped in place
 ----------------------------------------------
 
@@ -1569,29 +1576,50 @@ setup slack 0.166 ns and hold slack 0.092 ns after routing, with no routing or a
 reset test pass on the changed logic.
 
 
-Last TSPC stage passing its clock at ff, 1.71 V, 125 C (open)
---------------------------------------------------------------
+TSPC stages passing their clock when hot (mended)
+-------------------------------------------------
 
 The retime bench at ff, 1.71 V, 125 C (`make crossings`, schematic, cells as at d5025d6) counted 37
 clk_log cycles after the supply ramp and after the lost reference, against 19 at every corner, and its
 shortest clk_log cycle around a sync reset was 7.988 ns, so sync_cycle (at least 8 ns) was missed there.
-clk_log had an 8 ns period, the period of div32. A node dump of the last stage showed x floating at
-about 0.5 V through the 4 ns evaluate half, and leakage through the evaluate pair pulled the precharged
-node y from 1.71 to 0.85 V within that half, so z turned over and the stage followed its clock. The
-faster stages and every other corner do not leave y floating long enough. Tried: a weak keeper on y in
-every TSPC stage (a 0.42/1 um PMOS with its gate on z). A hand run of the five-stage chain at that
-crossing went from an 8 ns to a 16 ns clk_log period with it. With the keeper (revision a548d33, signoff sim
-hand runs, schematic) the retime bench at that crossing counted 19 and 19 cycles with sync_cycle_min_ns
-8.964, and at tt, ss_hot and ff_cold it met every row (ramp_cycles 18, 19 and 19, sync_cycle_min_ns 8.958,
-15.97 and 8.963, terminal_max_v 2.072, 1.947 and 2.184 V as before). The div bench gave tspc_max_ghz
-6.00, 4.69 and 6.38 (5.06 at ss_hot without the keeper). The retimer's reset counter, whose stages are
-built the same way, still ends rst after 4.03 ns at that crossing against 8.0 to 8.5 ns elsewhere, so
-the reset there lasts 8 div2 cycles instead of 16. No row misses on it, since sync_cycle holds, and it
-was not mended. The keeper was then withdrawn, because with it the model bench's divider deck at ff,
-1.71 V, 125 C found no operating point (gmin and source stepping failed) and ran over 20 minutes
-without an end, where it had taken under 4 minutes in all before. Its deck at tt ran normally. The
-keeper turns y and z into a latch, so the operating point has two solutions; an initial condition on
-each stage or a keeper that only acts while clk is high are the next things to try.
+clk_log had an 8 ns period, the period of div32. The same fault reached typical devices: the chain bench
+(the CML divider on a 4 GHz tank, the five stages and the retimer, schematic, `signoff sim` of the cells
+as at 008245e) read clk_log at 32 tank cycles at tt, 1.8 and 1.89 V, 125 C and at ff, 1.71 and 1.8 V,
+125 C, and at 10.7 to 21.3 at ff, 1.89 V, 125 C, against 64 at every supply at ss, 125 C and at tt, 1.71 V.
+
+Cause: a node dump of that run at ff, 1.89 V, 125 C showed it in div32 and div64. While clk is low with z
+high, stack1 charges to vdd behind the off data PMOS. When clk rises and the stage keeps y high, z falls,
+the data PMOS turns on, and stack1's charge lifts the floating x from 0.03 to 0.55 V. With x there the
+evaluate pair drained y from 1.89 to 0.94 V in 1.6 ns, so z turned over within the 2 or 4 ns half and the
+stage followed its clock. Leakage makes it worse with temperature and supply. div4 to div16 have halves
+of 1 ns or less and held.
+
+Attempt 1 put a weak keeper on y in every stage (a 0.42/1 um PMOS with its gate on z). It mended the retime
+bench at that crossing and kept the div and retime rows at every corner, but the model bench's divider
+deck at ff, 1.71 V, 125 C then found no operating point, because the keeper turns y and z into a latch,
+and it was withdrawn.
+
+Attempt 2 held x instead, with a half keeper in every stage: a 0.42/0.5 um NMOS from x to ground, gated
+by a sense inverter on x (0.42 and 0.84 um). The chain bench then read 64 at all nine hot conditions, and
+the retime and model benches met their rows at ff, 1.71 V, 125 C, but the keeper beat the pull-up pair at
+2 GHz. In the div bench x stalled at 0.7 to 0.86 V, so div4 never toggled at ff_cold (cml_max_ghz 0) and
+tspc_max_ghz fell to 2.625 at tt and ss_hot. Keepers of L = 2 and 4 um passed div4 at ff_cold but still
+failed the lone stage at a 4.5 GHz clock there.
+
+Attempt 3 replaced the keeper with a bleeder, a 0.42/1 um NMOS from x to ground gated by clk, in every
+stage and in the retimer's reset counter. The chain held 64 and the div rows stayed (tspc_max_ghz 5.625,
+4.688 and 6.375), but the retimer's counter then never ended its second sync reset at tt and ff_cold,
+and the bleeder's channel charge pushed x below ground at each falling clock, so the largest terminal
+voltage in the retime bench rose from 1.902 to 2.092 V at ff, 1.71 V, 125 C and from 1.947 to 2.10 V at
+ss_hot, on the data PMOS of div64. A 0.42/0.5 um bleeder lost the counter's reset end at that crossing as
+well.
+
+Fix: the half keeper of attempt 2 with a 0.42/2 um NMOS, only in the stages whose clock runs at 600 MHz
+or less (div16, div32 and div64, the cell tvn_tspc2_slow). div4 and div8 keep tvn_tspc2 unchanged, so
+the div bench's figures do not move (tspc_max_ghz 5.062 at ss_hot, `signoff sim`). The results are in the
+README's TSPC section. The retimer's reset counter, whose stages are built the same way, still ends rst
+after 4.03 ns at ff, 1.71 V, 125 C against 8.0 to 8.5 ns elsewhere, so the reset there lasts 8 div2 cycles
+instead of 16. No row misses on it, since sync_cycle holds there, and it was left as it is.
 
 Retimer phase capture lost at ss, 1.71 V, -40 C (open)
 -------------------------------------------------------
@@ -1609,15 +1637,19 @@ captures, so the flip-flops fail there in some other way as well. The retime ben
 that crossing, because none of them reads the phase capture. Not mended: the next step is a node dump
 of the phase flip-flops with the longer keepers.
 
-clk_out misses cycles while the tank is pulled in at ss, 1.71 V, -40 C (open)
------------------------------------------------------------------------------
+clk_out misses an edge in every reference cycle at ss, 1.71 V, -40 C (open)
+---------------------------------------------------------------------------
 
 The spur bench at ss, 1.71 V, -40 C (`make crossings`, schematic) stopped with 30 rising edges of
 clk_out in the first reference period of the lock run, so ref_spur was not measured there. The tank
 kept every cycle (0.85 V differential peak), but clk_out missed one to three edges just after each of
-the first pulses, from 55 to about 80 ns, and then held 32 edges a period to the end of the run. The
-bench reads the phase of every period from the first pulse to find the settling, so it stops at the
-first short period. The output buffer's margin at that swing and temperature was not studied further.
+the first pulses, from 55 to about 80 ns. The bench reads the phase of every period from the first
+pulse to find the settling, so it stops at the first short period, and we first took the misses for a
+pull-in effect. A longer lock run at that crossing, with the drawn banks at the code nearest 4.0 GHz, the
+reference buffer and segment A on every edge, showed clk_out carrying 31 edges in every reference cycle
+of steady lock while the tank's phase held, so the output buffer drops a cycle in lock as well and
+ref_spur fails there. The output buffer's margin at that swing and temperature is the next thing to
+study.
 
 fine_to_coarse at ss, 1.71 V, -40 C on the banks' schematics (open)
 --------------------------------------------------------------------

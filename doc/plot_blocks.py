@@ -29,7 +29,7 @@ BLOCKS = {
     "samptrim": (1.6, 3.6, 1.5, 0.7, ANALOG, "tvn_samptrim"),
     "bbpd": (3.9, 3.6, 1.3, 0.7, ANALOG, "tvn_bbpd"),
     "retime": (1.6, 2.2, 1.5, 0.7, ANALOG, "tvn_retime"),
-    "tspc": (6.0, 2.2, 1.4, 0.7, ANALOG, "tvn_tspc2 x5\n/32, /64"),
+    "tspc": (6.0, 2.2, 1.4, 0.7, ANALOG, "tvn_tspc2 x2,\n_slow x3"),
     "logic": (3.9, 0.8, 5.0, 0.7, DIGITAL, "tvn_logic: sequencer, search, tracking, monitor, SPI registers"),
 }
 

@@ -115,7 +115,7 @@ Fields
      - 3
      - lock
      - 0
-     - The state is LOCKED (also the lock pin).
+     - The state is LOCKED (also the lock pin), and it stays high while ref_lost is set.
    * - STATUS
      - 4
      - fail

@@ -46,7 +46,7 @@ Every figure below comes from one `signoff run signoff/turvane.toml` of revision
 | Figure | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
 | osc.f_min_ghz (coarse 30, fine 63) | at most 3.92 | 3.599 | 3.436 | 3.719 | met |
-| osc.f_max_ghz (coarse 1, fine 0) | at least 4.08 | 4.297 | 4.198 | 4.327 | met |
+| osc.f_max_ghz (coarse 1, fine 0) | at least 4.08 | 4.297 | 4.198 | 4.327 | met on the banks' schematics, fails on the drawn banks |
 | osc.span_ratio_min | at least 1.0 | 2.01 | 2.06 | 1.72 | met |
 | osc.fine_step_min_mhz | at least 0.3 | 0.51 | 0.57 | 0.40 | met |
 | osc.fine_step_max_mhz | at most 2.5 | 1.23 | 1.38 | 0.75 | met |
@@ -75,7 +75,7 @@ Every figure below comes from one `signoff run signoff/turvane.toml` of revision
 | loop.final_distance_steps (project) | at most 0.5 | 0.364 | 0.033 | 0.204 | met |
 | loop.terminal_max_v, whole transistor deck (project) | at most 1.95 | 2.084 | 1.967 | 2.114 | open |
 | loop.model_error_pct (worse of steps 18 degrees early and late) | at most 20 | 6.3 | 7.7 | 9.7 | met |
-| model.coldstart_us (worst of 122.5, 125, 127.5 MHz) | at most 20 | 13.07 | 13.07 | 10.70 | met |
+| model.coldstart_us (worst of 122.5, 125, 127.5 MHz) | at most 20 | 13.07 | 13.07 | 10.70 | met on the banks' schematics, fails on the drawn banks |
 | model.harmonic_flag_us | at most 2.5 | 1.29 | 1.29 | 1.29 | met |
 | model.refloss_flag_us | at most 2.5 | 0.138 | 0.154 | 0.153 | met |
 | logic.cases (no corner) | at least 6 | 29 | | | met |
@@ -199,7 +199,7 @@ The osc bench after the coarse plates went to 180 kOhm (`signoff sim signoff/tur
 | osc.terminal_max_v | at most 1.95 | 1.813 (1.812) | 1.722 (1.721) | 1.910 (1.909) |
 | osc.pushing_mhz_per_10mv | | -1.84 (-1.84) | -1.31 (-1.30) | -2.39 (-2.38) |
 
-The oscillator and loop benches still simulate the banks' schematics, which carry no wire load. With the merged extractions in their place, the tank recentred on them (the line at 0.92 of its length, no centring plates in the core, the fine bank's fixed plates at 9.5 um) met every tuning row at every corner and at ss, 1.71 V, -40 C (osc bench, hand runs: fine_step_min 0.42, 0.48 and 0.31 MHz and fine_to_coarse 0.039, 0.042 and 0.033 at tt, ss_hot and ff_cold), and each osc code cost 2.65 CPU-seconds against 2.02 on the schematics at tt. In the clean-clone sign-off run of 0d04cc1 on that tank, the loop at ss_hot then settled one code from its zero-error code and missed lock_corners and nearest_code, so the banks' schematics stay in the loop until that is found (pending banks_in_loop, design failures log).
+The oscillator and loop benches still simulate the banks' schematics, which carry no wire load. With the merged extractions in their place, the tank recentred on them (the line at 0.92 of its length, no centring plates in the core, the fine bank's fixed plates at 9.5 um) met every tuning row at every corner and at ss, 1.71 V, -40 C (osc bench, hand runs: fine_step_min 0.42, 0.48 and 0.31 MHz and fine_to_coarse 0.039, 0.042 and 0.033 at tt, ss_hot and ff_cold), and each osc code cost 2.65 CPU-seconds against 2.02 on the schematics at tt. In the clean-clone sign-off run of 0d04cc1 on that tank, the loop at ss_hot then settled one code from its zero-error code and missed lock_corners and nearest_code, so the banks' schematics stay in the loop until that is found (pending banks_in_loop, design failures log). On the present tank, centred on the schematics, the drawn banks put the top of the band below 4.08 GHz at tt, ss_hot and ff_cold, so range_high fails on them, and a cold start can't lock at 127.5 MHz there, nor at 125 MHz at ss_hot.
 
 ## Commands
 
@@ -231,6 +231,7 @@ Each bench is a plain ngspice deck in `benches/`. The div, bias and trim benches
 | div | `div.spice` | highest input that the CML divider and the first TSPC stage still halve, and the smallest VDS - VDSAT of either CML latch tail over the steps from 3.0 to 4.5 GHz |
 | retime | `retime.spice` (the retimer and TSPC chain clocked by a divide-by-2 source through a kit buffer) | clk_log cycles in the 300 ns after a supply ramp with the reference held low and after a reference that stops just after a sync request, the shortest clk_log cycle over sync requests at eight phases of the divide-by-2 clock, and the largest voltage across two terminals of its devices |
 | bias | `bias.spice` | reference current and start-up on a supply ramp, at every corner and at -40 and 125 C with 1.71 and 1.89 V |
+| chain | `chain.spice` (the CML divider on a 4 GHz tank, the five TSPC stages and the retimer, reference and sync request low, at 125 C and 1.71, 1.8 and 1.89 V at every corner) | the shortest and longest clk_log period in tank cycles, and ngspice's analysis seconds |
 | loop | `loop_fit.spice`, `loop_settle.spice`, `loop_transistor.spice` | the closed loop, below |
 | bank_coarse, bank_fine | `bank_coarse.spice`, `bank_fine.spice` (one bank alone, every code in one process), with `bank_post.py` | lowest differential Q at 4 GHz and its code, the capacitance at either end of the code range, each bit's capacitance step per unit switched on alone from code 0 and off alone from the full code, their largest spread in percent of the mean, and the wiring capacitance of the merged and unmerged extractions |
 | model | `osc.spice`, `inj.spice`, `model_trim.spice`, `model_divider.spice`, then the logic bench built with their figures | the cold-start, harmonic and reference-loss times of the model with the real logic, every model parameter, and the run's CPU seconds |
@@ -250,14 +251,14 @@ The committed `doc/crossings.txt` (schematic, cells as at d5025d6) gives these m
 
 | Case | Row | Figure | Limit |
 |---|---|---|---|
-| retime at ff, 1.71 V, 125 C | sync_cycle | 7.988 ns (the last TSPC stage follows its clock) | at least 8 |
+| retime at ff, 1.71 V, 125 C | sync_cycle | 7.988 ns (the last TSPC stage follows its clock), mended since (TSPC stages when hot, below) | at least 8 |
 | inj at ss, 1.71 V, -40 C | pulse_width_max | 66.5 ps | at most 60 |
 | inj at both crossings | lock_range | 8.45 and 5.46 MHz | at least 15 (open at every corner) |
 | osc at ss, 1.71 V, -40 C | fine_to_coarse | 0.05003 | at most 0.05 |
-| spur at ss, 1.71 V, -40 C | ref_spur | not measured (clk_out misses edges during pull-in) | at most -40 dBc |
+| spur at ss, 1.71 V, -40 C | ref_spur | fails: clk_out misses an edge in every reference cycle in lock | at most -40 dBc |
 | model at ss, 1.71 V, -40 C | cold_start, harmonic_flag, refloss_flag | not measured (retimer phase capture) | |
 
-Every other row was met at both crossings. The model's cold start at ff, 1.71 V, 125 C took 15.41 us (at most 20), with segment A's low side at 1.94 MHz. The largest terminal voltages were 1.719 and 1.725 V on the tank (osc) and 2.045 and 1.902 V on the retimer and TSPC stages (retime), at the ss and ff crossings. A weak keeper on each TSPC stage's precharged node mended the retime bench at the ff crossing and kept its rows at tt, ss_hot and ff_cold, but the model bench's divider deck then found no operating point at that crossing, so it was withdrawn. The pending list holds each miss, and the design failures log its cause. The sixteen cases took about 7,100 CPU seconds, the inj bench 1,671 and 1,274 of them.
+Every other row was met at both crossings. The model's cold start at ff, 1.71 V, 125 C took 15.41 us (at most 20), with segment A's low side at 1.94 MHz. The largest terminal voltages were 1.719 and 1.725 V on the tank (osc) and 2.045 and 1.902 V on the retimer and TSPC stages (retime), at the ss and ff crossings. The pending list holds each miss, and the design failures log its cause. The sixteen cases took about 7,100 CPU seconds, the inj bench 1,671 and 1,274 of them.
 
 ## The loop bench and `loop.locked`
 

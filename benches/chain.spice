@@ -51,7 +51,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 10p 140n 0 10p
+tran 20p 140n 0 20p
 wrdata chain.txt v(tank_p) v(tank_n) v(vdd) v(rst) v(clk_log)
 rusage time
 quit

@@ -260,6 +260,23 @@ The committed `doc/crossings.txt` (schematic, cells as at d5025d6) gives these m
 
 Every other row was met at both crossings. The model's cold start at ff, 1.71 V, 125 C took 15.41 us (at most 20), with segment A's low side at 1.94 MHz. The largest terminal voltages were 1.719 and 1.725 V on the tank (osc) and 2.045 and 1.902 V on the retimer and TSPC stages (retime), at the ss and ff crossings. The pending list holds each miss, and the design failures log its cause. The sixteen cases took about 7,100 CPU seconds, the inj bench 1,671 and 1,274 of them.
 
+## TSPC stages when hot
+
+At 125 C the chain used to divide the tank by 32 on typical devices from 1.8 V up and on fast devices at every supply, because the charge that stack1 shares with x at the start of an evaluate half let the evaluate pair drain y within div32's and div64's long halves (design failures log). div16, div32 and div64 are now `tvn_tspc2_slow`, which adds a weak half keeper on x. div4 and div8 stay `tvn_tspc2`, because the keeper would slow the x rise of a stage clocked above 2 GHz. The chain bench judges the division at 125 C and 1.71, 1.8 and 1.89 V at every corner.
+
+These figures are `signoff sim` runs of revision 5049578 (a504f69 for the chain bench's 20 ps step), schematic:
+
+| Bench | tt | ss_hot | ff_cold | ff, 1.71 V, 125 C |
+|---|---|---|---|---|
+| chain.division_min / division_max at 125 C, 1.71, 1.8 and 1.89 V | 64 / 64 | 64 / 64 | 64 / 64 | (in ff_cold) |
+| retime.ramp_cycles / stopped_cycles | 19 / 19 | 19 / 19 | 19 / 19 | 19 / 19 |
+| retime.sync_cycle_min_ns | 8.96 | 15.97 | 8.964 | 8.966 |
+| retime.terminal_max_v | 2.072 | 1.947 | 2.184 | 1.902 |
+| model.coldstart_us | 13.22 | 13.22 | 10.80 | 10.84 |
+| loop.locked / terminal_max_v | 1 / 2.084 | 1 / 1.967 | 1 / 2.114 | |
+
+With the old stages the chain bench read 31.8 tank cycles at tt, 1.8 V, 125 C. div.tspc_max_ghz at ss_hot is 5.062 as before, since the div bench's stages did not change. The retimer's reset counter, built like the old stage, still ends rst after 4.03 ns at ff, 1.71 V, 125 C against 8.0 to 8.5 ns elsewhere. No row misses on it.
+
 ## The loop bench and `loop.locked`
 
 A whole transistor loop of about 1 us costs over an hour of CPU a corner (the measured cost is in the design failures log), so the loop bench uses the two-run form of the specification's sign-off rules. Both runs have the tracking logic acting through ngspice's d_cosim, with its outputs behind kit buffer cells (sky130_fd_sc_hd__buf_2), and the reference fed through 50 ohm with 100 ps edges. Every run that compares the tank with the reference uses one 5 ps step and raw frequencies, so the trapezoidal rule's lag of about 5 MHz is common to all of them.

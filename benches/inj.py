@@ -49,16 +49,23 @@ CURVE_END = 0.05e-9
 # lock runs: the decision looks at the last WINDOW of CYCLES reference periods
 # Both segments pull the low side's lock phase back by only about 0.3 of an error a pulse at ss_hot (a time
 # constant of 2.8 periods), and the landing can be 0.07 cycles off, so the window starts 12 periods in. A run
-# that slips in the window has failed whatever follows, so it stops there.
+# that slips in the window has failed whatever follows, so it stops there. So has a run whose phase has moved
+# by DRIFT times the window's allowance since the window began and still moves away, because a pulse removes
+# less than the whole phase error and the phase settles without overshoot. A held run moves by at most the
+# allowance in its window (half of it in the slowest so far), and a failing run near the edge moves by half
+# of it or more a period, so it stops up to 9 periods early.
 CYCLES = 22
 WINDOW = 10
 TAIL = 0.25
 MAX_PPM = 10.0
-# Each side of the lock range starts at the curve's prediction, then goes up by a quarter until a run slips or
+DRIFT = 2.0
+# Each side of the lock range starts at the curve's prediction, then goes up by a quarter until a run fails or
 # down by a quarter until one holds, and then halves the gap between them. A side stops once its last held
-# run and first failed run lie within an eighth of the prediction, because a run near the edge usually drifts
-# past the window's 10 ppm without a whole slip and so costs as much as a held one. In runs at tt and ss_hot
-# each edge lay between 0.75 and 1.41 of its prediction.
+# run and first failed run lie within an eighth of the prediction, because a run near the edge drifts slowly
+# and runs well into its window before it fails. The curve
+# overstates the smaller side: at every corner and both crossings its edge lay between 0.65 and 0.875 of the
+# prediction, and the larger side's between 0.875 and 1.41. So the smaller side takes its prediction as failed
+# and starts a quarter below it, and runs the prediction only where its bracket closes there.
 SEARCH_RUNS = 4
 SEARCH_UP = 1.25
 SEARCH_DOWN = 0.75
@@ -104,10 +111,8 @@ def lock_decision(ref_edges, tank_edges, ratio=RATIO, cycles=WINDOW, max_ppm=MAX
     return locked, float(error_ppm)
 
 
-def slipped(ref_edges, tank_edges, first, ratio=RATIO):
-    """Whether a whole reference period from reference edge number first on holds other than ratio tank edges.
-
-    Such a period fails the lock decision of a window that starts at or before first, whatever follows."""
+def window_edges(ref_edges, tank_edges, first):
+    """Both edge lists as arrays, checked, for a test of the window from reference edge number first on."""
     ref_edges = np.asarray(ref_edges, dtype=float)
     tank_edges = np.asarray(tank_edges, dtype=float)
     if ref_edges.ndim != 1 or tank_edges.ndim != 1:
@@ -116,12 +121,37 @@ def slipped(ref_edges, tank_edges, first, ratio=RATIO):
         raise LockError("edge times hold NaN or infinite values")
     if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(tank_edges) <= 0):
         raise LockError("edge times must rise strictly")
+    if ref_edges.size > first and (tank_edges.size == 0 or tank_edges[0] > ref_edges[first]):
+        raise LockError("the tank edges start after the window")
+    return ref_edges, tank_edges
+
+
+def slipped(ref_edges, tank_edges, first, ratio=RATIO):
+    """Whether a whole reference period from reference edge number first on holds other than ratio tank edges.
+
+    Such a period fails the lock decision of a window that starts at or before first, whatever follows."""
+    ref_edges, tank_edges = window_edges(ref_edges, tank_edges, first)
     if ref_edges.size < first + 2:
         return False
-    if tank_edges.size == 0 or tank_edges[0] > ref_edges[first]:
-        raise LockError("the tank edges start after the window")
     counts = np.diff(np.searchsorted(tank_edges, ref_edges[first:]))
     return bool(np.any(counts != ratio))
+
+
+def drifted(ref_edges, tank_edges, first, ratio=RATIO, cycles=WINDOW, max_ppm=MAX_PPM, limit=DRIFT):
+    """Whether the tank's phase, from reference edge number first to the last one whose ratio tank edges have
+    all come, has moved by more than limit times what the lock decision allows over cycles periods, and moved
+    further the same way in the last of those periods.
+
+    The phase is taken end to end over whole reference periods, as in the lock decision."""
+    ref_edges, tank_edges = window_edges(ref_edges, tank_edges, first)
+    start = int(np.searchsorted(tank_edges, ref_edges[first])) if ref_edges.size > first else 0
+    periods = min(ref_edges.size - 1 - first, (tank_edges.size - 1 - start) // ratio)
+    if periods < 1:
+        return False
+    last = np.array([periods - 1, periods])
+    moved = (tank_edges[start + ratio * last] - tank_edges[start]) - (ref_edges[first + last] - ref_edges[first])
+    allowed = max_ppm * 1e-6 * cycles * (ref_edges[first + periods] - ref_edges[first]) / periods
+    return bool(abs(moved[1]) > limit * allowed and moved[1] * (moved[1] - moved[0]) > 0)
 
 
 def pulse_figures(time, ref_buf, pulse, vdd):
@@ -248,21 +278,23 @@ def lock_plan(free, offset, landing):
 def held(path, vdd, cycles=CYCLES):
     """Whether a lock run's waveforms hold lock over the last WINDOW of its cycles reference periods.
 
-    A run that stopped early must show a slip inside that window."""
+    A run that stopped early must show a slip or a drift inside that window."""
     time, tank, _, ref_buf, _ = read(path)
     references = measure.crossings(time, ref_buf, vdd / 2, "rise")
     edges = measure.crossings(time, tank, 0.0, "rise")
     if references.size == cycles + 1:
         locked, _ = lock_decision(references, edges, cycles=WINDOW)
         return locked
-    if references.size < cycles + 1 and slipped(references, edges, cycles - WINDOW):
+    first = cycles - WINDOW
+    if references.size < cycles + 1 and (slipped(references, edges, first) or drifted(references, edges, first)):
         return False
-    raise LockError(f"{path}: {references.size} reference edges and no slip in the window, the lock run makes "
-                    f"{cycles + 1}")
+    raise LockError(f"{path}: {references.size} reference edges and no slip or drift in the window, the lock run "
+                    f"makes {cycles + 1}")
 
 
-def slip_stop(vdd, cycles=CYCLES):
-    """A branch stop test that is true once a whole period of a lock run's window has slipped."""
+def window_stop(vdd, cycles=CYCLES):
+    """A branch stop test that is true once a lock run's window has slipped a whole period or drifted too far
+    to hold."""
 
     def stop(run):
         wave = run.vectors(("time", "tank_p", "tank_n", "ref_buf"))
@@ -271,7 +303,7 @@ def slip_stop(vdd, cycles=CYCLES):
         time = wave["time"][keep]
         references = measure.crossings(time, wave["ref_buf"][keep], vdd / 2, "rise")
         edges = measure.crossings(time, (wave["tank_p"] - wave["tank_n"])[keep], 0.0, "rise")
-        return slipped(references, edges, cycles - WINDOW)
+        return slipped(references, edges, cycles - WINDOW) or drifted(references, edges, cycles - WINDOW)
 
     return stop
 
@@ -281,22 +313,29 @@ def lock_checks(f_ref, begin, cycles=CYCLES):
     return [begin + (edge + TAIL) / f_ref for edge in range(cycles - WINDOW + 1, cycles)]
 
 
-def next_offset(predicted, held_offset, slipping):
+def next_offset(predicted, held_offset, failed, ceiling=None):
     """The next offset (Hz, a size) of one side's search from its prediction, the largest that held (0 for
-    none) and the smallest that slipped (None for none)."""
-    if slipping is None:
+    none), the smallest that failed (None for none) and an offset taken as failed without a run (None for
+    none), which is run once the held one comes within the last step of it."""
+    if failed is None and ceiling is not None:
+        if held_offset and ceiling - held_offset <= SEARCH_GAP * predicted * (1 + 1e-9):
+            return ceiling
+        failed = ceiling
+    if failed is None:
         return held_offset * SEARCH_UP if held_offset else predicted
     if not held_offset:
-        return slipping * SEARCH_DOWN
-    return (held_offset + slipping) / 2
+        return failed * SEARCH_DOWN
+    return (held_offset + failed) / 2
 
 
 def search(run, corner, folder, free, ranges, landing, boost=1):
-    """{sign: (largest offset that held, smallest that slipped or None)} in Hz for the low (-1) and high (1)
-    side, from at most SEARCH_RUNS lock runs a side that start at the predicted range.
+    """{sign: (largest offset that held, smallest that failed or None)} in Hz for the low (-1) and high (1)
+    side, from at most SEARCH_RUNS lock runs a side that start near the predicted range.
 
     The sides run side by side when spice.jobs() allows two runs."""
     predicted = dict(ranges)
+    smaller = min(predicted, key=predicted.get)
+    ceiling = {smaller: predicted[smaller]}
     found = {sign: [0.0, None] for sign in predicted}
     left = {sign: SEARCH_RUNS for sign in predicted}
     ready = [sign for sign in predicted if predicted[sign] > 0]
@@ -305,11 +344,11 @@ def search(run, corner, folder, free, ranges, landing, boost=1):
     def launch():
         while ready and len(running) < spice.jobs():
             sign = ready.pop(0)
-            size = next_offset(predicted[sign], *found[sign])
+            size = next_offset(predicted[sign], *found[sign], ceiling.get(sign))
             f_ref, begin = lock_plan(free, sign * size, landing)
             name = f"lock_{'high' if sign > 0 else 'low'}_{size / 1e6:.3f}"
             lock_run = branch(run, folder / name, corner.vdd, f_ref, begin, begin + (CYCLES + TAIL) / f_ref, boost,
-                              lock_checks(f_ref, begin), slip_stop(corner.vdd))
+                              lock_checks(f_ref, begin), window_stop(corner.vdd))
             left[sign] -= 1
             running[lock_run] = (sign, size)
 
@@ -319,12 +358,14 @@ def search(run, corner, folder, free, ranges, landing, boost=1):
             done = session.wait(list(running))
             spent["lock"] += done.cpu_s
             sign, size = running.pop(done)
+            if size == ceiling.get(sign):
+                del ceiling[sign]
             if held(done.folder / "waves.txt", corner.vdd):
                 found[sign][0] = max(found[sign][0], size)
             else:
                 found[sign][1] = size if found[sign][1] is None else min(found[sign][1], size)
-            held_offset, slipping = found[sign]
-            if slipping is not None and slipping - held_offset <= SEARCH_GAP * predicted[sign] * (1 + 1e-9):
+            held_offset, failed = found[sign]
+            if failed is not None and failed - held_offset <= SEARCH_GAP * predicted[sign] * (1 + 1e-9):
                 left[sign] = 0
             if left[sign]:
                 ready.append(sign)
@@ -418,7 +459,7 @@ def main():
         print(f"{name} = {value:.6g}")
     for side, size in (("low", low_slip), ("high", high_slip)):
         if size is None:
-            print(f"inj bench: none of the {SEARCH_RUNS} {side} lock runs slipped, so lock_{side}_mhz is only a "
+            print(f"inj bench: none of the {SEARCH_RUNS} {side} lock runs failed, so lock_{side}_mhz is only a "
                   "lower bound", file=sys.stderr)
 
 

@@ -102,6 +102,46 @@ def test_slip_check_refuses_garbled_edges():
         inj.slipped(ref, tank[tank > ref[first + 1]], first)
 
 
+def test_a_drift_past_twice_the_allowance_is_seen_before_the_run_ends():
+    # 25 ppm moves the phase by 0.2 ps a period, past twice the 0.8 ps that the window allows after 9 periods
+    first = inj.CYCLES - inj.WINDOW
+    for ppm in (25.0, -25.0):
+        ref, tank = edges(cycles=first + 9, ppm=ppm)
+        assert inj.drifted(ref, tank, first)
+        ref, tank = edges(cycles=first + 7, ppm=ppm)
+        assert not inj.drifted(ref, tank, first)
+    # half the error takes twice as long
+    ref, tank = edges(cycles=first + 9, ppm=12.5)
+    assert not inj.drifted(ref, tank, first)
+    # the tank edges of the last reference period have not all come
+    ref, tank = edges(cycles=first + 9, ppm=25.0)
+    assert not inj.drifted(ref, tank[tank < ref[-1] - T_REF / 2], first)
+    # no whole period of the window yet
+    ref, tank = edges(cycles=first, ppm=1000.0)
+    assert not inj.drifted(ref, tank, first)
+
+
+def test_a_phase_that_comes_back_is_left_to_run():
+    first = inj.CYCLES - inj.WINDOW
+    ref, tank = edges(cycles=first + 6)
+    # 25 ps away by the third period of the window, then 5 ps a period back
+    periods = (tank - ref[first]) / T_REF
+    away = np.interp(periods, [0, 3, 6], [0, 25e-12, 10e-12])
+    assert not inj.drifted(ref, tank + away, first)
+    assert inj.drifted(ref[:first + 4], (tank + away)[tank < ref[first + 3] + T_REF / 2], first)
+
+
+def test_drift_check_refuses_garbled_edges():
+    first = inj.CYCLES - inj.WINDOW
+    ref, tank = edges(cycles=first + 3)
+    with pytest.raises(inj.LockError, match="NaN"):
+        inj.drifted(ref, np.append(tank, np.inf), first)
+    with pytest.raises(inj.LockError, match="rise strictly"):
+        inj.drifted(ref[::-1], tank, first)
+    with pytest.raises(inj.LockError, match="start after"):
+        inj.drifted(ref, tank[tank > ref[first + 1]], first)
+
+
 def test_lock_checks_follow_each_edge_that_closes_a_window_period():
     f_ref = 1 / T_REF
     checks = np.array(inj.lock_checks(f_ref, 80e-9))
@@ -129,14 +169,16 @@ class PausedRun:
         return {name: self.wave[name] for name in names}
 
 
-def test_slip_stop_reads_the_paused_run(tmp_path):
+def test_window_stop_reads_the_paused_run(tmp_path):
     first = inj.CYCLES - inj.WINDOW
-    stop = inj.slip_stop(1.8)
+    stop = inj.window_stop(1.8)
     assert not stop(PausedRun(write_lock_waves(tmp_path / "locked.txt", first + 3)))
     slipped = write_lock_waves(tmp_path / "slipped.txt", first + 3, slip_at=1e-9 + (first + 1.3) * T_REF)
     assert stop(PausedRun(slipped))
     early = write_lock_waves(tmp_path / "early.txt", first + 3, slip_at=1e-9 + (first - 3) * T_REF)
     assert not stop(PausedRun(early))
+    assert stop(PausedRun(write_lock_waves(tmp_path / "drifted.txt", first + 3, ppm=-100.0)))
+    assert not stop(PausedRun(write_lock_waves(tmp_path / "slow.txt", first + 3, ppm=-40.0)))
 
 
 def test_pulse_width_and_delay():
@@ -199,12 +241,13 @@ def test_reference_falls_half_a_period_before_it_rises():
     assert rise == fall == pytest.approx(inj.EDGE)
 
 
-def write_lock_waves(path, cycles, slip_at=None):
-    """A waves.txt table of a lock run: ref_buf with cycles + 1 rising edges and a tank at 32 times it."""
+def write_lock_waves(path, cycles, slip_at=None, ppm=0.0):
+    """A waves.txt table of a lock run: ref_buf with cycles + 1 rising edges and a tank at 32 times it, with a
+    frequency error and an optional lost cycle."""
     t = np.arange(0, 1e-9 + (cycles + 0.5) * T_REF, 2e-12)
     ref_buf = np.where(((t - 1e-9) % T_REF < T_REF / 2) & (t >= 1e-9 - T_REF / 2), 1.8, 0.0)
     ref_buf[t < 1e-9 - T_REF / 2] = 1.8
-    phase = 32 * (t - 0.3e-9) / T_REF
+    phase = 32 * (1 + ppm * 1e-6) * (t - 0.3e-9) / T_REF
     if slip_at is not None:
         phase = phase - np.clip((t - slip_at) / 1e-9, 0, 1)
     tank = np.sin(2 * np.pi * phase)
@@ -224,14 +267,18 @@ def test_held_judges_the_window_and_counts_reference_edges(tmp_path):
         inj.held(write_lock_waves(tmp_path / "long.txt", inj.CYCLES + 1), 1.8)
 
 
-def test_held_takes_a_run_stopped_by_a_slip_in_the_window(tmp_path):
+def test_held_takes_a_run_stopped_by_a_slip_or_a_drift_in_the_window(tmp_path):
     first = inj.CYCLES - inj.WINDOW
     stopped = write_lock_waves(tmp_path / "stopped.txt", first + 3, slip_at=1e-9 + (first + 1.3) * T_REF)
     assert not inj.held(stopped, 1.8)
+    assert not inj.held(write_lock_waves(tmp_path / "drifted.txt", first + 3, ppm=100.0), 1.8)
     # stopped short with its only slip in the settling part: no decision can be read
     early = write_lock_waves(tmp_path / "early.txt", first + 3, slip_at=1e-9 + (first - 3) * T_REF)
-    with pytest.raises(inj.LockError, match="no slip in the window"):
+    with pytest.raises(inj.LockError, match="no slip or drift in the window"):
         inj.held(early, 1.8)
+    # stopped short with a drift inside the allowance
+    with pytest.raises(inj.LockError, match="no slip or drift in the window"):
+        inj.held(write_lock_waves(tmp_path / "slow.txt", first + 3, ppm=30.0), 1.8)
 
 
 
@@ -271,12 +318,12 @@ class LockRuns:
         return abs(offset) <= self.limits[1 if offset > 0 else -1]
 
 
-def searched(monkeypatch, tmp_path, limits, ranges, jobs=2, gap=0.0):
+def searched(monkeypatch, tmp_path, limits, ranges, jobs=2):
     runs = LockRuns(limits)
     monkeypatch.setattr(inj, "SEARCH_RUNS", 4)
     monkeypatch.setattr(inj, "SEARCH_UP", 1.25)
     monkeypatch.setattr(inj, "SEARCH_DOWN", 0.75)
-    monkeypatch.setattr(inj, "SEARCH_GAP", gap)
+    monkeypatch.setattr(inj, "SEARCH_GAP", 0.125)
     monkeypatch.setenv("TURVANE_JOBS", str(jobs))
     monkeypatch.setattr(inj, "lock_plan", lambda free, offset, landing: ((free + offset) / inj.RATIO, 80e-9))
     monkeypatch.setattr(inj, "branch", runs.branch)
@@ -287,48 +334,69 @@ def searched(monkeypatch, tmp_path, limits, ranges, jobs=2, gap=0.0):
     return found, runs
 
 
+def started(runs, sign):
+    return [offset for offset in runs.started if offset * sign > 0]
+
+
 @pytest.mark.parametrize("jobs", [1, 2])
-def test_search_brackets_each_side_between_a_held_and_a_slipping_run(monkeypatch, tmp_path, jobs):
-    # the low side slips at its prediction, the high side holds past it
-    found, runs = searched(monkeypatch, tmp_path, {-1: 3.0e6, 1: 12.0e6}, ((-1, 4e6), (1, 10e6)), jobs)
-    assert found[-1] == pytest.approx((3.0e6, 3.25e6))
-    assert found[1] == pytest.approx((11.875e6, 12.5e6))
-    assert sorted(offset for offset in runs.started if offset < 0) == [-4_000_000, -3_500_000, -3_250_000, -3_000_000]
-    assert sorted(offset for offset in runs.started if offset > 0) == [10_000_000, 11_250_000, 11_875_000, 12_500_000]
+def test_search_brackets_each_side_between_a_held_and_a_failed_run(monkeypatch, tmp_path, jobs):
+    # the smaller low side starts a quarter below its prediction, the larger high side at it
+    found, runs = searched(monkeypatch, tmp_path, {-1: 3.2e6, 1: 12.0e6}, ((-1, 4e6), (1, 10e6)), jobs)
+    assert found[-1] == pytest.approx((3.0e6, 3.5e6))
+    assert found[1] == pytest.approx((11.25e6, 12.5e6))
+    assert started(runs, -1) == [-3_000_000, -3_500_000]
+    assert started(runs, 1) == [10_000_000, 12_500_000, 11_250_000]
     assert runs.most == jobs
 
 
-def test_search_stops_a_side_once_its_bracket_is_narrow(monkeypatch, tmp_path):
-    found, runs = searched(monkeypatch, tmp_path, {-1: 3.0e6, 1: 12.0e6}, ((-1, 4e6), (1, 10e6)), gap=0.125)
-    assert found[-1] == pytest.approx((3.0e6, 3.5e6))
-    assert found[1] == pytest.approx((11.25e6, 12.5e6))
-    assert sorted(offset for offset in runs.started if offset < 0) == [-4_000_000, -3_500_000, -3_000_000]
-    assert sorted(offset for offset in runs.started if offset > 0) == [10_000_000, 11_250_000, 12_500_000]
-    # a wide bracket takes every run
-    found, runs = searched(monkeypatch, tmp_path, {-1: 2.5e6, 1: 12.0e6}, ((-1, 4e6), (1, 10e6)), gap=0.125)
+def test_search_runs_the_smaller_prediction_only_where_its_bracket_closes_there(monkeypatch, tmp_path):
+    found, runs = searched(monkeypatch, tmp_path, {-1: 3.8e6, 1: 12.0e6}, ((-1, 4e6), (1, 10e6)))
+    assert found[-1] == pytest.approx((3.5e6, 4.0e6))
+    assert started(runs, -1) == [-3_000_000, -3_500_000, -4_000_000]
+    # the prediction holds, so the side goes on up by a quarter
+    found, runs = searched(monkeypatch, tmp_path, {-1: 4.2e6, 1: 12.0e6}, ((-1, 4e6), (1, 10e6)))
+    assert found[-1] == pytest.approx((4.0e6, 5.0e6))
+    assert started(runs, -1) == [-3_000_000, -3_500_000, -4_000_000, -5_000_000]
+    # far below: down by a quarter, then halved
+    found, runs = searched(monkeypatch, tmp_path, {-1: 2.5e6, 1: 12.0e6}, ((-1, 4e6), (1, 10e6)))
     assert found[-1] == pytest.approx((2.25e6, 2.625e6))
-    assert len([offset for offset in runs.started if offset < 0]) == 4
+    assert started(runs, -1) == [-3_000_000, -2_250_000, -2_625_000]
 
 
-def test_search_reports_a_side_that_never_held_or_never_slipped(monkeypatch, tmp_path):
+def test_search_takes_the_smaller_side_from_the_prediction(monkeypatch, tmp_path):
+    found, runs = searched(monkeypatch, tmp_path, {-1: 9.0e6, 1: 3.2e6}, ((-1, 10e6), (1, 4e6)))
+    assert found[1] == pytest.approx((3.0e6, 3.5e6))
+    assert found[-1] == pytest.approx((8.75e6, 10.0e6))
+    assert started(runs, 1) == [3_000_000, 3_500_000]
+    assert started(runs, -1) == [-10_000_000, -7_500_000, -8_750_000]
+
+
+def test_search_reports_a_side_that_never_held_or_never_failed(monkeypatch, tmp_path):
     found, runs = searched(monkeypatch, tmp_path, {-1: 0.5e6, 1: 100e6}, ((-1, 4e6), (1, 10e6)))
     assert found[-1][0] == 0.0
-    assert found[-1][1] == pytest.approx(4e6 * 0.75 ** 3)
+    assert found[-1][1] == pytest.approx(4e6 * 0.75 ** 4)
     assert found[1][0] == pytest.approx(10e6 * 1.25 ** 3)
     assert found[1][1] is None
-    # a side that the curve can't hold is not run at all
-    found, runs = searched(monkeypatch, tmp_path, {-1: 3e6, 1: 3e6}, ((-1, 0.0), (1, 4e6)))
+    # a side that the curve can't hold is not run at all, and the other is the larger one
+    found, runs = searched(monkeypatch, tmp_path, {-1: 3.2e6, 1: 3.2e6}, ((-1, 0.0), (1, 4e6)))
     assert found[-1] == (0.0, None)
-    assert all(offset > 0 for offset in runs.started)
+    assert found[1] == pytest.approx((3.0e6, 3.5e6))
+    assert runs.started == [4_000_000, 3_000_000, 3_500_000]
 
 
 def test_next_offset_widens_narrows_and_halves(monkeypatch):
     monkeypatch.setattr(inj, "SEARCH_UP", 1.25)
     monkeypatch.setattr(inj, "SEARCH_DOWN", 0.75)
+    monkeypatch.setattr(inj, "SEARCH_GAP", 0.125)
     assert inj.next_offset(4e6, 0.0, None) == pytest.approx(4e6)
     assert inj.next_offset(4e6, 4e6, None) == pytest.approx(5e6)
     assert inj.next_offset(4e6, 0.0, 4e6) == pytest.approx(3e6)
     assert inj.next_offset(4e6, 3e6, 4e6) == pytest.approx(3.5e6)
+    # an offset taken as failed, until the held one comes within an eighth of it
+    assert inj.next_offset(4e6, 0.0, None, 4e6) == pytest.approx(3e6)
+    assert inj.next_offset(4e6, 3e6, None, 4e6) == pytest.approx(3.5e6)
+    assert inj.next_offset(4e6, 3.5e6, None, 4e6) == pytest.approx(4e6)
+    assert inj.next_offset(4e6, 3e6, 3.5e6, 4e6) == pytest.approx(3.25e6)
 
 
 def test_read_picks_either_pulse_and_refuses_an_old_table(tmp_path):

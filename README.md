@@ -240,7 +240,7 @@ Each bench is a plain ngspice deck in `benches/`. The div, bias and trim benches
 
 The planted circuit fault `coarse_trim_double_mim` (`tests/faults/`) draws the sample trim's coarse capacitors at twice their area, as if the MIM gave 1 fF/um2. Each coarse step then outgrows the fine sweep, and the trim bench's overlap row catches it at every corner. In runs of the trim bench on a copy of revision 3c63696 with the fault applied (schematic), trim.overlap_min_ps read -63.1, -89.2 and -43.6 ps at tt, ss_hot and ff_cold, against 23.5, 25.6 and 21.4 ps without it. The trim bench takes about 100 CPU seconds a corner, so the fault check stays short.
 
-The inj bench finds each side of the lock range by a search between lock runs that hold and lock runs that fail. A side starts at the offset that the curve predicts, goes up by a quarter until a run fails or down by a quarter until one holds, then halves the gap, and stops once its last held and first failed offsets lie within an eighth of the prediction, after at most four runs a side. Both offsets are printed, and the held one is the figure. Each lock run starts 22 reference periods from a landed start and judges the last ten. It pauses after every reference edge of those ten and stops at the first period that does not hold exactly 32 tank edges, because the window has then failed whatever follows. The pauses count the time points of the 5 ps step, since a pause at a set time makes ngspice restart its step there and moves every later point. Most runs near an edge drift past the window's 10 ppm without losing a whole cycle, so they run to their end, and the count of runs sets the bench's time.
+The inj bench finds each side of the lock range by a search between lock runs that hold and lock runs that fail. A side starts at the offset that the curve predicts, goes up by a quarter until a run fails or down by a quarter until one holds, then halves the gap, and stops once its last held and first failed offsets lie within an eighth of the prediction, after at most four runs a side. The curve's sine overstates the smaller side, whose prediction has failed at every corner and crossing so far, so that side takes its prediction as failed and starts a quarter below it. It runs the prediction itself only when its held offset comes within an eighth of it, so where the prediction fails, the side ends on the same pair of offsets as a search from the prediction, one run sooner. Both offsets are printed, and the held one is the figure. Each lock run starts 22 reference periods from a landed start and judges the last ten. It pauses after every reference edge of those ten and stops at the first period that does not hold exactly 32 tank edges, because the window has then failed whatever follows. It also stops once the tank's phase has moved by twice the window's 10 ppm allowance since the window began and is still moving away. A pulse removes less than the whole phase error, so the phase settles without overshoot and such a run ends its window further off still. A held run moves by at most the allowance, and a run just outside the range drifts by half of it or more each period, so it stops up to 9 periods early. The pauses count the time points of the 5 ps step, since a pause at a set time makes ngspice restart its step there and moves every later point. A held run always runs to its end, and the held runs set most of the bench's time.
 
 ## Crossings
 

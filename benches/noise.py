@@ -3,6 +3,7 @@
 
 import concurrent.futures
 import csv
+import multiprocessing
 import sys
 from pathlib import Path
 
@@ -13,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import inj  # noqa: E402
 import model  # noqa: E402
-from turvane import cases, finestep, jitter, measure, parameters, session, spice  # noqa: E402
+from turvane import cases, finestep, jitter, measure, parameters, session, spice, tank  # noqa: E402
 
 RATIO = 32
 F_REF = 125e6
@@ -54,7 +55,9 @@ PATH_TOP = ("ref_buf", "inj_pulse")
 PATH_STEP = 2e-12
 PATH_FIRST_EDGE = 2e-9
 PATH_LEAD = 0.3e-9
-PATH_TAIL = 0.3e-9
+# A kicked run ends this long after the pulse's fall or its own kick, whichever is later, which holds the
+# kick's charge window and the fall's crossing.
+PATH_TAIL = 50e-12
 PATH_RISE = 10e-12
 PATH_CHARGE = 0.3e-15
 PATH_SPREAD = (-1.5, -0.9, -0.3, 0.3, 0.9, 1.5)
@@ -76,6 +79,42 @@ RECORDS = spice.ROOT / "doc"
 # device groups for the phase-noise plot, by the instance name in the .noise vector
 GROUPS = (("core", ".xcore."), ("bias", ".xbias."), ("line", ".xline."), ("banks", (".xcoarse.", ".xfine.")),
           ("loads", (".xdiv2.", ".xoutbuf.", ".xinj.")))
+
+
+def block_runs(corner, folder, settle):
+    """The tank's frequency at each code of flipped_codes and segment A's correction curve, from the model
+    bench's runs. Its other block runs give nothing that this bench uses, so they are left out."""
+    runs = tank.linear_runs(parameters.flipped_codes(), 3)
+    context = multiprocessing.get_context("spawn")
+    # the injection runs in its own process, since the curve forks ngspice's library
+    with concurrent.futures.ProcessPoolExecutor(1, mp_context=context) as separate, \
+            concurrent.futures.ThreadPoolExecutor(max(1, spice.jobs() - 1)) as pool:
+        curve = separate.submit(model.injection_curve, corner, folder / "inj", settle)
+        flips = [pool.submit(model.oscillator, corner, folder / "osc", run, settle) for run in runs]
+        found = [result for future in flips for result in future.result()]
+        return {"frequencies": {code: frequency for code, frequency, _, _ in found}, "curve": curve.result()}
+
+
+def noise_points(deck, folder, points):
+    """The folders of a .noise deck's runs at several points, each point a (name, alter commands) pair.
+
+    Loading the kit's models costs about ten times one .noise run, so the circuit is loaded once and forked,
+    and each copy takes its share of the points: their alters, then the deck's own .control commands, which
+    write into the point's folder."""
+    commands = session.control(deck) + ["destroy all"]
+    count = min(spice.jobs(), len(points))
+    run = session.Session(deck, folder / "deck")
+    running = []
+    try:
+        for start in range(count):
+            share = [(folder / name, [*alters, *commands]) for name, alters in points[start::count]]
+            running.append(run.fork(folder / f"share_{start}", share))
+        while running:
+            running.remove(session.wait(running))
+    finally:
+        session.cancel(running)
+        run.close()
+    return [folder / name for name, _ in points]
 
 
 def zero_code(blocks):
@@ -177,10 +216,13 @@ def read_isf(done, kicks, stop, frequency):
 
 def bias_noise(corner, folder, code, bias):
     """For each bias point: {device: one-sided density (A^2/Hz) at each sweep frequency}, and the frequencies."""
-    def one(index):
-        vp, vn = bias[index]
-        values = {"coarse": code[0], "fine": code[1], "vp": vp, "vn": vn, "fstart": NOISE_START, "fstop": NOISE_STOP}
-        done = spice.run_deck(BIAS_DECK, corner, values, folder / f"bias_{index:02d}")
+    values = {"coarse": code[0], "fine": code[1], "vp": bias[0][0], "vn": bias[0][1], "fstart": NOISE_START,
+              "fstop": NOISE_STOP}
+    points = [(f"bias_{index:02d}", [f"alter vtank_p = {vp:.12g}", f"alter vtank_n = {vn:.12g}"])
+              for index, (vp, vn) in enumerate(bias)]
+    folders = noise_points(spice.compose(BIAS_DECK, corner, values), folder, points)
+
+    def one(done):
         table = spice.read_table(done / "devices.txt")
         if "frequency" not in table or "onoise_spectrum" not in table:
             raise spice.SimulationError(f"{done / 'devices.txt'} holds no noise spectrum")
@@ -191,8 +233,7 @@ def bias_noise(corner, folder, code, bias):
         densities["onoise_spectrum"] = table["onoise_spectrum"] ** 2
         return table["frequency"], densities
 
-    with concurrent.futures.ThreadPoolExecutor(spice.jobs()) as pool:
-        found = list(pool.map(one, range(len(bias))))
+    found = [one(done) for done in folders]
     frequencies = found[0][0]
     names = set(found[0][1])
     for sweep, densities in found[1:]:
@@ -264,8 +305,6 @@ def path_runs(corner, folder, f_ref):
         kicks = sorted((crossing + spread * transition, name, transition)
                        for name, crossing, transition in path_events(table, corner.vdd, pause)
                        for spread in PATH_SPREAD)
-        # the last kicks, on the pulse's own fall, can come after it
-        until = max(fall, kicks[-1][0]) + PATH_TAIL
         if kicks[0][0] - PATH_RISE <= pause:
             raise measure.MeasureError(f"a kick at {kicks[0][0]:.4g} s falls before the pause")
 
@@ -277,6 +316,8 @@ def path_runs(corner, folder, f_ref):
                 done = session.wait(list(running))
                 found.append(running.pop(done) + (done.folder / "waves.txt",))
             command = kick_alter(f"ikick_{name}", PATH_CHARGE, moment, rise=PATH_RISE)
+            # the last kicks, on the pulse's own fall, can come after it
+            until = max(fall, moment) + PATH_TAIL
             branch = run.branch(folder / f"kick_{index:02d}_{name}", [command], until,
                                 ["v(inj_pulse)", f"@ikick_{name}[current]"])
             running[branch] = (name, moment, PATH_WIDTH * transition)
@@ -300,21 +341,30 @@ def path_runs(corner, folder, f_ref):
 
 def path_noise(corner, folder, table, shifts):
     """.noise of each kicked node's current at its kick's moment: (frequencies, densities in A^2/Hz, one row a kick)."""
-    def one(index):
-        name, moment, _, _ = shifts[index]
-        values = {f"v_{node}": float(np.interp(moment, table["time"], table[f"v({path_node(node)})"]))
-                  for node in PATH_NODES}
-        values["v_ref_in"] = float(np.interp(moment, table["time"], table["v(ref_in)"]))
-        values[f"g_{name}"] = 1.0
-        values.update(fstart=NOISE_START, fstop=NOISE_STOP)
-        done = spice.run_deck(PATH_BIAS_DECK, corner, values, folder / f"bias_{index:02d}_{name}")
+    def voltages(moment):
+        found = {node: float(np.interp(moment, table["time"], table[f"v({path_node(node)})"])) for node in PATH_NODES}
+        return float(np.interp(moment, table["time"], table["v(ref_in)"])), found
+
+    # each point forces every timed node and weights only the kicked node's current
+    points = []
+    for index, (name, moment, _, _) in enumerate(shifts):
+        reference, forced = voltages(moment)
+        alters = [f"alter vref = {reference:.12g}"]
+        alters += [f"alter vforce_{node} = {forced[node]:.12g}" for node in PATH_NODES]
+        alters += [f"alter hsense_{node} gain = {int(node == name)}" for node in PATH_NODES]
+        points.append((f"bias_{index:02d}_{name}", alters))
+    reference, forced = voltages(shifts[0][1])
+    values = {f"v_{node}": value for node, value in forced.items()}
+    values.update({"v_ref_in": reference, f"g_{shifts[0][0]}": 1.0, "fstart": NOISE_START, "fstop": NOISE_STOP})
+    folders = noise_points(spice.compose(PATH_BIAS_DECK, corner, values), folder, points)
+
+    def one(done):
         noise = spice.read_table(done / "noise.txt")
         if "onoise_spectrum" not in noise:
             raise spice.SimulationError(f"{done / 'noise.txt'} holds no noise spectrum")
         return noise["frequency"], noise["onoise_spectrum"] ** 2
 
-    with concurrent.futures.ThreadPoolExecutor(spice.jobs()) as pool:
-        found = list(pool.map(one, range(len(shifts))))
+    found = [one(done) for done in folders]
     frequencies = found[0][0]
     if any(sweep.shape != frequencies.shape or not np.allclose(sweep, frequencies) for sweep, _ in found):
         raise spice.SimulationError("the reference path's .noise runs differ in sweep")
@@ -387,7 +437,7 @@ def main():
     record = recorded_sequence(corner.name)
 
     # block figures: the tank's code table and segment A's correction curve
-    blocks = model.block_runs(corner, folder / "blocks", settle)
+    blocks = block_runs(corner, folder / "blocks", settle)
     block_cpu = spice.cpu_seconds()
     code, f_zero, fine_step = zero_code(blocks)
     terms = blocks["curve"]["terms"]

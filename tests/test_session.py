@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -118,3 +119,44 @@ def test_vectors_copy_the_run_so_far_and_refuse_a_missing_name(tmp_path):
         assert wave["out"][-1] == pytest.approx(1.0)
         with pytest.raises(spice.SimulationError, match="no real vector nosuch"):
             run.vectors(["nosuch"])
+
+
+DIVIDER = """Divider of two resistors, swept
+Vin in 0 DC 1
+R1 in out 1k
+R2 out 0 1k
+.control
+* sweep
+dc vin 0 1 0.5
+wrdata out.txt v(out)
+quit
+.endc
+.end
+"""
+
+
+def test_control_commands_leave_out_comments_and_quit():
+    assert session.control(DIVIDER) == ["dc vin 0 1 0.5", "wrdata out.txt v(out)"]
+    with pytest.raises(spice.SimulationError, match="control block"):
+        session.control(DIVIDER.replace(".endc\n", ""))
+    with pytest.raises(spice.SimulationError, match="control block"):
+        session.control(session.without_control(DIVIDER))
+
+
+def test_a_fork_gives_each_step_its_commands_in_its_own_folder(tmp_path):
+    commands = session.control(DIVIDER) + ["destroy all"]
+    with session.Session(DIVIDER, tmp_path / "run") as run:
+        steps = [(tmp_path / name, [f"alter r2 = {value}", *commands]) for name, value in
+                 (("high", "3k"), ("low", "1k"), ("again", "3k"))]
+        done = run.fork(tmp_path / "share", steps)
+        assert session.wait([done]) is done
+        assert done.cpu_s is not None
+        # the fork's own folder changes are its own
+        assert Path.cwd() != tmp_path / "again"
+        bad = run.fork(tmp_path / "bad", [(tmp_path / "nosuch", ["alter nosuch = 2", *commands])])
+        with pytest.raises(spice.SimulationError, match="nosuch"):
+            session.wait([bad])
+    for name, share in (("high", 0.75), ("low", 0.5), ("again", 0.75)):
+        table = spice.read_table(tmp_path / name / "out.txt")
+        assert table["v(out)"] == pytest.approx(share * table["v-sweep"], abs=1e-9)
+    assert not (tmp_path / "nosuch" / "out.txt").exists()

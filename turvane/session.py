@@ -80,6 +80,17 @@ def without_control(deck):
     return "\n".join(lines)
 
 
+def control(deck):
+    """The commands of a deck's .control block, without quit."""
+    lines = deck.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise spice.SimulationError("the deck needs one whole .control block")
+    commands = [line.strip() for line in lines[starts[0] + 1:ends[0]]]
+    return [line for line in commands if line and not line.startswith("*") and line.lower() != "quit"]
+
+
 def reference_alter(vdd, f_ref, start, edge=100e-12):
     """The alter command that makes a deck's Vref pulse source fall half a period before start and rise at
     start, with edges of the given length."""
@@ -241,17 +252,8 @@ class Session:
         the waveforms then stop at that pause."""
         if checks and stop and not step:
             raise spice.SimulationError("pauses at checks need the deck's largest step")
-        folder = Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
-        sys.stdout.flush()
-        sys.stderr.flush()
-        pid = os.fork()
-        if pid:
-            return Branch(pid, folder, timeout)
-        code = 1
-        try:
-            self.folder = folder
-            self.library.lines.clear()
+
+        def body():
             for command in commands:
                 self.command(command)
             pauses = sorted(moment for moment in checks if moment < until) if stop else []
@@ -262,7 +264,37 @@ class Session:
                     break
             else:
                 self.advance(until)
-            self.write(folder / "waves.txt", expressions)
+            self.write(Path(folder) / "waves.txt", expressions)
+
+        return self._fork(folder, body, timeout)
+
+    def fork(self, folder, steps, timeout=3600):
+        """Fork a copy that gives the commands of each (folder, commands) step in turn, from that folder, so
+        that the commands' own writes land there. Nothing runs on in time unless the commands say so."""
+        steps = [(Path(place).resolve(), list(commands)) for place, commands in steps]
+
+        def body():
+            for place, commands in steps:
+                place.mkdir(parents=True, exist_ok=True)
+                os.chdir(place)
+                for command in commands:
+                    self.command(command)
+
+        return self._fork(folder, body, timeout)
+
+    def _fork(self, folder, body, timeout):
+        folder = Path(folder).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        sys.stdout.flush()
+        sys.stderr.flush()
+        pid = os.fork()
+        if pid:
+            return Branch(pid, folder, timeout)
+        code = 1
+        try:
+            self.folder = folder
+            self.library.lines.clear()
+            body()
             code = 0
         except BaseException as error:
             self.library.lines.append(f"branch failed: {error}")

@@ -61,7 +61,6 @@ Rinj_hold_boost inj_hold inj_pulse_boost 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
 noise v(sense) vinput dec 4 $&fstart $&fstop 1
 setplot noise1
 wrdata noise.txt onoise_spectrum

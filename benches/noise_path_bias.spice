@@ -70,7 +70,6 @@ Rinput input vss 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
 noise v(sense) vinput dec 4 $&fstart $&fstop
 setplot noise1
 wrdata noise.txt onoise_spectrum

@@ -124,3 +124,38 @@ def test_steered_and_grouped_names():
     assert noise.group_of("onoise_r.xline.r1p") == "line"
     assert noise.group_of("onoise.m.xfine.xm1.m") == "banks"
     assert noise.group_of("onoise.m.xsomething.m") == "other"
+
+
+RESISTORS = """Two resistors' thermal noise at their junction
+Vinput input 0 dc 0 ac 1
+R1 input out 1k
+R2 out 0 1k
+.control
+op
+noise v(out) vinput dec 1 1e3 1e6
+setplot noise1
+wrdata noise.txt onoise_spectrum
+quit
+.endc
+.end
+"""
+
+
+def test_noise_points_run_each_point_from_one_deck(tmp_path, monkeypatch):
+    # 4kT of the two resistors in parallel, at 27 C
+    four_kt = 4 * 1.380649e-23 * 300.15
+    points = [(name, [f"alter r2 = {value}"]) for name, value in (("high", "3k"), ("low", "1k"), ("again", "3k"))]
+    for jobs in ("1", "2"):
+        monkeypatch.setenv("TURVANE_JOBS", jobs)
+        folders = noise.noise_points(RESISTORS, tmp_path / jobs, points)
+        assert folders == [tmp_path / jobs / name for name, _ in points]
+        for folder, parallel in zip(folders, (750.0, 500.0, 750.0)):
+            table = noise.spice.read_table(folder / "noise.txt")
+            assert table["onoise_spectrum"] ** 2 == pytest.approx(four_kt * parallel, rel=2e-3)
+
+
+def test_noise_points_fail_on_a_bad_point_or_deck(tmp_path):
+    with pytest.raises(noise.spice.SimulationError, match="nosuch"):
+        noise.noise_points(RESISTORS, tmp_path / "bad", [("good", ["alter r2 = 2k"]), ("bad", ["alter nosuch = 1"])])
+    with pytest.raises(noise.spice.SimulationError, match="control block"):
+        noise.noise_points(RESISTORS.replace(".control\n", ""), tmp_path / "garbled", [("one", [])])

@@ -131,7 +131,6 @@ Vinput input 0 dc 0 ac 1
 R1 input out 1k
 R2 out 0 1k
 .control
-op
 noise v(out) vinput dec 1 1e3 1e6
 setplot noise1
 wrdata noise.txt onoise_spectrum

@@ -350,7 +350,7 @@ The logic is five times its budget, because it grew to over 4,000 cells and 2.08
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter row is judged on an estimate from simulated sensitivities and .noise, never on the jitter of a noiseless run. The noise bench builds that estimate from five terms over 10 kHz to 62.5 MHz and sums them as a root sum of squares: the reference (100 fs rms, as the specification assumes), the oscillator's own noise high-passed by the injection, the reference buffer and pulse generator, the drift over each removed pulse, and the fine steps in LOCKED. It first makes the two kinds of the model bench's block runs whose figures it uses: the oscillator at the twelve codes that set the model's tank, which give the zero-error code (the code whose model frequency lies nearest 4.0 GHz) and the fine step there, and segment A's correction curve. The model bench's trim, divider and supply-pushing runs are left out. The pull of one pulse at the lock (`pull_at_lock`, beta) is that curve's slope at its lock point.
 
-For the oscillator we measure the impulse sensitivity. `noise_isf.spice` runs the free-running oscillator at the zero-error code, pauses it once it has settled, and forks it three times: once with no kick, and twice with 24 triangular charge kicks of 5 and 10 fC across the tank, one about every 5 ns and each 1/24 of a tank cycle later than the one before. A kick's phase step is read from the zero crossings in the last 2 ns before the next kick, against the run without kicks, and divided by the charge that the kick source really delivered. The two sizes must agree within 15% of the curve's rms (`isf_linearity`). At each kick's moment the run without kicks gives the tank voltages, and `noise_bias.spice` forces both tank nodes there and takes .noise of half the difference of their currents, with every device's share. Loading the kit's models costs about ten times one .noise run, so the deck is loaded once and forked, and each fork alters the forced voltages of its share of the points and then runs the deck's own .control commands. At tt (`signoff sim` of revisions 008245e and 834a4e6, schematic) every spectrum matched that of the separate runs within 2e-9 of its value, and every printed figure was unchanged. The noise near the carrier is weighted by the sensitivity squared over the cycle. Slow noise is weighted by the sensitivity's mean over the cycle, device by device, and the tail and bias noise counts as steered by the core to whichever side is conducting, because the sensitivity carries an in-phase part from the swing's effect on frequency. The locked phase is the free-running one through e[n+1] = (1 - beta) e[n] + w[n] at the reference rate, a high-pass with its corner near beta f_ref / 2 pi (`injection_corner_mhz`).
+For the oscillator we measure the impulse sensitivity. `noise_isf.spice` runs the free-running oscillator at the zero-error code, pauses it once it has settled, and forks it three times: once with no kick, and twice with 24 triangular charge kicks of 5 and 10 fC across the tank, one about every 5 ns and each 1/24 of a tank cycle later than the one before. A kick's phase step is read from the zero crossings in the last 2 ns before the next kick, against the run without kicks, and divided by the charge that the kick source really delivered. The two sizes must agree within 15% of the curve's rms (`isf_linearity`). At each kick's moment the run without kicks gives the tank voltages, and `noise_bias.spice` forces both tank nodes there and takes .noise of half the difference of their currents, with every device's share. Loading the kit's models costs about ten times one .noise run, so the deck is loaded once and forked, and each fork alters the forced voltages of its share of the points and then runs the deck's own .control commands. In runs of revisions 008245e and 4b74a6b at tt (`signoff sim`, schematic) every spectrum matched that of the earlier runs, one deck a point, within 2e-9 of its value, and every printed figure was unchanged. The noise near the carrier is weighted by the sensitivity squared over the cycle. Slow noise is weighted by the sensitivity's mean over the cycle, device by device, and the tail and bias noise counts as steered by the core to whichever side is conducting, because the sensitivity carries an in-phase part from the swing's effect on frequency. The locked phase is the free-running one through e[n+1] = (1 - beta) e[n] + w[n] at the reference rate, a high-pass with its corner near beta f_ref / 2 pi (`injection_corner_mhz`).
 
 The reference path takes the same approach on segment A's pulse generator (`noise_path.spice`, `noise_path_bias.spice`, the reference itself forced as ideal). Each of its 17 timed nodes takes a 0.3 fC kick at six moments spread over 1.5 transition times either side of its own edge, each in its own fork of one paused transient that ends 50 ps after the pulse's fall or its own kick, and the shift of the pulse's centre gives the node's sensitivity. With every timed node forced at its voltage at that moment, .noise gives the node's noise current. White noise adds over the edge in power and slow noise in amplitude, and the pulse's timing reaches the locked phase through the injection's low-pass, beta / (1 - (1 - beta) z^-1). The removed-pulse term takes one fine step of residual: the edges drift by the fine step times T_ref over the cycle without a pulse, and each later pulse takes back beta of that, once in 256 cycles.
 

@@ -59,6 +59,10 @@ Rinj_hold_boost inj_hold inj_pulse_boost 1k
 
 * KLU finds the operating point at ff_cold where Sparse's gmin and source stepping both fail
 .option klu
+* Gmin stepping is skipped. At ff_cold it fails with KLU as well, after plain Newton, and source stepping
+* finds the point from zero. Going straight to it saves about 2000 iterations an operating point and moves
+* no code's frequency by more than 20 Hz.
+.option gminsteps=0
 .options method=trap
 
 * kick

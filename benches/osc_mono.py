@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """osc_mono bench: every fine code in place at the coarse code nearest 4.0 GHz, one mismatch sample a run."""
 
-import concurrent.futures
 import sys
 from pathlib import Path
 
@@ -11,14 +10,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from turvane import tank  # noqa: E402
 from turvane.measure import MeasureError  # noqa: E402
-from turvane.spice import ROOT, Corner, SimulationError, cpu_seconds, jobs, read_table, run_deck  # noqa: E402
+from turvane.spice import ROOT, Corner, SimulationError, cpu_seconds, read_table, run_deck  # noqa: E402
 
 DECK = ROOT / "benches" / "osc_mono.spice"
 TARGET_HZ = 4.0e9
 FINE_CODES = 2 ** tank.FINE_BITS
 COARSE_CODES = 2 ** tank.COARSE_BITS
 SEARCH_FINE = FINE_CODES // 2
-SEARCH_START = (8, 24)
+# the corners land on coarse 7 to 16, about 20 to 29 MHz a code apart near 4.0 GHz
+SEARCH_START = 12
+SEARCH_SLOPE = -24e6
 
 # sweep timing, as in the deck's counter
 # A fine code's frequency settles over several nanoseconds after each step, and it must be read within a
@@ -42,15 +43,16 @@ class SweepError(ValueError):
 
 
 # coarse search
-# The osc bench's own deck and timing read the middle fine code at a few coarse codes, each next one on
-# the straight line through the two readings nearest 4.0 GHz, until two neighbouring codes bracket it.
+# The osc bench's own deck and timing read the middle fine code at a few coarse codes until two neighbouring
+# codes bracket 4.0 GHz. The second code comes from a typical slope and each later one from the straight
+# line through the two readings nearest 4.0 GHz, so a search reads two to four codes.
 
 def next_coarse(readings, target=TARGET_HZ):
     """The next coarse code to read at the middle fine code, or None once the nearest code to target is known.
 
     readings maps coarse codes to frequencies (Hz). A higher coarse code must read a lower frequency."""
     if not readings:
-        return SEARCH_START[0]
+        return SEARCH_START
     codes = sorted(readings)
     values = [_frequency(readings[code], f"coarse {code}") for code in codes]
     for low, high, f_low, f_high in zip(codes, codes[1:], values, values[1:]):
@@ -62,13 +64,15 @@ def next_coarse(readings, target=TARGET_HZ):
     for low, high, f_low, f_high in zip(codes, codes[1:], values, values[1:]):
         if f_low >= target >= f_high and high == low + 1:
             return None
-    if len(codes) == 1:
-        return SEARCH_START[1] if codes[0] == SEARCH_START[0] else SEARCH_START[0]
 
-    # straight line through the two readings nearest the target, one code past any code already read
-    order = np.argsort(np.abs(np.asarray(values) - target))
-    first, second = sorted(order[:2])
-    slope = (values[second] - values[first]) / (codes[second] - codes[first])
+    # straight line through the two readings nearest the target, or the typical slope from the first, one code
+    # past any code already read
+    if len(codes) == 1:
+        first, slope = 0, SEARCH_SLOPE
+    else:
+        order = np.argsort(np.abs(np.asarray(values) - target))
+        first, second = sorted(order[:2])
+        slope = (values[second] - values[first]) / (codes[second] - codes[first])
     guess = int(round(codes[first] + (target - values[first]) / slope))
     guess = min(max(guess, 0), COARSE_CODES - 1)
     below = [code for code, value in zip(codes, values) if value >= target]
@@ -90,16 +94,10 @@ def nearest_coarse(readings, target=TARGET_HZ):
 def search_coarse(corner, folder):
     """Coarse code nearest TARGET_HZ at the middle fine code, and its readings, from the osc bench's deck."""
     readings = {}
-    pending = list(SEARCH_START)
-    while pending:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as pool:
-            found = pool.map(lambda code: tank.waveform_figures(*tank.run_code(corner, folder, (code, SEARCH_FINE)))[0],
-                             pending)
-            readings.update(zip(pending, found))
-        code = next_coarse(readings)
-        pending = [] if code is None else [code]
-        if len(readings) > COARSE_CODES:
-            raise SweepError("the coarse search does not end")
+    while (code := next_coarse(readings)) is not None:
+        if code in readings or len(readings) >= COARSE_CODES:
+            raise SweepError(f"the coarse search does not end (coarse {code} after {sorted(readings)})")
+        readings[code] = tank.waveform_figures(*tank.run_code(corner, folder, (code, SEARCH_FINE)))[0]
     return nearest_coarse(readings), readings
 
 

@@ -178,3 +178,11 @@ def test_short_or_dead_sweep_fails():
         mono.read_codes(table, windows)
     with pytest.raises(SimulationError):
         mono.read_codes({"time": table["time"], "v(tank_p)-v(tank_n)": table["v(tank_p)-v(tank_n)"]}, windows)
+
+
+@pytest.mark.parametrize("slope, most", [(24e6, 3), (20e6, 4), (29e6, 4)])
+@pytest.mark.parametrize("code", [7, 12, 16])
+def test_search_near_the_typical_slope_reads_few_codes(code, slope, most):
+    found, readings = search(4.0e9, model=lambda coarse: 4.0e9 - (coarse - code - 0.3) * slope)
+    assert found == code
+    assert len(readings) <= most

@@ -160,6 +160,7 @@ def main():
         corner = Corner()
         folder = corner.folder / "osc_mono"
         coarse, readings = search_coarse(corner, folder / "search")
+        search_cpu = cpu_seconds()
         values = {"coarse": coarse, "lead": LEAD, "dwell": DWELL, "hold": HOLD, "step": STEP}
         run = run_deck(DECK, corner, values, folder / f"sweep_{coarse}")
         table = read_table(run / "waves")
@@ -179,6 +180,7 @@ def main():
     figures["f_fine63_ghz"] = results[-1][0] / 1e9
     # largest change of a code's reading when its window is moved SHIFT earlier
     figures["late_move_mhz"] = max(abs(late[0] - early[0]) for late, early in zip(results, earlier)) / 1e6
+    figures["search_cpu_s"] = search_cpu
     figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.7g}")

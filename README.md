@@ -224,7 +224,7 @@ Each bench is a plain ngspice deck in `benches/`. The div, bias and trim benches
 | Bench | Deck | What it prints |
 |---|---|---|
 | osc | `osc.spice` (one ngspice process walks a run of codes, each from its own operating point) | tuning rows from a coarse sweep and fine sweeps at coarse 1, 16 and 30, core current and swing, the late drift and supply pushing at coarse 16 fine 32, the largest voltage across any core or bank device |
-| osc_mono | `osc_mono.spice` (one free-running transient with the fine code counted from 0 to 63 in place, after a short coarse search on `osc.spice`) | whether every fine step lowers the frequency (`monotonic`), the smallest and largest fine steps, the coarse code nearest 4.0 GHz, and the run's CPU seconds, for each of three fixed mismatch seeds |
+| osc_mono | `osc_mono.spice` (one free-running transient with the fine code counted from 0 to 63 in place, after a short coarse search on `osc.spice` that reads two to four coarse codes) | whether every fine step lowers the frequency (`monotonic`), the smallest and largest fine steps, the coarse code nearest 4.0 GHz, and the CPU seconds of the search and of the whole run, for each of three fixed mismatch seeds |
 | inj | `inj.spice` (one free-running transient, paused at 70 ns and forked into the curve and lock runs), `inj_switch.spice` | tank common mode, switch resistance and threshold, pulse width, gate peak and conduction time, the correction per pulse against arrival phase (14 pulses), the lock range each side, all with both segments, then the correction (10 pulses) and predicted lock range of segment A alone (names with `_locked`), and the CPU seconds of the bench, its curve runs and its lock runs |
 | spur | `spur.spice` (one transient at fine 32 beside a short one at fine 33, then the lock run) | the larger reference sideband of clk_out (`ref_spur_dbc`) with segment A alone, locked half a measured fine step below the free-running tank, from a Hann-windowed FFT over four reference periods; the lock's time constant and the settling before the window (at least 14 periods, and five time constants after the phase starts to settle), and the run's CPU seconds |
 | trim | `trim.spice` (from `tools/make_trim_deck.py`; both fine ends of every coarse code and the codes around each fine carry) | range, coarse steps and overlap of the sample trim, the fine steps at the carries (where the smallest and largest fall) and the mean fine step of each coarse code, detector decision time |

@@ -289,7 +289,8 @@ The Source column says what the figure was simulated on:
 
 Jitter is an estimate from simulated sensitivities and .noise with a reference of 100 fs rms, because
 ngspice has no periodic noise analysis and its devices are silent in a transient. The jitter of a
-noiseless run is never given as random jitter. Stretch rows are printed and gate nothing.
+noiseless run is never given as random jitter. Stretch rows are printed and gate nothing. The range_high
+and cold_start rows are met on the banks' schematics and fail on the drawn banks (Tuning, below).
 
 .. include:: datasheet_results.rst
 

@@ -275,7 +275,7 @@ These figures are `signoff sim` runs of revision 5049578 (a504f69 for the chain 
 | model.coldstart_us | 13.22 | 13.22 | 10.80 | 10.84 |
 | loop.locked / terminal_max_v | 1 / 2.084 | 1 / 1.967 | 1 / 2.114 | |
 
-With the old stages the chain bench read 31.8 tank cycles at tt, 1.8 V, 125 C. div.tspc_max_ghz at ss_hot is 5.062 as before, since the div bench's stages did not change. The retimer's reset counter, built like the old stage, still ends rst after 4.03 ns at ff, 1.71 V, 125 C against 8.0 to 8.5 ns elsewhere. No row misses on it.
+With the old stages the chain bench read 31.8 tank cycles at tt, 1.8 V, 125 C. In the retime bench's node dump the keeper NMOS sees at most 1.98, 1.89 and 2.06 V at tt, ss_hot and ff_cold, below the chain's own worst device there (1.99, 1.89 and 2.12 V, on the fast stages), so the open loop_device_voltage row is not moved by it. div.tspc_max_ghz at ss_hot is 5.062 as before, since the div bench's stages did not change. The retimer's reset counter, built like the old stage, still ends rst after 4.03 ns at ff, 1.71 V, 125 C against 8.0 to 8.5 ns elsewhere. No row misses on it.
 
 ## The loop bench and `loop.locked`
 

@@ -28,5 +28,13 @@ export PLACE_DENSITY    = 0.60
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN  = 0.1
 
+# Routing
+#
+# Global routing already finds every pin's access points and keeps them current
+# through its repairs, so detailed routing reuses them from the database instead
+# of searching again. These are the flow's own detailed route arguments with
+# -no_pin_access added.
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+
 export OR_SEED   = 1
 export NUM_CORES ?= 2

@@ -31,10 +31,8 @@ export HOLD_SLACK_MARGIN  = 0.1
 # Routing
 #
 # Global routing already finds every pin's access points and keeps them current
-# through its repairs, so detailed routing reuses them from the database instead
-# of searching again. These are the flow's own detailed route arguments with
-# -no_pin_access added.
-export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+# through its repairs, so the first detailed route pass reuses them.
+export PRE_DETAIL_ROUTE_TCL = $(TURVANE_ROOT)/flow/pin_access.tcl
 
 export OR_SEED   = 1
 export NUM_CORES ?= 2

@@ -412,7 +412,7 @@ The planted fault `same_trim_removed` (`tests/faults/`) lets the trim move betwe
 
 The tracking logic (`tvn_logic`, the files of `rtl/files.f`) goes through the stock OpenROAD flow of the design machines on sky130hd. `make flow` runs `flow/run.sh`, which calls the flow's own Makefile with `flow/config.mk` in a work folder outside the sources (`build/flow/orfs`, or signoff's run folder), from synthesis through floorplan, placement, clock tree and global and detailed routing, with four router threads (`FLOW_CORES` sets another count). Synthesis reads the SystemVerilog with Yosys's built-in `read_slang` and runs with `-noabc` in Yosys's own script, because the flow's later ABC pass maps adders better. The flow repairs timing at both of its corners, with a setup and hold margin of 0.1 ns. The flow's `make lvs` is not used, because it fails as installed on sky130hd.
 
-Global routing searches every pin's access points and keeps them current while it repairs timing, and it saves them in its database. Detailed routing takes them from there (`-no_pin_access` in `DETAILED_ROUTE_ARGS`) instead of searching a second time, which was about a sixth of the bench's CPU time. Its own DRC and antenna checks still judge the finished route. On revision 008245e the routed layout came out the same as with the second search, with an identical DEF.
+Global routing searches every pin's access points and keeps them current while it repairs timing, and it saves them in its database. The first detailed routing pass takes them from there (`-no_pin_access`, added by `flow/pin_access.tcl`) instead of searching a second time, which was about a sixth of the bench's CPU time. Diodes that antenna repair inserts after that pass have no access points yet, so every later pass searches again, as the stock flow does. The router's own DRC and antenna checks still judge the finished route. On revision 008245e the routed layout came out the same as with the second search, with an identical DEF.
 
 After routing, `flow/timing.tcl` loads the routed database in a fresh OpenROAD session with the flow's slow and fast Liberty files, extracts the routed wires with the platform's OpenRCX rules, reads the SDC that the flow wrote at routing, and prints the worst setup and hold slack at each corner. It writes the SDC back out as the timer holds it, and `turvane/flow.py` reads the derate from that file, so the printed derate is the one applied and not a constant. `turvane/flow.py` also reads the route step's metrics for the DRC and antenna counts and prints the bench's figures. A failed flow step, a missing report, a corner without a slack or an unreadable line stops the bench with an error.
 

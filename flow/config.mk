@@ -28,5 +28,11 @@ export PLACE_DENSITY    = 0.60
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN  = 0.1
 
+# Routing
+#
+# Global routing already finds every pin's access points and keeps them current
+# through its repairs, so the first detailed route pass reuses them.
+export PRE_DETAIL_ROUTE_TCL = $(TURVANE_ROOT)/flow/pin_access.tcl
+
 export OR_SEED   = 1
 export NUM_CORES ?= 2

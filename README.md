@@ -471,7 +471,7 @@ A `make flow` hand run of revision 3fcb570 (routed netlist, wires extracted by O
 | flow.area_um2 (those cells) | | 49,814 |
 | flow.cpu_s / flow.wall_s | | 2,160 / 1,234 |
 
-`signoff sim signoff/turvane.toml flow` on revision a9e6445 printed the same figures, judged all four flow rows met, and took 1,512 seconds of wall time and 2,526 CPU-seconds. The worst setup path at the slow corner is the recovery check of the negative-edge trim register after the reference-domain reset synchronizer, and the worst hold path at the fast corner ends in the monitor's window register. The synthesised netlist before placement holds 4,458 cells in 44,689 um2. Global routing (4.3 minutes) and detailed routing (13.9 minutes) take most of the wall time, about half of each in the router's pin access, on a machine shared with other runs.
+`signoff sim signoff/turvane.toml flow` on revision a9e6445 printed the same figures, judged all four flow rows met, and took 1,512 seconds of wall time and 2,526 CPU-seconds. In a `signoff sim` flow run of 008245e, which gave the same slacks, the worst setup path at the slow corner ran from drift_latest[3] to preset_moves[1] (the recovery check of the negative-edge trim register had 2.76 ns), and the worst hold path at the fast corner ends in the monitor's window register. The synthesised netlist before placement holds 4,458 cells in 44,689 um2. Global routing (4.3 minutes) and detailed routing (13.9 minutes) take most of the wall time, about half of each in the router's pin access, on a machine shared with other runs.
 
 The first pass of the flow missed 8 ns at the slow corner by 5.5 ns, so four paths of the logic now take more registers (design failures log). The logic bench, the unit testbench and the reset test pass on the changed logic.
 

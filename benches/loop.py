@@ -4,12 +4,13 @@
 The zero-error code comes from raw frequencies of the osc bench's deck at the loop's step. A transistor fit run
 at that code shows whether the injection holds one phase and gives the frequency, lock phase and pulse
 figures, and a run with the reference 30 MHz off, forked from it, gives the correction per pulse against
-arrival phase. The fit run then takes a reference phase step, which the injection model repeats with the
-same figures. The settling run puts an oscillator and dividers fitted to those runs around the transistor
-reference path, detector and logic, 45 degrees early from two fine codes above the zero-error code or 45
-degrees late from two below. Beside it, the transistor run starts the whole transistor deck in lock at the
-zero-error code, two fine codes slower, and checks the count, the held phase, the sign of the correction at
-a skipped pulse and the largest voltage across any device.
+arrival phase. Two more forks of the fit run take a reference phase step each, which the injection model
+repeats with the same figures. The settling run puts an oscillator and dividers fitted to those runs around
+the transistor reference path, detector and logic, 45 degrees early from two fine codes above the zero-error
+code or 45 degrees late from two below. The transistor run starts the whole transistor deck at the end of the
+fit run, beside the forks and then the settling run, lands it in lock at the zero-error code, three fine codes
+slower, and checks the count, the held phase, the sign of the correction at a skipped pulse and the largest
+voltage across any device.
 """
 
 import concurrent.futures
@@ -92,6 +93,8 @@ LANDING_LEAD = T_REF / 40
 # start, which at 4 GHz is one reference period), so the transistor run looks for its own first enabled
 # pulse from the first edge on, up to this many cycles past the settling deck's.
 LANDING_SPAN = 4
+# the latest edge that can carry it, since the settling start stops at SETTLE_PRE
+LANDING_LAST = int(np.floor((SETTLE_PRE - SETTLE_REF_DELAY) / T_REF)) + LANDING_SPAN
 CHECK_CYCLES = 10
 # the transistor deck's fallback operating point, a short transient
 TRANSIENT_OP_STEP = 10e-12
@@ -298,55 +301,64 @@ def step_response(table, vdd, f_zero, pause):
 
 
 def fit_runs(corner, folder, zero):
-    """Fit figures, correction terms and the reference step at the zero-error code, from one paused transient.
+    """Fit figures at the zero-error code, with the curve and step runs forked off the same paused transient.
 
     The tank runs free with the reference held high. The curve runs fork off before their reference starts
     (30 MHz above the search's frequency of the code, with both injection segments or the first alone), and
-    the fit run goes on at 125 MHz. Once its pulses have settled, its reference moves by each of STEPS (cycles
-    of the output, the late one in a fork) and it takes STEP_PULSES more pulses. Returns the fit figures, the
-    terms at the ACQUIRE strength and those of the first segment, and the step runs' tables by name (None when
-    the fit did not lock)."""
+    the fit run goes on at 125 MHz. Once its pulses have settled, the run forks twice, and in each fork the
+    reference moves by one of STEPS (cycles of the output) and takes STEP_PULSES more pulses. Returns the fit
+    figures and the curve and step forks by name, still running (None when the fit did not lock). The session
+    is closed on return, so the transistor run can have ngspice's library while the forks run on."""
     values = {"coarse": zero["coarse_zero"], "fine": zero["fine_zero"], "trim": 255, "inj_on": 1, "boost": ACQUIRE_BOOST,
               "ref_delay": 1.0, "f_ref": F_REF, "stop": SESSION_STOP, "step": STEP}
     f_curve = (zero["f_search"] + CURVE_OFFSET) / RATIO
     strengths = (1, 0) if ACQUIRE_BOOST else (0,)
-    branches = {}
-    with session.Session(spice.compose(FIT_DECK, corner, values), folder / "fit") as run:
-        run.command(f"save {' '.join(FIT_NODES)}")
-        run.advance(FREE_START - 0.5 / f_curve - CURVE_LEAD)
-        try:
+    curves, steps = {}, {}
+    try:
+        with session.Session(spice.compose(FIT_DECK, corner, values), folder / "fit") as run:
+            run.command(f"save {' '.join(FIT_NODES)}")
+            run.advance(FREE_START - 0.5 / f_curve - CURVE_LEAD)
             for boost in strengths:
                 commands = [session.reference_alter(corner.vdd, f_curve, FREE_START),
                             f"alter vinj_boost = {corner.vdd * boost:.12g}"]
-                branches[boost] = run.branch(folder / ("curve" if boost else "curve_locked"), commands,
-                                             FREE_START + (CURVE_PULSES + 0.3) / f_curve, FIT_WAVES)
+                curves[boost] = run.branch(folder / ("curve" if boost else "curve_locked"), commands,
+                                           FREE_START + (CURVE_PULSES + 0.3) / f_curve, FIT_WAVES)
 
             # fit pulses, paused between the last one and the next reference edge
             run.command(session.reference_alter(corner.vdd, F_REF, FIRST_EDGE))
             run.advance(STEP_PAUSE)
             figures = fit(spice.read_table(run.write(folder / "fit" / "waves.txt", FIT_WAVES)), corner.vdd)
             if not figures["locked"]:
-                return figures, None, None, None
+                session.cancel(list(curves.values()))
+                return figures, None, None
 
-            # reference steps, the early one in this run and the late one in a fork of it
-            running = list(branches.values())
-            while running:
-                running.remove(session.wait(running))
-            late = run.branch(folder / "step_late",
-                              [session.reference_alter(corner.vdd, F_REF, FIRST_EDGE + STEPS["late"] / TARGET)],
-                              STEP_STOP, FIT_WAVES)
-            branches["late"] = late
-            run.command(session.reference_alter(corner.vdd, F_REF, FIRST_EDGE + STEPS["early"] / TARGET))
-            run.advance(STEP_STOP)
-            stepped = {"early": spice.read_table(run.write(folder / "fit" / "step.txt", FIT_WAVES))}
+            # reference steps, one fork each
+            for name, step in STEPS.items():
+                steps[name] = run.branch(folder / f"step_{name}",
+                                         [session.reference_alter(corner.vdd, F_REF, FIRST_EDGE + step / TARGET)],
+                                         STEP_STOP, FIT_WAVES)
             run.save_log()
-            session.wait([late])
-            stepped["late"] = spice.read_table(late.folder / "waves.txt")
-        finally:
-            session.cancel(list(branches.values()))
-    terms = {boost: curve(folder / ("curve" if boost else "curve_locked") / "waves.txt", corner.vdd, figures["f_zero"])
-             for boost in strengths}
-    return figures, terms[ACQUIRE_BOOST], terms[0], stepped
+    except BaseException:
+        session.cancel([*curves.values(), *steps.values()])
+        raise
+    return figures, curves, steps
+
+
+def curve_terms(folder, curves, vdd, f_zero):
+    """Correction terms at the ACQUIRE strength and those of the first segment, once the curve forks have ended."""
+    running = list(curves.values())
+    while running:
+        running.remove(session.wait(running))
+    terms = {boost: curve(folder / ("curve" if boost else "curve_locked") / "waves.txt", vdd, f_zero) for boost in curves}
+    return terms[ACQUIRE_BOOST], terms[0]
+
+
+def stepped_tables(steps):
+    """The step forks' tables by name, once every fork has ended."""
+    running = list(steps.values())
+    while running:
+        running.remove(session.wait(running))
+    return {name: spice.read_table(branch.folder / "waves.txt") for name, branch in steps.items()}
 
 
 def start_side(corner_name, environ=None):
@@ -460,24 +472,29 @@ def deck_devices(deck, corner):
     return found, stress.nodes(found)
 
 
-def transistor(corner, folder, coarse, fine, trim, fit_figures, arrival):
+def transistor_stop():
+    """Stop time of the transistor deck, past the latest landing that the settling start allows.
+
+    The run pauses itself before it, and a later stop moves no time point, so it is set before the landing is
+    known."""
+    return reference_edge(LANDING_LAST) + (TRANSISTOR_CYCLES + 1.375) * T_REF
+
+
+def transistor(corner, folder, coarse, fine, trim, ready):
     """The whole transistor deck, started in lock at the given codes and trim, run for TRANSISTOR_CYCLES reference
     cycles after the first pulse.
 
     One transient pauses just before its own first enabled pulse, found by reading inj_en before each
-    reference edge. The pulse's delay from its edge is taken from the settling deck's first pulse (arrival),
+    reference edge. It starts before the fit figures and the settling deck's first pulse are known, and ready()
+    gives both at that pause. The pulse's delay from its edge is taken from the settling deck's first pulse,
     since both decks share the reference path. The tank's phase there sets a shift of every later reference
     edge, which the paused run takes before it goes on. The logic has loaded the warm codes on the earlier
     edges, so the shift leaves a few degrees of start error. The run also gives the largest voltage across two
     terminals of any kit device of the deck from that pause on, with the pulses running."""
     started = time.thread_time()
     end = TRANSISTOR_CYCLES + 0.125
-    settle_edge = int(np.floor((arrival - SETTLE_REF_DELAY) / T_REF))
-    delay = arrival - reference_edge(settle_edge)
-    last = settle_edge + LANDING_SPAN
     values = {"coarse": coarse, "fine": fine, "trim": trim, "rst_release": SETTLE_RELEASE, "f_ref": F_REF,
-              "ref_delay": SETTLE_REF_DELAY, "stop": reference_edge(last) + delay + (end + 0.25) * T_REF,
-              "step": STEP}
+              "ref_delay": SETTLE_REF_DELAY, "stop": transistor_stop(), "step": STEP}
     deck = spice.compose(TRANSISTOR_DECK, corner, values)
     found, stress_nodes = deck_devices(deck, corner)
     with session.Session(deck, folder / "transistor") as run:
@@ -490,7 +507,13 @@ def transistor(corner, folder, coarse, fine, trim, fit_figures, arrival):
         names = sorted(waves | set(stress_nodes))
         for first in range(0, len(names), 20):
             run.command(f"save {' '.join(names[first:first + 20])}")
-        edge = enabled_edge(run, folder / "transistor" / "enabled.vcd", last)
+        edge = enabled_edge(run, folder / "transistor" / "enabled.vcd", LANDING_LAST)
+        fit_figures, arrival = ready()
+        settle_edge = int(np.floor((arrival - SETTLE_REF_DELAY) / T_REF))
+        delay = arrival - reference_edge(settle_edge)
+        if edge > settle_edge + LANDING_SPAN:
+            raise spice.SimulationError(f"the logic had not enabled injection by "
+                                        f"{reference_edge(settle_edge + LANDING_SPAN) * 1e9:.3f} ns")
         pause = reference_edge(edge) - LANDING_LEAD
         landed = reference_edge(edge) + delay
         landing_table = spice.read_table(run.write(folder / "transistor" / "landing.txt", ["v(xtop.tank_p)-v(xtop.tank_n)"]))
@@ -610,7 +633,7 @@ def main():
     print(f"fine_zero = {zero['fine_zero']}")
     print(f"fine_slope_mhz = {zero['fine_slope'] / 1e6:.4f}")
     searched = time.time()
-    fit_figures, terms, terms_locked, stepped = fit_runs(corner, folder, zero)
+    fit_figures, curves, stepped = fit_runs(corner, folder, zero)
     fitted = time.time()
     fit_figures.update(zero)
     print(f"f_zero_ghz = {fit_figures['f_zero'] / 1e9:.6f}")
@@ -629,65 +652,93 @@ def main():
         print(f"cpu_s = {cpu_seconds():.1f}")
         return
     print(f"lock_phase_deg = {fit_figures['lock_phase'] * 360:.2f}")
-    fit_figures.update(c_offset_boost=terms[0], c_sin_boost=terms[1], c_cos_boost=terms[2],
-                       c_offset=terms_locked[0], c_sin=terms_locked[1], c_cos=terms_locked[2])
-    for name, value in zip(("offset", "sin", "cos"), terms):
-        print(f"corr_{name}_deg = {value * 360:.3f}")
-    if ACQUIRE_BOOST:
-        for name, value in zip(("offset", "sin", "cos"), terms_locked):
-            print(f"corr_locked_{name}_deg = {value * 360:.3f}")
-    # the pull of one pulse against a small error at the lock phase, 1 for a pulse that removes it all
-    pull = -4 * np.pi * (terms[1] * np.cos(4 * np.pi * fit_figures["lock_phase"])
-                         - terms[2] * np.sin(4 * np.pi * fit_figures["lock_phase"]))
-    print(f"pull_at_lock = {pull:.4f}")
 
-    # reference step, transistors against the model
-    errors, phases = {}, {}
-    for name, step in STEPS.items():
-        lock_arrival, transistor_phases = step_response(stepped[name], corner.vdd, fit_figures["f_zero"], STEP_PAUSE)
-        printed = phase_step.run_model(step_model_figures(fit_figures, terms, lock_arrival, step),
-                                       folder / f"step_model_{name}")
-        model_lock, model_phases = phase_step.read_model(printed, STEP_PULSES)
-        # The testbench's pulse edges fall on whole femtoseconds, so its start can be a few millionths of a cycle off.
-        if abs(injection.wrap(model_lock - lock_arrival)) > 1e-5:
-            raise measure.MeasureError(f"the {name} step model started at {model_lock:.6f} cycles, not at "
-                                       f"{lock_arrival:.6f}")
-        errors[name] = phase_step.model_error(model_phases, transistor_phases, step)
-        phases[name] = (transistor_phases, model_phases)
-    write_step(folder / "step.csv", lock_arrival, phases)
-    print(f"step_deg = {STEPS['late'] * 360:.1f}")
-    print(f"step_pulses = {STEP_PULSES}")
-    print(f"step_lock_arrival_deg = {lock_arrival * 360:.2f}")
-    for name, (error, pulse) in errors.items():
-        print(f"model_error_{name}_pct = {error:.1f}")
-        print(f"model_error_{name}_pulse = {pulse}")
-    worst, worst_pulse = max(errors.values())
-    print(f"model_error_pct = {worst:.1f}")
-    print(f"model_error_pulse = {worst_pulse}")
-
-    # settling run
+    # The transistor run starts now, beside the curve and step forks, and waits at its first enabled pulse for
+    # the curve and the settling start, which its landing needs.
     coarse, fine_zero = zero["coarse_zero"], zero["fine_zero"]
     side = start_side(corner.name)
     fine_offset, start_error = STARTS[side]
     fine_start = fine_zero + fine_offset
-    if not 0 <= fine_start <= 63:
-        raise spice.SimulationError(f"the {side} start needs fine code {fine_start}, outside the bank")
     trim_start = int(os.environ.get("TURVANE_LOOP_TRIM", "96"))
-    start = settle_start(corner, folder, fit_figures, coarse, fine_start, trim_start, start_error)
-    started_settling = time.time()
-
-    # transistor run beside it, from the fit run's lock
     # three fine codes slower than the zero-error code, so a skipped pulse lets the phase drift later by a few ps
     offset = TRANSISTOR_OFFSET if fine_zero + TRANSISTOR_OFFSET <= 63 else -TRANSISTOR_OFFSET
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        transistor_job = pool.submit(transistor, corner, folder, coarse, fine_zero + offset, trim_start, fit_figures,
-                                     start["first_pulse"])
-        settling = settle(corner, folder, fit_figures, coarse, fine_start, trim_start, start)
+    landing_data = concurrent.futures.Future()
+    marks = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        try:
+            transistor_job = pool.submit(transistor, corner, folder, coarse, fine_zero + offset, trim_start,
+                                         landing_data.result)
+            terms, terms_locked = curve_terms(folder, curves, corner.vdd, fit_figures["f_zero"])
+            marks["curve"] = time.time()
+            fit_figures.update(c_offset_boost=terms[0], c_sin_boost=terms[1], c_cos_boost=terms[2],
+                               c_offset=terms_locked[0], c_sin=terms_locked[1], c_cos=terms_locked[2])
+            for name, value in zip(("offset", "sin", "cos"), terms):
+                print(f"corr_{name}_deg = {value * 360:.3f}")
+            if ACQUIRE_BOOST:
+                for name, value in zip(("offset", "sin", "cos"), terms_locked):
+                    print(f"corr_locked_{name}_deg = {value * 360:.3f}")
+            # the pull of one pulse against a small error at the lock phase, 1 for a pulse that removes it all
+            pull = -4 * np.pi * (terms[1] * np.cos(4 * np.pi * fit_figures["lock_phase"])
+                                 - terms[2] * np.sin(4 * np.pi * fit_figures["lock_phase"]))
+            print(f"pull_at_lock = {pull:.4f}")
+
+            # settling start, then the settling run beside the transistor run
+            if not 0 <= fine_start <= 63:
+                raise spice.SimulationError(f"the {side} start needs fine code {fine_start}, outside the bank")
+            start_job = pool.submit(settle_start, corner, folder, fit_figures, coarse, fine_start, trim_start, start_error)
+
+            def hand_on(job):
+                marks["start"] = time.time()
+                if landing_data.done():
+                    return
+                if job.exception() is None:
+                    landing_data.set_result((fit_figures, job.result()["first_pulse"]))
+                else:
+                    landing_data.set_exception(job.exception())
+
+            start_job.add_done_callback(hand_on)
+            settling_job = pool.submit(lambda: settle(corner, folder, fit_figures, coarse, fine_start, trim_start,
+                                                      start_job.result()))
+            tables = stepped_tables(stepped)
+            marks["steps"] = time.time()
+        except BaseException as error:
+            session.cancel([*curves.values(), *stepped.values()])
+            if not landing_data.done():
+                landing_data.set_exception(spice.SimulationError(f"no landing for the transistor run: {error}"))
+            raise
+
+        # reference step, transistors against the model
+        errors, phases = {}, {}
+        for name, step in STEPS.items():
+            lock_arrival, transistor_phases = step_response(tables[name], corner.vdd, fit_figures["f_zero"], STEP_PAUSE)
+            printed = phase_step.run_model(step_model_figures(fit_figures, terms, lock_arrival, step),
+                                           folder / f"step_model_{name}")
+            model_lock, model_phases = phase_step.read_model(printed, STEP_PULSES)
+            # The testbench's pulse edges fall on whole femtoseconds, so its start can be a few millionths of a cycle off.
+            if abs(injection.wrap(model_lock - lock_arrival)) > 1e-5:
+                raise measure.MeasureError(f"the {name} step model started at {model_lock:.6f} cycles, not at "
+                                           f"{lock_arrival:.6f}")
+            errors[name] = phase_step.model_error(model_phases, transistor_phases, step)
+            phases[name] = (transistor_phases, model_phases)
+        write_step(folder / "step.csv", lock_arrival, phases)
+        print(f"step_deg = {STEPS['late'] * 360:.1f}")
+        print(f"step_pulses = {STEP_PULSES}")
+        print(f"step_lock_arrival_deg = {lock_arrival * 360:.2f}")
+        for name, (error, pulse) in errors.items():
+            print(f"model_error_{name}_pct = {error:.1f}")
+            print(f"model_error_{name}_pulse = {pulse}")
+        worst, worst_pulse = max(errors.values())
+        print(f"model_error_pct = {worst:.1f}")
+        print(f"model_error_pulse = {worst_pulse}")
+        sys.stdout.flush()
+
+        settling = settling_job.result()
         run = transistor_job.result()
     # wall time of each stage, to find the bench's longest chain
-    print(f"wall times: search {searched - started:.0f} s, fit and step runs {fitted - searched:.0f} s, settling start "
-          f"{started_settling - fitted:.0f} s, settling and transistor runs {time.time() - started_settling:.0f} s",
-          file=sys.stderr)
+    print(f"wall times: search {searched - started:.0f} s, fit run {fitted - searched:.0f} s, curve runs "
+          f"{marks['curve'] - fitted:.0f} s and step runs {marks['steps'] - fitted:.0f} s after it, settling start "
+          f"{marks.get('start', time.time()) - marks['curve']:.0f} s, settling run to its end {time.time() - marks.get('start', time.time()):.0f} s, with the "
+          f"transistor run from the end of the fit run", file=sys.stderr)
     last = settling["last"]
     settle_ok = settling["settled"] is not None
     print(f"f_ref_mhz = {F_REF / 1e6:.3f}")

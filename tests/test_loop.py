@@ -336,6 +336,29 @@ def test_stops_follow_the_reference_and_miss_its_edges(monkeypatch, f_ref):
         importlib.reload(loop)
 
 
+@pytest.mark.parametrize("f_ref", ["122.5e6", "125e6", "127.5e6"])
+def test_transistor_stop_covers_every_landing_that_the_settling_start_allows(monkeypatch, f_ref):
+    monkeypatch.setenv("TURVANE_F_REF", f_ref)
+    module = importlib.reload(loop)
+    try:
+        stop = module.transistor_stop()
+        tank_half_cycle = 0.5 / module.TARGET
+        for arrival in (module.reference_edge(1) + 0.3e-9, module.SETTLE_PRE - 1e-12):
+            # the settling start's first pulse, the edge it follows, and the last edge the landing may take
+            edge = int(np.floor((arrival - module.SETTLE_REF_DELAY) / module.T_REF))
+            delay = arrival - module.reference_edge(edge)
+            last = edge + module.LANDING_SPAN
+            assert last <= module.LANDING_LAST
+            end = module.reference_edge(last) + delay + tank_half_cycle + (module.TRANSISTOR_CYCLES + 0.125) * module.T_REF
+            assert end < stop
+        # the latest pulse sits one edge before SETTLE_PRE, so one cycle less would miss it
+        assert module.reference_edge(module.LANDING_LAST - module.LANDING_SPAN + 1) > module.SETTLE_PRE
+        assert stop - module.reference_edge(module.LANDING_LAST) < (module.TRANSISTOR_CYCLES + 2) * module.T_REF
+    finally:
+        monkeypatch.delenv("TURVANE_F_REF")
+        importlib.reload(loop)
+
+
 def test_settle_and_transistor_decks_take_the_reference_frequency():
     for deck in (loop.SETTLE_DECK, loop.TRANSISTOR_DECK):
         text = loop.spice.compose(deck, FakeCorner(), {"f_ref": 1.225e8})

@@ -7,13 +7,14 @@ figures, and a run with the reference 30 MHz off, forked from it, gives the corr
 arrival phase. Two more forks of the fit run take a reference phase step each, which the injection model
 repeats with the same figures. The settling run puts an oscillator and dividers fitted to those runs around
 the transistor reference path, detector and logic, 45 degrees early from two fine codes above the zero-error
-code or 45 degrees late from two below. The transistor run starts the whole transistor deck at the end of the
-fit run, beside the forks and then the settling run, lands it in lock at the zero-error code, three fine codes
-slower, and checks the count, the held phase, the sign of the correction at a skipped pulse and the largest
+code or 45 degrees late from two below. The transistor run starts the whole transistor deck in a process of its
+own once the search has found the code, beside all of these, lands it in lock at the zero-error code, three fine
+codes slower, and checks the count, the held phase, the sign of the correction at a skipped pulse and the largest
 voltage across any device.
 """
 
 import concurrent.futures
+import multiprocessing
 import os
 import resource
 import sys
@@ -307,8 +308,8 @@ def fit_runs(corner, folder, zero):
     (30 MHz above the search's frequency of the code, with both injection segments or the first alone), and
     the fit run goes on at 125 MHz. Once its pulses have settled, the run forks twice, and in each fork the
     reference moves by one of STEPS (cycles of the output) and takes STEP_PULSES more pulses. Returns the fit
-    figures and the curve and step forks by name, still running (None when the fit did not lock). The session
-    is closed on return, so the transistor run can have ngspice's library while the forks run on."""
+    figures and the curve and step forks by name, still running (None when the fit did not lock), so that the
+    settling start need not wait for the steps."""
     values = {"coarse": zero["coarse_zero"], "fine": zero["fine_zero"], "trim": 255, "inj_on": 1, "boost": ACQUIRE_BOOST,
               "ref_delay": 1.0, "f_ref": F_REF, "stop": SESSION_STOP, "step": STEP}
     f_curve = (zero["f_search"] + CURVE_OFFSET) / RATIO
@@ -559,6 +560,58 @@ def transistor(corner, folder, coarse, fine, trim, ready):
             "cpu_s": time.thread_time() - started}
 
 
+class TransistorProcess:
+    """The transistor run in a forked process of its own, so that it can start beside the fit run, which holds this
+    process's ngspice library. The landing data go in through a pipe, and the figures come back the same way."""
+
+    def __init__(self, *arguments):
+        context = multiprocessing.get_context("fork")
+        self.pipe, child = context.Pipe()
+        sys.stdout.flush()
+        sys.stderr.flush()
+        self.process = context.Process(target=self._run, args=(child, arguments), daemon=True)
+        self.process.start()
+        child.close()
+
+    @staticmethod
+    def _run(pipe, arguments):
+        def ready():
+            message = pipe.recv()
+            if isinstance(message, BaseException):
+                raise message
+            return message
+
+        try:
+            pipe.send(transistor(*arguments, ready))
+        except BaseException as error:
+            pipe.send(spice.SimulationError(f"the transistor run failed: {error}"))
+
+    def land(self, fit_figures, arrival):
+        self.pipe.send((fit_figures, arrival))
+
+    def fail(self, error):
+        try:
+            self.pipe.send(spice.SimulationError(f"no landing for the transistor run: {error}"))
+        except OSError:
+            pass
+
+    def result(self):
+        try:
+            answer = self.pipe.recv()
+        except EOFError:
+            self.process.join()
+            answer = spice.SimulationError(f"the transistor run ended without figures (exit code {self.process.exitcode})")
+        self.process.join()
+        if isinstance(answer, BaseException):
+            raise answer
+        return answer
+
+    def stop(self):
+        if self.process.is_alive():
+            self.process.kill()
+        self.process.join()
+
+
 def step_model_figures(fit_figures, terms, lock_arrival, step):
     """The step testbench's parameters: this corner's curve at the fit's strength, free-running frequency, pulse
     timing, the transistors' phase at the last pulse before the step, and the step (cycles)."""
@@ -633,6 +686,27 @@ def main():
     print(f"fine_zero = {zero['fine_zero']}")
     print(f"fine_slope_mhz = {zero['fine_slope'] / 1e6:.4f}")
     searched = time.time()
+
+    # The transistor run starts now, beside the fit run and its forks, and waits at its first enabled pulse for
+    # the curve and the settling start, which its landing needs.
+    coarse, fine_zero = zero["coarse_zero"], zero["fine_zero"]
+    side = start_side(corner.name)
+    fine_offset, start_error = STARTS[side]
+    fine_start = fine_zero + fine_offset
+    trim_start = int(os.environ.get("TURVANE_LOOP_TRIM", "96"))
+    # three fine codes slower than the zero-error code, so a skipped pulse lets the phase drift later by a few ps
+    offset = TRANSISTOR_OFFSET if fine_zero + TRANSISTOR_OFFSET <= 63 else -TRANSISTOR_OFFSET
+    transistor_run = TransistorProcess(corner, folder, coarse, fine_zero + offset, trim_start)
+    try:
+        finish(corner, folder, zero, transistor_run, side, fine_start, trim_start, start_error, offset, started,
+               searched)
+    finally:
+        transistor_run.stop()
+
+
+def finish(corner, folder, zero, transistor_run, side, fine_start, trim_start, start_error, offset, started, searched):
+    """The fit, curve, step, settling and model runs, and every figure from them and from the transistor run."""
+    coarse, fine_zero = zero["coarse_zero"], zero["fine_zero"]
     fit_figures, curves, stepped = fit_runs(corner, folder, zero)
     fitted = time.time()
     fit_figures.update(zero)
@@ -653,21 +727,9 @@ def main():
         return
     print(f"lock_phase_deg = {fit_figures['lock_phase'] * 360:.2f}")
 
-    # The transistor run starts now, beside the curve and step forks, and waits at its first enabled pulse for
-    # the curve and the settling start, which its landing needs.
-    coarse, fine_zero = zero["coarse_zero"], zero["fine_zero"]
-    side = start_side(corner.name)
-    fine_offset, start_error = STARTS[side]
-    fine_start = fine_zero + fine_offset
-    trim_start = int(os.environ.get("TURVANE_LOOP_TRIM", "96"))
-    # three fine codes slower than the zero-error code, so a skipped pulse lets the phase drift later by a few ps
-    offset = TRANSISTOR_OFFSET if fine_zero + TRANSISTOR_OFFSET <= 63 else -TRANSISTOR_OFFSET
-    landing_data = concurrent.futures.Future()
     marks = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         try:
-            transistor_job = pool.submit(transistor, corner, folder, coarse, fine_zero + offset, trim_start,
-                                         landing_data.result)
             terms, terms_locked = curve_terms(folder, curves, corner.vdd, fit_figures["f_zero"])
             marks["curve"] = time.time()
             fit_figures.update(c_offset_boost=terms[0], c_sin_boost=terms[1], c_cos_boost=terms[2],
@@ -689,22 +751,18 @@ def main():
 
             def hand_on(job):
                 marks["start"] = time.time()
-                if landing_data.done():
-                    return
                 if job.exception() is None:
-                    landing_data.set_result((fit_figures, job.result()["first_pulse"]))
+                    transistor_run.land(fit_figures, job.result()["first_pulse"])
                 else:
-                    landing_data.set_exception(job.exception())
+                    transistor_run.fail(job.exception())
 
             start_job.add_done_callback(hand_on)
             settling_job = pool.submit(lambda: settle(corner, folder, fit_figures, coarse, fine_start, trim_start,
                                                       start_job.result()))
             tables = stepped_tables(stepped)
             marks["steps"] = time.time()
-        except BaseException as error:
+        except BaseException:
             session.cancel([*curves.values(), *stepped.values()])
-            if not landing_data.done():
-                landing_data.set_exception(spice.SimulationError(f"no landing for the transistor run: {error}"))
             raise
 
         # reference step, transistors against the model
@@ -733,12 +791,12 @@ def main():
         sys.stdout.flush()
 
         settling = settling_job.result()
-        run = transistor_job.result()
+    run = transistor_run.result()
     # wall time of each stage, to find the bench's longest chain
     print(f"wall times: search {searched - started:.0f} s, fit run {fitted - searched:.0f} s, curve runs "
           f"{marks['curve'] - fitted:.0f} s and step runs {marks['steps'] - fitted:.0f} s after it, settling start "
           f"{marks.get('start', time.time()) - marks['curve']:.0f} s, settling run to its end {time.time() - marks.get('start', time.time()):.0f} s, with the "
-          f"transistor run from the end of the fit run", file=sys.stderr)
+          f"transistor run from the end of the search", file=sys.stderr)
     last = settling["last"]
     settle_ok = settling["settled"] is not None
     print(f"f_ref_mhz = {F_REF / 1e6:.3f}")

@@ -1,4 +1,5 @@
 import importlib
+import os
 import re
 import sys
 from pathlib import Path
@@ -357,6 +358,33 @@ def test_transistor_stop_covers_every_landing_that_the_settling_start_allows(mon
     finally:
         monkeypatch.delenv("TURVANE_F_REF")
         importlib.reload(loop)
+
+
+def fake_transistor(corner, folder, coarse, fine, trim, ready):
+    figures, arrival = ready()
+    return {"codes": (coarse, fine, trim), "arrival": arrival, "f_zero": figures["f_zero"]}
+
+
+def test_transistor_process_takes_the_landing_in_and_gives_the_figures_back(monkeypatch):
+    monkeypatch.setattr(loop, "transistor", fake_transistor)
+    run = loop.TransistorProcess(None, None, 11, 40, 96)
+    run.land({"f_zero": 4.0005e9}, 7.8e-8)
+    assert run.result() == {"codes": (11, 40, 96), "arrival": 7.8e-8, "f_zero": 4.0005e9}
+
+
+def test_transistor_process_fails_when_the_landing_fails(monkeypatch):
+    monkeypatch.setattr(loop, "transistor", fake_transistor)
+    run = loop.TransistorProcess(None, None, 11, 40, 96)
+    run.fail(ValueError("the settling start found no pulse"))
+    with pytest.raises(loop.spice.SimulationError, match="no landing.*no pulse"):
+        run.result()
+
+
+def test_transistor_process_fails_when_the_process_dies(monkeypatch):
+    monkeypatch.setattr(loop, "transistor", lambda *arguments: os._exit(3))
+    run = loop.TransistorProcess(None, None, 11, 40, 96)
+    with pytest.raises(loop.spice.SimulationError, match="exit code 3"):
+        run.result()
 
 
 def test_settle_and_transistor_decks_take_the_reference_frequency():

@@ -283,7 +283,7 @@ A whole transistor loop of about 1 us costs over an hour of CPU a corner (the me
 
 1. Fit runs on transistors at the corner. The code nearest 4.000 GHz comes from the osc bench's deck run long at the loop's step. A sweep of three coarse codes at fine 32 picks the coarse code, and pairs of neighbouring fine codes are run, each pair placed by the slope of the last, until one pair brackets 4.000 GHz, and the fine slope is fitted over the chosen code and its two neighbours (seven runs in a hand run at tt). At that code one transient of the oscillator, injection pair, reference buffer, sample trim, detector and divider runs free for 30 ns (its frequency and drift over the last 10 ns), then takes nine pulses at the ACQUIRE strength: the last four must find the tank within 0.02 cycles of one phase (`fit_locked`). Two forks of it, made after the ninth pulse, take the reference phase steps of the model comparison below. The curve runs fork off it at 15.5 ns, before their reference starts 30 MHz above the tank. One gives the correction per pulse against arrival phase of segment A as an offset, a sine and a cosine term, and a second gives it with both segments when the logic's acquire_boost is set (`ACQUIRE_BOOST` in the bench follows its reset value, and a test ties the two).
 2. Settling run: the transistor reference buffer, sample trim, detector and injection gates around an oscillator and dividers fitted to step 1 (`benches/osc_fit.spice`, which applies the measured correction curve of whichever segments pulse). The fitted oscillator takes the code bits straight from the logic, since there is no transistor bank to buffer them into. It starts in ACQUIRE two fine codes slower than the zero-error code with the first pulse 45 degrees early, and runs 324 reference periods (2.6 us at 125 MHz), so that the logic can enter LOCKED after its two monitor windows (about 2.3 us) and the last 16 cycles run in the track gear. Its phase is a fitted integrator, not a tank, so it runs at a 40 ps step. `TURVANE_F_REF` sets another reference frequency, and `TURVANE_LOOP_START=late` starts two codes faster with the first pulse 45 degrees late. That start does not settle at any corner yet (the design failures log and the pending list have the figures), so sign-off runs the early start, on which the lock rows were first met. `make loop-cases` runs both starts at every corner and the early start at 122.5 and 127.5 MHz at tt, and writes what each case printed to `doc/loop_cases.txt`.
-3. Transistor run, started as soon as the fit run has read its ninth pulse and run beside the curve and step forks and then the settling run: the whole transistor deck (`cells/tvn_ilcm.spice`) at the zero-error code from the fit, three fine codes slower so that a skipped pulse shows a drift, with the trim at its start value. The logic runs on its reset codes until its warm start loads these, so the tank's phase at the first enabled pulse is unknown beforehand. The run is one transient in ngspice's shared library. It pauses just before each reference edge, reads inj_en from the logic so far, and at the first edge where inj_en is high sets a shift of every later reference edge from the tank's phase, so that the pulse lands where the correction curve puts the lock for that code. The landing waits there for the correction curve and for the settling deck's first pulse, whose delay from its reference edge it takes. It then goes on for twelve reference cycles after that pulse, of which the last ten are judged. The logic stays in ACQUIRE, so each gate removes two pulses in a row. At ff_cold gmin and source stepping find no DC operating point for the deck, and ngspice then falls back to a transient operating point, which the run caps at 2 ns with a 10 ps step (design failures log).
+3. Transistor run, started in a process of its own as soon as the search has found the code, beside the fit, curve, step and settling runs: the whole transistor deck (`cells/tvn_ilcm.spice`) at the zero-error code from the fit, three fine codes slower so that a skipped pulse shows a drift, with the trim at its start value. The logic runs on its reset codes until its warm start loads these, so the tank's phase at the first enabled pulse is unknown beforehand. The run is one transient in ngspice's shared library. It pauses just before each reference edge, reads inj_en from the logic so far, and at the first edge where inj_en is high sets a shift of every later reference edge from the tank's phase, so that the pulse lands where the correction curve puts the lock for that code. The landing waits there for the correction curve and for the settling deck's first pulse, whose delay from its reference edge it takes. It then goes on for twelve reference cycles after that pulse, of which the last ten are judged. The logic stays in ACQUIRE, so each gate removes two pulses in a row. At ff_cold gmin and source stepping find no DC operating point for the deck, and ngspice then falls back to a transient operating point, which the run caps at 2 ns with a 10 ps step (design failures log).
 
 `loop.locked` is 1 when all of these hold:
 

@@ -1,4 +1,5 @@
 import importlib
+import os
 import re
 import sys
 from pathlib import Path
@@ -334,6 +335,56 @@ def test_stops_follow_the_reference_and_miss_its_edges(monkeypatch, f_ref):
     finally:
         monkeypatch.delenv("TURVANE_F_REF")
         importlib.reload(loop)
+
+
+@pytest.mark.parametrize("f_ref", ["122.5e6", "125e6", "127.5e6"])
+def test_transistor_stop_covers_every_landing_that_the_settling_start_allows(monkeypatch, f_ref):
+    monkeypatch.setenv("TURVANE_F_REF", f_ref)
+    module = importlib.reload(loop)
+    try:
+        stop = module.transistor_stop()
+        tank_half_cycle = 0.5 / module.TARGET
+        for arrival in (module.reference_edge(1) + 0.3e-9, module.SETTLE_PRE - 1e-12):
+            # the settling start's first pulse, the edge it follows, and the last edge the landing may take
+            edge = int(np.floor((arrival - module.SETTLE_REF_DELAY) / module.T_REF))
+            delay = arrival - module.reference_edge(edge)
+            last = edge + module.LANDING_SPAN
+            assert last <= module.LANDING_LAST
+            end = module.reference_edge(last) + delay + tank_half_cycle + (module.TRANSISTOR_CYCLES + 0.125) * module.T_REF
+            assert end < stop
+        # the latest pulse sits one edge before SETTLE_PRE, so one cycle less would miss it
+        assert module.reference_edge(module.LANDING_LAST - module.LANDING_SPAN + 1) > module.SETTLE_PRE
+        assert stop - module.reference_edge(module.LANDING_LAST) < (module.TRANSISTOR_CYCLES + 2) * module.T_REF
+    finally:
+        monkeypatch.delenv("TURVANE_F_REF")
+        importlib.reload(loop)
+
+
+def fake_transistor(corner, folder, coarse, fine, trim, ready):
+    figures, arrival = ready()
+    return {"codes": (coarse, fine, trim), "arrival": arrival, "f_zero": figures["f_zero"]}
+
+
+def test_transistor_process_takes_the_landing_in_and_gives_the_figures_back(monkeypatch):
+    monkeypatch.setattr(loop, "transistor", fake_transistor)
+    run = loop.TransistorProcess(None, None, 11, 40, 96)
+    run.land({"f_zero": 4.0005e9}, 7.8e-8)
+    assert run.result() == {"codes": (11, 40, 96), "arrival": 7.8e-8, "f_zero": 4.0005e9}
+
+
+def test_transistor_process_fails_when_the_landing_fails(monkeypatch):
+    monkeypatch.setattr(loop, "transistor", fake_transistor)
+    run = loop.TransistorProcess(None, None, 11, 40, 96)
+    run.fail(ValueError("the settling start found no pulse"))
+    with pytest.raises(loop.spice.SimulationError, match="no landing.*no pulse"):
+        run.result()
+
+
+def test_transistor_process_fails_when_the_process_dies(monkeypatch):
+    monkeypatch.setattr(loop, "transistor", lambda *arguments: os._exit(3))
+    run = loop.TransistorProcess(None, None, 11, 40, 96)
+    with pytest.raises(loop.spice.SimulationError, match="exit code 3"):
+        run.result()
 
 
 def test_settle_and_transistor_decks_take_the_reference_frequency():

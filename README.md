@@ -41,7 +41,7 @@ The bias bench ramps the supply over 1 us at every corner and at -40 and 125 C w
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/turvane.toml` of revision e7ff2ab, the run that `.ci/run` made on a clean clone, and names the bench that printed it (BENCH.FIGURE). The osc, inj, spur, trim, div, bias, retime and loop figures are schematic: transistor netlists with junction areas and estimated wire loads, except the banks, whose generated schematics carry no wire estimate at present (the drawn banks' own figures are in the next section, and the pending list says why). The model figures come from the real-number model with the real logic, its parameters measured on the same schematics at the same corner. That run of `.ci/run` took 53 minutes of wall time on 8 cores with nothing else running, and 339 CPU-minutes in all (user and system time of the whole run), with the tests running beside the sign-off. The latest clean-clone run of `.ci/run`, of c8b50d1 with the flow, power and noise benches added, took 70 minutes 41 seconds of wall time on 8 cores with nothing else running and 509 CPU-minutes, over the 60 minutes that CI must keep; its sign-off of turvane was SIGNOFF OPEN with 40 of 44 items passed (jitter, power, lock_range and loop_device_voltage open, all on the pending list), the four flow rows met, the three planted faults of this configuration caught, the loop locked at every corner on the banks' schematics, and both banks SIGNOFF PASS. The loop benches started 22 to 30 minutes in, and the flow bench took 31 minutes of wall time (2720 CPU-seconds). Its sign-off step took 45 minutes and the fault check after it 6 minutes, and its verdict was SIGNOFF OPEN, with every failed row on the pending list; both banks gave SIGNOFF PASS on their merged extractions. Every bench that ran in the clean-clone run of f408ea3 (57 minutes, 333 CPU-minutes) printed the same figures here, since its netlists did not change; the osc_mono bench is new. The clean-clone run of 0d04cc1, with the extracted banks in the loop, was stopped after its sign-off step, which took 49 minutes and missed lock_corners and nearest_code at ss_hot (drawn banks, below). The logic bench runs at no corner.
+Every figure below comes from one `signoff run signoff/turvane.toml` of revision e7ff2ab, the run that `.ci/run` made on a clean clone, and names the bench that printed it (BENCH.FIGURE). The osc, inj, spur, trim, div, bias, retime and loop figures are schematic: transistor netlists with junction areas and estimated wire loads, except the banks, whose generated schematics carry no wire estimate at present (the drawn banks' own figures are in the next section, and the pending list says why). The model figures come from the real-number model with the real logic, its parameters measured on the same schematics at the same corner. That run of `.ci/run` took 53 minutes of wall time on 8 cores with nothing else running, and 339 CPU-minutes in all (user and system time of the whole run), with the tests running beside the sign-off. The clean-clone run of `.ci/run` on revision 5e8237f (the hot TSPC stages, the chain bench, and the inj, noise, osc, flow and loop benches made cheaper or overlapped) took 25 minutes 37 seconds of wall time on 8 cores with nothing else running and 168 CPU-minutes; turvane was SIGNOFF OPEN with 42 of 46 items passed (jitter, power, lock_range and loop_device_voltage open, all on the pending list), the chain rows met, the three faults caught, and both banks SIGNOFF PASS. The earlier clean-clone run of `.ci/run`, of c8b50d1 with the flow, power and noise benches added, took 70 minutes 41 seconds of wall time on 8 cores with nothing else running and 509 CPU-minutes, over the 60 minutes that CI must keep; its sign-off of turvane was SIGNOFF OPEN with 40 of 44 items passed (jitter, power, lock_range and loop_device_voltage open, all on the pending list), the four flow rows met, the three planted faults of this configuration caught, the loop locked at every corner on the banks' schematics, and both banks SIGNOFF PASS. The loop benches started 22 to 30 minutes in, and the flow bench took 31 minutes of wall time (2720 CPU-seconds). Its sign-off step took 45 minutes and the fault check after it 6 minutes, and its verdict was SIGNOFF OPEN, with every failed row on the pending list; both banks gave SIGNOFF PASS on their merged extractions. Every bench that ran in the clean-clone run of f408ea3 (57 minutes, 333 CPU-minutes) printed the same figures here, since its netlists did not change; the osc_mono bench is new. The clean-clone run of 0d04cc1, with the extracted banks in the loop, was stopped after its sign-off step, which took 49 minutes and missed lock_corners and nearest_code at ss_hot (drawn banks, below). The logic bench runs at no corner.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|

@@ -264,18 +264,18 @@ Every other row was met at both crossings. The model's cold start at ff, 1.71 V,
 
 At 125 C the chain used to divide the tank by 32 on typical devices from 1.8 V up and on fast devices at every supply, because the charge that stack1 shares with x at the start of an evaluate half let the evaluate pair drain y within div32's and div64's long halves (design failures log). div16, div32 and div64 are now `tvn_tspc2_slow`, which adds a weak half keeper on x. div4 and div8 stay `tvn_tspc2`, because the keeper would slow the x rise of a stage clocked above 2 GHz. The chain bench judges the division at 125 C and 1.71, 1.8 and 1.89 V at every corner.
 
-These figures are `signoff sim` runs of revision 5049578 (a504f69 for the chain bench's 20 ps step), schematic:
+These figures are schematic. The chain row comes from the clean-clone CI run of 5e8237f, and the others from `signoff sim` runs of revision 5049578:
 
 | Bench | tt | ss_hot | ff_cold | ff, 1.71 V, 125 C |
 |---|---|---|---|---|
-| chain.division_min / division_max at 125 C, 1.71, 1.8 and 1.89 V | 64 / 64 | 64 / 64 | 64 / 64 | (in ff_cold) |
+| chain.division_min / division_max at 125 C, 1.71, 1.8 and 1.89 V (clean-clone CI run of 5e8237f, 20 ps step) | 64 / 64 | 64 / 64 | 64 / 64 | (in ff_cold) |
 | retime.ramp_cycles / stopped_cycles | 19 / 19 | 19 / 19 | 19 / 19 | 19 / 19 |
 | retime.sync_cycle_min_ns | 8.96 | 15.97 | 8.964 | 8.966 |
 | retime.terminal_max_v | 2.072 | 1.947 | 2.184 | 1.902 |
 | model.coldstart_us | 13.22 | 13.22 | 10.80 | 10.84 |
 | loop.locked / terminal_max_v | 1 / 2.084 | 1 / 1.967 | 1 / 2.114 | |
 
-With the old stages the chain bench read 31.8 tank cycles at tt, 1.8 V, 125 C. In the retime bench's node dump the keeper NMOS sees at most 1.98, 1.89 and 2.06 V at tt, ss_hot and ff_cold, below the chain's own worst device there (1.99, 1.89 and 2.12 V, on the fast stages), so the open loop_device_voltage row is not moved by it. div.tspc_max_ghz at ss_hot is 5.062 as before, since the div bench's stages did not change. The retimer's reset counter, built like the old stage, still ends rst after 4.03 ns at ff, 1.71 V, 125 C against 8.0 to 8.5 ns elsewhere. No row misses on it.
+With the old stages the chain bench read 31.8 tank cycles at tt, 1.8 V, 125 C. In the retime bench's node dump (the same `signoff sim` runs of 5049578) the keeper NMOS sees at most 1.98, 1.89 and 2.06 V at tt, ss_hot and ff_cold, below the chain's own worst device there (1.99, 1.89 and 2.12 V, on the fast stages), so the open loop_device_voltage row is not moved by it. div.tspc_max_ghz at ss_hot is 5.062 as before, since the div bench's stages did not change. The retimer's reset counter, built like the old stage, still ends rst after 4.03 ns at ff, 1.71 V, 125 C against 8.0 to 8.5 ns elsewhere. No row misses on it.
 
 ## The loop bench and `loop.locked`
 
